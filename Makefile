@@ -1,0 +1,64 @@
+# =============================================================================
+# Makefile   bafle builds, views and tests
+# =============================================================================
+
+PYTHON  ?= python3
+BAFLE   := $(PYTHON) -m bafle
+BUILD   := build
+CELLS   := l1 lg ls l2 l3 l4
+DESIGN  := design/lna.toml
+SOURCES := $(wildcard bafle/*.py bafle/layout/*.py templates/*.j2) $(DESIGN)
+
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice)
+GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
+PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice)
+
+.PHONY: all netlist layout extract report views test pytest signoff install clean
+
+# ----------------------------------------------------------------- main job
+
+all: report
+
+install: $(BUILD)/.installed
+
+$(BUILD)/.installed: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	@mkdir -p $(BUILD) && touch $@
+
+netlist: install $(NETLISTS) $(BUILD)/models/inductor2.lib
+
+$(NETLISTS) $(BUILD)/models/inductor2.lib &: $(SOURCES)
+	$(BAFLE) --netlists $(BUILD)/netlist --models $(BUILD)/models netlist
+
+layout: install $(GDS)
+
+$(GDS) &: $(SOURCES)
+	$(BAFLE) layout
+
+extract: layout $(PEX)
+
+$(PEX) &: $(GDS) $(SOURCES)
+	$(BAFLE) extract
+
+report: netlist layout extract
+	$(BAFLE) --models $(BUILD)/models report
+
+# ----------------------------------------------------------------- committed views
+
+views: netlist
+	cp $(NETLISTS) netlist/
+	cp $(BUILD)/models/inductor2.lib models/
+
+# ----------------------------------------------------------------- tests
+
+test: netlist layout extract pytest signoff
+
+pytest: install
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlist layout extract
+	signoff run signoff/lna.toml; status=$$?; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,159 @@
+# =============================================================================
+# cli.py   the bafle command
+# =============================================================================
+
+import argparse
+import math
+import sys
+import tempfile
+from pathlib import Path
+
+import jinja2
+
+from . import design as designs
+from . import extract as extraction
+from . import netlist as netlists
+from . import ngspice
+from . import spiral as spirals
+from .files import Outputs
+from .layout import spiral as spiral_layout
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError)
+
+
+def _shown(path):
+    """A path as the project names it, so generated files are the same in every clone."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.name
+
+
+def _spirals(arguments):
+    return designs.spiral_table(designs.load(arguments.design), source=_shown(arguments.design))
+
+
+def _stack(arguments):
+    return spirals.read_stack(arguments.stack or spirals.default_stack_path())
+
+
+# ----------------------------------------------------------------- verbs
+
+def do_netlist(arguments):
+    table, stack = _spirals(arguments), _stack(arguments)
+    outputs = Outputs()
+    for name, spiral in table.items():
+        outputs.text(Path(arguments.netlists) / f"{designs.cell_name(name)}.spice",
+                     netlists.spiral_netlist(name, spiral, _shown(arguments.design)))
+    stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
+    outputs.text(Path(arguments.models) / "inductor2.lib", netlists.inductor_model(stack, stack_name))
+    for path in outputs.commit():
+        print(f"wrote {path}")
+
+
+def do_layout(arguments):
+    table = _spirals(arguments)
+    outputs = Outputs()
+    with tempfile.TemporaryDirectory() as scratch:
+        for name, spiral in table.items():
+            cell = designs.cell_name(name)
+            temporary = Path(scratch) / f"{cell}.gds"
+            spiral_layout.write(spiral, cell, temporary)
+            outputs.data(Path(arguments.gds) / f"{cell}.gds", temporary.read_bytes())
+    for path in outputs.commit():
+        print(f"wrote {path}")
+
+
+def do_extract(arguments):
+    table, stack = _spirals(arguments), _stack(arguments)
+    outputs = Outputs()
+    for name in table:
+        cell = designs.cell_name(name)
+        text, *_ = extraction.spiral_netlist(cell, Path(arguments.gds) / f"{cell}.gds", stack)
+        outputs.text(Path(arguments.pex) / f"{cell}.spice", text)
+    for path in outputs.commit():
+        print(f"wrote {path}")
+
+
+def spiral_rows(table, stack, library, folder):
+    """Geometry, both inductance formulas and the model's ngspice L and Q for each spiral."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(netlists.TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined)
+    items = [{"name": name, "w": f"{s.width * 1e6:g}", "s": f"{s.space * 1e6:g}", "d": f"{s.diameter * 1e6:g}",
+              "nr_r": s.turns} for name, s in table.items()]
+    deck = environment.get_template("spiral_ac.sp.j2").render(library=Path(library).resolve(), spirals=items)
+    wanted = [f"{name}_{part}" for name in table for part in ("re1", "im1", "re6", "im6")]
+    values = ngspice.results(ngspice.run(deck, folder, "spiral_ac.sp"), wanted)
+    rows = []
+    for name, spiral in table.items():
+        l_model = values[f"{name}_im1"] / (2 * math.pi * 1e9)
+        l_six = values[f"{name}_im6"] / (2 * math.pi * 6e9)
+        q_six = values[f"{name}_im6"] / values[f"{name}_re6"]
+        rows.append({
+            "name": name, "w": spiral.width, "s": spiral.space, "d": spiral.diameter, "nr_r": spiral.turns,
+            "outer": spiral.outer_diameter, "wheeler": spirals.wheeler_inductance(spiral),
+            "greenhouse": spirals.greenhouse_inductance(spiral, stack.thickness("TopMetal2")),
+            "l_1g": l_model, "l_6g": l_six, "q_6g": q_six, "r_dc": spirals.dc_resistance(spiral, stack),
+        })
+    return rows
+
+
+def format_rows(rows):
+    header = (f"{'spiral':<7}{'w um':>7}{'s um':>7}{'d um':>8}{'nr_r':>5}{'dout um':>9}{'Wheeler nH':>12}"
+              f"{'Greenhouse nH':>15}{'diff %':>8}{'L 1G nH':>9}{'L 6G nH':>9}{'Q 6G':>7}{'Rdc ohm':>9}")
+    lines = [header, "-" * len(header)]
+    for row in rows:
+        difference = 100 * (row["greenhouse"] - row["wheeler"]) / row["wheeler"]
+        lines.append(f"{row['name']:<7}{row['w'] * 1e6:>7.2f}{row['s'] * 1e6:>7.2f}{row['d'] * 1e6:>8.1f}"
+                     f"{row['nr_r']:>5d}{row['outer'] * 1e6:>9.1f}{row['wheeler'] * 1e9:>12.3f}"
+                     f"{row['greenhouse'] * 1e9:>15.3f}{difference:>8.1f}{row['l_1g'] * 1e9:>9.3f}"
+                     f"{row['l_6g'] * 1e9:>9.3f}{row['q_6g']:>7.1f}{row['r_dc']:>9.2f}")
+    return "\n".join(lines)
+
+
+def do_report(arguments):
+    table, stack = _spirals(arguments), _stack(arguments)
+    library = Path(arguments.models) / "inductor2.lib"
+    if not library.is_file():
+        raise ngspice.SimulationError(f"{library} is missing; run bafle netlist first")
+    rows = spiral_rows(table, stack, library, Path(arguments.build) / "report" / "spirals")
+    print(format_rows(rows))
+
+
+# ----------------------------------------------------------------- entry
+
+def parser():
+    top = argparse.ArgumentParser(prog="bafle", description="Sizing, drawing and extraction of the bafle blocks.")
+    top.add_argument("--design", default=str(ROOT / "design" / "lna.toml"))
+    top.add_argument("--stack", default=None, help="ITF stack file (default: the kit's sg13g2_typ.itf)")
+    top.add_argument("--build", default=str(ROOT / "build"))
+    top.add_argument("--netlists", default=str(ROOT / "netlist"))
+    top.add_argument("--models", default=str(ROOT / "models"))
+    top.add_argument("--gds", default=None)
+    top.add_argument("--pex", default=None)
+    verbs = top.add_subparsers(dest="verb", required=True)
+    for name, function, text in (("netlist", do_netlist, "render schematic netlists and the spiral model"),
+                                 ("layout", do_layout, "draw the spiral cells"),
+                                 ("extract", do_extract, "extract the drawn spirals"),
+                                 ("report", do_report, "print the spiral table")):
+        verb = verbs.add_parser(name, help=text)
+        verb.set_defaults(function=function)
+    return top
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    arguments.gds = arguments.gds or str(Path(arguments.build) / "gds")
+    arguments.pex = arguments.pex or str(Path(arguments.build) / "pex")
+    try:
+        arguments.function(arguments)
+    except FAILURES as error:
+        print(f"bafle {arguments.verb}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

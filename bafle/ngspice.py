@@ -1,0 +1,63 @@
+# =============================================================================
+# ngspice.py   running ngspice decks in their own folders
+# =============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RESULT = re.compile(rf"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*({NUMBER})\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def kit_spiceinit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's .spiceinit cannot be found")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"the kit's .spiceinit is missing at {path}")
+    return path
+
+
+def run(deck, folder, name="deck.sp", steps=None):
+    """Run one deck in batch mode with one thread, the kit's .spiceinit beside it, and return its output."""
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
+    (folder / name).write_text(deck)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    output = done.stdout + done.stderr
+    (folder / "ngspice.out").write_text(output)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {folder / name}; see {folder / 'ngspice.out'}")
+    for line in output.splitlines():
+        if re.match(r"\s*(Error|ERROR)\b", line) or "fatal" in line.lower():
+            raise SimulationError(f"ngspice reported '{line.strip()}' on {folder / name}")
+    return output
+
+
+def results(output, names):
+    """Values printed as 'name = number'; every name asked for must be there exactly once."""
+    found = {}
+    for line in output.splitlines():
+        match = RESULT.match(line)
+        if match:
+            key = match.group(1).lower()
+            if key in found:
+                raise SimulationError(f"ngspice printed {key} twice")
+            found[key] = float(match.group(2))
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"ngspice did not print {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}

@@ -1,0 +1,132 @@
+=============================
+bafle design review findings
+=============================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below is given
+with the case that failed, its severity, the fix taken into the plan and the test or run that covers it.
+A row whose part is not built yet says so, and that part stands on signoff/pending.
+
+.. list-table:: Table 1. Review findings.
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Planar spirals of 2, 3 and 4 turns read as nr_r=1 in the kit's LVS deck, which counts TopMetal2
+       pieces, so LVS fails and a turn less goes unseen.
+     - high
+     - Symmetric octagons with one TopMetal2 ring per turn and TopMetal1 underpasses, drawn by
+       bafle/layout/spiral.py. d is the inner diameter flat to flat, as the deck computes it.
+     - signoff lvs on the six spiral cells; fault lg_one_turn_less (lvs:ind_lg);
+       tests/test_layout.py (own readings within 1% of the schematic, a turn less reads nr_r−1)
+   * - R2
+     - The 50 Ω source of the NF bench takes the corner's temperature, so a true 5.73 dB reads
+       5.5 dB at fast_cold.
+     - high
+     - Noiseless source and F referred to 290 K, with a matched 3 dB pad as the bench's own check.
+     - not built yet (bafle:tool:prediction_1db and lna:spec:nf_max on signoff/pending)
+   * - R3
+     - At ss, −40 °C and 1.08 V, M3's gate would have to sit above VDD once VGS3 with body effect is
+       counted.
+     - high
+     - The headroom test includes the gate conditions, with gm/ID tables swept over VSB, and a binding
+       headroom row.
+     - not built yet (bafle:tool:headroom_study, bafle:tool:gmid_tables, lna:spec:headroom)
+   * - R4
+     - M2's gate has no DC bias and the mirror is unmatched in VDS, so ngspice settles on a dead point
+       that passes the IDD row.
+     - high
+     - Replica branch for M2's gate, MB stacked under a replica of M2, explicit biases for M3 and M4,
+       and the dc bench prints the mirror ratio.
+     - not built yet (lna:spec:idd, bafle:tool:netlist_templates)
+   * - R5
+     - Lg's cold end on the RB and MB node leaves the Lg–Cp resonator 10 to 85 times weaker than
+       modelled.
+     - high
+     - A cap_cmim of 10 pF or more at Lg's cold end, fed through RB, in the schematic and the model.
+     - not built yet (bafle:tool:miller_transform, lna:spec:s11_max)
+   * - R6
+     - Magic extracts spiral metal as wire, so an extraction with the model's oxide C inside holds too
+       little capacitance, and adding both counts it twice.
+     - high
+     - inductor2 takes cwind, and the own extraction sets cwind=0 and holds the winding capacitance as
+       wiring capacitors.
+     - signoff pex on the six spiral cells (at least half of Magic's capacitance);
+       tests/test_layout.py (wiring capacitance of Ls against plate and fringe by hand)
+   * - R7
+     - A fault added while its target row is pending fails, and the change that meets the row later
+       fails on a row that covers nothing.
+     - medium
+     - A fault's lna:faults row stands only while the fault exists and its target is open, and leaves
+       with it.
+     - signoff faults; the lna:faults rows of the two spiral faults were removed with their faults,
+       whose drc and lvs targets pass
+   * - R8
+     - A run with mu_min 0.85 or negative headroom would end SIGNOFF PASS.
+     - medium
+     - mu_min ≥ 1 over 0.1–30 GHz and headroom ≥ 0 mV are binding rows of the locked table.
+     - the locked rows mu_min and headroom; not measured yet (lna:spec:mu_min, lna:spec:headroom)
+   * - R9
+     - At S21 = 10 dB, an LNA at the 4.2 dB budget gives a 7.18 dB system NF.
+     - medium
+     - `bafle budget` gives the NF allowed at a measured gain, and the system noise factor is kept as a
+       goal.
+     - not built yet (bafle:tool:noise_budget)
+   * - R10
+     - One operating point per DAC code takes 23 core-minutes with the fault copy.
+     - medium
+     - One .dc sweep over the code decoded by B-sources, one cheap row for each LNA fault, a 200 ns
+       iip3 beat, and measured run times.
+     - doc/ci_budget.rst for the spiral checks; the DAC and LNA benches are not built yet
+   * - R11
+     - Octagon vertices at r·cos(22.5° + k·45°) fall off the 5 nm grid, 240 TopMetal2 errors.
+     - low
+     - Every vertex is snapped to 5 nm with equal x and y offsets at each octagon corner, so every edge
+       stays at 45° or 90°.
+     - signoff drc on the six cells; tests/test_layout.py (grid and angle of every edge)
+   * - R12
+     - An own wide-metal rule read from the rule's wording flags every spiral, because the kit leaves
+       shapes under IND out.
+     - low
+     - The own script leaves IND out as the kit's deck does, with a planted wide spiral inside and
+       outside IND.
+     - not built yet (bafle:layout:own_rule_wide_space)
+
+2. Cases from the second review
+===============================
+
+Two cases were found later by reading the plan, and nothing was simulated for them. Both concern parts
+that are not built yet, so each stands on signoff/pending with the rule that the part must meet.
+
+.. list-table:: Table 2. Second review cases.
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - MR and MB are two stacked diodes, so ibias sits at VGS1 + VGS2(VSB), about 0.95 V at ss, 1.08 V and
+       −40 °C. That leaves about 0.13 V for the DAC's cascoded PMOS source and switch. The DAC benches
+       have no iout load, so both DAC rows pass while the DAC cannot drive the LNA.
+     - high
+     - The ibias node must sit near one VGS (a wide-swing mirror with its own gate bias for MR), the
+       DAC's output compliance is budgeted at ss, 1.08 V, −40 °C, and both DAC benches load iout with
+       the LNA's bias network.
+     - not built yet (bafle:review:ibias_compliance)
+   * - S2
+     - iref's direction and value, the LSB current and the LNA's nominal code are not fixed, so an LNA
+       signed off at 500 µA and a DAC sized at 5 µA per LSB (315 µA full scale) both pass apart.
+     - high
+     - A DAC port table gives iref's direction and value, the LSB current and the nominal code, and
+       every LNA bench runs at that code's current.
+     - not built yet (bafle:review:dac_port_scale)

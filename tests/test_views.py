@@ -1,0 +1,30 @@
+# =============================================================================
+# test_views.py   committed views and fault patches
+# =============================================================================
+
+import subprocess
+
+import pytest
+
+from bafle import design, netlist
+
+
+def test_committed_model_equals_a_fresh_render(root, stack):
+    # Stands in for signoff's rebuilt check, which reads every .lib file as Liberty.
+    committed = (root / "models" / "inductor2.lib").read_text()
+    assert committed == netlist.inductor_model(stack, "sg13g2_typ.itf")
+
+
+def test_committed_netlists_equal_a_fresh_render(root, spirals):
+    for name, item in spirals.items():
+        committed = (root / "netlist" / f"{design.cell_name(name)}.spice").read_text()
+        assert committed == netlist.spiral_netlist(name, item, "design/lna.toml"), name
+
+
+@pytest.mark.parametrize("name", ["tm2_spacing_cut", "lg_one_turn_less"])
+def test_fault_patch_applies_and_says_so(root, name):
+    path = root / "tests" / "faults" / f"{name}.patch"
+    assert path.read_text().splitlines()[0].startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "--dry-run", "--silent", "-i", str(path)], cwd=root,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr

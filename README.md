@@ -1,0 +1,52 @@
+# bafle
+
+bafle (Bias-Aware Feedback LNA Estimator) sizes, draws and characterises the UWB receiver front end of the
+project on IHP SG13G2: a 3.1 to 10.6 GHz LNA and the 6-bit bias DAC that sets its current. It turns the
+specification into sizes with closed-form equations, writes netlists from templates, draws the blocks with
+gdstk, extracts them with its own klayout.db code and hands every figure to `signoff`.
+
+The first built part is the set of six LNA spirals (L1, Lg, Ls, L2, L3, L4). Their model, drawing,
+extraction and sign-off are in place. The LNA's transistors and the bias DAC are not built yet, and
+signoff/pending lists every part of the specification that is still open.
+
+## 1. Use
+
+On a fresh clone, two commands are needed.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the package, reads design/lna.toml, writes the spiral netlists, draws and extracts the spirals and prints the spiral table |
+| `make test` | builds everything from source, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
+
+`make views` copies freshly rendered netlists and the spiral model over the committed ones after a design change.
+
+## 2. Tools
+
+The project needs the tools below, which come with the machine and are not installed by the project.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: kit DRC and LVS, extraction checks, the specification table and the planted faults |
+| ngspice 45 | reference simulator, run with the kit's .spiceinit beside every deck |
+| KLayout, Magic, netgen | called by `signoff` |
+| the ihp-sg13g2 kit under `$PDK_ROOT` | models, DRC and LVS decks and the stack file sg13g2_typ.itf |
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+signoff/pending. The Python packages (numpy, scipy, optuna, scikit-rf, jinja2, gdstk, klayout and pytest)
+are all served by PyPI and are installed from pyproject.toml.
+
+## 3. Layout of the repository
+
+Sources, small views and short reports are committed. GDS, waveforms and extraction output are built under
+build/ and never committed.
+
+| Path | Content |
+|---|---|
+| bafle/ | the package |
+| templates/ | jinja2 templates of netlists, the spiral model and decks |
+| design/ | sizes chosen by the tool |
+| netlist/ | schematic netlists rendered from templates |
+| models/ | inductor2.lib, the spiral model generated from the kit's stack file |
+| signoff/ | lna.toml, the locked limits and pending |
+| doc/ | design review table, CI budget |
+| tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
