@@ -102,8 +102,11 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
 2. Cases from the second review
 ===============================
 
-Two cases were found later by reading the plan, and nothing was simulated for them. Both concern parts
-that are not built yet, so each stands on signoff/pending with the rule that the part must meet.
+Two cases were found later by reading the plan. Both concern parts that are not built yet, so each is
+written into the reason of the pending row of the part that must meet it. S1 was checked with
+benches/ibias_stack.sp (ngspice 45, ss, −40 °C, two stacked sg13_lv_nmos diodes of 50 and 100 µm at
+L = 0.13 µm): the top of the stack sat at 0.90, 0.95 and 1.00 V for 50, 100 and 200 µA, so the case holds.
+S2 was not simulated, because neither block has a current scale yet.
 
 .. list-table:: Table 2. Second review cases.
    :header-rows: 1
@@ -122,11 +125,11 @@ that are not built yet, so each stands on signoff/pending with the rule that the
      - The ibias node must sit near one VGS (a wide-swing mirror with its own gate bias for MR), the
        DAC's output compliance is budgeted at ss, 1.08 V, −40 °C, and both DAC benches load iout with
        the LNA's bias network.
-     - not built yet (bafle:review:ibias_compliance)
+     - not built yet (bafle:dac:sizing and bias_dac:spec:supply_shift on signoff/pending)
    * - S2
      - iref's direction and value, the LSB current and the LNA's nominal code are not fixed, so an LNA
        signed off at 500 µA and a DAC sized at 5 µA per LSB (315 µA full scale) both pass apart.
      - high
      - A DAC port table gives iref's direction and value, the LSB current and the nominal code, and
        every LNA bench runs at that code's current.
-     - not built yet (bafle:review:dac_port_scale)
+     - not built yet (bafle:dac:sizing on signoff/pending)
