@@ -10,6 +10,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import budget as budgets
 from . import design as designs
 from . import extract as extraction
 from . import netlist as netlists
@@ -19,7 +20,8 @@ from .files import Outputs
 from .layout import spiral as spiral_layout
 
 ROOT = Path(__file__).resolve().parent.parent
-FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError)
+FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
+            budgets.BudgetError)
 
 
 def _shown(path):
@@ -122,6 +124,36 @@ def do_report(arguments):
     print(format_rows(rows))
 
 
+def _number(name, text):
+    try:
+        return float(text)
+    except (TypeError, ValueError):
+        raise budgets.BudgetError(f"{name} must be a number, got {text!r}") from None
+
+
+def do_budget(arguments):
+    values = {"system_nf_db": _number("--system-nf", arguments.system_nf),
+              "switch_loss_db": _number("--switch-loss", arguments.switch_loss),
+              "filter_loss_db": _number("--filter-loss", arguments.filter_loss),
+              "mixer_nf_db": _number("--mixer-nf", arguments.mixer_nf)}
+    gains = [budgets.LNA_GAIN_DB, 12.0, 11.0, 10.0]
+    if arguments.gain is not None:
+        gains = [_number("--gain", arguments.gain)]
+    print(f"system NF {values['system_nf_db']:g} dB, switch {values['switch_loss_db']:g} dB, "
+          f"filter {values['filter_loss_db']:g} dB, mixer NF {values['mixer_nf_db']:g} dB")
+    print(f"{'LNA gain dB':>12}{'LNA NF allowed dB':>20}")
+    impossible = []
+    for gain in gains:
+        try:
+            allowed = f"{budgets.lna_noise_figure_allowed(gain, **values):.2f}"
+        except budgets.BudgetImpossible as error:
+            impossible.append(f"at {gain:g} dB of gain, {error}")
+            allowed = "impossible"
+        print(f"{gain:>12.2f}{allowed:>20}")
+    if impossible:
+        raise budgets.BudgetImpossible("; ".join(impossible))
+
+
 # ----------------------------------------------------------------- entry
 
 def parser():
@@ -140,6 +172,13 @@ def parser():
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
+    verb = verbs.add_parser("budget", help="print the LNA noise figure that the ECMA-368 budget allows")
+    verb.add_argument("--gain", default=None, help="LNA gain in dB, such as a measured S21")
+    verb.add_argument("--system-nf", default=str(budgets.SYSTEM_NF_DB))
+    verb.add_argument("--switch-loss", default=str(budgets.SWITCH_LOSS_DB))
+    verb.add_argument("--filter-loss", default=str(budgets.FILTER_LOSS_DB))
+    verb.add_argument("--mixer-nf", default=str(budgets.MIXER_NF_DB))
+    verb.set_defaults(function=do_budget)
     return top
 
 
