@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice)
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice)
 
-.PHONY: all netlist layout extract report views test pytest signoff install clean
+.PHONY: all netlist layout extract report tables views test pytest signoff install clean
 
 # ----------------------------------------------------------------- main job
 
@@ -42,6 +42,11 @@ $(PEX) &: $(GDS) $(SOURCES)
 
 report: netlist layout extract
 	$(BAFLE) --models $(BUILD)/models report
+	$(BAFLE) budget
+
+# gm/ID tables, swept again only when the sweep deck changes
+tables: install
+	$(BAFLE) tables --jobs 2
 
 # ----------------------------------------------------------------- committed views
 
@@ -51,7 +56,7 @@ views: netlist
 
 # ----------------------------------------------------------------- tests
 
-test: netlist layout extract pytest signoff
+test: netlist layout extract tables pytest signoff
 
 pytest: install
 	$(PYTHON) -m pytest -q tests

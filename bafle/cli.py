@@ -6,6 +6,7 @@ import argparse
 import math
 import sys
 import tempfile
+import time
 from pathlib import Path
 
 import jinja2
@@ -13,6 +14,7 @@ import jinja2
 from . import budget as budgets
 from . import design as designs
 from . import extract as extraction
+from . import gmid
 from . import netlist as netlists
 from . import ngspice
 from . import spiral as spirals
@@ -21,7 +23,7 @@ from .layout import spiral as spiral_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
-            budgets.BudgetError)
+            budgets.BudgetError, gmid.GmidError)
 
 
 def _shown(path):
@@ -154,6 +156,29 @@ def do_budget(arguments):
         raise budgets.BudgetImpossible("; ".join(impossible))
 
 
+def do_tables(arguments):
+    jobs = _whole("--jobs", arguments.jobs)
+    started = time.monotonic()
+    tables, ran = gmid.build_tables(Path(arguments.build) / "gmid", jobs=jobs)
+    elapsed = time.monotonic() - started
+    length, finger, vds, vsb, gm_id = 0.13e-6, 2e-6, 0.6, 0.0, 10.0
+    print(f"L {length * 1e6:g} um, {finger * 1e6:g} um fingers, |VDS| {vds:g} V, |VSB| {vsb:g} V, gm/ID {gm_id:g} /V")
+    print(f"{'device':<8}{'corner':<8}{'|VGS| V':>9}{'ID/W uA/um':>12}{'fT GHz':>9}{'gm/gds':>9}{'gamma':>8}  table")
+    for (device, corner), table in sorted(tables.items()):
+        point = table.operating_point(length, finger, vds, vsb, gm_id=gm_id, width=10 * finger)
+        state = "swept" if (device, corner) in ran else "cached"
+        print(f"{device:<8}{corner:<8}{point.vgs:>9.3f}{point.id / point.width:>12.2f}{point.ft / 1e9:>9.1f}"
+              f"{point.gm_gds:>9.1f}{point.gamma:>8.2f}  {state}")
+    print(f"{len(ran)} of {len(tables)} tables swept in {elapsed:.1f} s with {jobs} ngspice runs at a time")
+
+
+def _whole(name, text):
+    try:
+        return int(text)
+    except (TypeError, ValueError):
+        raise gmid.GmidError(f"{name} must be a whole number, got {text!r}") from None
+
+
 # ----------------------------------------------------------------- entry
 
 def parser():
@@ -179,6 +204,9 @@ def parser():
     verb.add_argument("--filter-loss", default=str(budgets.FILTER_LOSS_DB))
     verb.add_argument("--mixer-nf", default=str(budgets.MIXER_NF_DB))
     verb.set_defaults(function=do_budget)
+    verb = verbs.add_parser("tables", help="sweep the kit's 1.2 V devices into gm/ID tables under build/gmid")
+    verb.add_argument("--jobs", default="2", help=f"ngspice runs at a time, 1 to {gmid.MAX_JOBS}")
+    verb.set_defaults(function=do_tables)
     return top
 
 

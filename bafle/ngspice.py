@@ -27,12 +27,16 @@ def kit_spiceinit():
 
 
 def run(deck, folder, name="deck.sp", steps=None):
-    """Run one deck in batch mode with one thread, the kit's .spiceinit beside it, and return its output."""
+    """Run one deck in batch mode with one thread, the kit's .spiceinit beside it, and return its output.
+
+    The copy of the .spiceinit ends with 'set num_threads=1': OMP_NUM_THREADS alone leaves
+    ngspice 45 running the kit's OSDI devices on more than one thread.
+    """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
+    (folder / ".spiceinit").write_text(kit_spiceinit().read_text() + "\nset num_threads=1\n")
     (folder / name).write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True,

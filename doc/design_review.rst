@@ -38,7 +38,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - high
      - The headroom test includes the gate conditions, with gm/ID tables swept over VSB, and a binding
        headroom row.
-     - not built yet (bafle:tool:headroom_study, bafle:tool:gmid_tables, lna:spec:headroom)
+     - gm/ID tables over VSB from 0 to 0.6 V at ss −40 °C and 85 °C are built
+       (tests/test_gmid.py, test_body_effect_raises_vth_and_vgs and the off-grid points against
+       ngspice); the headroom study is not built yet (bafle:tool:headroom_study, lna:spec:headroom)
    * - R4
      - M2's gate has no DC bias and the mirror is unmatched in VDS, so ngspice settles on a dead point
        that passes the IDD row.
@@ -51,7 +53,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
        modelled.
      - high
      - A cap_cmim of 10 pF or more at Lg's cold end, fed through RB, in the schematic and the model.
-     - not built yet (bafle:tool:miller_transform, lna:spec:s11_max)
+     - the input network model holds Cg and RB at Lg's cold end and refuses Cg below 10 pF
+       (tests/test_matching.py, test_cold_end_bypass_at_its_least and the network against ngspice
+       AC); the schematic is not built yet (lna:spec:s11_max)
    * - R6
      - Magic extracts spiral metal as wire, so an extraction with the model's oxide C inside holds too
        little capacitance, and adding both counts it twice.
@@ -78,7 +82,8 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - medium
      - `bafle budget` gives the NF allowed at a measured gain, and the system noise factor is kept as a
        goal.
-     - not built yet (bafle:tool:noise_budget)
+     - `bafle budget --gain` is built (tests/test_budget.py, 4.21 dB at 13 dB and 3.41 dB at 10 dB by
+       hand); the system noise factor goal comes with the NF and S21 benches (lna:spec:nf_max)
    * - R10
      - One operating point per DAC code takes 23 core-minutes with the fault copy.
      - medium

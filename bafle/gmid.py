@@ -1,0 +1,377 @@
+# =============================================================================
+# gmid.py   gm/ID tables from ngspice sweeps of the kit devices
+# =============================================================================
+
+import concurrent.futures
+import dataclasses
+import hashlib
+import io
+import math
+from pathlib import Path
+
+import jinja2
+import numpy as np
+from scipy import interpolate, optimize
+
+from . import ngspice
+from .files import Outputs
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "templates"
+BOLTZMANN = 1.380649e-23
+MAX_JOBS = 4
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+CORNERS = {"tt_27": ("tt", 27), "ss_m40": ("ss", -40), "ss_85": ("ss", 85), "ff_m40": ("ff", -40),
+           "ff_85": ("ff", 85)}
+
+# PSP operating-point values read from every device; cgsol and cgdol are the overlap
+# capacitances, which PSP leaves out of cgg, cgs, cgd and cdg
+CAPACITANCES = ("cgg", "cgs", "cgd", "cdg", "cgsol", "cgdol")
+QUANTITIES = ("ids", "gm", "gds", "vdss", "vth", "sid") + CAPACITANCES
+PAIRED = tuple(f"pair_{quantity}" for quantity in CAPACITANCES)
+
+
+class GmidError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------- sweep definition
+
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    lengths: tuple = (0.13e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1.0e-6)
+    vsb: tuple = (0.0, 0.2, 0.4, 0.6)
+    vgs: tuple = (0.0, 1.2, 0.025)         # start, stop, step
+    vds: tuple = (0.05, 1.2, 0.05)
+    finger_widths: tuple = (1e-6, 2e-6, 5e-6)
+
+    def axis(self, name):
+        start, stop, step = getattr(self, name)
+        count = int(round((stop - start) / step)) + 1
+        return np.round(start + step * np.arange(count), 9)
+
+
+SWEEP = Sweep()
+
+
+def _environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def sweep_deck(device, corner, sweep=SWEEP):
+    if device not in MODELS:
+        raise GmidError(f"device {device!r} is not one of {', '.join(MODELS)}")
+    if corner not in CORNERS:
+        raise GmidError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    process, temp = CORNERS[corner]
+    devices = [{"index": f"{i}_{k}_{j}", "length": f"{length * 1e6:.6g}", "width": f"{finger * 1e6:.6g}",
+                "pair": f"{2 * finger * 1e6:.6g}", "vsb": f"{vsb:.6g}"}
+               for i, length in enumerate(sweep.lengths) for k, finger in enumerate(sweep.finger_widths)
+               for j, vsb in enumerate(sweep.vsb)]
+    text = {f"{name}_{part}": f"{value:.6g}" for name in ("vgs", "vds")
+            for part, value in zip(("start", "stop", "step"), getattr(sweep, name))}
+    return _environment().get_template("gmid_sweep.sp.j2").render(
+        device=device, corner=corner, model=MODELS[device], process=process, temp=temp, pmos=device == "pmos",
+        devices=devices, quantities=QUANTITIES, capacitances=CAPACITANCES, **text)
+
+
+def definition_hash(deck):
+    return hashlib.sha256(deck.encode()).hexdigest()[:16]
+
+
+# ----------------------------------------------------------------- reading a sweep
+
+def parse_sweep(text, device, sweep=SWEEP):
+    """Columns of wrdata as arrays of shape (length, finger width, vsb, vds, vgs), magnitudes for either device."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise GmidError("the sweep output is empty")
+    header = lines[0].split()
+    vgs, vds = sweep.axis("vgs"), sweep.axis("vds")
+    rows = len(vgs) * len(vds)
+    if len(lines) - 1 != rows:
+        raise GmidError(f"the sweep output holds {len(lines) - 1} rows, not {rows}")
+    try:
+        values = np.array(" ".join(lines[1:]).split(), dtype=float)
+    except ValueError as error:
+        raise GmidError(f"the sweep output has a line that is not numbers: {error}") from None
+    if values.size != rows * len(header) or any(len(line.split()) != len(header) for line in lines[1:]):
+        raise GmidError("the sweep output has rows with missing or extra values")
+    values = values.reshape(rows, len(header))
+    if not np.all(np.isfinite(values)):
+        raise GmidError("the sweep output has values that are not finite")
+    columns = {name.lower(): values[:, k] for k, name in enumerate(header)}
+
+    # v(g) and v(d) carry the sweep order, so a change of order in ngspice shows here
+    sign = -1.0 if device == "pmos" else 1.0
+    for name, axis, order in (("v(g)", vgs, "vgs"), ("v(d)", vds, "vds")):
+        if name not in columns:
+            raise GmidError(f"the sweep output has no {name} column")
+        grid = np.tile(axis, len(vds)) if order == "vgs" else np.repeat(axis, len(vgs))
+        if not np.allclose(sign * columns[name], grid, atol=1e-6):
+            raise GmidError(f"the sweep's {name} does not follow the {order} axis")
+
+    model = MODELS[device]
+    shape = (len(sweep.lengths), len(sweep.finger_widths), len(sweep.vsb), len(vds), len(vgs))
+    data = {}
+    for key, instance, quantity in ([(quantity, "xm", quantity) for quantity in QUANTITIES] +
+                                    [(f"pair_{quantity}", "xn", quantity) for quantity in CAPACITANCES]):
+        stacked = []
+        for i in range(len(sweep.lengths)):
+            for k in range(len(sweep.finger_widths)):
+                for j in range(len(sweep.vsb)):
+                    name = f"@n.{instance}{i}_{k}_{j}.n{model}[{quantity}]"
+                    if name not in columns:
+                        raise GmidError(f"the sweep output has no {name} column")
+                    stacked.append(columns[name].reshape(len(vds), len(vgs)))
+        data[key] = np.array(stacked).reshape(shape)
+    for quantity in ("ids", "gm", "gds", "vdss", "vth"):
+        data[quantity] = np.abs(data[quantity])
+    return data
+
+
+# ----------------------------------------------------------------- tables
+
+@dataclasses.dataclass(frozen=True)
+class OperatingPoint:
+    device: str
+    corner: str
+    length: float
+    finger_width: float
+    width: float
+    vgs: float
+    vds: float
+    vsb: float
+    id: float
+    gm: float
+    gds: float
+    cgg: float
+    cgs: float
+    cgd: float
+    cdg: float
+    vdss: float
+    vth: float
+    gamma: float
+
+    @property
+    def fingers(self):
+        return self.width / self.finger_width
+
+    @property
+    def gm_id(self):
+        return self.gm / self.id
+
+    @property
+    def gm_gds(self):
+        return self.gm / self.gds
+
+    @property
+    def ft(self):
+        return self.gm / (2 * math.pi * self.cgg)
+
+
+class Table:
+    """Look-up in one device's sweep at one corner, interpolated in VSB, VDS and VGS at a swept geometry.
+
+    The kit's model scales its currents exactly with the number of fingers but not with the
+    finger width, so a table row holds one length and one finger width. Its overlap capacitance
+    also holds a part that comes once for each device, which is split off from the sweep's pair
+    of one-finger and two-finger devices. log(ID/W) and log(gds/W) are interpolated rather than
+    ID and gds, because both change by decades across the VGS axis.
+    """
+
+    def __init__(self, device, corner, data, sweep=SWEEP):
+        self.device, self.corner, self.sweep = device, corner, sweep
+        self.lengths, self.finger_widths = np.array(sweep.lengths), np.array(sweep.finger_widths)
+        self.vsb, self.vds, self.vgs = np.array(sweep.vsb), sweep.axis("vds"), sweep.axis("vgs")
+        temp = CORNERS[corner][1] + 273.15
+        width = self.finger_widths[None, :, None, None, None]
+        if np.any(data["ids"] <= 0) or np.any(data["gds"] <= 0):
+            raise GmidError(f"the {device} sweep at {corner} holds a drain current or gds that is not positive")
+        self.fields = {
+            "log_id": np.log(data["ids"] / width),
+            "gm_id": data["gm"] / data["ids"],
+            "log_gds": np.log(data["gds"] / width),
+            "vdss": data["vdss"],
+            "vth": data["vth"],
+            "gamma": data["sid"] / (4 * BOLTZMANN * temp * np.maximum(data["gm"], 1e-30)),
+        }
+        for name, parts in (("cgg", ("cgg", "cgsol", "cgdol")), ("cgs", ("cgs", "cgsol")), ("cgd", ("cgd", "cgdol")),
+                            ("cdg", ("cdg", "cgdol"))):
+            one = sum(data[part] for part in parts)
+            two = sum(data[f"pair_{part}"] for part in parts)
+            self.fields[name] = (two - one) / width
+            self.fields[f"{name}_device"] = 2 * one - two
+        self._interpolators = {}
+
+    # ------------------------------------------------------------- checks
+
+    def _geometry(self, length, finger_width):
+        length, finger_width = _number("length", length), _number("finger_width", finger_width)
+        indices = []
+        for name, value, axis in (("length", length, self.lengths), ("finger_width", finger_width,
+                                                                       self.finger_widths)):
+            matches = np.flatnonzero(np.isclose(axis, value, rtol=1e-6, atol=0))
+            if matches.size == 0:
+                swept = ", ".join(f"{item * 1e6:g}" for item in axis)
+                raise GmidError(f"{name} {value * 1e6:g} um is not a swept {name} ({swept} um)")
+            indices.append(int(matches[0]))
+        return tuple(indices)
+
+    def _inside(self, name, value, axis):
+        value = _number(name, value, negative=True)
+        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+            raise GmidError(f"{name} {value:g} V is outside the table's {axis[0]:g} to {axis[-1]:g} V")
+        return value
+
+    def _bias(self, length, finger_width, vds, vsb):
+        index = self._geometry(length, finger_width)
+        return index, self._inside("vds", vds, self.vds), self._inside("vsb", vsb, self.vsb)
+
+    def _value(self, name, index, vsb, vds, vgs):
+        key = (name, index)
+        if key not in self._interpolators:
+            self._interpolators[key] = interpolate.RegularGridInterpolator(
+                (self.vsb, self.vds, self.vgs), self.fields[name][index], method="linear", bounds_error=True)
+        return float(self._interpolators[key]([[vsb, vds, vgs]])[0])
+
+    # ------------------------------------------------------------- look-up
+
+    def current_density(self, length, finger_width, vds, vsb, vgs):
+        """ID/W in A/m."""
+        index, vds, vsb = self._bias(length, finger_width, vds, vsb)
+        vgs = self._inside("vgs", vgs, self.vgs)
+        return math.exp(self._value("log_id", index, vsb, vds, vgs))
+
+    def vgs_for_gm_id(self, length, finger_width, vds, vsb, gm_id):
+        """VGS at which gm/ID is reached, on the branch from its peak towards strong inversion."""
+        index, vds, vsb = self._bias(length, finger_width, vds, vsb)
+        gm_id = _number("gm_id", gm_id)
+        curve = np.array([self._value("gm_id", index, vsb, vds, vgs) for vgs in self.vgs])
+        peak = int(np.argmax(curve))
+        falling = curve[peak:]
+        if not falling[-1] <= gm_id <= falling[0]:
+            raise GmidError(f"gm_id {gm_id:g} /V is outside the table's {falling[-1]:.3g} to {falling[0]:.3g} /V "
+                            f"at L {length * 1e6:g} um, VDS {vds:g} V, VSB {vsb:g} V")
+        crossing = peak + int(np.flatnonzero(falling <= gm_id)[0])
+        if crossing == peak:
+            return float(self.vgs[peak])
+        low, high = self.vgs[crossing - 1], self.vgs[crossing]
+        return optimize.brentq(lambda vgs: self._value("gm_id", index, vsb, vds, vgs) - gm_id, low, high,
+                               xtol=1e-7)
+
+    def vgs_for_density(self, length, finger_width, vds, vsb, density):
+        index, vds, vsb = self._bias(length, finger_width, vds, vsb)
+        target = math.log(_number("current density", density))
+        low, high = (self._value("log_id", index, vsb, vds, vgs) for vgs in (self.vgs[0], self.vgs[-1]))
+        if not low <= target <= high:
+            raise GmidError(f"current density {density:g} A/m is outside the table's {math.exp(low):.3g} to "
+                            f"{math.exp(high):.3g} A/m")
+        return optimize.brentq(lambda vgs: self._value("log_id", index, vsb, vds, vgs) - target,
+                               self.vgs[0], self.vgs[-1], xtol=1e-7)
+
+    def operating_point(self, length, finger_width, vds, vsb, vgs=None, gm_id=None, width=None, current=None):
+        """The device at a bias, set by VGS or by gm/ID, scaled to a width or to a current.
+
+        With neither VGS nor gm/ID, the width and the current together set the bias.
+        """
+        if vgs is not None and gm_id is not None:
+            raise GmidError("give vgs or gm_id, not both")
+        if width is not None and current is not None and (vgs is not None or gm_id is not None):
+            raise GmidError("with vgs or gm_id, give a width or a current, not both")
+        if width is None and current is None:
+            raise GmidError("a width or a current is missing")
+        if width is not None:
+            width = _number("width", width)
+        if current is not None:
+            current = _number("current", current)
+
+        if vgs is None and gm_id is None:
+            vgs = self.vgs_for_density(length, finger_width, vds, vsb, current / width)
+        elif gm_id is not None:
+            vgs = self.vgs_for_gm_id(length, finger_width, vds, vsb, gm_id)
+        density = self.current_density(length, finger_width, vds, vsb, vgs)
+        if width is None:
+            width = current / density
+        current = density * width
+        if width < finger_width * (1 - 1e-9):
+            raise GmidError(f"width {width * 1e6:.4g} um is less than one finger of {finger_width * 1e6:g} um")
+
+        index, vds, vsb = self._bias(length, finger_width, vds, vsb)
+        vgs = float(vgs)
+        field = {name: self._value(name, index, vsb, vds, vgs) for name in self.fields}
+        return OperatingPoint(
+            device=self.device, corner=self.corner, length=float(self.lengths[index[0]]),
+            finger_width=float(self.finger_widths[index[1]]), width=width, vgs=vgs, vds=vds, vsb=vsb, id=current,
+            gm=field["gm_id"] * current, gds=math.exp(field["log_gds"]) * width,
+            vdss=field["vdss"], vth=field["vth"], gamma=field["gamma"],
+            **{name: field[name] * width + field[f"{name}_device"] for name in ("cgg", "cgs", "cgd", "cdg")})
+
+
+def _number(name, value, negative=False):
+    if value is None:
+        raise GmidError(f"{name} is missing")
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
+        raise GmidError(f"{name} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise GmidError(f"{name} must be finite, got {value!r}")
+    if value < 0 or not negative and value == 0:
+        raise GmidError(f"{name} must be {'zero or ' if negative else ''}positive, got {value!r}")
+    return float(value)
+
+
+# ----------------------------------------------------------------- building and caching
+
+def _cached(path, digest):
+    if not path.is_file():
+        return None
+    with np.load(path) as stored:
+        if str(stored["definition"]) != digest:
+            return None
+        return {quantity: stored[quantity] for quantity in QUANTITIES + PAIRED}
+
+
+def build_table(device, corner, folder, sweep=SWEEP):
+    """One sweep in its own run folder, read back from the cache while its deck is unchanged.
+
+    Returns the table and whether ngspice ran.
+    """
+    folder = Path(folder)
+    deck = sweep_deck(device, corner, sweep)
+    digest = definition_hash(deck)
+    path = folder / "table.npz"
+    data = _cached(path, digest)
+    if data is not None:
+        return Table(device, corner, data, sweep), False
+
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    ngspice.run(deck, folder, f"gmid_{device}_{corner}.sp")
+    output = folder / "sweep.txt"
+    if not output.is_file():
+        raise GmidError(f"ngspice wrote no sweep output in {folder}")
+    data = parse_sweep(output.read_text(), device, sweep)
+    table = Table(device, corner, data, sweep)
+
+    buffer = io.BytesIO()
+    np.savez(buffer, definition=np.array(digest), **data)
+    outputs = Outputs()
+    outputs.data(path, buffer.getvalue())
+    outputs.commit()
+    output.unlink()
+    return table, True
+
+
+def build_tables(folder, jobs=2, devices=tuple(MODELS), corners=tuple(CORNERS), sweep=SWEEP):
+    """Every device at every corner, at most `jobs` ngspice runs at a time, one thread each."""
+    if isinstance(jobs, bool) or not isinstance(jobs, int) or not 1 <= jobs <= MAX_JOBS:
+        raise GmidError(f"jobs must be a whole number from 1 to {MAX_JOBS}, got {jobs!r}")
+    pairs = [(device, corner) for device in devices for corner in corners]
+    for device, corner in pairs:
+        sweep_deck(device, corner, sweep)
+    folder = Path(folder)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pair: pool.submit(build_table, *pair, folder / f"{pair[0]}_{pair[1]}", sweep) for pair in pairs}
+        done = {pair: future.result() for pair, future in futures.items()}
+    return {pair: table for pair, (table, _) in done.items()}, sorted(pair for pair, (_, ran) in done.items() if ran)

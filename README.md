@@ -5,9 +5,11 @@ project on IHP SG13G2: a 3.1 to 10.6 GHz LNA and the 6-bit bias DAC that sets it
 specification into sizes with closed-form equations, writes netlists from templates, draws the blocks with
 gdstk, extracts them with its own klayout.db code and hands every figure to `signoff`.
 
-The first built part is the set of six LNA spirals (L1, Lg, Ls, L2, L3, L4). Their model, drawing,
-extraction and sign-off are in place. The LNA's transistors and the bias DAC are not built yet, and
-signoff/pending lists every part of the specification that is still open.
+The six LNA spirals (L1, Lg, Ls, L2, L3, L4) are modelled, drawn, extracted and signed off. The
+equations that size the LNA are in place as functions: the ECMA-368 noise budget, gm/ID tables swept
+from the kit's 1.2 V devices, the Miller transform of the feedback into the input network, and shunt and
+series peaking. The LNA's transistors and the bias DAC are not built yet, and signoff/pending lists every
+part of the specification that is still open.
 
 ## 1. Use
 
@@ -15,10 +17,12 @@ On a fresh clone, two commands are needed.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package, reads design/lna.toml, writes the spiral netlists, draws and extracts the spirals and prints the spiral table |
-| `make test` | builds everything from source, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
+| `make` | installs the package, reads design/lna.toml, writes the spiral netlists, draws and extracts the spirals, prints the spiral table and the LNA's noise budget |
+| `make test` | builds everything from source, sweeps the gm/ID tables, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
 `make views` copies freshly rendered netlists and the spiral model over the committed ones after a design change.
+`make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
+sweep deck changes.
 
 ## 2. Tools
 
