@@ -5,62 +5,58 @@ bafle CI budget
 1. Measured run times
 =====================
 
-CI must end within 60 minutes on a 2-core machine. The times below were measured on a fresh clone of main
-with an empty HOME. The 8-core column is one run of ``.ci/run``. The 2-core column is one run of
-``signoff run signoff/lna.toml`` under ``taskset -c 0,1`` on the same built tree, with the install, build
-and pytest steps taken from the 8-core run, since they use one core.
+CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
+fresh clone of main at the commit that added the gm/ID tables, with an empty HOME and the run held to two
+cores by ``taskset -c 0,1``. The Python packages were already in pip's cache. Steps that the run's log
+does not time on their own are marked, and their figure comes from the separate run named in the note.
 
-.. list-table:: Table 1. CI steps, spirals only.
+.. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 40 12 48
 
    * - Step
-     - 8 cores
-     - 2 cores
+     - Time
      - Note
-   * - pip install -e . (packages already cached)
-     - 7 s
-     - 7 s
-     - a machine without the packages also downloads them
-   * - build: netlist, layout, extract of six spirals
-     - 8 s
-     - 8 s
-     - ``make netlist layout extract``
-   * - pytest
-     - 1 s
-     - 1 s
-     - 62 tests
-   * - signoff drc
-     - 7 s
+   * - pip install, netlist, layout, extract
      - 10 s
+     - not timed alone in the CI run; ``make`` on a second fresh clone under ``taskset -c 0,1`` took
+       10.0 s, which also prints the spiral table and the noise budget
+   * - ``bafle tables``
+     - 22 s
+     - ten sweeps (two devices at five corners), two ngspice runs at a time, one thread each
+   * - pytest
+     - 3 s
+     - 199 tests, the gm/ID tests reading the tables that the step above cached
+   * - signoff drc
+     - 9 s
      - six cells, kit KLayout deck
    * - signoff lvs
-     - 5 s
-     - 17 s
+     - 20 s
      - kit KLayout deck, for inductor2
    * - signoff pex
-     - 4 s
-     - 14 s
+     - 10 s
      - Magic's capacitance for the comparison
    * - signoff faults
-     - 10 s
      - 25 s
      - tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less (lvs:ind_lg)
    * - signoff lock, rebuilt, spec
      - 0 s
-     - 0 s
      - no bench exists yet
-   * - whole ``signoff run``
-     - 16 s
-     - 43 s
-     -
+   * - whole ``make test``
+     - 78 s
+     - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 33 s
-     -
-     -
+     - 84 s
+     - wall time of the run
 
-2. Main job
-===========
+2. Main job and tables
+======================
 
-``make`` on a fresh clone printed the spiral table after 7.6 s on the 8-core machine, against the
-30 s asked of it. That run includes the editable install of the package.
+``make`` on a fresh clone printed the spiral table and the noise budget after 10.0 s on two cores, against
+the 30 s asked of the spiral table. That run includes the editable install of the package.
+
+``bafle tables`` on a fresh clone swept all ten tables in 24 s of wall time on two cores, and in 27 s in
+a second run after build/gmid was removed. Each sweep holds 120 devices (five lengths, three finger widths,
+four VSB values, each as one finger and as two) over 49 VGS and 24 VDS points and takes about 4 s in
+ngspice. A run with the tables already cached takes about 1 s, because a table is swept again only when
+its rendered deck changes.
