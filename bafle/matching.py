@@ -7,6 +7,8 @@ import math
 
 import numpy as np
 
+from bafle.values import finite, positive
+
 CG_MIN = 10e-12                 # Lg's cold-end bypass
 GATE_NETWORK = ("cc1", "l1", "lg", "cg", "rb", "rf", "cf", "gain", "cgs1", "ls", "gm")
 
@@ -18,28 +20,11 @@ class MatchingError(ValueError):
 # ----------------------------------------------------------------- checks
 
 def _positive(name, value):
-    if value is None:
-        raise MatchingError(f"{name} is missing")
-    array = np.asarray(value)
-    if array.size == 0 or array.dtype.kind not in "iuf":
-        raise MatchingError(f"{name} must be a number, got {value!r}")
-    array = array.astype(float)
-    if not np.all(np.isfinite(array)):
-        raise MatchingError(f"{name} must be finite, got {value!r}")
-    if np.any(array <= 0):
-        raise MatchingError(f"{name} must be positive, got {value!r}")
-    return array[()]
+    return positive(name, value, MatchingError)
 
 
 def _gain(value):
-    if value is None:
-        raise MatchingError("gain is missing")
-    array = np.asarray(value)
-    if array.size == 0 or array.dtype.kind not in "iufc":
-        raise MatchingError(f"gain must be a number, got {value!r}")
-    array = array.astype(complex)
-    if not np.all(np.isfinite(array)):
-        raise MatchingError(f"gain must be finite, got {value!r}")
+    array = finite("gain", value, MatchingError, complex_allowed=True)
     if np.any(array == 1):
         raise MatchingError("gain must not be 1, because Rf and Cf then carry no current")
     return array[()]

@@ -6,6 +6,8 @@ import math
 
 import numpy as np
 
+from bafle.values import positive
+
 FLAT_QUALITY = 1 / math.sqrt(2)     # series peaking starts above this Q
 
 
@@ -16,17 +18,7 @@ class PeakingError(ValueError):
 # ----------------------------------------------------------------- checks
 
 def _positive(name, value, zero=False):
-    if value is None:
-        raise PeakingError(f"{name} is missing")
-    array = np.asarray(value)
-    if array.size == 0 or array.dtype.kind not in "iuf":
-        raise PeakingError(f"{name} must be a number, got {value!r}")
-    array = array.astype(float)
-    if not np.all(np.isfinite(array)):
-        raise PeakingError(f"{name} must be finite, got {value!r}")
-    if np.any(array < 0) or not zero and np.any(array == 0):
-        raise PeakingError(f"{name} must be {'zero or ' if zero else ''}positive, got {value!r}")
-    return array[()]
+    return positive(name, value, PeakingError, zero)
 
 
 def _laplace(frequency):
