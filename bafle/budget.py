@@ -71,13 +71,3 @@ def system_noise_figure(lna_nf_db, lna_gain_db, system_losses_db=SWITCH_LOSS_DB 
     mixer = ratio(_checked("mixer_nf_db", mixer_nf_db))
     return decibels(losses * (lna + (mixer - 1) / gain))
 
-
-def table(gains_db=(LNA_GAIN_DB, 12.0, 11.0, 10.0)):
-    """(gain, allowed NF or None) rows for the budget printout."""
-    rows = []
-    for gain in gains_db:
-        try:
-            rows.append((gain, lna_noise_figure_allowed(gain)))
-        except BudgetImpossible:
-            rows.append((gain, None))
-    return rows

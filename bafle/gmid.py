@@ -7,6 +7,7 @@ import dataclasses
 import hashlib
 import io
 import math
+import zipfile
 from pathlib import Path
 
 import jinja2
@@ -15,6 +16,7 @@ from scipy import interpolate, optimize
 
 from . import ngspice
 from .files import Outputs
+from .values import positive
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -77,8 +79,25 @@ def sweep_deck(device, corner, sweep=SWEEP):
         devices=devices, quantities=QUANTITIES, capacitances=CAPACITANCES, **text)
 
 
-def definition_hash(deck):
-    return hashlib.sha256(deck.encode()).hexdigest()[:16]
+def kit_model_files():
+    """The kit files that a sweep's numbers depend on: its .spiceinit, the 1.2 V MOS libraries and PSP."""
+    spiceinit = ngspice.kit_spiceinit()
+    folder = spiceinit.parent
+    files = [spiceinit, folder / "models" / "cornerMOSlv.lib", *sorted((folder / "models").glob("sg13g2_moslv_*.lib")),
+             *sorted((folder / "osdi").glob("psp103*.osdi"))]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing or len(files) < 4:
+        raise GmidError(f"the kit's MOS model files are missing: {', '.join(missing) or folder}")
+    return files
+
+
+def definition_hash(deck, model_files=None):
+    """Hash of the rendered deck and the kit's model files, so a change to either sweeps again."""
+    digest = hashlib.sha256(deck.encode())
+    for path in kit_model_files() if model_files is None else model_files:
+        digest.update(Path(path).name.encode())
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()[:16]
 
 
 # ----------------------------------------------------------------- reading a sweep
@@ -221,7 +240,7 @@ class Table:
         return tuple(indices)
 
     def _inside(self, name, value, axis):
-        value = _number(name, value, negative=True)
+        value = _number(name, value, zero=True)
         if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
             raise GmidError(f"{name} {value:g} V is outside the table's {axis[0]:g} to {axis[-1]:g} V")
         return value
@@ -310,31 +329,34 @@ class Table:
             **{name: field[name] * width + field[f"{name}_device"] for name in ("cgg", "cgs", "cgd", "cdg")})
 
 
-def _number(name, value, negative=False):
-    if value is None:
-        raise GmidError(f"{name} is missing")
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
-        raise GmidError(f"{name} must be a number, got {value!r}")
-    if not math.isfinite(value):
-        raise GmidError(f"{name} must be finite, got {value!r}")
-    if value < 0 or not negative and value == 0:
-        raise GmidError(f"{name} must be {'zero or ' if negative else ''}positive, got {value!r}")
-    return float(value)
+def _number(name, value, zero=False):
+    checked = positive(name, value, GmidError, zero)
+    if np.ndim(checked) != 0:
+        raise GmidError(f"{name} must be one number, got {value!r}")
+    return float(checked)
 
 
 # ----------------------------------------------------------------- building and caching
 
 def _cached(path, digest):
+    """The stored sweep, or None when there is none, it is stale or it can't be read.
+
+    A cache file that can't be read is swept again rather than trusted or reported, because it
+    is only a copy of what ngspice gives.
+    """
     if not path.is_file():
         return None
-    with np.load(path) as stored:
-        if str(stored["definition"]) != digest:
-            return None
-        return {quantity: stored[quantity] for quantity in QUANTITIES + PAIRED}
+    try:
+        with np.load(path) as stored:
+            if str(stored["definition"]) != digest:
+                return None
+            return {quantity: stored[quantity] for quantity in QUANTITIES + PAIRED}
+    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
+        return None
 
 
 def build_table(device, corner, folder, sweep=SWEEP):
-    """One sweep in its own run folder, read back from the cache while its deck is unchanged.
+    """One sweep in its own run folder, read back from the cache while its deck and the kit's models are unchanged.
 
     Returns the table and whether ngspice ran.
     """

@@ -107,8 +107,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
 2. Cases from the second review
 ===============================
 
-Two cases were found later by reading the plan. Both concern parts that are not built yet, so each is
-written into the reason of the pending row of the part that must meet it. S1 was checked with
+Two cases were found later by reading the plan. Both concern parts that are not built yet. signoff's lock
+check admits no pending row that is not on the locked list, so each case is written into the reason of the
+pending row of the part that must meet it. S1 was checked with
 benches/ibias_stack.sp (ngspice 45, ss, −40 °C, two stacked sg13_lv_nmos diodes of 50 and 100 µm at
 L = 0.13 µm): the top of the stack sat at 0.90, 0.95 and 1.00 V for 50, 100 and 200 µA, so the case holds.
 S2 was not simulated, because neither block has a current scale yet.

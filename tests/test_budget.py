@@ -24,7 +24,6 @@ def test_allowance_at_10_db_of_gain_is_about_3_4_db():
 def test_more_gain_allows_more_noise():
     low, high = budget.lna_noise_figure_allowed(10.0), budget.lna_noise_figure_allowed(13.0)
     assert high > low
-    assert budget.lna_noise_figure_allowed(13.0) == pytest.approx(high)
 
 
 def test_cascade_round_trip():

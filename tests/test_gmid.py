@@ -185,6 +185,8 @@ def test_gm_id_or_density_beyond_the_table_fails(tables):
     ({"vgs": float("nan"), "width": 1e-6}, "vgs must be finite"),
     ({"vgs": 0.6, "width": 1e-6, "vds": None}, "vds is missing"),
     ({"gm_id": -3.0, "current": 1e-3}, "gm_id must be positive"),
+    ({"vgs": 0.6, "width": [1e-6, 2e-6]}, "width must be one number"),
+    ({"vgs": 0.6, "width": 1e-6, "vsb": -1e-9}, "vsb must be zero or positive"),
 ])
 def test_bad_look_up_input_fails_by_name(tables, arguments, words):
     bias = dict({"length": 0.13e-6, "finger_width": 2e-6, "vds": 0.6, "vsb": 0.0}, **arguments)
@@ -227,6 +229,47 @@ def test_tables_are_cached_and_rebuilt_when_the_sweep_changes(tmp_path):
     tables, ran = gmid.build_tables(tmp_path, jobs=1, devices=("nmos",), corners=("tt_27",), sweep=wider)
     assert ran == [("nmos", "tt_27")]
     assert list(tables["nmos", "tt_27"].vsb) == [0.0, 0.2, 0.6]
+
+
+def test_unreadable_cache_is_swept_again(tmp_path):
+    gmid.build_tables(tmp_path, jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    (tmp_path / "nmos_tt_27" / "table.npz").write_bytes(b"not a table")
+    tables, ran = gmid.build_tables(tmp_path, jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    assert ran == [("nmos", "tt_27")]
+    assert tables["nmos", "tt_27"].operating_point(0.13e-6, 2e-6, 0.6, 0.0, vgs=0.6, width=2e-6).id > 0
+
+
+def test_a_changed_kit_model_is_swept_again(tmp_path, monkeypatch):
+    gmid.build_tables(tmp_path, jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    changed = tmp_path / "sg13g2_moslv_parm.lib"
+    changed.write_text("* a model file that differs from the kit's\n")
+    files = gmid.kit_model_files()
+    monkeypatch.setattr(gmid, "kit_model_files", lambda: files[:-1] + [changed])
+    _, ran = gmid.build_tables(tmp_path, jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    assert ran == [("nmos", "tt_27")]
+
+
+def test_definition_hash_follows_every_model_file(tmp_path):
+    first, second = tmp_path / "a.lib", tmp_path / "b.lib"
+    first.write_text("one")
+    second.write_text("two")
+    digest = gmid.definition_hash("deck", [first, second])
+    assert gmid.definition_hash("deck", [first, second]) == digest
+    assert gmid.definition_hash("deck", [second, first]) != digest
+    assert gmid.definition_hash("deck 2", [first, second]) != digest
+    second.write_text("three")
+    assert gmid.definition_hash("deck", [first, second]) != digest
+
+
+def test_missing_kit_model_files_fail(tmp_path, monkeypatch):
+    folder = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("* empty\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(gmid.GmidError, match="cornerMOSlv.lib"):
+        gmid.kit_model_files()
+    with pytest.raises(gmid.GmidError, match="model files are missing"):
+        gmid.build_tables(tmp_path / "build", jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
 
 
 def small_output(tmp_path):
