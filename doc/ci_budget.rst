@@ -6,10 +6,10 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that gave the matching and peaking modules one shared number check
-(the commit after the one that added the gm/ID tables), with an empty HOME and the run held to two cores by
-``taskset -c 0,1``. The Python packages were already in pip's cache. Steps that the run's log
-does not time on their own are marked, and their figure comes from the separate run named in the note.
+fresh clone of main at the commit that made the gm/ID cache follow the kit's model files (c386366), with
+an empty HOME and the run held to two cores by ``taskset -c 0,1``. The Python packages were already in
+pip's cache. Steps that the run's log does not time on their own are marked, and their figure comes from
+the separate run named in the note.
 An earlier run of the same kind, at the commit that added the gm/ID tables, took 84 s in all (``make test``
 78 s; drc 9 s, lvs 20 s, pex 10 s, faults 25 s), so the signoff steps vary by about half from run to run.
 
@@ -23,40 +23,40 @@ An earlier run of the same kind, at the commit that added the gm/ID tables, took
    * - pip install, netlist, layout, extract
      - 10 s
      - not timed alone in the CI run; ``make`` on a second fresh clone of the same commit under
-       ``taskset -c 0,1`` took 9.7 s, which also prints the spiral table and the noise budget
+       ``taskset -c 0,1`` took 11.3 s, which also prints the spiral table and the noise budget
    * - ``bafle tables``
      - 21 s
      - ten sweeps (two devices at five corners), two ngspice runs at a time, one thread each
    * - pytest
-     - 5 s
-     - 209 tests, the gm/ID tests reading the tables that the step above cached
+     - 6 s
+     - 215 tests, the gm/ID tests reading the tables that the step above cached
    * - signoff drc
      - 15 s
      - six cells, kit KLayout deck
    * - signoff lvs
-     - 24 s
+     - 22 s
      - kit KLayout deck, for inductor2
    * - signoff pex
-     - 16 s
+     - 15 s
      - Magic's capacitance for the comparison
    * - signoff faults
-     - 32 s
+     - 28 s
      - tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less (lvs:ind_lg)
    * - signoff lock, rebuilt, spec
      - 0 s
      - no bench exists yet
    * - whole ``make test``
-     - 94 s
+     - 88 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 100 s
+     - 95 s
      - wall time of the run
 
 2. Main job and tables
 ======================
 
-``make`` on a fresh clone printed the spiral table and the noise budget after 9.7 s on two cores (10.0 s at
-the commit that added the gm/ID tables), against the 30 s asked of the spiral table. That run includes the editable install of the package.
+``make`` on a fresh clone of c386366 printed the spiral table and the noise budget after 11.3 s on two cores
+(10.0 s at the commit that added the gm/ID tables), against the 30 s asked of the spiral table. That run includes the editable install of the package.
 
 ``bafle tables`` on a fresh clone swept all ten tables in 24 s of wall time on two cores, and in 27 s in
 a second run after build/gmid was removed. Each sweep holds 120 devices (five lengths, three finger widths,
