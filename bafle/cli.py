@@ -11,10 +11,12 @@ from pathlib import Path
 
 import jinja2
 
+from . import bias as biases
 from . import budget as budgets
 from . import design as designs
 from . import extract as extraction
 from . import gmid
+from . import headroom as headrooms
 from . import netlist as netlists
 from . import ngspice
 from . import spiral as spirals
@@ -23,7 +25,7 @@ from .layout import spiral as spiral_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
-            budgets.BudgetError, gmid.GmidError)
+            budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError)
 
 
 def _shown(path):
@@ -51,6 +53,9 @@ def do_netlist(arguments):
     for name, spiral in table.items():
         outputs.text(Path(arguments.netlists) / f"{designs.cell_name(name)}.spice",
                      netlists.spiral_netlist(name, spiral, _shown(arguments.design)))
+    sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
+    outputs.text(Path(arguments.netlists) / "lna.spice", netlists.lna_netlist(sizes, _shown(arguments.design)))
+    outputs.text(Path(arguments.benches) / "lna_dc.sp", netlists.lna_dc_bench(sizes, _shown(arguments.design)))
     stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
     outputs.text(Path(arguments.models) / "inductor2.lib", netlists.inductor_model(stack, stack_name))
     for path in outputs.commit():
@@ -179,15 +184,96 @@ def _whole(name, text):
         raise gmid.GmidError(f"{name} must be a whole number, got {text!r}") from None
 
 
+# ----------------------------------------------------------------- sizing and headroom
+
+def _sized(arguments):
+    """The sizing choices, the tables and the sized design."""
+    source = _shown(arguments.sizing)
+    data = designs.load(arguments.sizing)
+    choices = biases.read_choices(data, source)
+    table = designs.spiral_table(data, source=source)
+    stack = _stack(arguments)
+    tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
+    sized = biases.size(choices, tables, spirals.dc_resistance(table["l2"], stack),
+                        spirals.dc_resistance(table["l4"], stack))
+    return choices, table, tables, sized
+
+
+def format_point(point):
+    header = f"{'device':<8}{'ID uA':>10}{'VGS V':>8}{'VDS V':>8}{'VSB V':>8}{'VDSsat V':>10}{'gm/ID':>8}"
+    lines = [header, "-" * len(header)]
+    for name, item in point.devices.items():
+        lines.append(f"{name.upper():<8}{item.current * 1e6:>10.1f}{item.vgs:>8.3f}{item.vds:>8.3f}{item.vsb:>8.3f}"
+                     f"{item.vdsat:>10.3f}{item.gm_id:>8.1f}")
+    return "\n".join(lines)
+
+
+def format_study(rows, form):
+    lines = []
+    titles = ("three-high stack, least VD1 and VDS2", "two branches at ibias_nom",
+              "two branches at the full-scale current, no margin")
+    for corner, groups in rows.items():
+        for title, conditions in zip(titles, groups):
+            lines.append(f"{corner}: {title}")
+            for condition in conditions:
+                state = "ok" if condition.holds else "FAILS"
+                lines.append(f"  {condition.name:<44}{condition.slack_mv:>8.1f} mV  {state:<6}{condition.formula}")
+    stack_misses = [(corner, condition) for corner in biases.DECIDING for condition in rows[corner][0]
+                    if not condition.holds]
+    lines.append("")
+    if stack_misses:
+        corner, worst = min(stack_misses, key=lambda item: item[1].slack)
+        lines.append(f"verdict: two branches, because the three-high stack fails {len(stack_misses)} conditions "
+                     f"at the slow corners, the worst {worst.name} at {corner} by {-worst.slack_mv:.0f} mV")
+    else:
+        lines.append("verdict: the three-high stack holds at both slow corners")
+    if form != headrooms.TWO_BRANCH:
+        lines.append("the template draws only the two-branch form, so the stack design cannot be written")
+    return "\n".join(lines)
+
+
+def do_headroom(arguments):
+    choices, _, tables, sized = _sized(arguments)
+    rows, form = biases.study(sized, tables)
+    point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
+    print(f"operating point at tt, 27 C, {choices.vdd:g} V and ibias {sized.ibias_nom * 1e6:.1f} uA, "
+          f"from the gm/ID tables")
+    print(format_point(point))
+    print(f"IDD {point.idd * 1e3:.2f} mA, mirror ratio {sized.mirror_ratio}, nominal code {choices.code}, "
+          f"full-scale ibias {sized.ibias_full_scale * 1e6:.1f} uA")
+    print()
+    print(format_study(rows, form))
+
+
+def do_size(arguments):
+    choices, table, tables, sized = _sized(arguments)
+    rows, form = biases.study(sized, tables)
+    if form != headrooms.TWO_BRANCH:
+        raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
+    idd = biases.supply_current(sized)
+    biases.check_code(biases.nominal_code(sized.ibias_nom, sized.ibias_full_scale), idd)
+    point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
+    text = netlists.lna_design(sized, choices, table, _shown(arguments.sizing), form,
+                               {name: item.gm_id for name, item in point.devices.items()})
+    outputs = Outputs()
+    outputs.text(Path(arguments.design), text)
+    for path in outputs.commit():
+        print(f"wrote {path}")
+    print(f"form {form}, ibias_nom {sized.ibias_nom * 1e6:.1f} uA, full scale {sized.ibias_full_scale * 1e6:.1f} uA, "
+          f"code {choices.code}, IDD {idd * 1e3:.2f} mA predicted")
+
+
 # ----------------------------------------------------------------- entry
 
 def parser():
     top = argparse.ArgumentParser(prog="bafle", description="Sizing, drawing and extraction of the bafle blocks.")
     top.add_argument("--design", default=str(ROOT / "design" / "lna.toml"))
+    top.add_argument("--sizing", default=str(ROOT / "design" / "lna_sizing.toml"))
     top.add_argument("--stack", default=None, help="ITF stack file (default: the kit's sg13g2_typ.itf)")
     top.add_argument("--build", default=str(ROOT / "build"))
     top.add_argument("--netlists", default=str(ROOT / "netlist"))
     top.add_argument("--models", default=str(ROOT / "models"))
+    top.add_argument("--benches", default=str(ROOT / "benches"))
     top.add_argument("--gds", default=None)
     top.add_argument("--pex", default=None)
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -195,6 +281,10 @@ def parser():
                                  ("layout", do_layout, "draw the spiral cells"),
                                  ("extract", do_extract, "extract the drawn spirals"),
                                  ("report", do_report, "print the spiral table")):
+        verb = verbs.add_parser(name, help=text)
+        verb.set_defaults(function=function)
+    for name, function, text in (("size", do_size, "size the LNA's devices and write design/lna.toml"),
+                                 ("headroom", do_headroom, "print the headroom study and its verdict")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
     verb = verbs.add_parser("budget", help="print the LNA noise figure that the ECMA-368 budget allows")

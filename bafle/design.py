@@ -59,3 +59,57 @@ def spiral_table(design, source="design"):
 
 def cell_name(name):
     return f"ind_{name}"
+
+
+# ----------------------------------------------------------------- LNA sizes
+
+TOP_KEYS = {"form": str, "ibias_nom_ua": float, "ibias_full_scale_ua": float, "nominal_code": int,
+            "mirror_ratio": int, "idd_nom_ma": float}
+PART_KEYS = {
+    "device": {"kind": str, "l_um": float, "finger_um": float, "fingers": int, "id_ua": float, "gm_id": float},
+    "resistor": {"ohm": float, "w_um": float, "l_um": float},
+    "capacitor": {"pf": float, "w_um": float, "l_um": float},
+}
+KINDS = ("nmos", "pmos")
+
+
+def _typed(where, value, kind):
+    if kind is str:
+        if not isinstance(value, str):
+            raise DesignError(f"{where} must be a string, got {value!r}")
+        return value
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"{where} must be a number, got {value!r}")
+    if kind is int and not float(value).is_integer():
+        raise DesignError(f"{where} must be a whole number, got {value!r}")
+    if not value >= 0 or value == float("inf"):
+        raise DesignError(f"{where} must be zero or positive and finite, got {value!r}")
+    return kind(value)
+
+
+def lna_sizes(design, source="design"):
+    """Top-level values and the device, resistor and capacitor tables that `bafle size` writes."""
+    result = {}
+    for key, kind in TOP_KEYS.items():
+        if key not in design:
+            raise DesignError(f"{source}: has no key {key}")
+        result[key] = _typed(f"{source}: {key}", design[key], kind)
+    for part, keys in PART_KEYS.items():
+        table = design.get(part)
+        if not isinstance(table, dict) or not table:
+            raise DesignError(f"{source}: missing table [{part}]")
+        result[part] = {}
+        for name, entry in table.items():
+            where = f"{source}: {part}.{name}"
+            if not isinstance(entry, dict):
+                raise DesignError(f"{where} is not a table")
+            unknown = sorted(set(entry) - set(keys))
+            if unknown:
+                raise DesignError(f"{where} has unknown key {unknown[0]}")
+            missing = [key for key in keys if key not in entry]
+            if missing:
+                raise DesignError(f"{where} has no key {missing[0]}")
+            result[part][name] = {key: _typed(f"{where}.{key}", entry[key], kind) for key, kind in keys.items()}
+            if part == "device" and result[part][name]["kind"] not in KINDS:
+                raise DesignError(f"{where}.kind must be nmos or pmos, got {entry['kind']!r}")
+    return result

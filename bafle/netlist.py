@@ -6,7 +6,9 @@ from pathlib import Path
 
 import jinja2
 
+from . import bias
 from . import design as designs
+from . import passives
 from . import spiral as spirals
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,3 +44,89 @@ def inductor_model(stack, stack_name):
     text = {key: f"{value:.6e}" for key, value in values.items()}
     return _environment().get_template("inductor2.lib.j2").render(
         stack=stack_name, f1_ghz=f"{f1 / 1e9:g}", f2_ghz=f"{f2 / 1e9:g}", **text)
+
+
+# ----------------------------------------------------------------- LNA
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def lna_design(design, choices, spiral_table, source, form, gm_ids):
+    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID at tt."""
+
+    spirals_out = [{"name": name, "w": _number(item.width * 1e6), "s": _number(item.space * 1e6),
+                    "d": _number(item.diameter * 1e6), "nr_r": item.turns} for name, item in spiral_table.items()]
+    devices = []
+    for name, device in design.devices.items():
+        devices.append({"name": name, "kind": device.kind, "l_um": _number(device.length * 1e6),
+                        "finger_um": _number(device.finger_width * 1e6), "fingers": device.fingers,
+                        "id_ua": _number(design.currents[name] * 1e6),
+                        "gm_id": _number(gm_ids.get(name, 0.0))})
+    values = dict(choices.elements)
+    values.update(design.resistors)
+    resistors, capacitors = [], []
+    for name in bias.ELEMENTS_R + bias.SET_RESISTORS:
+        width = choices.resistor_widths[name]
+        resistors.append({"name": name, "ohm": _number(values[name]), "w_um": _number(width * 1e6),
+                          "l_um": _number(passives.rppd_length(values[name], width) * 1e6)})
+    for name in bias.ELEMENTS_C:
+        side = _number(passives.cmim_side(values[name]) * 1e6)
+        capacitors.append({"name": name, "pf": _number(values[name] * 1e12), "w_um": side, "l_um": side})
+    return _environment().get_template("lna.toml.j2").render(
+        source=source, vdd=_number(choices.vdd), form=form, ibias_nom_ua=_number(design.ibias_nom * 1e6),
+        ibias_full_scale_ua=_number(design.ibias_full_scale * 1e6), code=choices.code,
+        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(bias.supply_current(design) * 1e3),
+        spirals=spirals_out, devices=devices, resistors=resistors, capacitors=capacitors)
+
+
+def lna_netlist(sizes, source):
+    """netlist/lna.spice from the checked tables of design/lna.toml."""
+    devices = {name: {"w": _number(item["finger_um"] * item["fingers"]), "l": _number(item["l_um"]),
+                      "ng": item["fingers"]} for name, item in sizes["device"].items()}
+    resistors = {name: {"w": _number(item["w_um"]), "l": _number(item["l_um"])}
+                 for name, item in sizes["resistor"].items()}
+    capacitors = {name: {"w": _number(item["w_um"]), "l": _number(item["l_um"])}
+                  for name, item in sizes["capacitor"].items()}
+    return _environment().get_template("lna.spice.j2").render(source=source, d=devices, r=resistors, c=capacitors)
+
+
+# Stacked and bias devices whose VDS the dc bench holds above VDSsat: name, instance path,
+# drain net and source net as the bench sees them. M4 is left out, because it works in
+# triode at zero VDS by design.
+DC_DEVICES = (
+    ("m1", "xdut.xm1", "xdut.d1", "xdut.s1"),
+    ("m1c", "xdut.xm1c", "xdut.o1", "xdut.d1"),
+    ("m2", "xdut.xm2", "xdut.d2", "0"),
+    ("m3", "xdut.xm3", "xdut.o2", "xdut.d2"),
+    ("mb", "xdut.xbias.xmb", "xdut.xbias.nb", "0"),
+    ("mbc", "xdut.xbias.xmbc", "ibias", "xdut.xbias.nb"),
+    ("mn", "xdut.xbias.xmn", "xdut.xbias.dn", "0"),
+    ("mnc", "xdut.xbias.xmnc", "xdut.xbias.vp", "xdut.xbias.dn"),
+    ("mr", "xdut.xbias.xmr", "xdut.xbias.dr", "0"),
+    ("mrc", "xdut.xbias.xmrc", "xdut.vr", "xdut.xbias.dr"),
+    ("mk", "xdut.xbias.xmk", "xdut.vc", "xdut.xbias.sk"),
+    ("mg3", "xdut.xbias.xmg3", "xdut.vg3", "xdut.xbias.s3"),
+    ("mg4", "xdut.xbias.xmg4", "xdut.vg4", "0"),
+    ("mp1", "xdut.xbias.xmp1", "vdd", "xdut.xbias.vp"),
+    ("mp2", "xdut.xbias.xmp2", "vdd", "xdut.vr"),
+    ("mp3", "xdut.xbias.xmp3", "vdd", "xdut.vc"),
+    ("mp4", "xdut.xbias.xmp4", "vdd", "xdut.vg3"),
+    ("mp5", "xdut.xbias.xmp5", "vdd", "xdut.vg4"),
+)
+
+
+def _voltage(net):
+    return "0" if net == "0" else f"v({net})"
+
+
+def lna_dc_bench(sizes, source):
+    """benches/lna_dc.sp; a PMOS is listed with its source as the first net, so VDS reads as a magnitude."""
+    devices = []
+    for name, path, first, second in DC_DEVICES:
+        kind = sizes["device"][name]["kind"]
+        model = f"n.{path}.nsg13_lv_{kind}"
+        devices.append({"name": name, "model": model, "vds": f"{_voltage(first)} - {_voltage(second)}"})
+    return _environment().get_template("lna_dc.sp.j2").render(
+        source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u",
+        ibias_full_scale=f"{sizes['ibias_full_scale_ua']:.6g}u", devices=devices)

@@ -1,0 +1,482 @@
+# =============================================================================
+# bias.py   LNA bias network: sizing and operating point
+# =============================================================================
+
+import dataclasses
+import math
+
+from bafle import headroom
+from bafle.values import positive
+
+# Devices of the two-branch form. The internal mirror MN/MNC copies ibias into the PMOS
+# diode MP1, whose outputs feed the diodes that set every other bias voltage.
+NMOS_DEVICES = ("m1", "m1c", "m2", "m3", "mb", "mbc", "mn", "mnc", "mr", "mrc", "mk", "mg3", "mg4")
+PMOS_DEVICES = ("m4", "mp1", "mp2", "mp3", "mp4", "mp5")
+FEEDS = {"mp2": "mr", "mp3": "mk", "mp4": "mg3", "mp5": "mg4"}
+CHOSEN = ("m1", "m1c", "m2", "m3", "mnc", "mp1")
+COUNTED = ("mg4", "m4")                  # sized by their finger count
+RESISTOR_CORNERS = {"typ": 1.0, "wcs": 286.0 / 260.0, "bcs": 234.0 / 260.0}   # rppd sheet against typ
+TABLE_CORNERS = {"tt": "tt_27", "ss": "ss_m40", "ff": "ff_m40"}
+
+# Corners of the headroom study: name, gm/ID table, VDD, rppd corner. Only the slow ones decide.
+STUDY = (("slow_cold", "ss_m40", 1.08, "wcs"), ("slow_hot", "ss_85", 1.08, "wcs"), ("tt", "tt_27", 1.2, "typ"))
+DECIDING = ("slow_cold", "slow_hot")
+DAC_BITS = 6
+FULL_CODE = 2 ** DAC_BITS - 1
+IDD_LIMIT = 12e-3
+CODE_MAX = 56
+SOLVER_STEPS = 60
+
+
+class BiasError(ValueError):
+    pass
+
+
+def _positive(name, value):
+    checked = positive(name, value, BiasError)
+    return float(checked)
+
+
+def _whole(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise BiasError(f"{name} must be a whole number of at least {least}, got {value!r}")
+    return value
+
+
+# ----------------------------------------------------------------- devices
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str           # nmos or pmos
+    length: float
+    finger_width: float
+    fingers: int
+
+    @property
+    def width(self):
+        return self.fingers * self.finger_width
+
+
+def fingers_for(width, finger_width, multiple=1):
+    """Whole fingers nearest a width, rounded to a multiple so that mirror ratios stay whole."""
+    count = _positive("width", width) / _positive("finger width", finger_width) / _whole("multiple", multiple)
+    return max(1, round(count)) * multiple
+
+
+# ----------------------------------------------------------------- DAC interface
+
+def nominal_code(ibias_nom, ibias_full_scale):
+    """The DAC code that gives ibias_nom when code 63 gives ibias_full_scale."""
+    return FULL_CODE * _positive("ibias_nom", ibias_nom) / _positive("ibias_full_scale", ibias_full_scale)
+
+
+def code_bounds(idd_nom):
+    """The least and greatest nominal code: no code may drive IDD past its row, and the trim reaches up."""
+    return FULL_CODE * _positive("idd_nom", idd_nom) / IDD_LIMIT, float(CODE_MAX)
+
+
+def check_code(code, idd_nom):
+    low, high = code_bounds(idd_nom)
+    if not low <= code <= high:
+        raise BiasError(f"nominal code {code:.2f} lies outside {low:.2f} to {high:.0f} "
+                        f"for an IDD of {idd_nom * 1e3:.2f} mA")
+    return code
+
+
+# ----------------------------------------------------------------- table look-ups
+
+def _look(tables, device, corner):
+    key = (device.kind, corner)
+    if key not in tables:
+        raise BiasError(f"no {device.kind} table at {corner}")
+    return tables[key]
+
+
+def gate_voltage(tables, device, corner, current, vds, vsb=0.0):
+    table = _look(tables, device, corner)
+    return table.vgs_for_density(device.length, device.finger_width, vds, vsb, current / device.width)
+
+
+def saturation_voltage(tables, device, corner, current, vds, vsb=0.0):
+    table = _look(tables, device, corner)
+    vgs = table.vgs_for_density(device.length, device.finger_width, vds, vsb, current / device.width)
+    point = table.operating_point(device.length, device.finger_width, vds, vsb, vgs=vgs, width=device.width)
+    return point.vdss
+
+
+def diode_voltage(tables, device, corner, current):
+    """VGS of a diode-connected device, where VDS equals VGS."""
+    voltage = 0.6
+    for _ in range(SOLVER_STEPS):
+        updated = gate_voltage(tables, device, corner, current, voltage)
+        if abs(updated - voltage) < 1e-7:
+            return updated
+        voltage = updated
+    raise BiasError(f"the diode {device.name} did not settle at {corner}")
+
+
+def source_voltage(tables, device, corner, current, gate, drain):
+    """Source of a device whose gate and drain are held, with body effect: gate - VGS(VSB = source)."""
+    source = 0.2
+    for _ in range(SOLVER_STEPS):
+        vds = drain - source
+        updated = gate - gate_voltage(tables, device, corner, current, vds, source)
+        updated = 0.5 * (source + updated)
+        if abs(updated - source) < 1e-7:
+            return updated
+        source = updated
+    raise BiasError(f"the source of {device.name} did not settle at {corner}")
+
+
+# ----------------------------------------------------------------- choices
+
+@dataclasses.dataclass(frozen=True)
+class Choices:
+    vdd: float
+    tone_dbm: float
+    stage_gain_db: float
+    output_gain_db: float
+    margin_floor: float
+    first_current: float
+    second_current: float
+    mirror_ratio: int
+    code: int
+    first_drain: float      # VD1 at tt, set by MK on RK
+    second_drain: float     # VDS2 at tt, set by MG3 on RG3
+    branches: dict          # PMOS output: share of MP1's current
+    devices: dict           # name: (kind, length, finger width, gm/ID or fingers)
+    elements: dict          # name: value in ohm or farad
+    resistor_widths: dict   # name: rppd body width
+    sizing_vds: float = 0.3
+
+
+ELEMENTS_R = ("rb", "rf", "rg2", "r1")
+SET_RESISTORS = ("rk", "rg3")        # set by the sizing from VD1 and VDS2
+ELEMENTS_C = ("cc1", "cg", "cf", "cb", "cc2", "cg2", "cc3", "cdec", "ck", "cg3", "cg4", "c4")
+
+
+def _section(data, name, source):
+    table = data.get(name)
+    if not isinstance(table, dict):
+        raise BiasError(f"{source}: missing table [{name}]")
+    return table
+
+
+def _value(table, key, where):
+    if key not in table:
+        raise BiasError(f"{where} has no key {key}")
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise BiasError(f"{where}.{key} must be a number, got {value!r}")
+    return value
+
+
+def read_choices(data, source="sizing"):
+    """Choices of design/lna_sizing.toml, every value checked."""
+    supply, drive = _section(data, "supply", source), _section(data, "drive", source)
+    currents, branch = _section(data, "bias", source), _section(data, "branch", source)
+    devices, elements = _section(data, "device", source), _section(data, "element", source)
+    widths = _section(data, "resistor_width", source)
+
+    chosen = {}
+    for name in CHOSEN + COUNTED:
+        entry = devices.get(name)
+        if not isinstance(entry, dict):
+            raise BiasError(f"{source}: missing table [device.{name}]")
+        where = f"{source}: device.{name}"
+        length = _positive(f"{where}.l_um", _value(entry, "l_um", where)) * 1e-6
+        finger = _positive(f"{where}.finger_um", _value(entry, "finger_um", where)) * 1e-6
+        if name in COUNTED:
+            size = _whole(f"{where}.fingers", _value(entry, "fingers", where))
+        else:
+            size = _positive(f"{where}.gm_id", _value(entry, "gm_id", where))
+        chosen[name] = ("pmos" if name in PMOS_DEVICES else "nmos", length, finger, size)
+
+    values = {}
+    for name in ELEMENTS_R + ELEMENTS_C:
+        values[name] = _positive(f"{source}: element.{name}", _value(elements, name, f"{source}: element"))
+    shares = {name: _positive(f"{source}: branch.{name}", _value(branch, name, f"{source}: branch"))
+              for name in FEEDS}
+
+    return Choices(
+        vdd=_positive("supply.vdd", _value(supply, "vdd", f"{source}: supply")),
+        tone_dbm=_value(drive, "tone_dbm", f"{source}: drive"),
+        stage_gain_db=_value(drive, "stage_gain_db", f"{source}: drive"),
+        output_gain_db=_value(drive, "output_gain_db", f"{source}: drive"),
+        margin_floor=_positive("drive.margin_floor", _value(drive, "margin_floor", f"{source}: drive")),
+        first_current=_positive("bias.first_current", _value(currents, "first_current", f"{source}: bias")),
+        second_current=_positive("bias.second_current", _value(currents, "second_current", f"{source}: bias")),
+        mirror_ratio=_whole("bias.mirror_ratio", _value(currents, "mirror_ratio", f"{source}: bias")),
+        code=_whole("bias.nominal_code", _value(currents, "nominal_code", f"{source}: bias")),
+        first_drain=_positive("bias.first_drain", _value(currents, "first_drain", f"{source}: bias")),
+        second_drain=_positive("bias.second_drain", _value(currents, "second_drain", f"{source}: bias")),
+        branches=shares, devices=chosen, elements=values,
+        resistor_widths={name: _positive(f"resistor_width.{name}", _value(widths, name, f"{source}: resistor_width"))
+                         * 1e-6 for name in ELEMENTS_R + SET_RESISTORS})
+
+
+# ----------------------------------------------------------------- sizing
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    choices: Choices
+    devices: dict           # name: Device
+    ibias_nom: float
+    ibias_full_scale: float
+    currents: dict          # name: nominal drain current
+    first_drop: float       # L2's DC resistance
+    load_resistance: float  # R1 and L4's DC resistance
+    resistors: dict         # rk and rg3, which set VD1 and VDS2
+
+    @property
+    def mirror_ratio(self):
+        return self.choices.mirror_ratio
+
+
+def _ratio(name, value):
+    whole = round(value)
+    if whole < 1 or abs(value - whole) > 1e-6 * value:
+        raise BiasError(f"{name} {value:.6g} is not a whole number")
+    return whole
+
+
+def size(choices, tables, l2_resistance, l4_resistance):
+    """Widths of every device from the choices and the tables at tt, with whole mirror ratios."""
+    corner = TABLE_CORNERS["tt"]
+    n = choices.mirror_ratio
+    ibias = choices.first_current / n
+    shares = {name: choices.branches[name] for name in FEEDS}
+    if max(shares.values()) > 64:
+        raise BiasError("a PMOS output carries more than 64 times MP1's current")
+    second_ratio = _ratio("I(M2) / I(MR)", choices.second_current / (ibias * shares["mp2"]))
+
+    def fingers(name, current, multiple=1):
+        kind, length, finger, gm_id = choices.devices[name]
+        table = _look(tables, Device(name, kind, length, finger, 1), corner)
+        density = table.operating_point(length, finger, choices.sizing_vds, 0.0, gm_id=gm_id, width=finger).id / finger
+        return Device(name, kind, length, finger, fingers_for(current / density, finger, multiple))
+
+    devices = {}
+    devices["m1"] = fingers("m1", choices.first_current, n)
+    devices["m1c"] = fingers("m1c", choices.first_current, n)
+    devices["m2"] = fingers("m2", choices.second_current, second_ratio)
+    devices["m3"] = fingers("m3", choices.second_current, second_ratio)
+    unit = 1 / min(shares.values())
+    devices["mp1"] = fingers("mp1", ibias, _ratio("MP1's least share", unit) if unit >= 1 else 1)
+    for name in COUNTED:
+        kind, length, finger, count = choices.devices[name]
+        devices[name] = Device(name, kind, length, finger, count)
+    devices["mnc"] = fingers("mnc", ibias)
+
+    def copy(name, of, divide=1, times=1):
+        source = devices[of]
+        return Device(name, source.kind, source.length, source.finger_width,
+                      _ratio(f"fingers of {name}", source.fingers * times / divide))
+
+    devices["mb"] = copy("mb", "m1", n)
+    devices["mbc"] = copy("mbc", "m1c", n)
+    devices["mn"] = copy("mn", "mb")
+    devices["mr"] = copy("mr", "m2", second_ratio)
+    devices["mrc"] = copy("mrc", "m3", second_ratio)
+    devices["mk"] = copy("mk", "m1c", n / shares["mp3"])
+    devices["mg3"] = copy("mg3", "m3", choices.second_current / (ibias * shares["mp4"]))
+    for name in FEEDS:
+        devices[name] = copy(name, "mp1", times=shares[name])
+
+    currents = {"m1": choices.first_current, "m1c": choices.first_current, "mb": ibias, "mbc": ibias,
+                "mn": ibias, "mnc": ibias, "mp1": ibias, "m2": choices.second_current,
+                "m3": choices.second_current, "m4": 0.0}
+    for feed, fed in FEEDS.items():
+        currents[feed] = currents[fed] = ibias * shares[feed]
+    currents["mrc"] = currents["mr"]
+    resistors = {"rk": choices.first_drain / currents["mk"], "rg3": choices.second_drain / currents["mg3"]}
+    return Design(choices=choices, devices={name: devices[name] for name in NMOS_DEVICES + PMOS_DEVICES},
+                  ibias_nom=ibias, ibias_full_scale=ibias * FULL_CODE / choices.code, currents=currents,
+                  first_drop=l2_resistance, load_resistance=choices.elements["r1"] + l4_resistance,
+                  resistors=resistors)
+
+
+def supply_current(design, ibias=None):
+    """IDD of the nominal design: every drain current that the vdd pin carries."""
+    scale = 1.0 if ibias is None else _positive("ibias", ibias) / design.ibias_nom
+    carried = ("m1", "m3", "mp1", "mp2", "mp3", "mp4", "mp5")
+    return scale * sum(design.currents[name] for name in carried)
+
+
+# ----------------------------------------------------------------- operating point
+
+@dataclasses.dataclass(frozen=True)
+class DevicePoint:
+    current: float
+    vgs: float
+    vds: float
+    vsb: float
+    vdsat: float
+    gm_id: float
+
+
+@dataclasses.dataclass(frozen=True)
+class OperatingPoint:
+    corner: str
+    vdd: float
+    ibias: float
+    nodes: dict             # node name: voltage
+    devices: dict           # device name: DevicePoint
+
+    @property
+    def idd(self):
+        carried = ("m1", "m3", "mp1", "mp2", "mp3", "mp4", "mp5")
+        return sum(self.devices[name].current for name in carried)
+
+
+def _point(tables, device, corner, current, vds, vsb=0.0):
+    table = _look(tables, device, corner)
+    vgs = table.vgs_for_density(device.length, device.finger_width, vds, vsb, current / device.width)
+    point = table.operating_point(device.length, device.finger_width, vds, vsb, vgs=vgs, width=device.width)
+    return DevicePoint(current=current, vgs=vgs, vds=vds, vsb=vsb, vdsat=point.vdss, gm_id=point.gm_id)
+
+
+def replica_gate(tables, device, corner, current, resistance):
+    """Gate of a diode-connected replica whose source sits on a resistor: I R + VGS(VSB = I R)."""
+    source = current * resistance
+    voltage = 0.6
+    for _ in range(SOLVER_STEPS):
+        updated = gate_voltage(tables, device, corner, current, voltage, source)
+        if abs(updated - voltage) < 1e-7:
+            return source + updated
+        voltage = updated
+    raise BiasError(f"the replica {device.name} did not settle at {corner}")
+
+
+def operating_point(design, tables, corner, vdd, ibias=None, resistance_scale=1.0):
+    """Node voltages and device points of the two-branch form, with ideal mirror ratios.
+
+    Every current follows ibias through the mirrors, and every voltage is solved from the
+    tables: the diodes first, then each cascode's source from its gate and drain.
+    """
+    vdd = _positive("vdd", vdd)
+    ibias = design.ibias_nom if ibias is None else _positive("ibias", ibias)
+    scale = ibias / design.ibias_nom
+    current = {name: value * scale for name, value in design.currents.items()}
+    d = design.devices
+
+    resistance = {name: value * _positive("resistance_scale", resistance_scale)
+                  for name, value in design.resistors.items()}
+
+    nodes = {"vdd": vdd, "ibias": 0.0}
+    nodes["sk"] = current["mk"] * resistance["rk"]
+    nodes["vc"] = replica_gate(tables, d["mk"], corner, current["mk"], resistance["rk"])
+    nodes["s3"] = current["mg3"] * resistance["rg3"]
+    nodes["vg3"] = replica_gate(tables, d["mg3"], corner, current["mg3"], resistance["rg3"])
+    nodes["vg4"] = diode_voltage(tables, d["mg4"], corner, current["mg4"])
+    nodes["vp"] = vdd - diode_voltage(tables, d["mp1"], corner, current["mp1"])
+
+    nodes["o1"] = vdd - current["m1"] * design.first_drop
+    nodes["d1"] = source_voltage(tables, d["m1c"], corner, current["m1c"], nodes["vc"], nodes["o1"])
+    nodes["ibias"] = gate_voltage(tables, d["mb"], corner, current["mb"], nodes["d1"])
+    nodes["dn"] = source_voltage(tables, d["mnc"], corner, current["mnc"], nodes["ibias"], nodes["vp"])
+
+    r1 = design.choices.elements["r1"]
+    nodes["o2"] = vdd - current["m3"] * (design.load_resistance + r1 * (resistance_scale - 1))
+    nodes["d2"] = source_voltage(tables, d["m3"], corner, current["m3"], nodes["vg3"], nodes["o2"])
+    nodes["vr"] = gate_voltage(tables, d["m2"], corner, current["m2"], nodes["d2"])
+    nodes["dr"] = source_voltage(tables, d["mrc"], corner, current["mrc"], nodes["vg3"], nodes["vr"])
+
+    bias = {"m1": (nodes["d1"], 0.0), "m1c": (nodes["o1"] - nodes["d1"], nodes["d1"]),
+            "mb": (nodes["d1"], 0.0), "mbc": (nodes["ibias"] - nodes["d1"], nodes["d1"]),
+            "mn": (nodes["dn"], 0.0), "mnc": (nodes["vp"] - nodes["dn"], nodes["dn"]),
+            "m2": (nodes["d2"], 0.0), "m3": (nodes["o2"] - nodes["d2"], nodes["d2"]),
+            "mr": (nodes["dr"], 0.0), "mrc": (nodes["vr"] - nodes["dr"], nodes["dr"]),
+            "mk": (nodes["vc"] - nodes["sk"], nodes["sk"]), "mg3": (nodes["vg3"] - nodes["s3"], nodes["s3"]),
+            "mg4": (nodes["vg4"], 0.0),
+            "mp1": (vdd - nodes["vp"], 0.0), "mp2": (vdd - nodes["vr"], 0.0), "mp3": (vdd - nodes["vc"], 0.0),
+            "mp4": (vdd - nodes["vg3"], 0.0), "mp5": (vdd - nodes["vg4"], 0.0)}
+    points = {name: _point(tables, d[name], corner, current[name], vds, vsb) for name, (vds, vsb) in bias.items()}
+    return OperatingPoint(corner=corner, vdd=vdd, ibias=ibias, nodes=nodes, devices=points)
+
+
+# ----------------------------------------------------------------- headroom study
+
+def margins(choices):
+    """Margin of each stacked device from the swing at its drain; the bias devices take the floor."""
+    floor = choices.margin_floor
+    first = headroom.margin(floor, headroom.input_peak(choices.tone_dbm))
+    stage = headroom.margin(floor, headroom.swing(choices.tone_dbm, choices.stage_gain_db))
+    output = headroom.margin(floor, headroom.swing(choices.tone_dbm, choices.output_gain_db))
+    return {"m1": first, "m1c": stage, "m2": stage, "m3": output, "bias": floor}
+
+
+def two_branch_point(design, point, with_margins=True):
+    """The two-branch conditions' inputs at one operating point.
+
+    Without margins the conditions read as the dc bench's headroom figures do, which is how the
+    full-scale current is judged.
+    """
+    margin = margins(design.choices)
+    if not with_margins:
+        margin = {name: 0.0 for name in margin}
+    devices = {}
+    for name, item in point.devices.items():
+        if name in FEEDS:
+            continue
+        devices[name.upper()] = (item.vds, item.vdsat, margin.get(name, margin["bias"]))
+    gates = {"VC": ("mp3", "vc"), "VG2": ("mp2", "vr"), "VG3": ("mp4", "vg3"), "VG4": ("mp5", "vg4")}
+    feeds = {gate: (point.nodes[node], point.devices[feed].vdsat) for gate, (feed, node) in gates.items()}
+    return headroom.TwoBranchPoint(
+        vdd=point.vdd, first_drop=point.devices["m1"].current * design.first_drop,
+        cascode_gate=point.nodes["vc"], cascode_margin=margin["m1c"], third_gate=point.nodes["vg3"],
+        third_margin=margin["m3"], bias_margin=margin["bias"], devices=devices, feeds=feeds)
+
+
+def stack_study(design, tables, corner, vdd):
+    """The three-high stack at a corner, carrying M1's current through M2 and M3 at their chosen gm/ID.
+
+    M2 and M3 are taken at the widths that carry the stack's current at their gm/ID at tt, so
+    the stack is judged with the same device choices as the two-branch form.
+    """
+    choices = design.choices
+    current = design.currents["m1"]
+    d = design.devices
+    stacked = {}
+    for name in ("m2", "m3"):
+        scale = current / design.currents[name]
+        source = d[name]
+        stacked[name] = Device(name, source.kind, source.length, source.finger_width,
+                               max(1, round(source.fingers * scale)))
+    margin = margins(choices)
+    margins_stack = (margin["m1c"], margin["m2"], margin["m3"])
+    vds = choices.sizing_vds
+    vdsat1 = saturation_voltage(tables, d["m1"], corner, current, vds)
+    middle_drop = current * design.first_drop
+    source2 = vdsat1 + margins_stack[0] + middle_drop
+    vdsat2 = saturation_voltage(tables, stacked["m2"], corner, current, vds, source2)
+    vds2 = vdsat2 + margins_stack[1]
+    vgs2 = gate_voltage(tables, stacked["m2"], corner, current, vds2, source2)
+    vgs3 = gate_voltage(tables, stacked["m3"], corner, current, vds, source2 + vds2)
+    vdsat3 = saturation_voltage(tables, stacked["m3"], corner, current, vds, source2 + vds2)
+    feeds = []
+    for feed, gate in (("mp2", source2 + vgs2), ("mp4", source2 + vds2 + vgs3)):
+        feeds.append(saturation_voltage(tables, d[feed], corner, design.currents[feed], max(vdd - gate, 0.05)))
+    return headroom.stack_conditions(vdd, (vdsat1, vdsat2, vdsat3), margins_stack, vgs2, vgs3,
+                                     current * design.load_resistance, middle_drop, feeds, margin["bias"])
+
+
+def study(design, tables):
+    """Both forms at every study corner, and the verdict of the slow ones.
+
+    Returns {corner: (stack conditions, two-branch conditions at ibias_nom, two-branch conditions
+    at the full-scale current without margins)} and the form.
+    """
+    rows = {}
+    for name, corner, vdd, resistance in STUDY:
+        scale = RESISTOR_CORNERS[resistance]
+        nominal = operating_point(design, tables, corner, vdd, resistance_scale=scale)
+        full = operating_point(design, tables, corner, vdd, design.ibias_full_scale, scale)
+        rows[name] = (stack_study(design, tables, corner, vdd),
+                      headroom.two_branch_conditions(two_branch_point(design, nominal)),
+                      headroom.two_branch_conditions(two_branch_point(design, full, with_margins=False)))
+    deciding = [name for name in rows if name in DECIDING]
+    form = headroom.verdict({name: rows[name][0] for name in deciding},
+                            {name: rows[name][1] + rows[name][2] for name in deciding})
+    return rows, form
