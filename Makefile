@@ -7,13 +7,15 @@ BAFLE   := $(PYTHON) -m bafle
 BUILD   := build
 CELLS   := l1 lg ls l2 l3 l4
 DESIGN  := design/lna.toml
+SIZING  := design/lna_sizing.toml
 SOURCES := $(wildcard bafle/*.py bafle/layout/*.py templates/*.j2) $(DESIGN)
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice) $(BUILD)/netlist/lna.spice
+BENCHES  := $(BUILD)/benches/lna_dc.sp
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice)
 
-.PHONY: all netlist layout extract report tables views test pytest signoff install clean
+.PHONY: all size netlist layout extract report tables views test pytest signoff install clean
 
 # ----------------------------------------------------------------- main job
 
@@ -25,10 +27,10 @@ $(BUILD)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
 	@mkdir -p $(BUILD) && touch $@
 
-netlist: install $(NETLISTS) $(BUILD)/models/inductor2.lib
+netlist: install $(NETLISTS) $(BENCHES) $(BUILD)/models/inductor2.lib
 
-$(NETLISTS) $(BUILD)/models/inductor2.lib &: $(SOURCES)
-	$(BAFLE) --netlists $(BUILD)/netlist --models $(BUILD)/models netlist
+$(NETLISTS) $(BENCHES) $(BUILD)/models/inductor2.lib &: $(SOURCES)
+	$(BAFLE) --netlists $(BUILD)/netlist --models $(BUILD)/models --benches $(BUILD)/benches netlist
 
 layout: install $(GDS)
 
@@ -40,9 +42,10 @@ extract: layout $(PEX)
 $(PEX) &: $(GDS) $(SOURCES)
 	$(BAFLE) extract
 
-report: netlist layout extract
+report: netlist layout extract tables
 	$(BAFLE) --models $(BUILD)/models report
 	$(BAFLE) budget
+	$(BAFLE) headroom --brief
 
 # gm/ID tables, swept again only when the sweep deck changes
 tables: install
@@ -50,8 +53,13 @@ tables: install
 
 # ----------------------------------------------------------------- committed views
 
+# design/lna.toml from the sizing choices and the gm/ID tables
+size: install tables
+	$(BAFLE) size
+
 views: netlist
 	cp $(NETLISTS) netlist/
+	cp $(BENCHES) benches/
 	cp $(BUILD)/models/inductor2.lib models/
 
 # ----------------------------------------------------------------- tests

@@ -59,3 +59,7 @@ def run(bench_path, corner, folder, replace=None, root=ROOT):
             raise BenchError(f"{old!r} is not in {bench_path}")
         text = text.replace(old, new)
     return ngspice.run(corner_deck(text, corner, root=root), folder, Path(bench_path).name)
+
+
+def run_text(text, corner, folder, name="deck.sp", root=ROOT):
+    return ngspice.run(corner_deck(text, corner, root=root), folder, name)

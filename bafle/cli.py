@@ -12,6 +12,7 @@ from pathlib import Path
 import jinja2
 
 from . import bias as biases
+from . import bench
 from . import budget as budgets
 from . import design as designs
 from . import extract as extraction
@@ -25,7 +26,7 @@ from .layout import spiral as spiral_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
-            budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError)
+            budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError, bench.BenchError)
 
 
 def _shown(path):
@@ -232,17 +233,45 @@ def format_study(rows, form):
     return "\n".join(lines)
 
 
+def format_brief(rows, form):
+    lines = [f"{'corner':<11}{'form':<40}{'least slack mV':>15}  condition"]
+    titles = ("three-high stack", "two branches at ibias_nom", "two branches at full scale, no margin")
+    for corner, groups in rows.items():
+        for title, conditions in zip(titles, groups):
+            worst = headrooms.least(conditions)
+            lines.append(f"{corner:<11}{title:<40}{worst.slack_mv:>15.1f}  {worst.name}")
+    lines.append(f"verdict: {'two branches' if form == headrooms.TWO_BRANCH else 'three-high stack'}")
+    return "\n".join(lines)
+
+
+def simulated_point(sizes, folder):
+    """ID, VGS, VDS and VDSsat of every stacked and bias device from ngspice at tt."""
+    deck = netlists.lna_op_deck(sizes)
+    output = bench.run_text(deck, bench.Corner(), folder, "lna_op.sp")
+    names = [f"{name}_{part}" for name, *_ in netlists.DC_DEVICES for part in ("id", "vgs", "vds", "vdss")]
+    return ngspice.results(output, names)
+
+
 def do_headroom(arguments):
     choices, _, tables, sized = _sized(arguments)
     rows, form = biases.study(sized, tables)
     point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
-    print(f"operating point at tt, 27 C, {choices.vdd:g} V and ibias {sized.ibias_nom * 1e6:.1f} uA, "
-          f"from the gm/ID tables")
-    print(format_point(point))
-    print(f"IDD {point.idd * 1e3:.2f} mA, mirror ratio {sized.mirror_ratio}, nominal code {choices.code}, "
+    sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
+    simulated = simulated_point(sizes, Path(arguments.build) / "report" / "lna_op")
+    print(f"operating point at tt, 27 C, {choices.vdd:g} V and ibias {sized.ibias_nom * 1e6:.1f} uA: "
+          f"the gm/ID tables, then ngspice on netlist/lna.spice")
+    header = (f"{'device':<8}{'ID uA':>9}{'VGS V':>8}{'VDS V':>8}{'VDSsat V':>10}{'gm/ID':>7}   "
+              f"{'ID uA':>9}{'VGS V':>8}{'VDS V':>8}{'VDSsat V':>10}")
+    print(header)
+    print("-" * len(header))
+    for name, item in point.devices.items():
+        sim = {part: simulated[f"{name}_{part}"] for part in ("id", "vgs", "vds", "vdss")}
+        print(f"{name.upper():<8}{item.current * 1e6:>9.1f}{item.vgs:>8.3f}{item.vds:>8.3f}{item.vdsat:>10.3f}"
+              f"{item.gm_id:>7.1f}   {sim['id'] * 1e6:>9.1f}{sim['vgs']:>8.3f}{sim['vds']:>8.3f}{sim['vdss']:>10.3f}")
+    print(f"IDD {point.idd * 1e3:.2f} mA predicted, mirror ratio {sized.mirror_ratio}, nominal code {choices.code}, "
           f"full-scale ibias {sized.ibias_full_scale * 1e6:.1f} uA")
     print()
-    print(format_study(rows, form))
+    print(format_brief(rows, form) if arguments.brief else format_study(rows, form))
 
 
 def do_size(arguments):
@@ -283,10 +312,11 @@ def parser():
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
-    for name, function, text in (("size", do_size, "size the LNA's devices and write design/lna.toml"),
-                                 ("headroom", do_headroom, "print the headroom study and its verdict")):
-        verb = verbs.add_parser(name, help=text)
-        verb.set_defaults(function=function)
+    verb = verbs.add_parser("size", help="size the LNA's devices and write design/lna.toml")
+    verb.set_defaults(function=do_size)
+    verb = verbs.add_parser("headroom", help="print the operating point, the headroom study and its verdict")
+    verb.add_argument("--brief", action="store_true", help="only the least slack of each form at each corner")
+    verb.set_defaults(function=do_headroom)
     verb = verbs.add_parser("budget", help="print the LNA noise figure that the ECMA-368 budget allows")
     verb.add_argument("--gain", default=None, help="LNA gain in dB, such as a measured S21")
     verb.add_argument("--system-nf", default=str(budgets.SYSTEM_NF_DB))

@@ -130,3 +130,18 @@ def lna_dc_bench(sizes, source):
     return _environment().get_template("lna_dc.sp.j2").render(
         source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u",
         ibias_full_scale=f"{sizes['ibias_full_scale_ua']:.6g}u", devices=devices)
+
+
+def lna_op_deck(sizes):
+    """A deck that prints ID, VGS, VDS and VDSsat of every device that the dc bench holds."""
+    lines = ["* lna_op.sp   operating point of the LNA's stacked and bias devices", "Vdd vdd 0 {vdd}",
+             f"Ibias 0 ibias dc {sizes['ibias_nom_ua']:.6g}u", "Rsource in 0 50", "Rload out 0 50", "Xdut in out vdd 0 ibias lna",
+             ".control", "op"]
+    for name, path, first, second in DC_DEVICES:
+        for part in ("ids", "vgs", "vds", "vdss"):
+            label = "id" if part == "ids" else part
+            kind = sizes["device"][name]["kind"]
+            lines.append(f"let {name}_{label} = abs(@n.{path}.nsg13_lv_{kind}[{part}])")
+            lines.append(f"print {name}_{label}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
