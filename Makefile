@@ -15,7 +15,7 @@ BENCHES  := $(BUILD)/benches/lna_dc.sp
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice)
 
-.PHONY: all size netlist layout extract report tables views test pytest signoff install clean
+.PHONY: all size sized netlist layout extract report tables views test pytest signoff install clean
 
 # ----------------------------------------------------------------- main job
 
@@ -57,6 +57,10 @@ tables: install
 size: install tables
 	$(BAFLE) size
 
+# a fresh sizing beside the committed one, which signoff's rebuilt compares
+sized: install tables
+	$(BAFLE) --design $(BUILD)/design/lna.toml size
+
 views: netlist
 	cp $(NETLISTS) netlist/
 	cp $(BENCHES) benches/
@@ -64,12 +68,12 @@ views: netlist
 
 # ----------------------------------------------------------------- tests
 
-test: netlist layout extract tables pytest signoff
+test: netlist layout extract tables sized pytest signoff
 
 pytest: install
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist layout extract
+signoff: netlist layout extract sized
 	signoff run signoff/lna.toml; status=$$?; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 

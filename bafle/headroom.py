@@ -109,8 +109,9 @@ def stack_conditions(vdd, vdsat, margins, vgs2, vgs3, load_drop, middle_drop, fe
     only raises the gates, so a failure here is a failure of the form.
     """
     vdd = _volts("vdd", vdd, zero=False)
-    if len(vdsat) != 3 or len(margins) != 3:
-        raise HeadroomError("vdsat and margins need one value each for M1, M2 and M3")
+    for name, values, count in (("vdsat", vdsat, 3), ("margins", margins, 3), ("feed_vdsat", feed_vdsat, 2)):
+        if np.ndim(values) != 1 or len(values) != count:
+            raise HeadroomError(f"{name} needs {count} values, got {values!r}")
     vd1 = _volts("M1 vdsat", vdsat[0]) + _volts("M1 margin", margins[0])
     source2 = vd1 + _volts("middle_drop", middle_drop)
     vds2 = _volts("M2 vdsat", vdsat[1]) + _volts("M2 margin", margins[1])
@@ -186,11 +187,10 @@ def verdict(stack_by_corner, two_branch_by_corner):
             raise HeadroomError(f"the {name} study holds no corner")
     if not any(failed(conditions) for conditions in stack_by_corner.values()):
         return STACK
-    misses = {corner: failed(conditions) for corner, conditions in two_branch_by_corner.items()}
-    misses = {corner: items for corner, items in misses.items() if items}
+    misses = [(condition.slack, corner, condition.name) for corner, conditions in two_branch_by_corner.items()
+              for condition in failed(conditions)]
     if misses:
-        corner, items = next(iter(misses.items()))
-        worst = least(items)
+        slack, corner, name = min(misses)
         raise HeadroomError(f"neither form fits: the stack fails, and the two-branch form fails "
-                            f"{worst.name} at {corner} by {-worst.slack_mv:.0f} mV")
+                            f"{name} at {corner} by {-1e3 * slack:.0f} mV")
     return TWO_BRANCH

@@ -75,7 +75,7 @@ def lna_design(design, choices, spiral_table, source, form, gm_ids):
         capacitors.append({"name": name, "pf": _number(values[name] * 1e12), "w_um": side, "l_um": side})
     return _environment().get_template("lna.toml.j2").render(
         source=source, vdd=_number(choices.vdd), form=form, ibias_nom_ua=_number(design.ibias_nom * 1e6),
-        ibias_full_scale_ua=_number(design.ibias_full_scale * 1e6), code=choices.code,
+        ibias_full_scale_ua=f"{design.ibias_full_scale * 1e6:.12g}", code=choices.code,
         mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(bias.supply_current(design) * 1e3),
         spirals=spirals_out, devices=devices, resistors=resistors, capacitors=capacitors)
 
@@ -129,7 +129,7 @@ def lna_dc_bench(sizes, source):
         devices.append({"name": name, "model": model, "vds": f"{_voltage(first)} - {_voltage(second)}"})
     return _environment().get_template("lna_dc.sp.j2").render(
         source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u",
-        ibias_full_scale=f"{sizes['ibias_full_scale_ua']:.6g}u", devices=devices)
+        ibias_full_scale=f"{sizes['ibias_full_scale_ua']:.9g}u", devices=devices)
 
 
 def lna_op_deck(sizes):

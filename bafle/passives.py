@@ -8,7 +8,7 @@ from bafle.values import positive
 
 # Typical values of the kit's rppd and cap_cmim models
 RPPD_SHEET = 260.0              # ohm per square, res_typ
-RPPD_WIDTH_GAIN = 12e-9         # the model widens the body by 6 nm on each side
+RPPD_WIDTH_GAIN = 12e-9         # 6 nm from the subcircuit and 6 nm from the model
 RPPD_CONTACT = 35e-6            # ohm m, for each of the two heads
 CMIM_AREA = 1.5e-3              # F/m^2, cap_typ
 CMIM_PERIMETER = 40e-12         # F/m
@@ -36,9 +36,11 @@ def rppd_length(resistance, width):
     """Body length on the 5 nm grid that gives a resistance at a width."""
     resistance, width = _positive("resistance", resistance), _positive("width", width)
     heads = 2 * RPPD_CONTACT / width
-    if resistance <= heads:
-        raise PassiveError(f"{resistance:g} ohm is below the {heads:g} ohm of the heads at {width * 1e6:g} um")
-    return _snap((resistance - heads) * (width + RPPD_WIDTH_GAIN) / RPPD_SHEET)
+    length = _snap((resistance - heads) * (width + RPPD_WIDTH_GAIN) / RPPD_SHEET)
+    if length < GRID:
+        raise PassiveError(f"{resistance:g} ohm leaves no body beside the {heads:g} ohm of the heads "
+                           f"at {width * 1e6:g} um")
+    return length
 
 
 def cmim_capacitance(width, length):
