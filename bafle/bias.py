@@ -5,7 +5,7 @@
 import dataclasses
 import math
 
-from bafle import headroom
+from bafle import gmid, headroom
 from bafle.values import positive
 
 # Devices of the two-branch form. The internal mirror MN/MNC copies ibias into the PMOS
@@ -90,6 +90,8 @@ def _look(tables, device, corner):
     key = (device.kind, corner)
     if key not in tables:
         raise BiasError(f"no {device.kind} table at {corner}")
+    if not isinstance(tables[key], gmid.Table):
+        raise BiasError(f"the {device.kind} table at {corner} is not a gm/ID table")
     return tables[key]
 
 

@@ -5,6 +5,7 @@
 import tomllib
 from pathlib import Path
 
+from . import bias
 from . import spiral as spirals
 
 SPIRALS = ("l1", "lg", "ls", "l2", "l3", "l4")
@@ -71,6 +72,8 @@ PART_KEYS = {
     "capacitor": {"pf": float, "w_um": float, "l_um": float},
 }
 KINDS = ("nmos", "pmos")
+PARTS = {"device": bias.NMOS_DEVICES + bias.PMOS_DEVICES, "resistor": bias.ELEMENTS_R + bias.SET_RESISTORS,
+         "capacitor": bias.ELEMENTS_C}
 
 
 def _typed(where, value, kind):
@@ -99,6 +102,12 @@ def lna_sizes(design, source="design"):
         if not isinstance(table, dict) or not table:
             raise DesignError(f"{source}: missing table [{part}]")
         result[part] = {}
+        unknown = sorted(set(table) - set(PARTS[part]))
+        if unknown:
+            raise DesignError(f"{source}: [{part}.{unknown[0]}] is not an element of the LNA")
+        missing = [name for name in PARTS[part] if name not in table]
+        if missing:
+            raise DesignError(f"{source}: missing table [{part}.{missing[0]}]")
         for name, entry in table.items():
             where = f"{source}: {part}.{name}"
             if not isinstance(entry, dict):

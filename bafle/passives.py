@@ -27,6 +27,10 @@ def _snap(value):
     return round(value / GRID) * GRID
 
 
+def _snap_up(value):
+    return math.ceil(round(value / GRID, 6)) * GRID
+
+
 def rppd_resistance(width, length):
     width, length = _positive("width", width), _positive("length", length)
     return RPPD_SHEET * length / (width + RPPD_WIDTH_GAIN) + 2 * RPPD_CONTACT / width
@@ -49,7 +53,7 @@ def cmim_capacitance(width, length):
 
 
 def cmim_side(capacitance):
-    """Side of the square cap_cmim on the 5 nm grid that gives a capacitance."""
+    """Side of the square cap_cmim on the 5 nm grid that gives at least a capacitance."""
     capacitance = _positive("capacitance", capacitance)
     side = (-4 * CMIM_PERIMETER + math.sqrt(16 * CMIM_PERIMETER ** 2 + 4 * CMIM_AREA * capacitance)) / (2 * CMIM_AREA)
-    return _snap(side)
+    return _snap_up(side)

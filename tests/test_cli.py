@@ -57,3 +57,39 @@ def test_good_design_writes_every_cell(tmp_path):
     assert cli.main(["--design", str(path), "--build", str(out), "layout"]) == 0
     assert sorted(item.name for item in (out / "gds").iterdir()) == sorted(
         f"ind_{name}.gds" for name in ("l1", "lg", "ls", "l2", "l3", "l4"))
+
+
+# ----------------------------------------------------------------- LNA sizes
+
+def _without(text, section):
+    """The file's text with one [section] and its keys left out."""
+    kept, skipping = [], False
+    for line in text.splitlines():
+        if line.startswith("["):
+            skipping = line.strip() == f"[{section}]"
+        if not skipping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+@pytest.mark.parametrize("section, words", [("bias", "missing table [bias]"),
+                                            ("device.m1c", "missing table [device.m1c]")])
+def test_size_without_a_section_writes_nothing(root, tmp_path, capsys, section, words):
+    sizing = tmp_path / "lna_sizing.toml"
+    sizing.write_text(_without((root / "design" / "lna_sizing.toml").read_text(), section))
+    design = tmp_path / "lna.toml"
+    code = cli.main(["--sizing", str(sizing), "--design", str(design), "--build", str(root / "build"), "size"])
+    assert code != 0
+    assert words in capsys.readouterr().err
+    assert not design.exists()
+
+
+def test_netlist_of_a_design_without_devices_fails(root, tmp_path, capsys):
+    design = tmp_path / "lna.toml"
+    design.write_text(_without((root / "design" / "lna.toml").read_text(), "device.m4"))
+    out = tmp_path / "out"
+    code = cli.main(["--design", str(design), "--build", str(out), "--netlists", str(out / "netlist"),
+                     "--models", str(out / "models"), "--benches", str(out / "benches"), "netlist"])
+    assert code != 0
+    assert "m4" in capsys.readouterr().err
+    assert not out.exists() or not any(item.is_file() for item in out.rglob("*"))

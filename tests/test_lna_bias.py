@@ -152,6 +152,12 @@ def test_gate_voltage_without_corner_table(tables, ibias_nom):
         bias.gate_voltage(partial, mb, "ss_m40", ibias_nom, 0.25)
 
 
+def test_gate_voltage_with_garbled_table(tables, ibias_nom):
+    mb = bias.Device("mb", "nmos", 0.13e-6, 2e-6, 5)
+    with pytest.raises(bias.BiasError, match="not a gm/ID table"):
+        bias.gate_voltage({("nmos", "ss_m40"): "table.npz"}, mb, "ss_m40", ibias_nom, 0.25)
+
+
 def drop_key(data):
     del data["bias"]["mirror_ratio"]
 

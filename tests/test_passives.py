@@ -81,9 +81,14 @@ def test_cmim_side_is_on_the_grid(capacitance):
     side = passives.cmim_side(capacitance)
     assert on_grid(side)
 
-    # within half a grid step of capacitance
-    step = passives.cmim_capacitance(side + GRID, side + GRID) - passives.cmim_capacitance(side, side)
-    assert abs(passives.cmim_capacitance(side, side) - capacitance) <= step / 2 * (1 + 1e-9)
+    # at least the capacitance, and one grid step less falls short
+    assert passives.cmim_capacitance(side, side) >= capacitance
+    assert passives.cmim_capacitance(side - GRID, side - GRID) < capacitance
+
+
+def test_cold_end_bypass_reaches_ten_picofarads():
+    side = passives.cmim_side(10e-12)
+    assert passives.cmim_capacitance(side, side) >= 10e-12
 
 
 @pytest.mark.parametrize("width", [0.5e-6, 2e-6])
