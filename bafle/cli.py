@@ -249,6 +249,7 @@ def simulated_point(sizes, folder):
     deck = netlists.lna_op_deck(sizes)
     output = bench.run_text(deck, bench.Corner(), folder, "lna_op.sp")
     names = [f"{name}_{part}" for name, *_ in netlists.DC_DEVICES for part in ("id", "vgs", "vds", "vdss")]
+    names += [f"node_{label}" for label, _ in netlists.BIAS_NODES]
     return ngspice.results(output, names)
 
 
@@ -270,6 +271,8 @@ def do_headroom(arguments):
               f"{item.gm_id:>7.1f}   {sim['id'] * 1e6:>9.1f}{sim['vgs']:>8.3f}{sim['vds']:>8.3f}{sim['vdss']:>10.3f}")
     print(f"IDD {point.idd * 1e3:.2f} mA predicted, mirror ratio {sized.mirror_ratio}, nominal code {choices.code}, "
           f"full-scale ibias {sized.ibias_full_scale * 1e6:.1f} uA")
+    print("nodes in ngspice: " + ", ".join(f"{label} {simulated[f'node_{label}']:.3f} V"
+                                          for label, _ in netlists.BIAS_NODES))
     print()
     print(format_brief(rows, form) if arguments.brief else format_study(rows, form))
 

@@ -116,6 +116,10 @@ DC_DEVICES = (
 )
 
 
+BIAS_NODES = (("ibias", "ibias"), ("vc", "xdut.vc"), ("vr", "xdut.vr"), ("vg3", "xdut.vg3"), ("vg4", "xdut.vg4"),
+              ("d1", "xdut.d1"), ("d2", "xdut.d2"))
+
+
 def _voltage(net):
     return "0" if net == "0" else f"v({net})"
 
@@ -143,5 +147,7 @@ def lna_op_deck(sizes):
             kind = sizes["device"][name]["kind"]
             lines.append(f"let {name}_{label} = abs(@n.{path}.nsg13_lv_{kind}[{part}])")
             lines.append(f"print {name}_{label}")
+    for label, net in BIAS_NODES:
+        lines += [f"let node_{label} = {_voltage(net)}", f"print node_{label}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -38,24 +38,29 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - high
      - The headroom test includes the gate conditions, with gm/ID tables swept over VSB, and a binding
        headroom row.
-     - gm/ID tables over VSB from 0 to 0.6 V at ss −40 °C and 85 °C are built
-       (tests/test_gmid.py, test_body_effect_raises_vth_and_vgs and the off-grid points against
-       ngspice); the headroom study is not built yet (bafle:tool:headroom_study, lna:spec:headroom)
+     - ``bafle headroom`` (doc/lna_headroom.rst), which rejects the stack at both slow corners;
+       tests/test_headroom.py (the review's case meets the VDS sum with 150 mV spare and fails the
+       gate of M3 by 165 mV, each condition just inside and just past its limit); the dc bench's
+       headroom row on the schematic at every corner, still pending until extraction
    * - R4
      - M2's gate has no DC bias and the mirror is unmatched in VDS, so ngspice settles on a dead point
        that passes the IDD row.
      - high
      - Replica branch for M2's gate, MB stacked under a replica of M2, explicit biases for M3 and M4,
        and the dc bench prints the mirror ratio.
-     - not built yet (lna:spec:idd, bafle:tool:netlist_templates)
+     - netlist/lna.spice from templates/lna.spice.j2: MR under MRC sets M2's gate at M2's VDS, M3's
+       and M4's gates have their own branches; the dc bench prints mirror_ratio (39.54 at tt);
+       tests/test_lna_bias.py (I(M1) within 5 % of N·ibias at 0.75, 1 and 1.25 times ibias_nom
+       and at 1.08 and 1.32 V)
    * - R5
      - Lg's cold end on the RB and MB node leaves the Lg–Cp resonator 10 to 85 times weaker than
        modelled.
      - high
      - A cap_cmim of 10 pF or more at Lg's cold end, fed through RB, in the schematic and the model.
      - the input network model holds Cg and RB at Lg's cold end and refuses Cg below 10 pF
-       (tests/test_matching.py, test_cold_end_bypass_at_its_least and the network against ngspice
-       AC); the schematic is not built yet (lna:spec:s11_max)
+       (tests/test_matching.py); the schematic has Cg of 10 pF (81.6 µm square, rounded up,
+       tests/test_passives.py) at Lg's cold end, fed by RB from the pin; S11 is not simulated yet
+       (lna:spec:s11_max)
    * - R6
      - Magic extracts spiral metal as wire, so an extraction with the model's oxide C inside holds too
        little capacitance, and adding both counts it twice.
@@ -76,7 +81,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - A run with mu_min 0.85 or negative headroom would end SIGNOFF PASS.
      - medium
      - mu_min ≥ 1 over 0.1–30 GHz and headroom ≥ 0 mV are binding rows of the locked table.
-     - the locked rows mu_min and headroom; not measured yet (lna:spec:mu_min, lna:spec:headroom)
+     - the locked rows mu_min, headroom and headroom_full_scale; headroom is met on the schematic
+       at every corner (63.3 mV at least) and pending until extraction; mu_min is not measured yet
+       (lna:spec:mu_min)
    * - R9
      - At S21 = 10 dB, an LNA at the 4.2 dB budget gives a 7.18 dB system NF.
      - medium
@@ -107,12 +114,10 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
 2. Cases from the second review
 ===============================
 
-Two cases were found later by reading the plan. Both concern parts that are not built yet. signoff's lock
-check admits no pending row that is not on the locked list, so each case is written into the reason of the
-pending row of the part that must meet it. S1 was checked with
-benches/ibias_stack.sp (ngspice 45, ss, −40 °C, two stacked sg13_lv_nmos diodes of 50 and 100 µm at
-L = 0.13 µm): the top of the stack sat at 0.90, 0.95 and 1.00 V for 50, 100 and 200 µA, so the case holds.
-S2 was not simulated, because neither block has a current scale yet.
+Two cases were found later by reading the plan. S1 was checked with benches/ibias_stack.sp (ngspice 45,
+ss, −40 °C, two stacked sg13_lv_nmos diodes of 50 and 100 µm at L = 0.13 µm): the top of the stack sat at
+0.90, 0.95 and 1.00 V for 50, 100 and 200 µA, so the case holds. S2 is settled on the LNA's side by
+design/lna.toml, while the DAC's side is not built yet.
 
 .. list-table:: Table 2. Second review cases.
    :header-rows: 1
@@ -131,11 +136,68 @@ S2 was not simulated, because neither block has a current scale yet.
      - The ibias node must sit near one VGS (a wide-swing mirror with its own gate bias for MR), the
        DAC's output compliance is budgeted at ss, 1.08 V, −40 °C, and both DAC benches load iout with
        the LNA's bias network.
-     - not built yet (bafle:dac:sizing and bias_dac:spec:supply_shift on signoff/pending)
+     - the pin carries MB alone and sits at 0.663 V at ss, 1.08 V, −40 °C
+       (tests/test_lna_bias.py, within 15 mV of one VGS of MB from the gm/ID tables); the bias input
+       is the subcircuit lna_bias for the DAC's benches; the DAC side is not built yet
+       (bafle:dac:sizing, bias_dac:spec:compliance)
    * - S2
      - iref's direction and value, the LSB current and the LNA's nominal code are not fixed, so an LNA
        signed off at 500 µA and a DAC sized at 5 µA per LSB (315 µA full scale) both pass apart.
      - high
      - A DAC port table gives iref's direction and value, the LSB current and the nominal code, and
        every LNA bench runs at that code's current.
-     - not built yet (bafle:dac:sizing on signoff/pending)
+     - design/lna.toml gives ibias_nom 125 µA, ibias_full_scale 151.4 µA and code 52, and the dc bench
+       runs at both currents (tests/test_lna_bias.py holds the code between 47.4 and 56); the DAC's
+       design file and port table are not built yet (bafle:dac:lna_interface, bafle:dac:sizing)
+
+3. Cases from the review of the bias input
+==========================================
+
+The revised bias input was read by one reviewer, who worked the cases below with ngspice and the kit's
+models on a sizing of their own. Each case is given with the test or run that now covers it.
+
+.. list-table:: Table 3. Bias input cases.
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In the two-branch form M1's drain sits near VDD while MB's drain stays near the pin, so N read
+       60 instead of 40 and moved over the supply.
+     - high
+     - The headroom study settles the form first, and in the two-branch form M1 is cascoded by M1C,
+       which shares MBC's gate at the same current density.
+     - ``bafle headroom`` picks two branches (doc/lna_headroom.rst); M1C and MBC share vc in
+       netlist/lna.spice; tests/test_lna_bias.py (N within 5 % of 40 at 1.08 and 1.32 V, measured
+       38.98 to 40.25)
+   * - T2
+     - VG2 at 1.046 V left MP2 below its VDSsat, so it delivered 66 of its 100 µA and VD1 moved by
+       81 mV over the supply.
+     - medium
+     - VG2 and VG3 stay under VDD − |VDSsat| of their PMOS feed − margin, the bias devices count in
+       headroom_min_mv, and VD1 comes from the branch as built.
+     - the feed conditions of bafle/headroom.py for VC, VG2, VG3 and VG4 (tests/test_headroom.py);
+       the dc bench lists MP1 to MP5 and every bias device in headroom_min_mv
+   * - T3
+     - A nominal code of 24 drove the LNA to 21 mA at code 63 and out of saturation.
+     - medium
+     - The nominal code lies between 63·IDD_nom/12 mA and 56, and headroom_full_scale holds the
+       LNA in saturation at full scale.
+     - code 52 against 47.4 to 56 (tests/test_lna_bias.py, just past and just inside each bound);
+       headroom_full_scale met on the schematic at every corner (75.7 mV at least), pending until
+       extraction
+   * - T4
+     - A gate-line filter returned to vss moves iout by 1.81 mA per volt of vdd.
+     - medium
+     - The filter capacitor returns to vdd, checked by AC from vdd to iout through lna_bias.
+     - not built yet, it belongs to the DAC (bafle:dac:sizing)
+   * - T5
+     - A code step overshot to 12.8 mA against 8.0 mA, because MBC's gate waited for CG2.
+     - low
+     - MBC's gate is taken ahead of any RC filter.
+     - MBC's gate is the cascode node vc, which has no series resistor; tests/test_lna_bias.py steps
+       ibias from 0 to ibias_nom and reads no overshoot of M1's current at tt
