@@ -8,8 +8,10 @@ gdstk, extracts them with its own klayout.db code and hands every figure to `sig
 The six LNA spirals (L1, Lg, Ls, L2, L3, L4) are modelled, drawn, extracted and signed off. The
 equations that size the LNA are in place as functions: the ECMA-368 noise budget, gm/ID tables swept
 from the kit's 1.2 V devices, the Miller transform of the feedback into the input network, and shunt and
-series peaking. The LNA's transistors and the bias DAC are not built yet, and signoff/pending lists every
-part of the specification that is still open.
+series peaking. The LNA's schematic is built in the two-branch form that the headroom study chose
+(doc/lna_headroom.rst), with its bias input, and its dc rows are held on the schematic at every corner.
+The small-signal sizing, the RF benches, the layout and the bias DAC are not built yet, and
+signoff/pending lists every part of the specification that is still open.
 
 ## 1. Use
 
@@ -17,10 +19,13 @@ On a fresh clone, two commands are needed.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package, reads design/lna.toml, writes the spiral netlists, draws and extracts the spirals, prints the spiral table and the LNA's noise budget |
-| `make test` | builds everything from source, sweeps the gm/ID tables, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
+| `make` | installs the package, reads design/lna.toml, writes the netlists and the dc bench, draws and extracts the spirals, sweeps the gm/ID tables, prints the spiral table, the noise budget, the LNA's operating point and the headroom verdict |
+| `make test` | builds everything from source, sizes the LNA afresh beside the committed design, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
-`make views` copies freshly rendered netlists and the spiral model over the committed ones after a design change.
+`make size` writes design/lna.toml from design/lna_sizing.toml and the gm/ID tables, and `make views` then
+copies freshly rendered netlists, the dc bench and the spiral model over the committed ones.
+`bafle headroom` prints every condition of the headroom study, and `python3 benches/lna_dc_crossings.py`
+runs the dc bench at the corner crossings outside CI.
 `make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
 sweep deck changes.
 
@@ -48,9 +53,10 @@ build/ and never committed.
 |---|---|
 | bafle/ | the package |
 | templates/ | jinja2 templates of netlists, the spiral model and decks |
-| design/ | sizes chosen by the tool |
+| design/ | the sizing choices (lna_sizing.toml) and the sizes chosen by the tool (lna.toml) |
 | netlist/ | schematic netlists rendered from templates |
 | models/ | inductor2.lib, the spiral model generated from the kit's stack file |
 | signoff/ | lna.toml, the locked limits and pending |
-| doc/ | design review table, CI budget |
+| benches/ | ngspice benches and their post scripts |
+| doc/ | design review table, LNA headroom and bias, CI budget |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
