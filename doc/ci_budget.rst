@@ -6,12 +6,11 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that made the gm/ID cache follow the kit's model files (c386366), with
-an empty HOME and the run held to two cores by ``taskset -c 0,1``. The Python packages were already in
-pip's cache. Steps that the run's log does not time on their own are marked, and their figure comes from
-the separate run named in the note.
-An earlier run of the same kind, at the commit that added the gm/ID tables, took 84 s in all (``make test``
-78 s; drc 9 s, lvs 20 s, pex 10 s, faults 25 s), so the signoff steps vary by about half from run to run.
+fresh clone of main at the commit that described the LNA schematic in the README (55b3118), with an empty HOME and the run held to two cores by
+``taskset -c 0,1``. The Python packages were already in pip's cache, and no ../shared lay beside the
+clone, so signoff's lock check was not applicable there. Steps that the run's log does not time on their
+own are marked, and their figure comes from the separate run named in the note.
+Earlier runs of the same kind showed the signoff steps varying by about half from run to run.
 
 .. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
@@ -22,35 +21,46 @@ An earlier run of the same kind, at the commit that added the gm/ID tables, took
      - Note
    * - pip install, netlist, layout, extract
      - 10 s
-     - not timed alone in the CI run; ``make`` on a second fresh clone of the same commit under
-       ``taskset -c 0,1`` took 11.3 s, which also prints the spiral table and the noise budget
+     - not timed alone in this run; the figure is the one measured at c386366 for ``make`` on a fresh
+       clone, before the LNA netlist was added
    * - ``bafle tables``
-     - 21 s
+     - 19 s
      - ten sweeps (two devices at five corners), two ngspice runs at a time, one thread each
+   * - ``bafle size`` into build/design
+     - 2 s
+     - not timed alone; read from the run's log order, with the tables already cached
    * - pytest
      - 6 s
-     - 215 tests, the gm/ID tests reading the tables that the step above cached
+     - 354 tests, the gm/ID and bias tests reading the tables that the step above cached
    * - signoff drc
-     - 15 s
-     - six cells, kit KLayout deck
+     - 11 s
+     - six spiral cells, kit KLayout deck
    * - signoff lvs
-     - 22 s
+     - 18 s
      - kit KLayout deck, for inductor2
    * - signoff pex
-     - 15 s
+     - 11 s
      - Magic's capacitance for the comparison
+   * - signoff spec
+     - 25 s
+     - the dc bench on the LNA's schematic, 48 runs: four corners, the idd row again at 1.2 V at the three
+       corners whose supply differs, and 40 mismatch samples at tt
    * - signoff faults
-     - 28 s
+     - 24 s
      - tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less (lvs:ind_lg)
-   * - signoff lock, rebuilt, spec
+   * - signoff lock, rebuilt
      - 0 s
-     - no bench exists yet
+     -
    * - whole ``make test``
-     - 88 s
+     - 84 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 95 s
+     - 89 s
      - wall time of the run
+
+One run of the dc bench on the schematic took 1.3 s of wall time on one core, signoff's own start
+included (``signoff sim signoff/lna.toml dc --corner tt --schematic --samples 0`` under
+``taskset -c 0``, in the same clone).
 
 2. Main job and tables
 ======================
