@@ -11,7 +11,7 @@ SIZING  := design/lna_sizing.toml
 SOURCES := $(wildcard bafle/*.py bafle/layout/*.py templates/*.j2) $(DESIGN)
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice) $(BUILD)/netlist/lna.spice
-BENCHES  := $(BUILD)/benches/lna_dc.sp
+BENCHES  := $(BUILD)/benches/lna_dc.sp $(BUILD)/benches/lna_sp.sp $(BUILD)/benches/lna_noise.sp
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice)
 

@@ -57,6 +57,9 @@ def do_netlist(arguments):
     sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
     outputs.text(Path(arguments.netlists) / "lna.spice", netlists.lna_netlist(sizes, _shown(arguments.design)))
     outputs.text(Path(arguments.benches) / "lna_dc.sp", netlists.lna_dc_bench(sizes, _shown(arguments.design)))
+    for name in ("lna_sp", "lna_noise"):
+        outputs.text(Path(arguments.benches) / f"{name}.sp",
+                     netlists.lna_rf_bench(f"{name}.sp.j2", sizes, _shown(arguments.design)))
     stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
     outputs.text(Path(arguments.models) / "inductor2.lib", netlists.inductor_model(stack, stack_name))
     for path in outputs.commit():

@@ -151,3 +151,8 @@ def lna_op_deck(sizes):
         lines += [f"let node_{label} = {_voltage(net)}", f"print node_{label}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def lna_rf_bench(template, sizes, source):
+    """benches/lna_sp.sp or benches/lna_noise.sp, fed at ibias_nom."""
+    return _environment().get_template(template).render(source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u")

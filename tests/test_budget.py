@@ -2,6 +2,9 @@
 # test_budget.py   ECMA-368 noise budget
 # =============================================================================
 
+import math
+import tomllib
+
 import pytest
 
 from bafle import budget, cli
@@ -76,3 +79,18 @@ def test_budget_verb_with_a_measured_gain(capsys):
 def test_budget_verb_refuses_bad_input(capsys, words):
     assert cli.main(["budget", *words]) != 0
     assert capsys.readouterr().err
+
+
+# ----------------------------------------------------------------- sign-off goal
+
+def test_goal_of_signoff_equals_the_cascade(root):
+    # The goal's formula reads like Python, so it is evaluated here at one point and held
+    # to the cascade, which catches a swapped figure or a gain taken as a voltage ratio.
+    goals = tomllib.loads((root / "signoff" / "lna.toml").read_text())["goal"]
+    formula = next(goal["value"] for goal in goals if goal["figure"] == "system_noise_factor")
+    nf_db, s21_db = 5.80108, 4.82249
+    text = formula.replace("spec.nf_max.schematic", repr(nf_db)).replace("spec.s21_min.schematic", repr(s21_db))
+    assert "spec." not in text
+    factor = eval(text, {"__builtins__": {}})
+    assert 10 * math.log10(factor) == pytest.approx(budget.system_noise_figure(nf_db, s21_db), abs=1e-9)
+    assert factor == pytest.approx(10.01, abs=0.01)
