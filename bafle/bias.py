@@ -229,6 +229,7 @@ class Design:
     currents: dict          # name: nominal drain current
     first_drop: float       # L2's DC resistance
     load_resistance: float  # R1 and L4's DC resistance
+    source_resistance: float  # Ls's DC resistance, under M1
     resistors: dict         # rk and rg3, which set VD1 and VDS2
 
     @property
@@ -243,7 +244,7 @@ def _ratio(name, value):
     return whole
 
 
-def size(choices, tables, l2_resistance, l4_resistance):
+def size(choices, tables, l2_resistance, l4_resistance, ls_resistance=0.0):
     """Widths of every device from the choices and the tables at tt, with whole mirror ratios."""
     corner = TABLE_CORNERS["tt"]
     n = choices.mirror_ratio
@@ -296,14 +297,8 @@ def size(choices, tables, l2_resistance, l4_resistance):
     return Design(choices=choices, devices={name: devices[name] for name in NMOS_DEVICES + PMOS_DEVICES},
                   ibias_nom=ibias, ibias_full_scale=ibias * FULL_CODE / choices.code, currents=currents,
                   first_drop=l2_resistance, load_resistance=choices.elements["r1"] + l4_resistance,
+                  source_resistance=ls_resistance,
                   resistors=resistors)
-
-
-def supply_current(design, ibias=None):
-    """IDD of the nominal design: every drain current that the vdd pin carries."""
-    scale = 1.0 if ibias is None else _positive("ibias", ibias) / design.ibias_nom
-    carried = ("m1", "m3", "mp1", "mp2", "mp3", "mp4", "mp5")
-    return scale * sum(design.currents[name] for name in carried)
 
 
 # ----------------------------------------------------------------- operating point
@@ -351,22 +346,14 @@ def replica_gate(tables, device, corner, current, resistance):
     raise BiasError(f"the replica {device.name} did not settle at {corner}")
 
 
-def operating_point(design, tables, corner, vdd, ibias=None, resistance_scale=1.0):
-    """Node voltages and device points of the two-branch form, with ideal mirror ratios.
+def _density_current(tables, device, corner, vgs, vds, vsb=0.0):
+    table = _look(tables, device, corner)
+    return table.current_density(device.length, device.finger_width, vds, vsb, vgs) * device.width
 
-    Every current follows ibias through the mirrors, and every voltage is solved from the
-    tables: the diodes first, then each cascode's source from its gate and drain.
-    """
-    vdd = _positive("vdd", vdd)
-    ibias = design.ibias_nom if ibias is None else _positive("ibias", ibias)
-    scale = ibias / design.ibias_nom
-    current = {name: value * scale for name, value in design.currents.items()}
+
+def _voltages(design, tables, corner, vdd, current, resistance, resistance_scale):
     d = design.devices
-
-    resistance = {name: value * _positive("resistance_scale", resistance_scale)
-                  for name, value in design.resistors.items()}
-
-    nodes = {"vdd": vdd, "ibias": 0.0}
+    nodes = {"vdd": vdd}
     nodes["sk"] = current["mk"] * resistance["rk"]
     nodes["vc"] = replica_gate(tables, d["mk"], corner, current["mk"], resistance["rk"])
     nodes["s3"] = current["mg3"] * resistance["rg3"]
@@ -376,17 +363,65 @@ def operating_point(design, tables, corner, vdd, ibias=None, resistance_scale=1.
 
     nodes["o1"] = vdd - current["m1"] * design.first_drop
     nodes["d1"] = source_voltage(tables, d["m1c"], corner, current["m1c"], nodes["vc"], nodes["o1"])
-    nodes["ibias"] = gate_voltage(tables, d["mb"], corner, current["mb"], nodes["d1"])
+    nodes["nb"] = nodes["d1"]
+    for _ in range(SOLVER_STEPS):
+        pin = gate_voltage(tables, d["mb"], corner, current["mb"], nodes["nb"])
+        settled = source_voltage(tables, d["mbc"], corner, current["mbc"], nodes["vc"], pin)
+        if abs(settled - nodes["nb"]) < 1e-7:
+            break
+        nodes["nb"] = settled
+    nodes["ibias"] = gate_voltage(tables, d["mb"], corner, current["mb"], nodes["nb"])
     nodes["dn"] = source_voltage(tables, d["mnc"], corner, current["mnc"], nodes["ibias"], nodes["vp"])
 
     r1 = design.choices.elements["r1"]
     nodes["o2"] = vdd - current["m3"] * (design.load_resistance + r1 * (resistance_scale - 1))
     nodes["d2"] = source_voltage(tables, d["m3"], corner, current["m3"], nodes["vg3"], nodes["o2"])
-    nodes["vr"] = gate_voltage(tables, d["m2"], corner, current["m2"], nodes["d2"])
-    nodes["dr"] = source_voltage(tables, d["mrc"], corner, current["mrc"], nodes["vg3"], nodes["vr"])
+    nodes["dr"] = source_voltage(tables, d["mrc"], corner, current["mrc"], nodes["vg3"],
+                                 gate_voltage(tables, d["mr"], corner, current["mr"], nodes["d2"]))
+    nodes["vr"] = gate_voltage(tables, d["mr"], corner, current["mr"], nodes["dr"])
+    return nodes
 
-    bias = {"m1": (nodes["d1"], 0.0), "m1c": (nodes["o1"] - nodes["d1"], nodes["d1"]),
-            "mb": (nodes["d1"], 0.0), "mbc": (nodes["ibias"] - nodes["d1"], nodes["d1"]),
+
+def operating_point(design, tables, corner, vdd, ibias=None, resistance_scale=1.0):
+    """Node voltages and device points of the two-branch form.
+
+    The voltages are solved from the tables, the diodes first and then each cascode's source from
+    its gate and drain. The mirrors' currents then follow from the tables at those voltages, so
+    the output resistance of every copy counts, and both steps repeat until the currents settle.
+    """
+    vdd = _positive("vdd", vdd)
+    ibias = design.ibias_nom if ibias is None else _positive("ibias", ibias)
+    scale = ibias / design.ibias_nom
+    current = {name: value * scale for name, value in design.currents.items()}
+    d = design.devices
+    resistance = {name: value * _positive("resistance_scale", resistance_scale)
+                  for name, value in design.resistors.items()}
+
+    for _ in range(SOLVER_STEPS):
+        nodes = _voltages(design, tables, corner, vdd, current, resistance, resistance_scale)
+        updated = dict(current)
+        updated["mn"] = updated["mnc"] = updated["mp1"] = _density_current(
+            tables, d["mn"], corner, nodes["ibias"], nodes["dn"])
+        source_gate = vdd - nodes["vp"]
+        for feed, node in (("mp2", "vr"), ("mp3", "vc"), ("mp4", "vg3"), ("mp5", "vg4")):
+            updated[feed] = updated[FEEDS[feed]] = _density_current(tables, d[feed], corner, source_gate,
+                                                                      vdd - nodes[node])
+        updated["mrc"] = updated["mr"]
+        source = current["m1"] * design.source_resistance
+        updated["m1"] = updated["m1c"] = _density_current(tables, d["m1"], corner, nodes["ibias"] - source,
+                                                          nodes["d1"] - source)
+        updated["m2"] = updated["m3"] = _density_current(tables, d["m2"], corner, nodes["vr"], nodes["d2"])
+        change = max(abs(updated[name] - current[name]) / current[name] for name in current if current[name] > 0)
+        current = updated
+        if change < 1e-6:
+            break
+    else:
+        raise BiasError(f"the mirror currents did not settle at {corner}")
+    nodes = _voltages(design, tables, corner, vdd, current, resistance, resistance_scale)
+
+    source = current["m1"] * design.source_resistance
+    bias = {"m1": (nodes["d1"] - source, 0.0), "m1c": (nodes["o1"] - nodes["d1"], nodes["d1"]),
+            "mb": (nodes["nb"], 0.0), "mbc": (nodes["ibias"] - nodes["nb"], nodes["nb"]),
             "mn": (nodes["dn"], 0.0), "mnc": (nodes["vp"] - nodes["dn"], nodes["dn"]),
             "m2": (nodes["d2"], 0.0), "m3": (nodes["o2"] - nodes["d2"], nodes["d2"]),
             "mr": (nodes["dr"], 0.0), "mrc": (nodes["vr"] - nodes["dr"], nodes["dr"]),

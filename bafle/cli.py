@@ -199,7 +199,7 @@ def _sized(arguments):
     stack = _stack(arguments)
     tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
     sized = biases.size(choices, tables, spirals.dc_resistance(table["l2"], stack),
-                        spirals.dc_resistance(table["l4"], stack))
+                        spirals.dc_resistance(table["l4"], stack), spirals.dc_resistance(table["ls"], stack))
     return choices, table, tables, sized
 
 
@@ -285,17 +285,16 @@ def do_size(arguments):
     rows, form = biases.study(sized, tables)
     if form != headrooms.TWO_BRANCH:
         raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
-    idd = biases.supply_current(sized)
-    biases.check_code(biases.nominal_code(sized.ibias_nom, sized.ibias_full_scale), idd)
     point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
+    biases.check_code(biases.nominal_code(sized.ibias_nom, sized.ibias_full_scale), point.idd)
     text = netlists.lna_design(sized, choices, table, _shown(arguments.sizing), form,
-                               {name: item.gm_id for name, item in point.devices.items()})
+                               {name: item.gm_id for name, item in point.devices.items()}, point.idd)
     outputs = Outputs()
     outputs.text(Path(arguments.design), text)
     for path in outputs.commit():
         print(f"wrote {path}")
     print(f"form {form}, ibias_nom {sized.ibias_nom * 1e6:.1f} uA, full scale {sized.ibias_full_scale * 1e6:.1f} uA, "
-          f"code {choices.code}, IDD {idd * 1e3:.2f} mA predicted")
+          f"code {choices.code}, IDD {point.idd * 1e3:.2f} mA predicted")
 
 
 # ----------------------------------------------------------------- entry

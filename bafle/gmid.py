@@ -28,9 +28,14 @@ CORNERS = {"tt_27": ("tt", 27), "ss_m40": ("ss", -40), "ss_85": ("ss", 85), "ff_
            "ff_85": ("ff", 85)}
 
 # PSP operating-point values read from every device; cgsol and cgdol are the overlap
-# capacitances, which PSP leaves out of cgg, cgs, cgd and cdg
-CAPACITANCES = ("cgg", "cgs", "cgd", "cdg", "cgsol", "cgdol")
-QUANTITIES = ("ids", "gm", "gds", "vdss", "vth", "sid") + CAPACITANCES
+# capacitances, which PSP leaves out of cgg, cgs, cgd and cdg, and cjd and cjs the junctions
+CAPACITANCES = ("cgg", "cgs", "cgd", "cdg", "cgsol", "cgdol", "cjd", "cjs")
+QUANTITIES = ("ids", "gm", "gmb", "gds", "vdss", "vth", "sid") + CAPACITANCES
+
+# Diffusion of the kit's sg13_lv_nmos and sg13_lv_pmos when no as, ad, ps or pd is given
+DIFFUSION_END = 0.34e-6         # z1, outer source or drain
+DIFFUSION_SHARED = 0.38e-6      # z2, between two fingers
+FINGER_MIN = 0.15e-6
 PAIRED = tuple(f"pair_{quantity}" for quantity in CAPACITANCES)
 
 
@@ -100,6 +105,24 @@ def definition_hash(deck, model_files=None):
     return digest.hexdigest()[:16]
 
 
+def diffusion(width, fingers):
+    """Source and drain area and perimeter (as, ad, ps, pd) that the kit's subcircuit gives a device."""
+    if isinstance(fingers, bool) or not float(fingers).is_integer() or fingers < 1:
+        raise GmidError(f"fingers must be a whole number of at least 1, got {fingers!r}")
+    ng = int(fingers)
+    finger = max(width / ng, FINGER_MIN)
+    z1, z2 = DIFFUSION_END, DIFFUSION_SHARED
+    if ng % 2:
+        area = finger * (z1 + (ng - 1) / 2 * z2)
+        perimeter = 2 * (finger * ((ng - 1) / 2 + 1) + z1 + (ng - 1) / 2 * z2)
+        return area, area, perimeter, perimeter
+    source_area = finger * (2 * z1 + max(0, (ng - 2) / 2) * z2)
+    drain_area = finger * z2 / 2 * ng
+    source_perimeter = 2 * (finger * (2 + max(ng - 2, 0) / 2) + 2 * z1 + max(ng - 2, 0) / 2 * z2)
+    drain_perimeter = (finger + z2) * ng
+    return source_area, drain_area, source_perimeter, drain_perimeter
+
+
 # ----------------------------------------------------------------- reading a sweep
 
 def parse_sweep(text, device, sweep=SWEEP):
@@ -146,7 +169,7 @@ def parse_sweep(text, device, sweep=SWEEP):
                         raise GmidError(f"the sweep output has no {name} column")
                     stacked.append(columns[name].reshape(len(vds), len(vgs)))
         data[key] = np.array(stacked).reshape(shape)
-    for quantity in ("ids", "gm", "gds", "vdss", "vth"):
+    for quantity in ("ids", "gm", "gmb", "gds", "vdss", "vth"):
         data[quantity] = np.abs(data[quantity])
     return data
 
@@ -173,6 +196,9 @@ class OperatingPoint:
     vdss: float
     vth: float
     gamma: float
+    gmb: float = 0.0
+    cjd: float = 0.0        # drain and source junctions to the bulk
+    cjs: float = 0.0
 
     @property
     def fingers(self):
@@ -216,7 +242,23 @@ class Table:
             "vdss": data["vdss"],
             "vth": data["vth"],
             "gamma": data["sid"] / (4 * BOLTZMANN * temp * np.maximum(data["gm"], 1e-30)),
+            "gmb_id": data["gmb"] / data["ids"],
         }
+
+        # The drain junction splits into area and perimeter parts from the one-finger and two-finger
+        # devices. Their sources differ only by a factor of two, so the source junction takes the
+        # drain's split, scaled to the source's own reading at its bias.
+        for name in ("cjd_area", "cjd_perimeter", "cjs_scale"):
+            self.fields[name] = np.empty_like(data["cjd"])
+        for k, finger in enumerate(self.finger_widths):
+            (source_area, area1, source_perimeter, perimeter1), (_, area2, _, perimeter2) = \
+                diffusion(finger, 1), diffusion(2 * finger, 2)
+            one, two = data["cjd"][:, k], data["pair_cjd"][:, k]
+            determinant = area1 * perimeter2 - area2 * perimeter1
+            area = (one * perimeter2 - two * perimeter1) / determinant
+            perimeter = (area1 * two - area2 * one) / determinant
+            self.fields["cjd_area"][:, k], self.fields["cjd_perimeter"][:, k] = area, perimeter
+            self.fields["cjs_scale"][:, k] = data["cjs"][:, k] / (area * source_area + perimeter * source_perimeter)
         for name, parts in (("cgg", ("cgg", "cgsol", "cgdol")), ("cgs", ("cgs", "cgsol")), ("cgd", ("cgd", "cgdol")),
                             ("cdg", ("cdg", "cgdol"))):
             one = sum(data[part] for part in parts)
@@ -321,11 +363,15 @@ class Table:
         index, vds, vsb = self._bias(length, finger_width, vds, vsb)
         vgs = float(vgs)
         field = {name: self._value(name, index, vsb, vds, vgs) for name in self.fields}
+        source_area, drain_area, source_perimeter, drain_perimeter = diffusion(
+            width, max(1, round(width / float(self.finger_widths[index[1]]))))
         return OperatingPoint(
             device=self.device, corner=self.corner, length=float(self.lengths[index[0]]),
             finger_width=float(self.finger_widths[index[1]]), width=width, vgs=vgs, vds=vds, vsb=vsb, id=current,
             gm=field["gm_id"] * current, gds=math.exp(field["log_gds"]) * width,
-            vdss=field["vdss"], vth=field["vth"], gamma=field["gamma"],
+            vdss=field["vdss"], vth=field["vth"], gamma=field["gamma"], gmb=field["gmb_id"] * current,
+            cjd=field["cjd_area"] * drain_area + field["cjd_perimeter"] * drain_perimeter,
+            cjs=field["cjs_scale"] * (field["cjd_area"] * source_area + field["cjd_perimeter"] * source_perimeter),
             **{name: field[name] * width + field[f"{name}_device"] for name in ("cgg", "cgs", "cgd", "cdg")})
 
 
@@ -397,3 +443,68 @@ def build_tables(folder, jobs=2, devices=tuple(MODELS), corners=tuple(CORNERS), 
         futures = {pair: pool.submit(build_table, *pair, folder / f"{pair[0]}_{pair[1]}", sweep) for pair in pairs}
         done = {pair: future.result() for pair, future in futures.items()}
     return {pair: table for pair, (table, _) in done.items()}, sorted(pair for pair, (_, ran) in done.items() if ran)
+
+
+# ----------------------------------------------------------------- drain noise
+
+@dataclasses.dataclass(frozen=True)
+class NoiseProbe:
+    length: float = 0.13e-6
+    finger_width: float = 2e-6
+    fingers: int = 10
+    vds: float = 0.3
+    gm_id: float = 12.0
+    load: float = 10.0
+
+
+NOISE_PROBE = NoiseProbe()
+
+
+def noise_deck(corner, vgs, probe=NOISE_PROBE):
+    if corner not in CORNERS:
+        raise GmidError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    process, temp = CORNERS[corner]
+    return _environment().get_template("drain_noise.sp.j2").render(
+        corner=corner, model=MODELS["nmos"], process=process, temp=temp, vgs=f"{vgs:.6f}", vds=f"{probe.vds:g}",
+        width=f"{probe.finger_width * probe.fingers * 1e6:.6g}", length=f"{probe.length * 1e6:.6g}",
+        fingers=probe.fingers)
+
+
+def noise_coefficient(table, folder, probe=NOISE_PROBE):
+    """gamma = S_id / (4 k T gm) of one NMOS in saturation, from ngspice .noise at the table's corner.
+
+    The probe is biased at its gm/ID from the table, and the coefficient is the mean over the
+    band's two edges and middle. It is cached beside the table and read back while the deck and
+    the kit's model files are unchanged.
+    """
+    if table.device != "nmos":
+        raise GmidError("the drain noise is taken on the NMOS")
+    width = probe.finger_width * probe.fingers
+    vgs = table.vgs_for_gm_id(probe.length, probe.finger_width, probe.vds, 0.0, probe.gm_id)
+    deck = noise_deck(table.corner, vgs, probe)
+    digest = definition_hash(deck)
+    folder = Path(folder)
+    path = folder / "drain_noise.npz"
+    if path.is_file():
+        try:
+            with np.load(path) as stored:
+                if str(stored["definition"]) == digest:
+                    return float(stored["gamma"])
+        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
+            pass
+
+    output = ngspice.run(deck, folder, f"drain_noise_{table.corner}.sp")
+    values = ngspice.results(output, ["gm", "ids", "noise_low", "noise_mid", "noise_high"])
+    if not values["gm"] > 0 or not values["ids"] > 0:
+        raise GmidError(f"the noise probe at {table.corner} carries no current")
+    temp = CORNERS[table.corner][1] + 273.15
+    currents = [values[name] / probe.load for name in ("noise_low", "noise_mid", "noise_high")]
+    gamma = float(np.mean([current ** 2 / (4 * BOLTZMANN * temp * values["gm"]) for current in currents]))
+    if not 0.1 < gamma < 10:
+        raise GmidError(f"the noise probe at {table.corner} gives gamma {gamma:.3g}, which no MOSFET has")
+    buffer = io.BytesIO()
+    np.savez(buffer, definition=np.array(digest), gamma=np.array(gamma), width=np.array(width))
+    outputs = Outputs()
+    outputs.data(path, buffer.getvalue())
+    outputs.commit()
+    return gamma

@@ -52,8 +52,8 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def lna_design(design, choices, spiral_table, source, form, gm_ids):
-    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID at tt."""
+def lna_design(design, choices, spiral_table, source, form, gm_ids, idd):
+    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID and IDD at tt."""
 
     spirals_out = [{"name": name, "w": _number(item.width * 1e6), "s": _number(item.space * 1e6),
                     "d": _number(item.diameter * 1e6), "nr_r": item.turns} for name, item in spiral_table.items()]
@@ -76,7 +76,7 @@ def lna_design(design, choices, spiral_table, source, form, gm_ids):
     return _environment().get_template("lna.toml.j2").render(
         source=source, vdd=_number(choices.vdd), form=form, ibias_nom_ua=_number(design.ibias_nom * 1e6),
         ibias_full_scale_ua=f"{design.ibias_full_scale * 1e6:.12g}", code=choices.code,
-        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(bias.supply_current(design) * 1e3),
+        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(idd * 1e3),
         spirals=spirals_out, devices=devices, resistors=resistors, capacitors=capacitors)
 
 

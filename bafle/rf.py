@@ -12,6 +12,7 @@ BAND = (3.1e9, 10.6e9)
 BAND_POINTS = 76                    # 100 MHz steps over the band
 STABILITY_BAND = (0.1e9, 30e9)
 SOURCE_RESISTANCE = 50.0
+REFLECTION_FLOOR = 1e-12            # -240 dB
 
 
 class RfError(ValueError):
@@ -74,14 +75,19 @@ def decibels(value):
     return 20 * np.log10(magnitude)
 
 
+def reflection_db(value):
+    """|S11| or |S22| in dB, where an exact match reads as the floor rather than minus infinity."""
+    return 20 * np.log10(np.maximum(np.abs(np.asarray(value)), REFLECTION_FLOOR))
+
+
 def band_figures(frequency, s11, s21, s22, band=BAND, points=BAND_POINTS):
     """Least and greatest S21, flatness, and the greatest S11 and S22 over the band, in dB."""
     inside = in_band(frequency, band, points)
     gain = decibels(np.asarray(s21)[inside])
     return {"s21_min_db": float(gain.min()), "s21_max_db": float(gain.max()),
             "flatness_db": float(gain.max() - gain.min()),
-            "s11_max_db": float(decibels(np.asarray(s11)[inside]).max()),
-            "s22_max_db": float(decibels(np.asarray(s22)[inside]).max())}
+            "s11_max_db": float(reflection_db(np.asarray(s11)[inside]).max()),
+            "s22_max_db": float(reflection_db(np.asarray(s22)[inside]).max())}
 
 
 def edwards_sinsky(s11, s21, s12, s22):

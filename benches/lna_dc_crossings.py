@@ -8,9 +8,10 @@ import importlib.util
 import sys
 from pathlib import Path
 
-from bafle import bench, ngspice
-
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bafle import bench, ngspice  # noqa: E402
 BUILD = ROOT / "build" / "crossings"
 
 # name: process, VDD, temperature, rppd and cap_cmim corner

@@ -1,0 +1,269 @@
+# =============================================================================
+# lna.py   small-signal model of the whole LNA
+# =============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+
+from bafle import bias, gmid, passives, rf, spiral
+
+BOLTZMANN = 1.380649e-23
+PORT = 50.0
+TABLE_CORNERS = {"tt": ("tt_27", 27.0), "slow_cold": ("ss_m40", -40.0), "slow_hot": ("ss_85", 85.0),
+                 "fast_cold": ("ff_m40", -40.0)}
+
+# Spirals: name, first node, second node. vdd is an AC ground in every bench.
+SPIRALS = (("l1", "n1", "g1"), ("lg", "g1", "gcold"), ("ls", "s1", "0"), ("l2", "0", "o1"),
+           ("l3", "n3", "g2"), ("l4", "n4", "o2"))
+RESISTORS = (("rb", "ibias", "gcold"), ("rf", "o1", "nf"), ("rg2", "vr", "g2"), ("r1", "0", "n4"))
+CAPACITORS = (("cc1", "in", "n1"), ("cg", "gcold", "0"), ("cf", "nf", "g1"), ("cc2", "o1", "n3"),
+              ("cg2", "vr", "0"), ("cc3", "o2", "out"), ("ck", "vc", "0"), ("cg3", "vg3", "0"),
+              ("cg4", "vg4", "0"), ("c4", "f4", "g2"))
+# Signal devices: drain, gate, source. M4 works in triode at zero VDS.
+DEVICES = (("m1", "d1", "g1", "s1"), ("m1c", "o1", "vc", "d1"), ("m2", "d2", "g2", "0"),
+           ("m3", "o2", "vg3", "d2"))
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------- elements
+
+@dataclasses.dataclass(frozen=True)
+class Branch:
+    """A two-terminal admittance y(omega) from a to b that is noisy as a passive part at temperature T."""
+    name: str
+    a: str
+    b: str
+    admittance: object
+    noisy: bool = True
+
+
+@dataclasses.dataclass(frozen=True)
+class Transconductance:
+    """Current gm (v(plus) - v(minus)) from drain to source, with drain noise 4 k T gamma gm."""
+    name: str
+    drain: str
+    source: str
+    plus: str
+    minus: str
+    gm: float
+    gamma: float = 0.0
+
+
+@dataclasses.dataclass(frozen=True)
+class Model:
+    branches: tuple
+    sources: tuple
+    temperature: float          # K, of every noisy part
+    nodes: tuple
+
+
+def _capacitor(value):
+    return lambda omega: 1j * omega * value
+
+
+def _conductance(value):
+    return lambda omega: value + 0j * omega
+
+
+def _spiral(model):
+    def admittance(omega):
+        series = model.resistance + 1j * omega * model.inductance
+        series = series + 1j * omega * model.ladder_l * model.ladder_r / (model.ladder_r + 1j * omega * model.ladder_l)
+        return 1 / series
+    return admittance
+
+
+def device_point(table, size, point):
+    """Small-signal parameters of a device at its operating point, from the gm/ID tables."""
+    length, finger = size["l_um"] * 1e-6, size["finger_um"] * 1e-6
+    width = finger * size["fingers"]
+    return table.operating_point(length, finger, point.vds, point.vsb, vgs=point.vgs, width=width)
+
+
+# ----------------------------------------------------------------- assembly
+
+def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None):
+    """The LNA's small-signal model at an operating point of bias.operating_point.
+
+    sizes are the checked tables of design/lna.toml, spirals the Spiral of each inductor and
+    gamma the drain noise coefficient of the corner from gmid.noise_coefficient.
+    """
+    if corner not in TABLE_CORNERS:
+        raise ModelError(f"corner {corner!r} is not one of {', '.join(TABLE_CORNERS)}")
+    table_corner, temp = TABLE_CORNERS[corner]
+    if gamma is None or not 0 < gamma < 10:
+        raise ModelError(f"the drain noise coefficient is missing or out of range, got {gamma!r}")
+    branches, sources = [], []
+
+    for name, a, b in SPIRALS:
+        if name not in spirals:
+            raise ModelError(f"spiral {name} is missing")
+        model = spiral.pi_model(spirals[name], stack)
+        branches.append(Branch(name, a, b, _spiral(model)))
+        branches.append(Branch(f"{name}_a", a, "0", _capacitor(model.shunt), False))
+        branches.append(Branch(f"{name}_b", b, "0", _capacitor(model.shunt), False))
+        branches.append(Branch(f"{name}_x", a, b, _capacitor(model.across), False))
+    for name, a, b in RESISTORS:
+        item = sizes["resistor"][name]
+        resistance = passives.rppd_resistance(item["w_um"] * 1e-6, item["l_um"] * 1e-6)
+        branches.append(Branch(name, a, b, _conductance(1 / resistance)))
+    for name, a, b in CAPACITORS:
+        item = sizes["capacitor"][name]
+        capacitance = passives.cmim_capacitance(item["w_um"] * 1e-6, item["l_um"] * 1e-6)
+        branches.append(Branch(name, a, b, _capacitor(capacitance), False))
+
+    def look(name):
+        size = sizes["device"][name]
+        return device_point(tables[(size["kind"], table_corner)], size, point.devices[name])
+
+    # signal devices
+    for name, drain, gate, source in DEVICES:
+        item = look(name)
+        branches += [Branch(f"{name}_gs", gate, source, _capacitor(item.cgs), False),
+                     Branch(f"{name}_gd", gate, drain, _capacitor(item.cgd), False),
+                     Branch(f"{name}_gb", gate, "0", _capacitor(max(item.cgg - item.cgs - item.cgd, 0.0)), False),
+                     Branch(f"{name}_db", drain, "0", _capacitor(item.cjd), False),
+                     Branch(f"{name}_sb", source, "0", _capacitor(item.cjs), False),
+                     Branch(f"{name}_ds", drain, source, _conductance(item.gds), False)]
+        sources.append(Transconductance(name, drain, source, gate, source, item.gm, gamma))
+        if source != "0":
+            sources.append(Transconductance(f"{name}_b", drain, source, "0", source, item.gmb))
+
+    # M4 at zero VDS: a channel conductance, taken at the table's least VDS, and half of Cgg on each side
+    m4 = sizes["device"]["m4"]
+    m4_point = point.devices.get("m4")
+    if m4_point is None:
+        raise ModelError("the operating point holds no M4")
+    item = device_point(tables[(m4["kind"], table_corner)], m4, m4_point)
+    branches += [Branch("m4_ds", "o2", "f4", _conductance(item.gds)),
+                 Branch("m4_gs", "vg4", "o2", _capacitor(item.cgg / 2), False),
+                 Branch("m4_gd", "vg4", "f4", _capacitor(item.cgg / 2), False),
+                 Branch("m4_db", "f4", "0", _capacitor(item.cjd), False),
+                 Branch("m4_sb", "o2", "0", _capacitor(item.cjs), False)]
+
+    # bias nodes: the diodes' small-signal conductance, with RK and RG3 under MK and MG3
+    devices = point.devices
+    resistors = {name: passives.rppd_resistance(sizes["resistor"][name]["w_um"] * 1e-6,
+                                                sizes["resistor"][name]["l_um"] * 1e-6) for name in ("rk", "rg3")}
+    for node, name, under in (("ibias", "mb", None), ("vc", "mk", "rk"), ("vr", "mr", None), ("vg3", "mg3", "rg3"),
+                              ("vg4", "mg4", None)):
+        conductance = look(name).gm
+        if under:
+            conductance = 1 / (1 / conductance + resistors[under])
+        branches.append(Branch(f"{name}_diode", node, "0", _conductance(conductance)))
+        branches.append(Branch(f"{name}_gate", node, "0", _capacitor(look(name).cgg), False))
+
+    nodes = sorted(({node for item in branches for node in (item.a, item.b)} |
+                    {node for item in sources for node in (item.drain, item.source, item.plus, item.minus)})
+                   - {"0"})
+    for port in ("in", "out"):
+        if port not in nodes:
+            raise ModelError(f"the model has no node {port}")
+    return Model(tuple(branches), tuple(sources), temp + 273.15, tuple(nodes))
+
+
+# ----------------------------------------------------------------- solving
+
+def _matrix(model, omega):
+    index = {node: k for k, node in enumerate(model.nodes)}
+    size = len(model.nodes)
+    matrix = np.zeros((size, size), dtype=complex)
+
+    def stamp(row, column, value):
+        if row != "0" and column != "0":
+            matrix[index[row], index[column]] += value
+
+    for item in model.branches:
+        y = item.admittance(omega)
+        stamp(item.a, item.a, y)
+        stamp(item.b, item.b, y)
+        stamp(item.a, item.b, -y)
+        stamp(item.b, item.a, -y)
+    for item in model.sources:
+        for row, sign_row in ((item.drain, 1), (item.source, -1)):
+            stamp(row, item.plus, sign_row * item.gm)
+            stamp(row, item.minus, -sign_row * item.gm)
+    return matrix, index
+
+
+@dataclasses.dataclass(frozen=True)
+class Response:
+    frequency: np.ndarray
+    s11: np.ndarray
+    s21: np.ndarray
+    s12: np.ndarray
+    s22: np.ndarray
+    noise_factor: np.ndarray
+
+    @property
+    def nf_db(self):
+        return 10 * np.log10(self.noise_factor)
+
+
+def solve(model, frequency):
+    """S-parameters between 50 ohm ports and the noise factor from a 50 ohm source at 290 K."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if frequency.size == 0 or np.any(frequency <= 0):
+        raise ModelError("frequencies must be positive")
+    s = np.zeros((4, frequency.size), dtype=complex)
+    factor = np.zeros(frequency.size)
+    for k, f in enumerate(frequency):
+        omega = 2 * math.pi * f
+        matrix, index = _matrix(model, omega)
+        first, second = index["in"], index["out"]
+        matrix[first, first] += 1 / PORT
+        matrix[second, second] += 1 / PORT
+        try:
+            impedance = np.linalg.inv(matrix)
+        except np.linalg.LinAlgError:
+            raise ModelError(f"the model is singular at {f / 1e9:g} GHz") from None
+
+        # a source of 1 V EMF behind 50 ohm drives 1/50 A into its port
+        s[0, k] = 2 * impedance[first, first] / PORT - 1
+        s[1, k] = 2 * impedance[second, first] / PORT
+        s[2, k] = 2 * impedance[first, second] / PORT
+        s[3, k] = 2 * impedance[second, second] / PORT - 1
+
+        # noise at the output from every source, against the source resistor's at 290 K
+        def transfer(a, b):
+            return (impedance[second, index[a]] if a != "0" else 0) - (impedance[second, index[b]] if b != "0" else 0)
+
+        thermal = 4 * BOLTZMANN * model.temperature
+        circuit = 0.0
+        for item in model.branches:
+            if item.noisy:
+                circuit += abs(transfer(item.a, item.b)) ** 2 * thermal * max(item.admittance(omega).real, 0.0)
+        for item in model.sources:
+            if item.gamma:
+                circuit += abs(transfer(item.drain, item.source)) ** 2 * thermal * item.gamma * item.gm
+        reference = abs(impedance[second, first]) ** 2 * 4 * BOLTZMANN * rf.T0 / PORT
+        factor[k] = 1 + circuit / reference
+    return Response(frequency, s[0], s[1], s[2], s[3], factor)
+
+
+# ----------------------------------------------------------------- the design as drawn
+
+def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequency=None, gamma=None):
+    """Response of the sized design at a corner, its operating point taken from the tables."""
+    table_corner, _ = TABLE_CORNERS[corner]
+    vdd = {"tt": choices.vdd, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32}[corner]
+    point = bias.operating_point(design, tables, table_corner, vdd)
+    m4 = design.devices["m4"]
+    gate = point.nodes["vg4"]
+    source = point.nodes["o2"]
+    m4_vgs = source - gate
+    points = dict(point.devices)
+    points["m4"] = bias.DevicePoint(current=0.0, vgs=m4_vgs, vds=0.05, vsb=max(vdd - source, 0.0), vdsat=0.0,
+                                    gm_id=0.0)
+    point = dataclasses.replace(point, devices=points)
+    if gamma is None:
+        raise ModelError("the drain noise coefficient is missing")
+    model = build(sizes, spirals, stack, tables, point, corner, gamma)
+    if frequency is None:
+        frequency = np.linspace(rf.BAND[0], rf.BAND[1], rf.BAND_POINTS)
+    return solve(model, frequency)

@@ -1,0 +1,100 @@
+# =============================================================================
+# test_nf_bench.py   noise and sp benches on a matched 3 dB pad
+# =============================================================================
+
+import importlib.util
+import math
+
+import pytest
+
+from bafle import bench, ngspice, rf
+
+RATIO   = math.sqrt(2)
+SHUNT   = 50 * (RATIO + 1) / (RATIO - 1)
+SERIES  = 50 * (RATIO * RATIO - 1) / (2 * RATIO)
+LOSS_DB = 10 * math.log10(2)
+
+# Rbias gives the bench's ibias current source a DC path.
+PAD = f"""* pad.spice   matched 3 dB pi pad in the lna ports
+.subckt lna in out vdd vss ibias
+Rshunt_in   in     vss   {SHUNT!r}
+Rseries     in     out   {SERIES!r}
+Rshunt_out  out    vss   {SHUNT!r}
+Rbias       ibias  vss   1k
+Rsupply     vdd    vss   1meg
+.ends lna
+"""
+
+
+# ----------------------------------------------------------------- helpers
+
+def post_module(root, name):
+    spec = importlib.util.spec_from_file_location(name, root / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_bench(root, folder, deck_name, temperature):
+    (folder / "pad.spice").write_text(PAD)
+    text = (root / "benches" / deck_name).read_text()
+    deck = bench.corner_deck(text, bench.Corner("tt", 1.2, temperature), files=("pad.spice",), root=folder)
+    ngspice.run(deck, folder / "run", deck_name)
+    return folder / "run"
+
+
+def run_post(root, capsys, name, folder):
+    code = post_module(root, name).main([f"{name}.py", str(folder)])
+    out, err = capsys.readouterr()
+    figures = {name: float(value) for name, _, value in (line.partition(" = ") for line in out.splitlines())}
+    return code, figures, err
+
+
+def report(capsys, text):
+    with capsys.disabled():
+        print(f"\n{text}")
+
+
+@pytest.fixture(scope="module")
+def sp_folder(root, tmp_path_factory):
+    return run_bench(root, tmp_path_factory.mktemp("sp"), "lna_sp.sp", 27.0)
+
+
+# ----------------------------------------------------------------- pad layout
+
+def test_pad_is_matched_with_a_loss_of_2():
+    # Load the pad with 50 ohm and look in from the other port.
+    branch = 1 / (1 / SHUNT + 1 / 50)
+    assert 1 / (1 / SHUNT + 1 / (SERIES + branch)) == pytest.approx(50, rel=1e-12)
+
+    voltage_ratio = branch / (SERIES + branch)
+    assert 1 / voltage_ratio ** 2 == pytest.approx(2, rel=1e-12)
+
+
+# ----------------------------------------------------------------- noise bench
+
+@pytest.mark.parametrize("temperature, expected", [(-40, 2.56), (27, 3.09), (85, 3.49)])
+def test_noise_bench_reads_the_pad_at_its_temperature(root, capsys, tmp_path, temperature, expected):
+    folder = run_bench(root, tmp_path, "lna_noise.sp", temperature)
+    code, figures, err = run_post(root, capsys, "lna_noise_post", folder)
+    assert code == 0, err
+    report(capsys, f"noise bench at {temperature:g} C: nf_max_db = {figures['nf_max_db']:.4f}, "
+                   f"nf_min_db = {figures['nf_min_db']:.4f}")
+
+    assert figures["nf_max_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["nf_max_db"] == pytest.approx(rf.passive_noise_figure_db(2.0, temperature), abs=0.01)
+    assert figures["nf_min_db"] == pytest.approx(figures["nf_max_db"], abs=0.01)
+
+
+# ----------------------------------------------------------------- sp bench
+
+def test_sp_post_reads_the_pad(root, capsys, sp_folder):
+    code, figures, err = run_post(root, capsys, "lna_sp_post", sp_folder)
+    assert code == 0, err
+
+    assert figures["s21_min_db"] == pytest.approx(-LOSS_DB, abs=0.01)
+    assert figures["s21_max_db"] == pytest.approx(-LOSS_DB, abs=0.01)
+    assert figures["nf_sp_max_db"] == pytest.approx(LOSS_DB, abs=0.02)
+    assert figures["mu_min"] > 1
+    assert figures["s11_max_db"] < -100
+    assert figures["s22_max_db"] < -100
