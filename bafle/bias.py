@@ -5,6 +5,8 @@
 import dataclasses
 import math
 
+from scipy import optimize
+
 from bafle import gmid, headroom
 from bafle.values import positive
 
@@ -119,16 +121,23 @@ def diode_voltage(tables, device, corner, current):
 
 
 def source_voltage(tables, device, corner, current, gate, drain):
-    """Source of a device whose gate and drain are held, with body effect: gate - VGS(VSB = source)."""
-    source = 0.2
-    for _ in range(SOLVER_STEPS):
-        vds = drain - source
-        updated = gate - gate_voltage(tables, device, corner, current, vds, source)
-        updated = 0.5 * (source + updated)
-        if abs(updated - source) < 1e-7:
-            return updated
-        source = updated
-    raise BiasError(f"the source of {device.name} did not settle at {corner}")
+    """Source of a device whose gate and drain are held, with body effect: gate - VGS(VSB = source).
+
+    The source is bracketed between ground and the table's largest VSB or the drain less the
+    least VDS, whichever is lower, and a source outside that bracket is no operating point.
+    """
+    table = _look(tables, device, corner)
+    high = min(float(table.vsb[-1]), drain - float(table.vds[0]))
+
+    def error(source):
+        return gate - gate_voltage(tables, device, corner, current, drain - source, source) - source
+
+    if high <= 0 or error(0.0) < 0:
+        raise BiasError(f"{device.name} cannot carry {current * 1e6:.1f} uA with its gate at {gate:.3f} V "
+                        f"at {corner}")
+    if error(high) > 0:
+        raise BiasError(f"the source of {device.name} would rise above {high:.3f} V at {corner}")
+    return optimize.brentq(error, 0.0, high, xtol=1e-7)
 
 
 # ----------------------------------------------------------------- choices

@@ -12,7 +12,6 @@ from pathlib import Path
 
 import jinja2
 import numpy as np
-from scipy import interpolate, optimize
 
 from . import ngspice
 from .files import Outputs
@@ -265,7 +264,6 @@ class Table:
             two = sum(data[f"pair_{part}"] for part in parts)
             self.fields[name] = (two - one) / width
             self.fields[f"{name}_device"] = 2 * one - two
-        self._interpolators = {}
 
     # ------------------------------------------------------------- checks
 
@@ -291,12 +289,24 @@ class Table:
         index = self._geometry(length, finger_width)
         return index, self._inside("vds", vds, self.vds), self._inside("vsb", vsb, self.vsb)
 
+    def _curve(self, name, index, vsb, vds):
+        """A field along the VGS axis at one VSB and VDS, bilinear in those two.
+
+        Linear interpolation of this curve in VGS gives the same value as trilinear
+        interpolation of the whole grid, at a fraction of its cost.
+        """
+        field = self.fields[name][index]
+        weights = []
+        for value, axis in ((vsb, self.vsb), (vds, self.vds)):
+            upper = int(min(max(np.searchsorted(axis, value, side="right"), 1), len(axis) - 1))
+            fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+            weights.append((upper - 1, upper, fraction))
+        (i0, i1, a), (j0, j1, b) = weights
+        return ((1 - a) * (1 - b) * field[i0, j0] + (1 - a) * b * field[i0, j1] + a * (1 - b) * field[i1, j0]
+                + a * b * field[i1, j1])
+
     def _value(self, name, index, vsb, vds, vgs):
-        key = (name, index)
-        if key not in self._interpolators:
-            self._interpolators[key] = interpolate.RegularGridInterpolator(
-                (self.vsb, self.vds, self.vgs), self.fields[name][index], method="linear", bounds_error=True)
-        return float(self._interpolators[key]([[vsb, vds, vgs]])[0])
+        return float(np.interp(vgs, self.vgs, self._curve(name, index, vsb, vds)))
 
     # ------------------------------------------------------------- look-up
 
@@ -310,7 +320,7 @@ class Table:
         """VGS at which gm/ID is reached, on the branch from its peak towards strong inversion."""
         index, vds, vsb = self._bias(length, finger_width, vds, vsb)
         gm_id = _number("gm_id", gm_id)
-        curve = np.array([self._value("gm_id", index, vsb, vds, vgs) for vgs in self.vgs])
+        curve = self._curve("gm_id", index, vsb, vds)
         peak = int(np.argmax(curve))
         falling = curve[peak:]
         if not falling[-1] <= gm_id <= falling[0]:
@@ -319,19 +329,17 @@ class Table:
         crossing = peak + int(np.flatnonzero(falling <= gm_id)[0])
         if crossing == peak:
             return float(self.vgs[peak])
-        low, high = self.vgs[crossing - 1], self.vgs[crossing]
-        return optimize.brentq(lambda vgs: self._value("gm_id", index, vsb, vds, vgs) - gm_id, low, high,
-                               xtol=1e-7)
+        return _crossing(self.vgs, curve, crossing, gm_id)
 
     def vgs_for_density(self, length, finger_width, vds, vsb, density):
         index, vds, vsb = self._bias(length, finger_width, vds, vsb)
         target = math.log(_number("current density", density))
-        low, high = (self._value("log_id", index, vsb, vds, vgs) for vgs in (self.vgs[0], self.vgs[-1]))
-        if not low <= target <= high:
-            raise GmidError(f"current density {density:g} A/m is outside the table's {math.exp(low):.3g} to "
-                            f"{math.exp(high):.3g} A/m")
-        return optimize.brentq(lambda vgs: self._value("log_id", index, vsb, vds, vgs) - target,
-                               self.vgs[0], self.vgs[-1], xtol=1e-7)
+        curve = self._curve("log_id", index, vsb, vds)
+        if not curve[0] <= target <= curve[-1]:
+            raise GmidError(f"current density {density:g} A/m is outside the table's {math.exp(curve[0]):.3g} to "
+                            f"{math.exp(curve[-1]):.3g} A/m")
+        crossing = max(int(np.flatnonzero(curve >= target)[0]), 1)
+        return _crossing(self.vgs, curve, crossing, target)
 
     def operating_point(self, length, finger_width, vds, vsb, vgs=None, gm_id=None, width=None, current=None):
         """The device at a bias, set by VGS or by gm/ID, scaled to a width or to a current.
@@ -373,6 +381,14 @@ class Table:
             cjd=field["cjd_area"] * drain_area + field["cjd_perimeter"] * drain_perimeter,
             cjs=field["cjs_scale"] * (field["cjd_area"] * source_area + field["cjd_perimeter"] * source_perimeter),
             **{name: field[name] * width + field[f"{name}_device"] for name in ("cgg", "cgs", "cgd", "cdg")})
+
+
+def _crossing(axis, curve, upper, target):
+    """Where the straight piece of a curve between upper - 1 and upper reaches the target."""
+    low, high = curve[upper - 1], curve[upper]
+    if high == low:
+        return float(axis[upper - 1])
+    return float(axis[upper - 1] + (target - low) / (high - low) * (axis[upper] - axis[upper - 1]))
 
 
 def _number(name, value, zero=False):
