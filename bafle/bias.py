@@ -162,7 +162,7 @@ class Choices:
     sizing_vds: float = 0.3
 
 
-ELEMENTS_R = ("rb", "rf", "rg2", "r1")
+ELEMENTS_R = ("rb", "rf", "rg2", "r1", "r2")
 SET_RESISTORS = ("rk", "rg3")        # set by the sizing from VD1 and VDS2
 ELEMENTS_C = ("cc1", "cg", "cf", "cb", "cc2", "cg2", "cc3", "cdec", "ck", "cg3", "cg4", "c4")
 
@@ -237,6 +237,7 @@ class Design:
     ibias_full_scale: float
     currents: dict          # name: nominal drain current
     first_drop: float       # L2's DC resistance
+    first_load: float       # R2 and L2's DC resistance
     load_resistance: float  # R1 and L4's DC resistance
     source_resistance: float  # Ls's DC resistance, under M1
     resistors: dict         # rk and rg3, which set VD1 and VDS2
@@ -305,7 +306,8 @@ def size(choices, tables, l2_resistance, l4_resistance, ls_resistance=0.0):
     resistors = {"rk": choices.first_drain / currents["mk"], "rg3": choices.second_drain / currents["mg3"]}
     return Design(choices=choices, devices={name: devices[name] for name in NMOS_DEVICES + PMOS_DEVICES},
                   ibias_nom=ibias, ibias_full_scale=ibias * FULL_CODE / choices.code, currents=currents,
-                  first_drop=l2_resistance, load_resistance=choices.elements["r1"] + l4_resistance,
+                  first_drop=l2_resistance, first_load=choices.elements["r2"] + l2_resistance,
+                  load_resistance=choices.elements["r1"] + l4_resistance,
                   source_resistance=ls_resistance,
                   resistors=resistors)
 
@@ -370,7 +372,8 @@ def _voltages(design, tables, corner, vdd, current, resistance, resistance_scale
     nodes["vg4"] = diode_voltage(tables, d["mg4"], corner, current["mg4"])
     nodes["vp"] = vdd - diode_voltage(tables, d["mp1"], corner, current["mp1"])
 
-    nodes["o1"] = vdd - current["m1"] * design.first_drop
+    r2 = design.choices.elements["r2"]
+    nodes["o1"] = vdd - current["m1"] * (design.first_load + r2 * (resistance_scale - 1))
     nodes["d1"] = source_voltage(tables, d["m1c"], corner, current["m1c"], nodes["vc"], nodes["o1"])
     nodes["nb"] = nodes["d1"]
     for _ in range(SOLVER_STEPS):
@@ -470,7 +473,7 @@ def two_branch_point(design, point, with_margins=True):
     gates = {"VC": ("mp3", "vc"), "VG2": ("mp2", "vr"), "VG3": ("mp4", "vg3"), "VG4": ("mp5", "vg4")}
     feeds = {gate: (point.nodes[node], point.devices[feed].vdsat) for gate, (feed, node) in gates.items()}
     return headroom.TwoBranchPoint(
-        vdd=point.vdd, first_drop=point.devices["m1"].current * design.first_drop,
+        vdd=point.vdd,
         cascode_gate=point.nodes["vc"], cascode_margin=margin["m1c"], third_gate=point.nodes["vg3"],
         third_margin=margin["m3"], bias_margin=margin["bias"], devices=devices, feeds=feeds)
 

@@ -140,9 +140,8 @@ def two_branch_conditions(point):
     """
     conditions = [saturation(name, vds, vdsat, margin_volts)
                   for name, (vds, vdsat, margin_volts) in point.devices.items()]
-    conditions.append(below("VD1 + VGS1C + margin under VDD - L2 drop", point.cascode_gate + point.cascode_margin,
-                            point.vdd - point.first_drop,
-                            f"{point.cascode_gate:.3f} + {point.cascode_margin:.3f}"))
+    conditions.append(below("VD1 + VGS1C + margin under VDD", point.cascode_gate + point.cascode_margin,
+                            point.vdd, f"{point.cascode_gate:.3f} + {point.cascode_margin:.3f}"))
     conditions.append(below("VDS2 + VGS3 + margin under VDD", point.third_gate + point.third_margin, point.vdd,
                             f"{point.third_gate:.3f} + {point.third_margin:.3f}"))
     for gate, (voltage, feed_vdsat) in point.feeds.items():
@@ -153,7 +152,6 @@ def two_branch_conditions(point):
 @dataclasses.dataclass(frozen=True)
 class TwoBranchPoint:
     vdd: float
-    first_drop: float       # IR drop of L2
     cascode_gate: float     # VC, the gate of M1C and MBC
     cascode_margin: float
     third_gate: float       # VG3

@@ -15,9 +15,9 @@ TABLE_CORNERS = {"tt": ("tt_27", 27.0), "slow_cold": ("ss_m40", -40.0), "slow_ho
                  "fast_cold": ("ff_m40", -40.0)}
 
 # Spirals: name, first node, second node. vdd is an AC ground in every bench.
-SPIRALS = (("l1", "n1", "g1"), ("lg", "g1", "gcold"), ("ls", "s1", "0"), ("l2", "0", "o1"),
+SPIRALS = (("l1", "n1", "g1"), ("lg", "g1", "gcold"), ("ls", "s1", "0"), ("l2", "n2", "o1"),
            ("l3", "n3", "g2"), ("l4", "n4", "o2"))
-RESISTORS = (("rb", "ibias", "gcold"), ("rf", "o1", "nf"), ("rg2", "vr", "g2"), ("r1", "0", "n4"))
+RESISTORS = (("rb", "ibias", "gcold"), ("rf", "o1", "nf"), ("rg2", "vr", "g2"), ("r1", "0", "n4"), ("r2", "0", "n2"))
 CAPACITORS = (("cc1", "in", "n1"), ("cg", "gcold", "0"), ("cf", "nf", "g1"), ("cc2", "o1", "n3"),
               ("cg2", "vr", "0"), ("cc3", "o2", "out"), ("ck", "vc", "0"), ("cg3", "vg3", "0"),
               ("cg4", "vg4", "0"), ("c4", "f4", "g2"))
@@ -248,21 +248,22 @@ def solve(model, frequency):
 
 # ----------------------------------------------------------------- the design as drawn
 
-def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequency=None, gamma=None):
+def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequency=None, gamma=None, point=None):
     """Response of the sized design at a corner, its operating point taken from the tables."""
-    table_corner, _ = TABLE_CORNERS[corner]
-    vdd = {"tt": choices.vdd, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32}[corner]
-    point = bias.operating_point(design, tables, table_corner, vdd)
-    m4 = design.devices["m4"]
-    gate = point.nodes["vg4"]
-    source = point.nodes["o2"]
-    m4_vgs = source - gate
-    points = dict(point.devices)
-    points["m4"] = bias.DevicePoint(current=0.0, vgs=m4_vgs, vds=0.05, vsb=max(vdd - source, 0.0), vdsat=0.0,
-                                    gm_id=0.0)
-    point = dataclasses.replace(point, devices=points)
+    if corner not in TABLE_CORNERS:
+        raise ModelError(f"corner {corner!r} is not one of {', '.join(TABLE_CORNERS)}")
     if gamma is None:
         raise ModelError("the drain noise coefficient is missing")
+    table_corner, _ = TABLE_CORNERS[corner]
+    vdd = {"tt": choices.vdd, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32}[corner]
+    if point is None:
+        point = bias.operating_point(design, tables, table_corner, vdd)
+
+    # M4 sits at zero VDS, which the tables reach only at their least VDS
+    points = dict(point.devices)
+    points["m4"] = bias.DevicePoint(current=0.0, vgs=point.nodes["o2"] - point.nodes["vg4"], vds=0.05,
+                                    vsb=max(vdd - point.nodes["o2"], 0.0), vdsat=0.0, gm_id=0.0)
+    point = dataclasses.replace(point, devices=points)
     model = build(sizes, spirals, stack, tables, point, corner, gamma)
     if frequency is None:
         frequency = np.linspace(rf.BAND[0], rf.BAND[1], rf.BAND_POINTS)

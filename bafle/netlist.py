@@ -52,31 +52,46 @@ def _number(value):
     return f"{value:.6g}"
 
 
-def lna_design(design, choices, spiral_table, source, form, gm_ids, idd):
-    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID and IDD at tt."""
+def _rounded(value):
+    return float(_number(value))
 
-    spirals_out = [{"name": name, "w": _number(item.width * 1e6), "s": _number(item.space * 1e6),
-                    "d": _number(item.diameter * 1e6), "nr_r": item.turns} for name, item in spiral_table.items()]
-    devices = []
-    for name, device in design.devices.items():
-        devices.append({"name": name, "kind": device.kind, "l_um": _number(device.length * 1e6),
-                        "finger_um": _number(device.finger_width * 1e6), "fingers": device.fingers,
-                        "id_ua": _number(design.currents[name] * 1e6),
-                        "gm_id": _number(gm_ids.get(name, 0.0))})
+
+def sizes_table(design, choices, gm_ids=None):
+    """The device, resistor and capacitor tables of design/lna.toml, as design.lna_sizes reads them."""
+    gm_ids = gm_ids or {}
+    devices = {name: {"kind": device.kind, "l_um": _rounded(device.length * 1e6),
+                      "finger_um": _rounded(device.finger_width * 1e6), "fingers": device.fingers,
+                      "id_ua": _rounded(design.currents[name] * 1e6), "gm_id": _rounded(gm_ids.get(name, 0.0))}
+               for name, device in design.devices.items()}
     values = dict(choices.elements)
     values.update(design.resistors)
-    resistors, capacitors = [], []
+    resistors = {}
     for name in bias.ELEMENTS_R + bias.SET_RESISTORS:
         width = choices.resistor_widths[name]
-        resistors.append({"name": name, "ohm": _number(values[name]), "w_um": _number(width * 1e6),
-                          "l_um": _number(passives.rppd_length(values[name], width) * 1e6)})
+        resistors[name] = {"ohm": _rounded(values[name]), "w_um": _rounded(width * 1e6),
+                           "l_um": _rounded(passives.rppd_length(values[name], width) * 1e6)}
+    capacitors = {}
     for name in bias.ELEMENTS_C:
-        side = _number(passives.cmim_side(values[name]) * 1e6)
-        capacitors.append({"name": name, "pf": _number(values[name] * 1e12), "w_um": side, "l_um": side})
+        side = _rounded(passives.cmim_side(values[name]) * 1e6)
+        capacitors[name] = {"pf": _rounded(values[name] * 1e12), "w_um": side, "l_um": side}
+    return {"device": devices, "resistor": resistors, "capacitor": capacitors}
+
+
+def lna_design(design, choices, spiral_table, source, form, gm_ids, idd, notes=()):
+    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID and IDD at tt."""
+    spirals_out = [{"name": name, "w": _number(item.width * 1e6), "s": _number(item.space * 1e6),
+                    "d": _number(item.diameter * 1e6), "nr_r": item.turns} for name, item in spiral_table.items()]
+    table = sizes_table(design, choices, gm_ids)
+    devices = [{"name": name, **{key: _number(value) if isinstance(value, float) else value
+                                 for key, value in item.items()}} for name, item in table["device"].items()]
+    resistors = [{"name": name, **{key: _number(value) for key, value in item.items()}}
+                 for name, item in table["resistor"].items()]
+    capacitors = [{"name": name, **{key: _number(value) for key, value in item.items()}}
+                  for name, item in table["capacitor"].items()]
     return _environment().get_template("lna.toml.j2").render(
         source=source, vdd=_number(choices.vdd), form=form, ibias_nom_ua=_number(design.ibias_nom * 1e6),
         ibias_full_scale_ua=f"{design.ibias_full_scale * 1e6:.12g}", code=choices.code,
-        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(idd * 1e3),
+        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(idd * 1e3), notes=notes,
         spirals=spirals_out, devices=devices, resistors=resistors, capacitors=capacitors)
 
 

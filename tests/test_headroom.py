@@ -111,7 +111,7 @@ def branch_point(m3_vds=0.30):
                "M3":  (m3_vds, 0.19, 0.05),
                "MB":  (0.40, 0.19, 0.05)}
     feeds = {"VC": (0.80, 0.10), "VG3": (0.90, 0.10)}
-    return headroom.TwoBranchPoint(vdd=1.08, first_drop=0.10, cascode_gate=0.80, cascode_margin=0.05,
+    return headroom.TwoBranchPoint(vdd=1.08, cascode_gate=0.80, cascode_margin=0.05,
                                    third_gate=0.90, third_margin=0.05, bias_margin=0.05,
                                    devices=devices, feeds=feeds)
 
@@ -119,13 +119,13 @@ def branch_point(m3_vds=0.30):
 def test_two_branch_lists_every_condition():
     conditions = {condition.name: condition for condition in headroom.two_branch_conditions(branch_point())}
     expected = {f"{name} saturation" for name in ("M1", "M1C", "M2", "M3", "MB")}
-    expected |= {"VD1 + VGS1C + margin under VDD - L2 drop", "VDS2 + VGS3 + margin under VDD",
+    expected |= {"VD1 + VGS1C + margin under VDD", "VDS2 + VGS3 + margin under VDD",
                  "VC under its PMOS feed", "VG3 under its PMOS feed"}
     assert set(conditions) == expected
     assert not headroom.failed(conditions.values())
 
-    # 1.08 - 0.10 - (0.80 + 0.05) for M1C's gate, 1.08 - 0.1 - 0.05 - 0.90 for VG3's feed
-    assert conditions["VD1 + VGS1C + margin under VDD - L2 drop"].slack == pytest.approx(0.13, abs=1e-9)
+    # 1.08 - (0.80 + 0.05) for M1C's gate, 1.08 - 0.1 - 0.05 - 0.90 for VG3's feed
+    assert conditions["VD1 + VGS1C + margin under VDD"].slack == pytest.approx(0.23, abs=1e-9)
     assert conditions["VG3 under its PMOS feed"].slack == pytest.approx(0.03, abs=1e-9)
 
 
