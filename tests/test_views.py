@@ -21,7 +21,7 @@ def test_committed_netlists_equal_a_fresh_render(root, spirals):
         assert committed == netlist.spiral_netlist(name, item, "design/lna.toml"), name
 
 
-@pytest.mark.parametrize("name", ["tm2_spacing_cut", "lg_one_turn_less"])
+@pytest.mark.parametrize("name", ["tm2_spacing_cut", "lg_one_turn_less", "m1_half_width", "rf_half"])
 def test_fault_patch_applies_and_says_so(root, name):
     path = root / "tests" / "faults" / f"{name}.patch"
     assert path.read_text().splitlines()[0].startswith("Deliberate test bug")
