@@ -46,6 +46,7 @@ report: netlist layout extract tables
 	$(BAFLE) --models $(BUILD)/models report
 	$(BAFLE) budget
 	$(BAFLE) headroom --brief
+	$(BAFLE) rf
 
 # gm/ID tables, swept again only when the sweep deck changes
 tables: install

@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 import jinja2
+import numpy as np
 
 from . import bias as biases
 from . import bench
@@ -18,15 +19,21 @@ from . import design as designs
 from . import extract as extraction
 from . import gmid
 from . import headroom as headrooms
+from . import lna
 from . import netlist as netlists
 from . import ngspice
+from . import plots as reports
+from . import rf
+from . import sizing as sizings
 from . import spiral as spirals
+from . import synthesis
 from .files import Outputs
 from .layout import spiral as spiral_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
-            budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError, bench.BenchError)
+            budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError, bench.BenchError,
+            sizings.SizingError, synthesis.SynthesisError, rf.RfError, lna.ModelError)
 
 
 def _shown(path):
@@ -297,6 +304,124 @@ def do_size(arguments):
           f"code {choices.code}, IDD {point.idd * 1e3:.2f} mA predicted")
 
 
+def _search_settings(arguments, data):
+    table = data.get("search")
+    if not isinstance(table, dict):
+        raise sizings.SizingError("the sizing file has no table [search]")
+    values = {}
+    for key in ("trials", "seed"):
+        given = getattr(arguments, key)
+        value = table.get(key) if given is None else given
+        try:
+            values[key] = int(value)
+        except (TypeError, ValueError):
+            raise sizings.SizingError(f"{key} must be a whole number, got {value!r}") from None
+    return values["trials"], values["seed"]
+
+
+def format_rows(predicted, other, figures):
+    lines = [f"{'row':<22}{'limit':>12}{'predicted':>12}{'margin':>10}"]
+    for row in predicted:
+        value = figures[row.figure]
+        state = "met" if row.margin(value) >= 0 else "MISSED"
+        lines.append(f"{row.name:<22}{row.sense + ' ' + format(row.limit, 'g'):>12}{value:>12.2f}"
+                     f"{row.margin(value):>10.2f}  {state}")
+    for row in other:
+        lines.append(f"{row.name:<22}{row.sense + ' ' + format(row.limit, 'g'):>12}{'':>12}{'':>10}  not predicted")
+    return "\n".join(lines)
+
+
+def do_search(arguments):
+    source = _shown(arguments.sizing)
+    data = designs.load(arguments.sizing)
+    trials, seed = _search_settings(arguments, data)
+    limits = designs.load(arguments.limits)
+    predicted, other = sizings.rows(limits)
+    choices, table, tables, sized = _sized(arguments)
+
+    # IDD follows from the bias alone, so a supply row that it misses ends the search before it starts
+    point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
+    for row in predicted:
+        if row.figure == "idd_ma" and row.margin(point.idd * 1e3) < 0:
+            raise sizings.SizingError(f"row {row.name} cannot be met: the bias draws {point.idd * 1e3:.2f} mA "
+                                      f"against {row.sense} {row.limit:g}, whatever the RF elements")
+
+    stack = _stack(arguments)
+    gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
+    started = time.monotonic()
+    best, finished = sizings.search(choices, tables, stack, gamma, trials, seed, sizings.targets(predicted))
+    elapsed = time.monotonic() - started
+    print(f"{finished} of {trials} trials gave a design in {elapsed:.0f} s (seed {seed})")
+    print(format_rows(predicted, other, best.figures))
+    misses = [row for row in predicted if row.margin(best.figures[row.figure]) < 0]
+    if misses:
+        worst = min(misses, key=lambda row: row.margin(best.figures[row.figure]) / max(abs(row.limit), 1.0))
+        raise sizings.SizingError(f"row {worst.name} cannot be met by the search: best {best.figures[worst.figure]:.2f} "
+                                  f"against {worst.sense} {worst.limit:g}; no design was written")
+
+    rows, form = biases.study(best.design, tables)
+    if form != headrooms.TWO_BRANCH:
+        raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
+    text = netlists.lna_design(best.design, best.choices, best.spirals, source, form,
+                               {name: item.gm_id for name, item in best.point.devices.items()}, best.point.idd)
+    outputs = Outputs()
+    outputs.text(Path(arguments.out), text)
+    for path in outputs.commit():
+        print(f"wrote {path}")
+
+
+def _rf_prediction(arguments):
+    """The model's response at tt for the committed design, and ngspice's sp and noise benches."""
+    design_data = designs.load(arguments.design)
+    sizes = designs.lna_sizes(design_data, _shown(arguments.design))
+    table = designs.spiral_table(design_data, source=_shown(arguments.design))
+    data = designs.load(arguments.sizing)
+    choices = biases.read_choices(data, _shown(arguments.sizing))
+    stack = _stack(arguments)
+    tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
+    sized = biases.size(choices, tables, *(spirals.dc_resistance(table[name], stack) for name in ("l2", "l4", "ls")))
+    gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
+    predicted = lna.predict(sizes, table, stack, tables, sized, choices, "tt", gamma=gamma)
+
+    folder = Path(arguments.build) / "report"
+    bench.run("benches/lna_sp.sp", bench.Corner(), folder / "lna_sp")
+    bench.run("benches/lna_noise.sp", bench.Corner(), folder / "lna_noise")
+    names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+    band = rf.read_wrdata((folder / "lna_sp" / "sp_band.txt").read_text(), names)
+    noise = rf.read_wrdata((folder / "lna_noise" / "noise_band.txt").read_text(), ("inoise_spectrum",))
+    if not (np.allclose(band["frequency"], predicted.frequency) and np.allclose(noise["frequency"], predicted.frequency)):
+        raise rf.RfError("the benches and the model were not taken on the same frequencies")
+    simulated = lna.Response(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], band["s_2_2"],
+                             rf.noise_factor(noise["inoise_spectrum"]))
+    return predicted, simulated
+
+
+def do_rf(arguments):
+    predicted, simulated = _rf_prediction(arguments)
+    limits = designs.load(arguments.limits)
+    rows, other = sizings.rows(limits)
+    figures = {"model": sizings.band_figures(predicted), "ngspice": sizings.band_figures(simulated)}
+    print("LNA at tt over 3.1-10.6 GHz: the small-signal model, then ngspice on netlist/lna.spice")
+    print(f"{'row':<14}{'limit':>12}{'model':>10}{'ngspice':>10}")
+    for row in rows:
+        if row.figure in figures["model"]:
+            print(f"{row.name:<14}{row.sense + ' ' + format(row.limit, 'g'):>12}"
+                  f"{figures['model'][row.figure]:>10.2f}{figures['ngspice'][row.figure]:>10.2f}")
+    print(f"{'s22_max':<14}{'stretch':>12}{figures['model']['s22_max_db']:>10.2f}{figures['ngspice']['s22_max_db']:>10.2f}")
+    print()
+    print(f"{'GHz':>6}{'S21 dB':>16}{'S11 dB':>16}{'S22 dB':>16}{'NF dB':>14}")
+    for k in range(0, len(simulated.frequency), 5):
+        cells = [(rf.decibels(item.s21[k]), rf.reflection_db(item.s11[k]), rf.reflection_db(item.s22[k]),
+                  item.nf_db[k]) for item in (predicted, simulated)]
+        print(f"{simulated.frequency[k] / 1e9:>6.1f}" + "".join(
+            f"{cells[0][j]:>8.2f}{cells[1][j]:>8.2f}" if j < 3 else f"{cells[0][j]:>7.2f}{cells[1][j]:>7.2f}"
+            for j in range(4)))
+    build = Path(arguments.build)
+    for path in reports.touchstone(simulated, build / "lna_tt.s2p"), reports.plot(predicted, simulated, rows,
+                                                                                  build / "lna_tt.png"):
+        print(f"wrote {path}")
+
+
 # ----------------------------------------------------------------- entry
 
 def parser():
@@ -319,6 +444,15 @@ def parser():
         verb.set_defaults(function=function)
     verb = verbs.add_parser("size", help="size the LNA's devices and write design/lna.toml")
     verb.set_defaults(function=do_size)
+    verb = verbs.add_parser("search", help="choose the RF elements and spirals with optuna on the small-signal model")
+    verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
+    verb.add_argument("--trials", default=None, help="trials of the search (default: the sizing file's)")
+    verb.add_argument("--seed", default=None, help="seed of the search (default: the sizing file's)")
+    verb.add_argument("--out", default=str(ROOT / "build" / "search" / "lna.toml"))
+    verb.set_defaults(function=do_search)
+    verb = verbs.add_parser("rf", help="print the model's and ngspice's S-parameters and NF at tt, with the plot")
+    verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
+    verb.set_defaults(function=do_rf)
     verb = verbs.add_parser("headroom", help="print the operating point, the headroom study and its verdict")
     verb.add_argument("--brief", action="store_true", help="only the least slack of each form at each corner")
     verb.set_defaults(function=do_headroom)

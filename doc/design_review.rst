@@ -49,7 +49,7 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - Replica branch for M2's gate, MB stacked under a replica of M2, explicit biases for M3 and M4,
        and the dc bench prints the mirror ratio.
      - netlist/lna.spice from templates/lna.spice.j2: MR under MRC sets M2's gate at M2's VDS, M3's
-       and M4's gates have their own branches; the dc bench prints mirror_ratio (39.54 at tt);
+       and M4's gates have their own branches; the dc bench prints mirror_ratio (39.24 at tt);
        tests/test_lna_bias.py (I(M1) within 5 % of N·ibias at 0.75, 1 and 1.25 times ibias_nom
        and at 1.08 and 1.32 V)
    * - R5
@@ -172,8 +172,8 @@ models on a sizing of their own. Each case is given with the test or run that no
      - The headroom study settles the form first, and in the two-branch form M1 is cascoded by M1C,
        which shares MBC's gate at the same current density.
      - ``bafle headroom`` picks two branches (doc/lna_headroom.rst); M1C and MBC share vc in
-       netlist/lna.spice; tests/test_lna_bias.py (N within 5 % of 40 at 1.08 and 1.32 V, measured
-       38.98 to 40.25)
+       netlist/lna.spice; tests/test_lna_bias.py holds N within 5 % of 40 at 0.75, 1 and 1.25 times
+       ibias_nom and at 1.08 and 1.32 V, where ngspice reads 38.61 to 40.02
    * - T2
      - VG2 at 1.046 V left MP2 below its VDSsat, so it delivered 66 of its 100 µA and VD1 moved by
        81 mV over the supply.

@@ -5,9 +5,10 @@ bafle LNA headroom and bias
 1. Design
 =========
 
-The LNA is built in the two-branch form. M1 sits under its cascode M1C and is loaded by L2 from vdd, and
-M2 and M3 sit beside it under R1 and L4. The first branch carries 5 mA and the second 3.5 mA at tt, so
-the block draws 9.03 mA from vdd by the tool's prediction and 9.30 mA in ngspice. The three-high stack of
+The LNA is built in the two-branch form. M1 sits under its cascode M1C and is loaded by R2 and L2 from
+vdd, and M2 and M3 sit beside it under R1 and L4. The branches are sized for 5 mA and 3.5 mA at tt, and
+with the mirrors' output resistance counted they carry 4.93 mA and 3.81 mA, so the block draws 9.29 mA
+from vdd by the tool's prediction and 9.27 mA in ngspice. The three-high stack of
 the UWB LNA paper (Section II.3) was rejected by the study in section 3, because M3's gate cannot be fed
 at the slow corners.
 
@@ -59,16 +60,18 @@ Three points differ from the plan's table of LNA elements and are taken here on 
   step waits for no RC filter, which is the intent of review case T5.
 - M4 works in triode with zero VDS, from M3's drain to M2's gate through the blocking capacitor C4. It is
   not a stacked or bias device, and the dc bench leaves it out of headroom_min_mv.
-- In the two-branch form L2 feeds M1C's drain from vdd, and Cb bypasses L2's supply end.
+- In the two-branch form M1C's drain is fed from vdd through R2 and L2, a shunt-peaking load like R1 and
+  L4, and Cb bypasses the supply at L2. R2 is a first value of 40 Ω, which the headroom of M1C bounds.
 
 2. Method
 =========
 
 ``bafle headroom`` evaluates both forms from the gm/ID tables, which are swept over VSB from 0 to 0.6 V.
-Every current follows ibias through the mirror ratios, and every node voltage is solved from the tables:
-the diodes and replicas first, then each cascode's source from its gate and drain. VD1 is therefore taken
-from the bias branch as built, not from a fixed value. rppd follows its corner (wcs at ss, 1.1 times
-typical), and the IR drops of R1, L2 and L4 are counted.
+Every node voltage is solved from the tables, the diodes and replicas first and then each cascode's
+source from its gate and drain. The mirrors' currents then follow from the tables at those voltages, so
+the output resistance of every copy counts, and both steps repeat until the currents settle. VD1 is
+therefore taken from the bias branch as built, not from a fixed value. rppd follows its corner (wcs at
+ss, 1.1 times typical), and the IR drops of R1, R2, L2, L4 and Ls are counted.
 
 Each stacked device needs VDS at least VDSsat plus a margin, and the gates must fit under the supply and
 under the PMOS output that feeds them. The margins come from the iip3 bench's drive, two tones of
@@ -127,11 +130,11 @@ The least slack of each form at each corner is listed in Table 3, as printed by 
      - VG3 under its PMOS feed
    * - slow_cold
      - two branches at ibias_nom
-     - 55.7 mV
-     - MN saturation
+     - 37.1 mV
+     - MB saturation
    * - slow_cold
      - two branches at full scale, no margin
-     - 41.7 mV
+     - 84.2 mV
      - VC under its PMOS feed
    * - slow_hot
      - three-high stack
@@ -139,11 +142,11 @@ The least slack of each form at each corner is listed in Table 3, as printed by 
      - VG3 under its PMOS feed
    * - slow_hot
      - two branches at ibias_nom
-     - 38.4 mV
-     - M2 saturation
+     - 19.3 mV
+     - MB saturation
    * - slow_hot
      - two branches at full scale, no margin
-     - 55.3 mV
+     - 77.4 mV
      - VC under its PMOS feed
    * - tt
      - three-high stack
@@ -151,11 +154,11 @@ The least slack of each form at each corner is listed in Table 3, as printed by 
      - VG3 under its PMOS feed
    * - tt
      - two branches at ibias_nom
-     - 30.4 mV
-     - M2 saturation
+     - 15.1 mV
+     - MB saturation
    * - tt
      - two branches at full scale, no margin
-     - 87.2 mV
+     - 89.9 mV
      - MN saturation
 
 The stack fails three conditions at each slow corner. At slow_cold M3's gate would sit at 1.061 V, while
@@ -189,37 +192,37 @@ while signoff reads the idd row at 1.2 V.
      - headroom_min_mv
      - headroom_full_scale_mv
    * - tt
-     - 9.30 mA
-     - 39.54
+     - 9.27 mA
+     - 39.24
      - 0.578 V
      - 1.20 V
      - 65.4 (MB)
      - 90.2 (MN)
    * - slow_hot
-     - 9.15 mA
-     - 39.46
+     - 9.07 mA
+     - 38.82
      - 0.604 V
      - 1.08 V
      - 71.2 (MB)
      - 75.7 (MP3)
    * - slow_cold
-     - 8.95 mA
-     - 38.86
+     - 8.91 mA
+     - 38.60
      - 0.663 V
      - 1.08 V
      - 85.5 (MB)
      - 86.5 (MP3)
    * - fast_cold
-     - 9.43 mA
-     - 39.41
+     - 9.41 mA
+     - 39.21
      - 0.556 V
      - 1.32 V
      - 63.3 (MB)
      - 90.1 (MB)
 
-In the signoff run of section 6 the idd row read 9.34 mA at most (fast_cold at 1.2 V), headroom 63.3 mV
-at least (fast_cold), headroom_full_scale 75.7 mV at least (slow_hot), and idd_mc 10.53 mA at most over
-the 40 samples (sample 14).
+In the signoff run of section 6 the idd row read 9.32 mA at most (fast_cold at 1.2 V), headroom 63.3 mV
+at least (fast_cold), headroom_full_scale 75.7 mV at least (slow_hot), and idd_mc 10.26 mA at most over
+the 40 samples (sample 2).
 
 5. Crossings
 ============
@@ -245,8 +248,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.32 V
      - 85 °C
      - wcs
-     - 9.33 mA
-     - 39.82
+     - 9.29 mA
+     - 39.50
      - 0.603 V
      - 82.1 (MB)
      - 81.9 (MRC)
@@ -254,8 +257,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - −40 °C
      - bcs
-     - 9.25 mA
-     - 39.15
+     - 9.21 mA
+     - 38.91
      - 0.556 V
      - 52.9 (MB)
      - 77.1 (MB)
@@ -263,8 +266,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - −40 °C
      - typ
-     - 9.09 mA
-     - 38.95
+     - 9.06 mA
+     - 38.70
      - 0.639 V
      - 71.4 (MB)
      - 96.4 (MB)
@@ -272,8 +275,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - 85 °C
      - typ
-     - 9.30 mA
-     - 39.60
+     - 9.25 mA
+     - 39.22
      - 0.576 V
      - 54.4 (MB)
      - 81.0 (MB)
@@ -281,8 +284,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - −40 °C
      - typ
-     - 9.10 mA
-     - 39.08
+     - 9.07 mA
+     - 38.82
      - 0.584 V
      - 66.5 (MB)
      - 89.5 (MN)
@@ -290,8 +293,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - 85 °C
      - typ
-     - 9.31 mA
-     - 39.81
+     - 9.26 mA
+     - 39.42
      - 0.518 V
      - 46.6 (MB)
      - 22.8 (MRC)
@@ -299,8 +302,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - −40 °C
      - bcs
-     - 9.09 mA
-     - 38.90
+     - 9.06 mA
+     - 38.67
      - 0.666 V
      - 53.4 (MB)
      - 75.5 (MB)
@@ -308,8 +311,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.08 V
      - 85 °C
      - typ
-     - 9.37 mA
-     - 39.89
+     - 9.32 mA
+     - 39.51
      - 0.488 V
      - 25.4 (MRC)
      - −9.9 (MRC)
@@ -317,8 +320,8 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.32 V
      - 85 °C
      - wcs
-     - 9.46 mA
-     - 40.25
+     - 9.42 mA
+     - 39.91
      - 0.486 V
      - −3.3 (MRC)
      - −43.3 (MRC)
@@ -328,7 +331,7 @@ signoff/pending under bafle:study:crossings. MRC's VDS is VGS2 less VDS2, and at
 to about 0.47 V while VDS2 follows RG3 and the current. At the full-scale current, and with wcs resistors,
 MRC leaves saturation. Halving MRC's width raised the full-scale figure to 15.7 mV at 1.08 V and to
 −18.6 mV at 1.32 V with wcs in one trial, at the cost of the replica's accuracy (IDD 9.47 mA at tt), so it
-was not taken.
+was not taken. That trial was run before R2 was added.
 
 6. Runs
 =======

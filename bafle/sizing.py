@@ -1,0 +1,162 @@
+# =============================================================================
+# sizing.py   RF elements of the LNA chosen with optuna
+# =============================================================================
+
+import dataclasses
+import math
+
+import numpy as np
+
+from bafle import bias, lna, netlist, rf, spiral, synthesis
+
+# Free variables: name, least, greatest. Inductances in henry are synthesised into spirals.
+SPIRAL_RANGES = {"l1": (0.2e-9, 2.5e-9), "lg": (0.5e-9, 4.0e-9), "ls": (0.1e-9, 1.0e-9),
+                 "l2": (0.8e-9, 6.0e-9), "l3": (0.3e-9, 3.0e-9), "l4": (0.3e-9, 4.0e-9)}
+ELEMENT_RANGES = {"rf": (150.0, 1500.0), "r1": (20.0, 110.0), "r2": (20.0, 150.0), "cc1": (0.3e-12, 4e-12), "cf": (0.2e-12, 4e-12),
+                  "cc2": (0.3e-12, 4e-12), "c4": (0.1e-12, 3e-12), "cc3": (0.5e-12, 5e-12)}
+M4_FINGERS = (2, 40)
+
+# Room that the sizer leaves at tt for the corners and mismatch, in the unit of each figure
+ROOM = {"s21_min_db": 1.5, "flatness_db": 0.5, "s11_max_db": 1.5, "nf_max_db": 0.7}
+PREDICTED = tuple(ROOM) + ("idd_ma",)
+ROUNDING = 1e-6
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Sized:
+    choices: bias.Choices
+    spirals: dict
+    design: bias.Design
+    sizes: dict
+    point: bias.OperatingPoint
+    response: lna.Response
+    figures: dict
+
+
+# ----------------------------------------------------------------- one candidate
+
+def band_figures(response):
+    result = rf.band_figures(response.frequency, response.s11, response.s21, response.s22)
+    result["nf_max_db"] = float(np.max(response.nf_db[rf.in_band(response.frequency)]))
+    return result
+
+
+def evaluate(choices, spirals, tables, stack, gamma):
+    """Size the bias for these elements and spirals, and predict the LNA at tt."""
+    design = bias.size(choices, tables, spiral.dc_resistance(spirals["l2"], stack),
+                       spiral.dc_resistance(spirals["l4"], stack), spiral.dc_resistance(spirals["ls"], stack))
+    point = bias.operating_point(design, tables, bias.TABLE_CORNERS["tt"], choices.vdd)
+    sizes = netlist.sizes_table(design, choices)
+    response = lna.predict(sizes, spirals, stack, tables, design, choices, "tt", gamma=gamma, point=point)
+    figures = band_figures(response)
+    figures["idd_ma"] = point.idd * 1e3
+    return Sized(choices, spirals, design, sizes, point, response, figures)
+
+
+# ----------------------------------------------------------------- rows of the specification
+
+@dataclasses.dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str         # the bench figure without its bench, as the model names it
+    sense: str          # min or max
+    limit: float
+
+    def margin(self, value):
+        """How far a value lies inside the limit; negative where it misses."""
+        return value - self.limit if self.sense == "min" else self.limit - value
+
+
+def rows(limits):
+    """The binding single-run rows of a limits table that the model predicts, and those it does not."""
+    predicted, other = [], []
+    for entry in limits.get("spec", []):
+        if entry.get("stretch") or entry.get("samples"):
+            continue
+        figure = str(entry.get("figure", "")).split(".")[-1]
+        for sense in ("min", "max"):
+            if sense in entry:
+                row = Row(str(entry.get("name")), figure, sense, float(entry[sense]))
+                (predicted if figure in PREDICTED else other).append(row)
+    if not predicted:
+        raise SizingError("the limits hold no row that the model predicts")
+    return predicted, other
+
+
+def targets(predicted):
+    """The rows with the room of ROOM taken off, as the search aims at them."""
+    result = []
+    for row in predicted:
+        if row.figure not in ROOM:
+            continue
+        room = ROOM[row.figure]
+        result.append((row.figure, row.sense, row.limit + room if row.sense == "min" else row.limit - room))
+    return tuple(result)
+
+
+def shortfall(figures, targets):
+    """How far each row misses its target, zero where it is met."""
+    misses = {}
+    for name, sense, limit in targets:
+        value = figures[name]
+        misses[name] = max(0.0, limit - value) if sense == "min" else max(0.0, value - limit)
+    return misses
+
+
+def cost(figures, targets):
+    """Sum of the shortfalls, then a little reward for gain and noise once every row is met."""
+    misses = shortfall(figures, targets)
+    value = sum(misses.values()) - 0.02 * figures["s21_min_db"] + 0.02 * figures["nf_max_db"]
+    return round(value / ROUNDING) * ROUNDING
+
+
+def with_values(choices, values):
+    """Choices with the elements and M4's fingers of one trial."""
+    elements = dict(choices.elements)
+    elements.update({name: values[name] for name in ELEMENT_RANGES})
+    devices = dict(choices.devices)
+    kind, length, finger, _ = devices["m4"]
+    devices["m4"] = (kind, length, finger, int(values["m4"]))
+    return dataclasses.replace(choices, elements=elements, devices=devices)
+
+
+# ----------------------------------------------------------------- search
+
+def search(choices, tables, stack, gamma, trials, seed, aims, library=None):
+    """optuna's TPE over the free variables, a fixed number of trials from a fixed seed.
+
+    Returns the best candidate, and the number of trials that gave a design.
+    """
+    import optuna
+
+    if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
+        raise SizingError(f"trials must be a whole number of at least 1, got {trials!r}")
+    library = library or synthesis.Library(stack)
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=seed, multivariate=True))
+    found = {}
+
+    def objective(trial):
+        values = {name: trial.suggest_float(name, low, high, log=True) for name, (low, high) in SPIRAL_RANGES.items()}
+        values.update({name: trial.suggest_float(name, low, high, log=True)
+                       for name, (low, high) in ELEMENT_RANGES.items()})
+        values["m4"] = trial.suggest_int("m4", *M4_FINGERS)
+        try:
+            spirals = {name: library.synthesize(values[name]).spiral for name in SPIRAL_RANGES}
+            candidate = evaluate(with_values(choices, values), spirals, tables, stack, gamma)
+        except (synthesis.SynthesisError, bias.BiasError, lna.ModelError):
+            return math.inf
+        value = cost(candidate.figures, aims)
+        found[trial.number] = candidate
+        return value
+
+    study.optimize(objective, n_trials=trials)
+    finite = [trial for trial in study.trials if trial.value is not None and math.isfinite(trial.value)]
+    if not finite:
+        raise SizingError(f"none of the {trials} trials gave a design")
+    best = min(finite, key=lambda trial: (trial.value, trial.number))
+    return found[best.number], len(finite)
