@@ -362,8 +362,11 @@ def do_search(arguments):
     rows, form = biases.study(best.design, tables)
     if form != headrooms.TWO_BRANCH:
         raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
+    notes = (f"The spirals and the RF elements were chosen by optuna's TPE in {trials} trials",
+             f"from seed {seed}, with the small-signal model at tt as the objective.")
     text = netlists.lna_design(best.design, best.choices, best.spirals, source, form,
-                               {name: item.gm_id for name, item in best.point.devices.items()}, best.point.idd)
+                               {name: item.gm_id for name, item in best.point.devices.items()}, best.point.idd,
+                               notes, "search")
     outputs = Outputs()
     outputs.text(Path(arguments.out), text)
     for path in outputs.commit():

@@ -80,7 +80,10 @@ def rows(limits):
         figure = str(entry.get("figure", "")).split(".")[-1]
         for sense in ("min", "max"):
             if sense in entry:
-                row = Row(str(entry.get("name")), figure, sense, float(entry[sense]))
+                limit = entry[sense]
+                if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+                    raise SizingError(f"row {entry.get('name')!r} has a {sense} that is not a number: {limit!r}")
+                row = Row(str(entry.get("name")), figure, sense, float(limit))
                 (predicted if figure in PREDICTED else other).append(row)
     if not predicted:
         raise SizingError("the limits hold no row that the model predicts")

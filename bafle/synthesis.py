@@ -63,7 +63,14 @@ class Library:
 
     @property
     def range(self):
-        return float(self.inductances[0]), float(self.inductances[-1])
+        """The least and greatest inductance that the synthesis can reach, refused geometries left out."""
+        ends = []
+        for order in (self.candidates, self.candidates[::-1]):
+            reached = next((item.inductance for item in order if self.agrees(item)), None)
+            if reached is None:
+                raise SynthesisError("every geometry of the grid is refused")
+            ends.append(float(reached))
+        return tuple(ends)
 
     def agrees(self, item):
         key = (item.spiral.width, item.spiral.diameter, item.spiral.turns)

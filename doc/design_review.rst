@@ -31,7 +31,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
        5.5 dB at fast_cold.
      - high
      - Noiseless source and F referred to 290 K, with a matched 3 dB pad as the bench's own check.
-     - not built yet (bafle:tool:prediction_1db and lna:spec:nf_max on signoff/pending)
+     - benches/lna_noise.sp with noiseless 50 Ω terminations and benches/lna_noise_post.py;
+       tests/test_nf_bench.py runs the same deck and arithmetic on a matched 3 dB pad, which reads
+       2.56, 3.09 and 3.49 dB at −40, 27 and 85 °C
    * - R3
      - At ss, −40 °C and 1.08 V, M3's gate would have to sit above VDD once VGS3 with body effect is
        counted.
@@ -82,21 +84,24 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - medium
      - mu_min ≥ 1 over 0.1–30 GHz and headroom ≥ 0 mV are binding rows of the locked table.
      - the locked rows mu_min, headroom and headroom_full_scale; headroom is met on the schematic
-       at every corner (63.3 mV at least) and pending until extraction; mu_min is not measured yet
-       (lna:spec:mu_min)
+       at every corner (63.3 mV at least) and pending until extraction; mu_min is measured over
+       0.1–30 GHz by benches/lna_sp.sp with benches/lna_sp_post.py (tests/test_rf.py checks the
+       Edwards–Sinsky factor by hand), and is met on the schematic, pending until extraction
    * - R9
      - At S21 = 10 dB, an LNA at the 4.2 dB budget gives a 7.18 dB system NF.
      - medium
      - `bafle budget` gives the NF allowed at a measured gain, and the system noise factor is kept as a
        goal.
-     - `bafle budget --gain` is built (tests/test_budget.py, 4.21 dB at 13 dB and 3.41 dB at 10 dB by
-       hand); the system noise factor goal comes with the NF and S21 benches (lna:spec:nf_max)
+     - `bafle budget --gain` (tests/test_budget.py, 4.21 dB at 13 dB and 3.41 dB at 10 dB by hand);
+       the [[goal]] system_noise_factor of signoff/lna.toml from the schematic's nf_max and s21_min,
+       held to the cascade at one point by tests/test_budget.py
    * - R10
      - One operating point per DAC code takes 23 core-minutes with the fault copy.
      - medium
      - One .dc sweep over the code decoded by B-sources, one cheap row for each LNA fault, a 200 ns
        iip3 beat, and measured run times.
-     - doc/ci_budget.rst for the spiral checks; the DAC and LNA benches are not built yet
+     - doc/ci_budget.rst for the spiral checks and the dc, sp and noise benches; the iip3 and DAC
+       benches are not built yet
    * - R11
      - Octagon vertices at r·cos(22.5° + k·45°) fall off the 5 nm grid, 240 TopMetal2 errors.
      - low
