@@ -227,6 +227,19 @@ def read_choices(data, source="sizing"):
                          * 1e-6 for name in ELEMENTS_R + SET_RESISTORS})
 
 
+def with_design(choices, sizes):
+    """Choices whose element values and M4 are those of a design file, so that a sizing repeats it."""
+    elements = dict(choices.elements)
+    for name in ELEMENTS_R:
+        elements[name] = sizes["resistor"][name]["ohm"]
+    for name in ELEMENTS_C:
+        elements[name] = sizes["capacitor"][name]["pf"] * 1e-12
+    devices = dict(choices.devices)
+    kind, length, finger, _ = devices["m4"]
+    devices["m4"] = (kind, length, finger, sizes["device"]["m4"]["fingers"])
+    return dataclasses.replace(choices, elements=elements, devices=devices)
+
+
 # ----------------------------------------------------------------- sizing
 
 @dataclasses.dataclass(frozen=True)

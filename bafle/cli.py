@@ -287,23 +287,6 @@ def do_headroom(arguments):
     print(format_brief(rows, form) if arguments.brief else format_study(rows, form))
 
 
-def do_size(arguments):
-    choices, table, tables, sized = _sized(arguments)
-    rows, form = biases.study(sized, tables)
-    if form != headrooms.TWO_BRANCH:
-        raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
-    point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
-    biases.check_code(biases.nominal_code(sized.ibias_nom, sized.ibias_full_scale), point.idd)
-    text = netlists.lna_design(sized, choices, table, _shown(arguments.sizing), form,
-                               {name: item.gm_id for name, item in point.devices.items()}, point.idd)
-    outputs = Outputs()
-    outputs.text(Path(arguments.design), text)
-    for path in outputs.commit():
-        print(f"wrote {path}")
-    print(f"form {form}, ibias_nom {sized.ibias_nom * 1e6:.1f} uA, full scale {sized.ibias_full_scale * 1e6:.1f} uA, "
-          f"code {choices.code}, IDD {point.idd * 1e3:.2f} mA predicted")
-
-
 def _search_settings(arguments, data):
     table = data.get("search")
     if not isinstance(table, dict):
@@ -331,7 +314,7 @@ def format_rows(predicted, other, figures):
     return "\n".join(lines)
 
 
-def do_search(arguments):
+def do_size(arguments):
     source = _shown(arguments.sizing)
     data = designs.load(arguments.sizing)
     trials, seed = _search_settings(arguments, data)
@@ -339,7 +322,7 @@ def do_search(arguments):
     predicted, other = sizings.rows(limits)
     choices, table, tables, sized = _sized(arguments)
 
-    # IDD follows from the bias alone, so a supply row that it misses ends the search before it starts
+    # IDD follows from the bias alone, so a supply row that it misses ends the sizing before the search
     point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
     for row in predicted:
         if row.figure == "idd_ma" and row.margin(point.idd * 1e3) < 0:
@@ -350,27 +333,31 @@ def do_search(arguments):
     gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
     started = time.monotonic()
     best, finished = sizings.search(choices, tables, stack, gamma, trials, seed, sizings.targets(predicted))
-    elapsed = time.monotonic() - started
-    print(f"{finished} of {trials} trials gave a design in {elapsed:.0f} s (seed {seed})")
+    print(f"{finished} of {trials} trials gave a design in {time.monotonic() - started:.0f} s (seed {seed})")
     print(format_rows(predicted, other, best.figures))
     misses = [row for row in predicted if row.margin(best.figures[row.figure]) < 0]
     if misses:
         worst = min(misses, key=lambda row: row.margin(best.figures[row.figure]) / max(abs(row.limit), 1.0))
-        raise sizings.SizingError(f"row {worst.name} cannot be met by the search: best {best.figures[worst.figure]:.2f} "
+        raise sizings.SizingError(f"row {worst.name} cannot be met: best {best.figures[worst.figure]:.2f} "
                                   f"against {worst.sense} {worst.limit:g}; no design was written")
 
     rows, form = biases.study(best.design, tables)
     if form != headrooms.TWO_BRANCH:
         raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
-    notes = (f"The spirals and the RF elements were chosen by optuna's TPE in {trials} trials",
-             f"from seed {seed}, with the small-signal model at tt as the objective.")
+    biases.check_code(biases.nominal_code(best.design.ibias_nom, best.design.ibias_full_scale), best.point.idd)
+    notes = ("Cg, RB, the bias devices, RK and RG3 follow from the bias equations. The",
+             "spirals, Rf, R1, R2, CC1, Cf, CC2, CC3, C4 and M4 were chosen by optuna's TPE",
+             f"in {trials} trials from seed {seed}, with the small-signal model at tt as the",
+             "objective. RG2, Cb, Cdec and the bypass caps are the sizing file's values.")
     text = netlists.lna_design(best.design, best.choices, best.spirals, source, form,
                                {name: item.gm_id for name, item in best.point.devices.items()}, best.point.idd,
-                               notes, "search")
+                               notes)
     outputs = Outputs()
-    outputs.text(Path(arguments.out), text)
+    outputs.text(Path(arguments.design), text)
     for path in outputs.commit():
         print(f"wrote {path}")
+    print(f"form {form}, ibias_nom {best.design.ibias_nom * 1e6:.1f} uA, full scale "
+          f"{best.design.ibias_full_scale * 1e6:.1f} uA, code {choices.code}, IDD {best.point.idd * 1e3:.2f} mA predicted")
 
 
 def _rf_prediction(arguments):
@@ -382,6 +369,7 @@ def _rf_prediction(arguments):
     choices = biases.read_choices(data, _shown(arguments.sizing))
     stack = _stack(arguments)
     tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
+    choices = biases.with_design(choices, sizes)
     sized = biases.size(choices, tables, *(spirals.dc_resistance(table[name], stack) for name in ("l2", "l4", "ls")))
     gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
     predicted = lna.predict(sizes, table, stack, tables, sized, choices, "tt", gamma=gamma)
@@ -445,14 +433,11 @@ def parser():
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
-    verb = verbs.add_parser("size", help="size the LNA's devices and write design/lna.toml")
-    verb.set_defaults(function=do_size)
-    verb = verbs.add_parser("search", help="choose the RF elements and spirals with optuna on the small-signal model")
+    verb = verbs.add_parser("size", help="size the bias, choose the RF elements with optuna, write design/lna.toml")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
     verb.add_argument("--trials", default=None, help="trials of the search (default: the sizing file's)")
     verb.add_argument("--seed", default=None, help="seed of the search (default: the sizing file's)")
-    verb.add_argument("--out", default=str(ROOT / "build" / "search" / "lna.toml"))
-    verb.set_defaults(function=do_search)
+    verb.set_defaults(function=do_size)
     verb = verbs.add_parser("rf", help="print the model's and ngspice's S-parameters and NF at tt, with the plot")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
     verb.set_defaults(function=do_rf)

@@ -7,14 +7,14 @@ import math
 
 import numpy as np
 
-from bafle import bias, lna, netlist, rf, spiral, synthesis
+from bafle import bias, gmid, lna, netlist, rf, spiral, synthesis
 
 # Free variables: name, least, greatest. Inductances in henry are synthesised into spirals.
 SPIRAL_RANGES = {"l1": (0.2e-9, 2.5e-9), "lg": (0.5e-9, 4.0e-9), "ls": (0.1e-9, 1.0e-9),
                  "l2": (0.8e-9, 6.0e-9), "l3": (0.3e-9, 3.0e-9), "l4": (0.3e-9, 4.0e-9)}
-ELEMENT_RANGES = {"rf": (150.0, 1500.0), "r1": (20.0, 110.0), "r2": (20.0, 150.0), "cc1": (0.3e-12, 4e-12), "cf": (0.2e-12, 4e-12),
-                  "cc2": (0.3e-12, 4e-12), "c4": (0.1e-12, 3e-12), "cc3": (0.5e-12, 5e-12)}
-M4_FINGERS = (2, 40)
+ELEMENT_RANGES = {"rf": (150.0, 1500.0), "r1": (20.0, 160.0), "r2": (20.0, 150.0), "cc1": (0.3e-12, 4e-12),
+                  "cf": (0.2e-12, 4e-12), "cc2": (0.3e-12, 4e-12), "c4": (0.05e-12, 3e-12), "cc3": (0.5e-12, 5e-12)}
+M4_FINGERS = (1, 40)
 
 # Room that the sizer leaves at tt for the corners and mismatch, in the unit of each figure
 ROOM = {"s21_min_db": 1.5, "flatness_db": 0.5, "s11_max_db": 1.5, "nf_max_db": 0.7}
@@ -151,7 +151,7 @@ def search(choices, tables, stack, gamma, trials, seed, aims, library=None):
         try:
             spirals = {name: library.synthesize(values[name]).spiral for name in SPIRAL_RANGES}
             candidate = evaluate(with_values(choices, values), spirals, tables, stack, gamma)
-        except (synthesis.SynthesisError, bias.BiasError, lna.ModelError):
+        except (synthesis.SynthesisError, bias.BiasError, gmid.GmidError, lna.ModelError):
             return math.inf
         value = cost(candidate.figures, aims)
         found[trial.number] = candidate

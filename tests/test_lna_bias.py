@@ -3,6 +3,7 @@
 # =============================================================================
 
 import copy
+import re
 import tomllib
 
 import pytest
@@ -10,7 +11,7 @@ import pytest
 from bafle import bench, bias, design, gmid, ngspice
 
 DC_BENCH     = "benches/lna_dc.sp"
-BENCH_SOURCE = "Ibias 0 ibias dc 125u"
+BENCH_SOURCE = re.compile(r"^Ibias 0 ibias dc \S+$", re.M)
 M1_CURRENT   = "@n.xdut.xm1.nsg13_lv_nmos[ids]"
 SLOW_COLD    = bench.Corner("ss", 1.08, -40, "wcs", "wcs")
 TYPICAL      = bench.Corner()
@@ -46,8 +47,8 @@ def sizing(root):
 def bench_deck(root, title, source, control):
     """The dc bench's circuit under a new title and source, with its own control block."""
     text = (root / DC_BENCH).read_text()
-    assert BENCH_SOURCE in text, f"{DC_BENCH} no longer drives ibias from '{BENCH_SOURCE}'"
-    circuit = text.split(".control")[0].replace(BENCH_SOURCE, source).splitlines()[1:]
+    assert len(BENCH_SOURCE.findall(text)) == 1, f"{DC_BENCH} no longer drives ibias from one Ibias source"
+    circuit = BENCH_SOURCE.sub(source, text.split(".control")[0]).splitlines()[1:]
     return "\n".join([f"* {title}"] + circuit + [".control"] + control + [".endc", ".end", ""])
 
 
