@@ -197,12 +197,20 @@ def _whole(name, text):
 
 # ----------------------------------------------------------------- sizing and headroom
 
-def _sized(arguments):
-    """The sizing choices, the tables and the sized design."""
+def _sized(arguments, committed=False):
+    """The sizing choices, the spirals, the tables and the sized bias.
+
+    With committed, the element values, M4 and the spirals are those of the design file, so the
+    bias is the one that the committed design draws.
+    """
     source = _shown(arguments.sizing)
     data = designs.load(arguments.sizing)
     choices = biases.read_choices(data, source)
     table = designs.spiral_table(data, source=source)
+    if committed:
+        design_data = designs.load(arguments.design)
+        choices = biases.with_design(choices, designs.lna_sizes(design_data, _shown(arguments.design)))
+        table = designs.spiral_table(design_data, source=_shown(arguments.design))
     stack = _stack(arguments)
     tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
     sized = biases.size(choices, tables, spirals.dc_resistance(table["l2"], stack),
@@ -264,7 +272,7 @@ def simulated_point(sizes, folder):
 
 
 def do_headroom(arguments):
-    choices, _, tables, sized = _sized(arguments)
+    choices, _, tables, sized = _sized(arguments, committed=True)
     rows, form = biases.study(sized, tables)
     point = biases.operating_point(sized, tables, biases.TABLE_CORNERS["tt"], choices.vdd)
     sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
@@ -362,15 +370,9 @@ def do_size(arguments):
 
 def _rf_prediction(arguments):
     """The model's response at tt for the committed design, and ngspice's sp and noise benches."""
-    design_data = designs.load(arguments.design)
-    sizes = designs.lna_sizes(design_data, _shown(arguments.design))
-    table = designs.spiral_table(design_data, source=_shown(arguments.design))
-    data = designs.load(arguments.sizing)
-    choices = biases.read_choices(data, _shown(arguments.sizing))
+    sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
+    choices, table, tables, sized = _sized(arguments, committed=True)
     stack = _stack(arguments)
-    tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
-    choices = biases.with_design(choices, sizes)
-    sized = biases.size(choices, tables, *(spirals.dc_resistance(table[name], stack) for name in ("l2", "l4", "ls")))
     gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
     predicted = lna.predict(sizes, table, stack, tables, sized, choices, "tt", gamma=gamma)
 

@@ -51,7 +51,7 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - Replica branch for M2's gate, MB stacked under a replica of M2, explicit biases for M3 and M4,
        and the dc bench prints the mirror ratio.
      - netlist/lna.spice from templates/lna.spice.j2: MR under MRC sets M2's gate at M2's VDS, M3's
-       and M4's gates have their own branches; the dc bench prints mirror_ratio (39.24 at tt);
+       and M4's gates have their own branches; the dc bench prints mirror_ratio (39.74 at tt);
        tests/test_lna_bias.py (I(M1) within 5 % of N·ibias at 0.75, 1 and 1.25 times ibias_nom
        and at 1.08 and 1.32 V)
    * - R5
@@ -84,7 +84,7 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - medium
      - mu_min ≥ 1 over 0.1–30 GHz and headroom ≥ 0 mV are binding rows of the locked table.
      - the locked rows mu_min, headroom and headroom_full_scale; headroom is met on the schematic
-       at every corner (63.3 mV at least) and pending until extraction; mu_min is measured over
+       at every corner (55.5 mV at least) and pending until extraction; mu_min is measured over
        0.1–30 GHz by benches/lna_sp.sp with benches/lna_sp_post.py (tests/test_rf.py checks the
        Edwards–Sinsky factor by hand), and is met on the schematic, pending until extraction
    * - R9
@@ -141,7 +141,7 @@ design/lna.toml, while the DAC's side is not built yet.
      - The ibias node must sit near one VGS (a wide-swing mirror with its own gate bias for MR), the
        DAC's output compliance is budgeted at ss, 1.08 V, −40 °C, and both DAC benches load iout with
        the LNA's bias network.
-     - the pin carries MB alone and sits at 0.663 V at ss, 1.08 V, −40 °C
+     - the pin carries MB alone and sits at 0.673 V at ss, 1.08 V, −40 °C
        (tests/test_lna_bias.py, within 15 mV of one VGS of MB from the gm/ID tables); the bias input
        is the subcircuit lna_bias for the DAC's benches; the DAC side is not built yet
        (bafle:dac:sizing, bias_dac:spec:compliance)
@@ -151,8 +151,8 @@ design/lna.toml, while the DAC's side is not built yet.
      - high
      - A DAC port table gives iref's direction and value, the LSB current and the nominal code, and
        every LNA bench runs at that code's current.
-     - design/lna.toml gives ibias_nom 125 µA, ibias_full_scale 151.4 µA and code 52, and the dc bench
-       runs at both currents (tests/test_lna_bias.py holds the code between 47.4 and 56); the DAC's
+     - design/lna.toml gives ibias_nom 112.5 µA, ibias_full_scale 131.2 µA and code 54, and the dc bench
+       runs at both currents (tests/test_lna_bias.py holds the code between 52.1 and 56); the DAC's
        design file and port table are not built yet (bafle:dac:lna_interface, bafle:dac:sizing)
 
 3. Cases from the review of the bias input
@@ -178,7 +178,7 @@ models on a sizing of their own. Each case is given with the test or run that no
        which shares MBC's gate at the same current density.
      - ``bafle headroom`` picks two branches (doc/lna_headroom.rst); M1C and MBC share vc in
        netlist/lna.spice; tests/test_lna_bias.py holds N within 5 % of 40 at 0.75, 1 and 1.25 times
-       ibias_nom and at 1.08 and 1.32 V, where ngspice reads 38.61 to 40.02
+       ibias_nom and at 1.08 and 1.32 V, where ngspice reads 39.07 to 40.55
    * - T2
      - VG2 at 1.046 V left MP2 below its VDSsat, so it delivered 66 of its 100 µA and VD1 moved by
        81 mV over the supply.
@@ -192,8 +192,8 @@ models on a sizing of their own. Each case is given with the test or run that no
      - medium
      - The nominal code lies between 63·IDD_nom/12 mA and 56, and headroom_full_scale holds the
        LNA in saturation at full scale.
-     - code 52 against 47.4 to 56 (tests/test_lna_bias.py, just past and just inside each bound);
-       headroom_full_scale met on the schematic at every corner (75.7 mV at least), pending until
+     - code 54 against 52.1 to 56 (tests/test_lna_bias.py, just past and just inside each bound);
+       headroom_full_scale met on the schematic at every corner (23.4 mV at least), pending until
        extraction
    * - T4
      - A gate-line filter returned to vss moves iout by 1.81 mA per volt of vdd.

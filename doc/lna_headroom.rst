@@ -6,11 +6,10 @@ bafle LNA headroom and bias
 =========
 
 The LNA is built in the two-branch form. M1 sits under its cascode M1C and is loaded by R2 and L2 from
-vdd, and M2 and M3 sit beside it under R1 and L4. The branches are sized for 5 mA and 3.5 mA at tt, and
-with the mirrors' output resistance counted they carry 4.93 mA and 3.81 mA, so the block draws 9.29 mA
-from vdd by the tool's prediction and 9.27 mA in ngspice. The three-high stack of
-the UWB LNA paper (Section II.3) was rejected by the study in section 3, because M3's gate cannot be fed
-at the slow corners.
+vdd, and M2 and M3 sit beside it under R1 and L4. Both branches are sized for 4.5 mA at tt, and with the
+mirrors' output resistance counted they carry 4.49 mA and 4.95 mA, so the block draws 9.93 mA from vdd by
+the tool's prediction and 9.92 mA in ngspice. The three-high stack of the UWB LNA paper (Section II.3)
+was rejected by the study in section 3, because M3's gate cannot be fed at the slow corners.
 
 The ibias pin carries one diode, MB, whose drain is held by MBC. MBC and M1C share the cascode gate vc at
 the same current density, so MB sees M1's drain voltage and I(M1) follows 40 times ibias. MN, cascoded by
@@ -30,28 +29,34 @@ The bias nodes are listed in Table 1 with their voltages from ngspice at tt, 27 
      - Feeds
    * - ibias
      - VGS of MB at ibias
-     - 0.578 V
+     - 0.588 V
      - MB, MN and MNC gates, and Lg's cold end through RB
    * - vc
      - MK, a replica of M1C at M1C's density, on RK: VD1 = I(MK)·RK
-     - 0.752 V
+     - 0.799 V
      - M1C and MBC gates, with no series resistor
    * - vr
      - MR under MRC, replicas of M2 and M3, so MR sees M2's VDS
-     - 0.544 V
+     - 0.592 V
      - M2's gate through RG2
    * - vg3
      - MG3, a replica of M3 at M3's density, on RG3: VDS2 = I(MG3)·RG3
-     - 0.744 V
+     - 0.821 V
      - M3's gate
    * - vg4
      - MG4, a long diode at 31 µA
-     - 0.408 V
+     - 0.400 V
      - M4's gate
 
 VD1 and VDS2 are set by a current through a resistor rather than by the difference of two gate voltages,
 because a replica on a resistor tracks the cascode's VGS and its body effect exactly. The resistor drop
-scales with ibias, so both voltages rise by 21 % at the DAC's full-scale current.
+scales with ibias, so both voltages rise by 17 % at the DAC's full-scale current (code 63 against the
+nominal code 54).
+
+Both cascodes are 0.13 µm devices at a gm/ID of 14. A first sizing with 0.2 µm cascodes at a gm/ID of 13
+and 15 met the headroom study as well, but their gate capacitance was about 0.6 pF each. With the same
+first-estimate RF elements, the small-signal model put S21 at 5.3 to 10.5 dB for that sizing and at 7.4
+to 10.7 dB with the 0.13 µm cascodes, in a one-off comparison that was not kept.
 
 Three points differ from the plan's table of LNA elements and are taken here on purpose:
 
@@ -61,7 +66,7 @@ Three points differ from the plan's table of LNA elements and are taken here on 
 - M4 works in triode with zero VDS, from M3's drain to M2's gate through the blocking capacitor C4. It is
   not a stacked or bias device, and the dc bench leaves it out of headroom_min_mv.
 - In the two-branch form M1C's drain is fed from vdd through R2 and L2, a shunt-peaking load like R1 and
-  L4, and Cb bypasses the supply at L2. R2 is a first value of 40 Ω, which the headroom of M1C bounds.
+  L4, and Cb bypasses the supply at L2. The search chose R2 = 54.7 Ω and R1 = 23.0 Ω.
 
 2. Method
 =========
@@ -126,45 +131,45 @@ The least slack of each form at each corner is listed in Table 3, as printed by 
      - Condition
    * - slow_cold
      - three-high stack
-     - −145.1 mV
+     - −249.3 mV
      - VG3 under its PMOS feed
    * - slow_cold
      - two branches at ibias_nom
-     - 37.1 mV
-     - MB saturation
+     - 23.7 mV
+     - VG3 under its PMOS feed
    * - slow_cold
      - two branches at full scale, no margin
-     - 84.2 mV
-     - VC under its PMOS feed
+     - 32.2 mV
+     - VG3 under its PMOS feed
    * - slow_hot
      - three-high stack
-     - −196.2 mV
+     - −300.8 mV
      - VG3 under its PMOS feed
    * - slow_hot
      - two branches at ibias_nom
-     - 19.3 mV
+     - 11.1 mV
      - MB saturation
    * - slow_hot
      - two branches at full scale, no margin
-     - 77.4 mV
-     - VC under its PMOS feed
+     - 25.7 mV
+     - VG3 under its PMOS feed
    * - tt
      - three-high stack
-     - −0.7 mV
+     - −109.7 mV
      - VG3 under its PMOS feed
    * - tt
      - two branches at ibias_nom
-     - 15.1 mV
+     - 7.2 mV
      - MB saturation
    * - tt
      - two branches at full scale, no margin
-     - 89.9 mV
-     - MN saturation
+     - 79.3 mV
+     - MB saturation
 
-The stack fails three conditions at each slow corner. At slow_cold M3's gate would sit at 1.061 V, while
-its PMOS feed allows 0.916 V, and VD1 + VDS2 + VGS3 + margin reaches 1.187 V against 1.08 V. M3 is also
-out of its margin by 46 mV. At slow_hot the same conditions fail by 196, 109 and 145 mV. This is the
-review's finding R3, seen with the device choices of this design.
+The stack fails three conditions at each slow corner. At slow_cold M3's gate would sit at 1.165 V, while
+its PMOS feed allows 0.916 V, VD1 + VDS2 + VGS3 + margin reaches 1.291 V against 1.08 V, and M2's gate
+at 0.949 V stands 27 mV above what its feed allows. At slow_hot the same conditions fail by 301, 214 and
+45 mV. This is the review's finding R3, seen with the device choices of this design.
 
 The verdict is two branches. ``bafle size`` refuses to write a design whose verdict is the stack, because
 the template draws only the two-branch form.
@@ -192,43 +197,44 @@ while signoff reads the idd row at 1.2 V.
      - headroom_min_mv
      - headroom_full_scale_mv
    * - tt
-     - 9.27 mA
-     - 39.24
-     - 0.578 V
+     - 9.92 mA
+     - 39.74
+     - 0.588 V
      - 1.20 V
-     - 65.4 (MB)
-     - 90.2 (MN)
+     - 57.6 (MB)
+     - 79.4 (MB)
    * - slow_hot
-     - 9.07 mA
-     - 38.82
-     - 0.604 V
+     - 9.71 mA
+     - 39.44
+     - 0.615 V
      - 1.08 V
-     - 71.2 (MB)
-     - 75.7 (MP3)
+     - 63.2 (MB)
+     - 23.4 (MP4)
    * - slow_cold
-     - 8.91 mA
-     - 38.60
-     - 0.663 V
+     - 9.48 mA
+     - 39.04
+     - 0.673 V
      - 1.08 V
-     - 85.5 (MB)
-     - 86.5 (MP3)
+     - 75.5 (MB)
+     - 33.7 (MP4)
    * - fast_cold
-     - 9.41 mA
-     - 39.21
-     - 0.556 V
+     - 10.10 mA
+     - 39.79
+     - 0.565 V
      - 1.32 V
-     - 63.3 (MB)
-     - 90.1 (MB)
+     - 55.5 (MB)
+     - 76.2 (MB)
 
-In the signoff run of section 6 the idd row read 9.32 mA at most (fast_cold at 1.2 V), headroom 63.3 mV
-at least (fast_cold), headroom_full_scale 75.7 mV at least (slow_hot), and idd_mc 10.26 mA at most over
-the 40 samples (sample 2).
+In the signoff run of section 6 the idd row read 9.98 mA at most (fast_cold at 1.2 V), headroom 55.5 mV
+at least (fast_cold), headroom_full_scale 23.4 mV at least (slow_hot), and idd_mc 10.84 mA at most over
+the 40 samples (sample 3).
 
 5. Crossings
 ============
 
-The dc bench was run once, outside CI, at the crossings of the specification's ranges. Those that the
-issue names are the first four rows, and the rest are the plan's further crossings. The results are listed
+The dc bench was run once, outside CI, at the crossings of the specification's ranges. The first six rows
+are the crossings named for this bench (ss at 85 °C and 1.32 V, ff at −40 °C and 1.08 V, sf and fs at
+1.08 V), and the rest are the plan's further crossings. The results are listed
 in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
 
 .. list-table:: Table 5. dc bench at the crossings.
@@ -248,90 +254,88 @@ in Table 5, from ``python3 benches/lna_dc_crossings.py`` (section 6).
      - 1.32 V
      - 85 °C
      - wcs
-     - 9.29 mA
-     - 39.50
-     - 0.603 V
-     - 82.1 (MB)
-     - 81.9 (MRC)
+     - 9.93 mA
+     - 39.94
+     - 0.614 V
+     - 75.2 (MB)
+     - 100.0 (MB)
    * - ff
      - 1.08 V
      - −40 °C
      - bcs
-     - 9.21 mA
-     - 38.91
-     - 0.556 V
-     - 52.9 (MB)
-     - 77.1 (MB)
-   * - sf
-     - 1.08 V
-     - −40 °C
-     - typ
-     - 9.06 mA
-     - 38.70
-     - 0.639 V
-     - 71.4 (MB)
-     - 96.4 (MB)
-   * - sf
-     - 1.08 V
-     - 85 °C
-     - typ
-     - 9.25 mA
-     - 39.22
-     - 0.576 V
-     - 54.4 (MB)
-     - 81.0 (MB)
-   * - fs
-     - 1.08 V
-     - −40 °C
-     - typ
-     - 9.07 mA
-     - 38.82
-     - 0.584 V
-     - 66.5 (MB)
-     - 89.5 (MN)
-   * - fs
-     - 1.08 V
-     - 85 °C
-     - typ
-     - 9.26 mA
+     - 9.86 mA
      - 39.42
-     - 0.518 V
+     - 0.566 V
+     - 44.2 (MB)
+     - 62.6 (MB)
+   * - sf
+     - 1.08 V
+     - −40 °C
+     - typ
+     - 9.66 mA
+     - 39.15
+     - 0.648 V
+     - 61.8 (MB)
+     - 68.1 (MP4)
+   * - sf
+     - 1.08 V
+     - 85 °C
+     - typ
+     - 9.90 mA
+     - 39.62
+     - 0.587 V
      - 46.6 (MB)
-     - 22.8 (MRC)
+     - 64.7 (MP4)
+   * - fs
+     - 1.08 V
+     - −40 °C
+     - typ
+     - 9.67 mA
+     - 39.30
+     - 0.594 V
+     - 57.3 (MB)
+     - 76.7 (MB)
+   * - fs
+     - 1.08 V
+     - 85 °C
+     - typ
+     - 9.92 mA
+     - 39.86
+     - 0.529 V
+     - 39.1 (MB)
+     - 60.0 (MB)
    * - ss
      - 1.08 V
      - −40 °C
      - bcs
-     - 9.06 mA
-     - 38.67
-     - 0.666 V
-     - 53.4 (MB)
-     - 75.5 (MB)
+     - 9.65 mA
+     - 39.13
+     - 0.675 V
+     - 44.1 (MB)
+     - 60.5 (MB)
    * - ff
      - 1.08 V
      - 85 °C
      - typ
-     - 9.32 mA
-     - 39.51
-     - 0.488 V
-     - 25.4 (MRC)
-     - −9.9 (MRC)
+     - 9.99 mA
+     - 39.96
+     - 0.499 V
+     - 40.8 (MB)
+     - 45.8 (MRC)
    * - ff
      - 1.32 V
      - 85 °C
      - wcs
-     - 9.42 mA
-     - 39.91
-     - 0.486 V
-     - −3.3 (MRC)
-     - −43.3 (MRC)
+     - 10.10 mA
+     - 40.43
+     - 0.497 V
+     - 41.2 (MRC)
+     - 11.1 (MRC)
 
-Every crossing that the issue names holds. ff at 85 °C does not, and it is listed as a miss on
-signoff/pending under bafle:study:crossings. MRC's VDS is VGS2 less VDS2, and at ff and 85 °C VGS2 falls
-to about 0.47 V while VDS2 follows RG3 and the current. At the full-scale current, and with wcs resistors,
-MRC leaves saturation. Halving MRC's width raised the full-scale figure to 15.7 mV at 1.08 V and to
-−18.6 mV at 1.32 V with wcs in one trial, at the cost of the replica's accuracy (IDD 9.47 mA at tt), so it
-was not taken. That trial was run before R2 was added.
+Every crossing holds, the plan's further ones included. The least full-scale headroom of the crossings
+is 11.1 mV, on MRC at ff, 85 °C and 1.32 V with wcs resistors. The same script on an earlier sizing, with 0.2 µm
+cascodes and M2 at a gm/ID of 14, left MRC out of saturation at ff and 85 °C by up to 43 mV at full
+scale. MRC's VDS is VGS2 less VDS2, and this design holds it at every crossing.
 
 6. Runs
 =======
@@ -352,5 +356,3 @@ Every figure above comes from the commands below, run on design/lna.toml as comm
      - the row figures at the end of section 4
    * - ``python3 benches/lna_dc_crossings.py``
      - Table 5
-   * - the same script with MRC's width halved in netlist/lna.spice by hand, not committed
-     - the trial at the end of section 5

@@ -9,9 +9,10 @@ The six LNA spirals (L1, Lg, Ls, L2, L3, L4) are modelled, drawn, extracted and 
 equations that size the LNA are in place as functions: the ECMA-368 noise budget, gm/ID tables swept
 from the kit's 1.2 V devices, the Miller transform of the feedback into the input network, and shunt and
 series peaking. The LNA's schematic is built in the two-branch form that the headroom study chose
-(doc/lna_headroom.rst), with its bias input, and its dc rows are held on the schematic at every corner.
-The small-signal sizing, the RF benches, the layout and the bias DAC are not built yet, and
-signoff/pending lists every part of the specification that is still open.
+(doc/lna_headroom.rst), with its bias input, and its RF elements and spirals are chosen with optuna on
+the tool's small-signal model of the whole block (doc/lna_rf.rst). The dc, sp and noise benches hold the
+schematic to the specification's rows at every corner. The iip3 bench, the layout and the bias DAC are
+not built yet, and signoff/pending lists every part of the specification that is still open.
 
 ## 1. Use
 
@@ -19,11 +20,12 @@ On a fresh clone, two commands are needed.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package, reads design/lna.toml, writes the netlists and the dc bench, draws and extracts the spirals, sweeps the gm/ID tables, prints the spiral table, the noise budget, the LNA's operating point and the headroom verdict |
+| `make` | installs the package, reads design/lna.toml, writes the netlists and benches, draws and extracts the spirals, sweeps the gm/ID tables, prints the spiral table, the noise budget, the LNA's operating point and headroom verdict, and the model's and ngspice's S-parameters and NF at tt (with build/lna_tt.s2p and build/lna_tt.png) |
 | `make test` | builds everything from source, sizes the LNA afresh beside the committed design, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
-`make size` writes design/lna.toml from design/lna_sizing.toml and the gm/ID tables, and `make views` then
-copies freshly rendered netlists, the dc bench and the spiral model over the committed ones.
+`make size` writes design/lna.toml from design/lna_sizing.toml, the gm/ID tables and a search of 600
+optuna trials (about five minutes on one core), and `make views` then copies freshly rendered netlists,
+benches and the spiral model over the committed ones.
 `bafle headroom` prints every condition of the headroom study, and `python3 benches/lna_dc_crossings.py`
 runs the dc bench at the corner crossings outside CI.
 `make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
@@ -41,7 +43,7 @@ The project needs the tools below, which come with the machine and are not insta
 | the ihp-sg13g2 kit under `$PDK_ROOT` | models, DRC and LVS decks and the stack file sg13g2_typ.itf |
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
-signoff/pending. The Python packages (numpy, scipy, optuna, scikit-rf, jinja2, gdstk, klayout and pytest)
+signoff/pending. The Python packages (numpy, scipy, optuna, scikit-rf, jinja2, gdstk, klayout, matplotlib and pytest)
 are all served by PyPI and are installed from pyproject.toml.
 
 ## 3. Layout of the repository
@@ -58,5 +60,5 @@ build/ and never committed.
 | models/ | inductor2.lib, the spiral model generated from the kit's stack file |
 | signoff/ | lna.toml, the locked limits and pending |
 | benches/ | ngspice benches and their post scripts |
-| doc/ | design review table, LNA headroom and bias, CI budget |
+| doc/ | design review table, LNA headroom and bias, LNA RF performance, spiral inductance, sizing benchmark, CI budget |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
