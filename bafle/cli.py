@@ -310,7 +310,7 @@ def _search_settings(arguments, data):
     return values["trials"], values["seed"]
 
 
-def format_rows(predicted, other, figures):
+def format_spec_rows(predicted, other, figures):
     lines = [f"{'row':<22}{'limit':>12}{'predicted':>12}{'margin':>10}"]
     for row in predicted:
         value = figures[row.figure]
@@ -342,7 +342,7 @@ def do_size(arguments):
     started = time.monotonic()
     best, finished = sizings.search(choices, tables, stack, gamma, trials, seed, sizings.targets(predicted))
     print(f"{finished} of {trials} trials gave a design in {time.monotonic() - started:.0f} s (seed {seed})")
-    print(format_rows(predicted, other, best.figures))
+    print(format_spec_rows(predicted, other, best.figures))
     misses = [row for row in predicted if row.margin(best.figures[row.figure]) < 0]
     if misses:
         worst = min(misses, key=lambda row: row.margin(best.figures[row.figure]) / max(abs(row.limit), 1.0))

@@ -6,11 +6,12 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that described the LNA schematic in the README (55b3118), with an empty HOME and the run held to two cores by
-``taskset -c 0,1``. The Python packages were already in pip's cache, and no ../shared lay beside the
-clone, so signoff's lock check was not applicable there. Steps that the run's log does not time on their
-own are marked, and their figure comes from the separate run named in the note.
-Earlier runs of the same kind showed the signoff steps varying by about half from run to run.
+fresh clone of main at the commit that added the RF datasheet and the sizing benchmark (573af57), with an
+empty HOME and the run held to two cores by ``taskset -c 0,1``. The Python packages were already in
+pip's cache, and no ../shared lay beside the clone, so signoff's lock check was not applicable there.
+Steps that the run's log does not time on their own are marked, and their figure comes from the separate
+run named in the note. Earlier runs of the same kind showed the signoff steps varying by about half from
+run to run.
 
 .. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
@@ -24,39 +25,46 @@ Earlier runs of the same kind showed the signoff steps varying by about half fro
      - not timed alone in this run; the figure is the one measured at c386366 for ``make`` on a fresh
        clone, before the LNA netlist was added
    * - ``bafle tables``
-     - 19 s
+     - 28 s
      - ten sweeps (two devices at five corners), two ngspice runs at a time, one thread each
    * - ``bafle size`` into build/design
-     - 2 s
-     - not timed alone; read from the run's log order, with the tables already cached
+     - 284 s
+     - the bias sizing, 600 optuna trials on the small-signal model on one core, and the headroom study
+       of the chosen design, as printed by the run
    * - pytest
-     - 6 s
-     - 354 tests, the gm/ID and bias tests reading the tables that the step above cached
+     - 34 s
+     - 688 tests, 4 of them listed misses, the gm/ID and bias tests reading the tables that the step
+       above cached
    * - signoff drc
-     - 11 s
+     - 15 s
      - six spiral cells, kit KLayout deck
    * - signoff lvs
-     - 18 s
+     - 25 s
      - kit KLayout deck, for inductor2
    * - signoff pex
-     - 11 s
+     - 14 s
      - Magic's capacitance for the comparison
    * - signoff spec
-     - 25 s
-     - the dc bench on the LNA's schematic, 48 runs: four corners, the idd row again at 1.2 V at the three
-       corners whose supply differs, and 40 mismatch samples at tt
+     - 64 s
+     - the dc, sp and noise benches on the LNA's schematic at four corners, the idd row again at 1.2 V at
+       the three corners whose supply differs, and 40 mismatch samples at tt for the mismatch rows
    * - signoff faults
-     - 24 s
-     - tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less (lvs:ind_lg)
-   * - signoff lock, rebuilt
+     - 34 s
+     - m1_half_width and rf_half (sp bench), tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less
+       (lvs:ind_lg)
+   * - signoff lock, rebuilt, goals
      - 0 s
      -
    * - whole ``make test``
-     - 84 s
+     - 463 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 89 s
+     - 471 s
      - wall time of the run
+
+The search dominates the run, and it does not shorten with more cores, because optuna's trials run one
+after another. It leaves 52 minutes of the hour for the iip3 bench, the layout, its extraction and the
+bias DAC.
 
 One run of the dc bench on the schematic took 1.3 s of wall time on one core, signoff's own start
 included (``signoff sim signoff/lna.toml dc --corner tt --schematic --samples 0`` under

@@ -93,3 +93,17 @@ def test_netlist_of_a_design_without_devices_fails(root, tmp_path, capsys):
     assert code != 0
     assert "m4" in capsys.readouterr().err
     assert not out.exists() or not any(item.is_file() for item in out.rglob("*"))
+
+
+# ----------------------------------------------------------------- main job
+
+@pytest.mark.parametrize("verb, words", [
+    (["report"], "Greenhouse nH"),
+    (["headroom", "--brief"], "verdict: two branches"),
+    (["rf"], "wrote"),
+])
+def test_main_job_verbs_print_their_tables(root, capsys, verb, words):
+    # make's report runs these on the committed design, with the models that make netlist built
+    arguments = ["--build", str(root / "build"), "--models", str(root / "build" / "models"), *verb]
+    assert cli.main(arguments) == 0
+    assert words in capsys.readouterr().out
