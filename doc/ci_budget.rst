@@ -66,18 +66,20 @@ The search dominates the run, and it does not shorten with more cores, because o
 after another. It leaves 52 minutes of the hour for the iip3 bench, the layout, its extraction and the
 bias DAC.
 
-One run of the dc bench on the schematic took 1.3 s of wall time on one core, signoff's own start
-included (``signoff sim signoff/lna.toml dc --corner tt --schematic --samples 0`` under
-``taskset -c 0``, in the same clone).
+One run of each bench on the schematic at tt, signoff's own start included, took the wall time below on
+one core (``signoff sim signoff/lna.toml BENCH --corner tt --schematic --samples 0`` under
+``taskset -c 0``, in the clone of 573af57): dc 1.50 s, sp 1.30 s and noise 1.08 s.
 
 2. Main job and tables
 ======================
 
-``make`` on a fresh clone of c386366 printed the spiral table and the noise budget after 11.3 s on two cores
-(10.0 s at the commit that added the gm/ID tables), against the 30 s asked of the spiral table. That run includes the editable install of the package.
+``make`` on a fresh clone of 916b146 ran in 48.7 s on two cores (``taskset -c 0,1``). That includes the
+editable install, the sweep of the gm/ID tables (28 s), the spiral table, the noise budget, the headroom
+study with ngspice's operating point, and ``bafle rf`` with its two ngspice runs, its Touchstone file
+and its plot. At c386366, before the LNA netlist, ``make`` took 11.3 s without the tables.
 
-``bafle tables`` on a fresh clone swept all ten tables in 24 s of wall time on two cores, and in 27 s in
-a second run after build/gmid was removed. Each sweep holds 120 devices (five lengths, three finger widths,
+``bafle tables`` on a fresh clone swept all ten tables in 28 s of wall time on two cores, in the CI run
+of section 1 and in the ``make`` run above alike. Each sweep holds 120 devices (five lengths, three finger widths,
 four VSB values, each as one finger and as two) over 49 VGS and 24 VDS points and takes about 4 s in
 ngspice. A run with the tables already cached takes about 1 s, because a table is swept again only when
 its rendered deck changes.

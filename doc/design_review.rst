@@ -100,8 +100,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - medium
      - One .dc sweep over the code decoded by B-sources, one cheap row for each LNA fault, a 200 ns
        iip3 beat, and measured run times.
-     - doc/ci_budget.rst for the spiral checks and the dc, sp and noise benches; the iip3 and DAC
-       benches are not built yet
+     - doc/ci_budget.rst: on two cores the whole CI run took 471 s, of which signoff's spec check
+       (dc, sp and noise at four corners and 40 samples) took 64 s and the LNA's faults, each on its
+       one cheap row, 34 s; the iip3 and DAC benches are not built yet
    * - R11
      - Octagon vertices at r·cos(22.5° + k·45°) fall off the 5 nm grid, 240 TopMetal2 errors.
      - low
