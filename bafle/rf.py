@@ -3,6 +3,9 @@
 # =============================================================================
 
 import math
+import os
+import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -129,3 +132,28 @@ def passive_noise_figure_db(loss, temperature_c):
     if not loss >= 1 or not math.isfinite(loss):
         raise RfError(f"a passive loss is 1 or more, got {loss!r}")
     return 10 * math.log10(1 + (loss - 1) * (temperature_c + 273.15) / T0)
+
+
+# ----------------------------------------------------------------- post scripts
+
+def post_main(argv, label, files, figures):
+    """The body of a bench's post script: read its files from the run folder and print the figures.
+
+    The folder is argv[1] or $SIGNOFF_DIR. A missing file or any RfError prints the reason and
+    returns 1, with no figure printed.
+    """
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        texts = []
+        for name in files:
+            path = folder / name
+            if not path.is_file():
+                raise RfError(f"{path} is missing")
+            texts.append(path.read_text())
+        result = figures(*texts)
+    except RfError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

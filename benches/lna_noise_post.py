@@ -3,7 +3,6 @@
 # lna_noise_post.py   noise figure of the noise bench at 290 K
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -23,18 +22,7 @@ def figures(text):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    path = folder / "noise_band.txt"
-    try:
-        if not path.is_file():
-            raise rf.RfError(f"{path} is missing")
-        result = figures(path.read_text())
-    except rf.RfError as error:
-        print(f"lna_noise_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rf.post_main(argv, "lna_noise_post", ("noise_band.txt",), figures)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # lna_sp_post.py   band figures and stability of the sp bench
 # =============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -25,21 +24,7 @@ def figures(band_text, wide_text):
 
 
 def main(argv):
-    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        texts = []
-        for name in ("sp_band.txt", "sp_wide.txt"):
-            path = folder / name
-            if not path.is_file():
-                raise rf.RfError(f"{path} is missing")
-            texts.append(path.read_text())
-        result = figures(*texts)
-    except rf.RfError as error:
-        print(f"lna_sp_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rf.post_main(argv, "lna_sp_post", ("sp_band.txt", "sp_wide.txt"), figures)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 # test_lna_dc_crossings.py   corner crossings script of the dc bench
 # =============================================================================
 
-import importlib.util
 
 import pytest
 
@@ -13,11 +12,8 @@ NAMED = {("ss", 1.32, 85), ("ff", 1.08, -40), ("sf", 1.08, -40), ("sf", 1.08, 85
 
 
 @pytest.fixture(scope="module")
-def crossings(root):
-    spec = importlib.util.spec_from_file_location("lna_dc_crossings", root / "benches" / "lna_dc_crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def crossings(bench_script):
+    return bench_script("lna_dc_crossings")
 
 
 def _fake(results):

@@ -2,7 +2,6 @@
 # test_lna_dc_post.py   least headroom read from the dc bench log
 # =============================================================================
 
-import importlib.util
 import os
 import subprocess
 
@@ -15,11 +14,8 @@ FULL_SCALE = {"m1": 180.0, "m2": 31.5, "m3": 96.75}
 # ----------------------------------------------------------------- helpers
 
 @pytest.fixture(scope="module")
-def post(root):
-    spec = importlib.util.spec_from_file_location("lna_dc_post", root / "benches" / "lna_dc_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def post(bench_script):
+    return bench_script("lna_dc_post")
 
 
 def log_lines(nominal=NOMINAL, full=FULL_SCALE, count=None):

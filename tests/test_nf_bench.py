@@ -2,7 +2,6 @@
 # test_nf_bench.py   noise and sp benches on a matched 3 dB pad
 # =============================================================================
 
-import importlib.util
 import math
 
 import pytest
@@ -28,13 +27,6 @@ Rsupply     vdd    vss   1meg
 
 # ----------------------------------------------------------------- helpers
 
-def post_module(root, name):
-    spec = importlib.util.spec_from_file_location(name, root / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def run_bench(root, folder, deck_name, temperature):
     (folder / "pad.spice").write_text(PAD)
     text = (root / "benches" / deck_name).read_text()
@@ -43,8 +35,8 @@ def run_bench(root, folder, deck_name, temperature):
     return folder / "run"
 
 
-def run_post(root, capsys, name, folder):
-    code = post_module(root, name).main([f"{name}.py", str(folder)])
+def run_post(bench_script, capsys, name, folder):
+    code = bench_script(name).main([f"{name}.py", str(folder)])
     out, err = capsys.readouterr()
     figures = {name: float(value) for name, _, value in (line.partition(" = ") for line in out.splitlines())}
     return code, figures, err
@@ -74,9 +66,9 @@ def test_pad_is_matched_with_a_loss_of_2():
 # ----------------------------------------------------------------- noise bench
 
 @pytest.mark.parametrize("temperature, expected", [(-40, 2.56), (27, 3.09), (85, 3.49)])
-def test_noise_bench_reads_the_pad_at_its_temperature(root, capsys, tmp_path, temperature, expected):
+def test_noise_bench_reads_the_pad_at_its_temperature(bench_script, root, capsys, tmp_path, temperature, expected):
     folder = run_bench(root, tmp_path, "lna_noise.sp", temperature)
-    code, figures, err = run_post(root, capsys, "lna_noise_post", folder)
+    code, figures, err = run_post(bench_script, capsys, "lna_noise_post", folder)
     assert code == 0, err
     report(capsys, f"noise bench at {temperature:g} C: nf_max_db = {figures['nf_max_db']:.4f}, "
                    f"nf_min_db = {figures['nf_min_db']:.4f}")
@@ -88,8 +80,8 @@ def test_noise_bench_reads_the_pad_at_its_temperature(root, capsys, tmp_path, te
 
 # ----------------------------------------------------------------- sp bench
 
-def test_sp_post_reads_the_pad(root, capsys, sp_folder):
-    code, figures, err = run_post(root, capsys, "lna_sp_post", sp_folder)
+def test_sp_post_reads_the_pad(bench_script, root, capsys, sp_folder):
+    code, figures, err = run_post(bench_script, capsys, "lna_sp_post", sp_folder)
     assert code == 0, err
 
     assert figures["s21_min_db"] == pytest.approx(-LOSS_DB, abs=0.01)

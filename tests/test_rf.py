@@ -2,7 +2,6 @@
 # test_rf.py   band figures, stability and noise arithmetic
 # =============================================================================
 
-import importlib.util
 import math
 import subprocess
 
@@ -30,13 +29,6 @@ def wrdata(frequency, columns):
         table += parts
     rows = [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(table)]
     return "\n".join([" ".join(header)] + rows) + "\n"
-
-
-def post_module(root, name):
-    spec = importlib.util.spec_from_file_location(name, root / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def printed(out):
@@ -188,25 +180,25 @@ def faults(name):
     return cases
 
 
-def run_post(root, capsys, name, folder):
-    code = post_module(root, name).main([f"{name}.py", str(folder)])
+def run_post(bench_script, capsys, name, folder):
+    code = bench_script(name).main([f"{name}.py", str(folder)])
     out, err = capsys.readouterr()
     return code, out, err
 
 
 @pytest.mark.parametrize("name", EXPECTED)
-def test_clean_files_give_the_figures(root, capsys, tmp_path, name):
+def test_clean_files_give_the_figures(bench_script, root, capsys, tmp_path, name):
     write(tmp_path, bench_files(name))
-    code, out, err = run_post(root, capsys, name, tmp_path)
+    code, out, err = run_post(bench_script, capsys, name, tmp_path)
     assert code == 0, err
     assert printed(out) == pytest.approx(EXPECTED[name], abs=1e-4)
 
 
 @pytest.mark.parametrize("name, case", [(name, case) for name in EXPECTED for case in faults(name)])
-def test_bad_files_are_refused(root, capsys, tmp_path, name, case):
+def test_bad_files_are_refused(bench_script, root, capsys, tmp_path, name, case):
     files, reason = faults(name)[case]
     write(tmp_path, files)
-    code, out, err = run_post(root, capsys, name, tmp_path)
+    code, out, err = run_post(bench_script, capsys, name, tmp_path)
     assert code == 1
     assert err.startswith(f"{name}: ") and reason in err
     assert out == ""

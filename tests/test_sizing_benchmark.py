@@ -2,7 +2,6 @@
 # test_sizing_benchmark.py   the sizing benchmark script on a few trials
 # =============================================================================
 
-import importlib.util
 
 import pytest
 
@@ -10,11 +9,8 @@ from bafle import bench, bias, design, gmid, rf, sizing, spiral
 
 
 @pytest.fixture(scope="module")
-def benchmark(root):
-    spec = importlib.util.spec_from_file_location("sizing_benchmark", root / "benches" / "sizing_benchmark.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def benchmark(bench_script):
+    return bench_script("sizing_benchmark")
 
 
 def test_a_short_run_finds_no_design_and_says_so(benchmark, capsys):
