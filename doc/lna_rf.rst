@@ -119,6 +119,12 @@ everywhere. S11 agrees to 1 dB up to 10.1 GHz and at 10.6 GHz, and misses by 1.0
 pessimistic side of the −8 dB row. Those four points stay in the test as listed misses, and their cause
 is not found.
 
+One attempt to close them was recorded. With the transcapacitance Cdg − Cgd of each signal device from
+the tables added to its drain current, the model held S11 within 0.86 dB at every point, but its S21
+error grew from 0.19 to 0.39 dB. A search of 1200 trials on that model wrote a design whose least S21
+read 10.33 dB in the model and 9.98 dB in ngspice at tt, and 9.22 dB at slow_hot. The model and the
+search were therefore left as they are.
+
 The band figures of both at tt are listed in Table 3, as printed by ``bafle rf``, which also writes the
 simulated S-parameters to build/lna_tt.s2p through scikit-rf and plots both to build/lna_tt.png.
 

@@ -17,27 +17,28 @@ tt). The benchmark is a measurement, not a test, and its times vary with the mac
 2. Results
 ==========
 
-The two runs are listed in Table 1.
+The two runs are listed in Table 1. The ngspice run was made with ``--trials 2000``, and a first one of
+600 trials had met no row set by its end (1198 ngspice runs, 518 s).
 
 .. list-table:: Table 1. Trials, ngspice runs and time to a design that meets every row.
    :header-rows: 1
    :widths: 30 20 20 30
 
    * - Objective
-     - Trials
+     - First design at trial
      - ngspice runs
      - Wall time
    * - small-signal model
-     - 363 (the first design at trial 362)
+     - 362
      - 2, to confirm the design
      - 150 s; ngspice confirms every row
    * - ngspice .sp and .noise
-     - 600, none meeting every row
-     - 1198
-     - 518 s
+     - 1108
+     - 2216
+     - 998 s
 
-The model's search reached a design in 150 s, and ngspice's did not reach one in 600 trials and 518 s.
-A trial of ngspice's search took 0.86 s against 0.41 s on the model. Its objective differs from the
-model's by the model's error, so the two searches leave the same first trials and then part. The ratio
-to a design is therefore at least 518 s / 150 s = 3.5 in time and 1198 / 2 = 599 in ngspice runs, and a
-longer run of ngspice's search would fix it.
+On this machine the model reached a design with 1108 times fewer ngspice runs and in 6.7 times less
+wall time. A trial of ngspice's search took 0.9 s against 0.4 s on the model, and it needed three times
+as many trials, because its objective differs from the model's by the model's error and the two searches
+part after their common first trials. The ngspice run shared the machine with two sizing runs for part of
+its time, so its wall time is an upper bound.
