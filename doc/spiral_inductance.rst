@@ -161,9 +161,12 @@ refused 138 and found one more miss, nr_r 2 with w 4 µm and d 70 µm at −10.5
 4. Gap on the LNA spirals
 =========================
 
-Greenhouse reads 4.9 to 8.7 % below Wheeler on the six spirals of design/lna.toml, as given in
-Table 5. The figures were printed by a one-off script, not kept, that makes the same calls as
-``test_every_design_spiral_agrees_within_ten_percent``.
+Greenhouse reads 4.9 to 8.7 % below Wheeler on the six first-estimate spirals, which the sizing file
+(design/lna_sizing.toml) still holds as its starting geometry, as given in Table 5. The figures were
+printed by a one-off script, not kept, that makes the same calls as
+``test_every_design_spiral_agrees_within_ten_percent``. The analysis of this section was made on those
+six. The six spirals that the search then chose for design/lna.toml read 4.9 to 8.9 % below Wheeler
+(doc/lna_rf.rst, Table 1), and their parts were not split as below.
 
 .. list-table:: Table 5. Wheeler and Greenhouse on the LNA spirals.
    :header-rows: 1
