@@ -58,7 +58,7 @@ def run(bench_path, corner, folder, replace=None, root=ROOT):
         if old not in text:
             raise BenchError(f"{old!r} is not in {bench_path}")
         text = text.replace(old, new)
-    return ngspice.run(corner_deck(text, corner, root=root), folder, Path(bench_path).name)
+    return run_text(text, corner, folder, Path(bench_path).name, root)
 
 
 def run_text(text, corner, folder, name="deck.sp", root=ROOT):

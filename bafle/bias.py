@@ -18,7 +18,7 @@ FEEDS = {"mp2": "mr", "mp3": "mk", "mp4": "mg3", "mp5": "mg4"}
 CHOSEN = ("m1", "m1c", "m2", "m3", "mnc", "mp1")
 COUNTED = ("mg4", "m4")                  # sized by their finger count
 RESISTOR_CORNERS = {"typ": 1.0, "wcs": 286.0 / 260.0, "bcs": 234.0 / 260.0}   # rppd sheet against typ
-TABLE_CORNERS = {"tt": "tt_27", "ss": "ss_m40", "ff": "ff_m40"}
+TABLE_CORNERS = {"tt": "tt_27"}
 
 # Corners of the headroom study: name, gm/ID table, VDD, rppd corner. Only the slow ones decide.
 STUDY = (("slow_cold", "ss_m40", 1.08, "wcs"), ("slow_hot", "ss_85", 1.08, "wcs"), ("tt", "tt_27", 1.2, "typ"))
@@ -103,21 +103,24 @@ def gate_voltage(tables, device, corner, current, vds, vsb=0.0):
 
 
 def saturation_voltage(tables, device, corner, current, vds, vsb=0.0):
-    table = _look(tables, device, corner)
-    vgs = table.vgs_for_density(device.length, device.finger_width, vds, vsb, current / device.width)
-    point = table.operating_point(device.length, device.finger_width, vds, vsb, vgs=vgs, width=device.width)
-    return point.vdss
+    return _point(tables, device, corner, current, vds, vsb).vdsat
+
+
+def replica_gate(tables, device, corner, current, resistance):
+    """Gate of a diode-connected device whose source sits on a resistor: I R + VGS(VDS = VGS, VSB = I R)."""
+    source = current * resistance
+    voltage = 0.6
+    for _ in range(SOLVER_STEPS):
+        updated = gate_voltage(tables, device, corner, current, voltage, source)
+        if abs(updated - voltage) < 1e-7:
+            return source + updated
+        voltage = updated
+    raise BiasError(f"the diode {device.name} did not settle at {corner}")
 
 
 def diode_voltage(tables, device, corner, current):
-    """VGS of a diode-connected device, where VDS equals VGS."""
-    voltage = 0.6
-    for _ in range(SOLVER_STEPS):
-        updated = gate_voltage(tables, device, corner, current, voltage)
-        if abs(updated - voltage) < 1e-7:
-            return updated
-        voltage = updated
-    raise BiasError(f"the diode {device.name} did not settle at {corner}")
+    """VGS of a diode-connected device with its source on the rail."""
+    return replica_gate(tables, device, corner, current, 0.0)
 
 
 def source_voltage(tables, device, corner, current, gate, drain):
@@ -358,18 +361,6 @@ def _point(tables, device, corner, current, vds, vsb=0.0):
     return DevicePoint(current=current, vgs=vgs, vds=vds, vsb=vsb, vdsat=point.vdss, gm_id=point.gm_id)
 
 
-def replica_gate(tables, device, corner, current, resistance):
-    """Gate of a diode-connected replica whose source sits on a resistor: I R + VGS(VSB = I R)."""
-    source = current * resistance
-    voltage = 0.6
-    for _ in range(SOLVER_STEPS):
-        updated = gate_voltage(tables, device, corner, current, voltage, source)
-        if abs(updated - voltage) < 1e-7:
-            return source + updated
-        voltage = updated
-    raise BiasError(f"the replica {device.name} did not settle at {corner}")
-
-
 def _density_current(tables, device, corner, vgs, vds, vsb=0.0):
     table = _look(tables, device, corner)
     return table.current_density(device.length, device.finger_width, vds, vsb, vgs) * device.width
@@ -395,6 +386,8 @@ def _voltages(design, tables, corner, vdd, current, resistance, resistance_scale
         if abs(settled - nodes["nb"]) < 1e-7:
             break
         nodes["nb"] = settled
+    else:
+        raise BiasError(f"MB's drain under MBC did not settle at {corner}")
     nodes["ibias"] = gate_voltage(tables, d["mb"], corner, current["mb"], nodes["nb"])
     nodes["dn"] = source_voltage(tables, d["mnc"], corner, current["mnc"], nodes["ibias"], nodes["vp"])
 

@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import re
 import sys
 import tempfile
 import time
@@ -218,15 +219,6 @@ def _sized(arguments, committed=False):
     return choices, table, tables, sized
 
 
-def format_point(point):
-    header = f"{'device':<8}{'ID uA':>10}{'VGS V':>8}{'VDS V':>8}{'VSB V':>8}{'VDSsat V':>10}{'gm/ID':>8}"
-    lines = [header, "-" * len(header)]
-    for name, item in point.devices.items():
-        lines.append(f"{name.upper():<8}{item.current * 1e6:>10.1f}{item.vgs:>8.3f}{item.vds:>8.3f}{item.vsb:>8.3f}"
-                     f"{item.vdsat:>10.3f}{item.gm_id:>8.1f}")
-    return "\n".join(lines)
-
-
 def format_study(rows, form):
     lines = []
     titles = ("three-high stack, least VD1 and VDS2", "two branches at ibias_nom",
@@ -303,10 +295,11 @@ def _search_settings(arguments, data):
     for key in ("trials", "seed"):
         given = getattr(arguments, key)
         value = table.get(key) if given is None else given
-        try:
-            values[key] = int(value)
-        except (TypeError, ValueError):
-            raise sizings.SizingError(f"{key} must be a whole number, got {value!r}") from None
+        if isinstance(value, str) and re.fullmatch(r"-?\d+", value.strip()):
+            value = int(value)
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise sizings.SizingError(f"{key} must be a whole number, got {value!r}")
+        values[key] = value
     return values["trials"], values["seed"]
 
 
@@ -379,13 +372,9 @@ def _rf_prediction(arguments):
     folder = Path(arguments.build) / "report"
     bench.run("benches/lna_sp.sp", bench.Corner(), folder / "lna_sp")
     bench.run("benches/lna_noise.sp", bench.Corner(), folder / "lna_noise")
-    names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
-    band = rf.read_wrdata((folder / "lna_sp" / "sp_band.txt").read_text(), names)
-    noise = rf.read_wrdata((folder / "lna_noise" / "noise_band.txt").read_text(), ("inoise_spectrum",))
-    if not (np.allclose(band["frequency"], predicted.frequency) and np.allclose(noise["frequency"], predicted.frequency)):
+    simulated = lna.simulated(folder / "lna_sp", folder / "lna_noise")
+    if not np.allclose(simulated.frequency, predicted.frequency):
         raise rf.RfError("the benches and the model were not taken on the same frequencies")
-    simulated = lna.Response(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], band["s_2_2"],
-                             rf.noise_factor(noise["inoise_spectrum"]))
     return predicted, simulated
 
 

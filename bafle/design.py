@@ -97,6 +97,9 @@ def lna_sizes(design, source="design"):
         if key not in design:
             raise DesignError(f"{source}: has no key {key}")
         result[key] = _typed(f"{source}: {key}", design[key], kind)
+    if result["form"] != "two_branch":
+        raise DesignError(f"{source}: form must be two_branch, the only form that the template draws, "
+                          f"got {result['form']!r}")
     for part, keys in PART_KEYS.items():
         table = design.get(part)
         if not isinstance(table, dict) or not table:

@@ -135,7 +135,7 @@ def stack_conditions(vdd, vdsat, margins, vgs2, vgs3, load_drop, middle_drop, fe
 def two_branch_conditions(point):
     """Every condition of the two-branch form at an operating point of the bias network as built.
 
-    point is a TwoBranchPoint. M1 and its cascode M1C sit under L2, M2 and M3 under R1 and L4,
+    point is a TwoBranchPoint. M1 and its cascode M1C sit under R2 and L2, M2 and M3 under R1 and L4,
     and the bias devices hold their own VDS.
     """
     conditions = [saturation(name, vds, vdsat, margin_volts)

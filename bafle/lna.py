@@ -4,15 +4,15 @@
 
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 
-from bafle import bias, gmid, passives, rf, spiral
+from bafle import bias, passives, rf, spiral
 
-BOLTZMANN = 1.380649e-23
 PORT = 50.0
-TABLE_CORNERS = {"tt": ("tt_27", 27.0), "slow_cold": ("ss_m40", -40.0), "slow_hot": ("ss_85", 85.0),
-                 "fast_cold": ("ff_m40", -40.0)}
+# The model is built at tt only, where its rppd and cap_cmim values are the typical ones.
+TABLE_CORNERS = {"tt": ("tt_27", 27.0)}
 
 # Spirals: name, first node, second node. vdd is an AC ground in every bench.
 SPIRALS = (("l1", "n1", "g1"), ("lg", "g1", "gcold"), ("ls", "s1", "0"), ("l2", "n2", "o1"),
@@ -71,11 +71,7 @@ def _conductance(value):
 
 
 def _spiral(model):
-    def admittance(omega):
-        series = model.resistance + 1j * omega * model.inductance
-        series = series + 1j * omega * model.ladder_l * model.ladder_r / (model.ladder_r + 1j * omega * model.ladder_l)
-        return 1 / series
-    return admittance
+    return lambda omega: 1 / spiral.series_impedance(model, omega)
 
 
 def device_point(table, size, point):
@@ -147,7 +143,6 @@ def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None):
                  Branch("m4_sb", "o2", "0", _capacitor(item.cjs), False)]
 
     # bias nodes: the diodes' small-signal conductance, with RK and RG3 under MK and MG3
-    devices = point.devices
     resistors = {name: passives.rppd_resistance(sizes["resistor"][name]["w_um"] * 1e-6,
                                                 sizes["resistor"][name]["l_um"] * 1e-6) for name in ("rk", "rg3")}
     for node, name, under in (("ibias", "mb", None), ("vc", "mk", "rk"), ("vr", "mr", None), ("vg3", "mg3", "rg3"),
@@ -233,7 +228,7 @@ def solve(model, frequency):
         def transfer(a, b):
             return (impedance[second, index[a]] if a != "0" else 0) - (impedance[second, index[b]] if b != "0" else 0)
 
-        thermal = 4 * BOLTZMANN * model.temperature
+        thermal = 4 * rf.BOLTZMANN * model.temperature
         circuit = 0.0
         for item in model.branches:
             if item.noisy:
@@ -241,7 +236,7 @@ def solve(model, frequency):
         for item in model.sources:
             if item.gamma:
                 circuit += abs(transfer(item.drain, item.source)) ** 2 * thermal * item.gamma * item.gm
-        reference = abs(impedance[second, first]) ** 2 * 4 * BOLTZMANN * rf.T0 / PORT
+        reference = abs(impedance[second, first]) ** 2 * 4 * rf.BOLTZMANN * rf.T0 / PORT
         factor[k] = 1 + circuit / reference
     return Response(frequency, s[0], s[1], s[2], s[3], factor)
 
@@ -255,7 +250,7 @@ def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequen
     if gamma is None:
         raise ModelError("the drain noise coefficient is missing")
     table_corner, _ = TABLE_CORNERS[corner]
-    vdd = {"tt": choices.vdd, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32}[corner]
+    vdd = choices.vdd
     if point is None:
         point = bias.operating_point(design, tables, table_corner, vdd)
 
@@ -268,3 +263,14 @@ def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequen
     if frequency is None:
         frequency = np.linspace(rf.BAND[0], rf.BAND[1], rf.BAND_POINTS)
     return solve(model, frequency)
+
+
+def simulated(sp_folder, noise_folder):
+    """ngspice's sp and noise benches, read from the files that they write, as a Response."""
+    names = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
+    band = rf.read_wrdata((Path(sp_folder) / "sp_band.txt").read_text(), names)
+    noise = rf.read_wrdata((Path(noise_folder) / "noise_band.txt").read_text(), ("inoise_spectrum",))
+    if not np.allclose(band["frequency"], noise["frequency"]):
+        raise rf.RfError("the sp and noise benches were not taken on the same frequencies")
+    return Response(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], band["s_2_2"],
+                    rf.noise_factor(noise["inoise_spectrum"]))

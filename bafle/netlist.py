@@ -77,14 +77,9 @@ def sizes_table(design, choices, gm_ids=None):
     return {"device": devices, "resistor": resistors, "capacitor": capacitors}
 
 
-SIZED_NOTES = ("Cg, RB, the bias devices, RK and RG3 follow from the bias equations. The",
-               "spirals, Rf, R1, R2, RG2, CC1, Cf, Cb, CC2, CC3, C4, M4 and the bypass caps are",
-               "first estimates from the sizing file for the small-signal sizing to set,",
-               "because the text of the UWB LNA paper carries no element values.")
-
-
-def lna_design(design, choices, spiral_table, source, form, gm_ids, idd, notes=SIZED_NOTES, verb="size"):
-    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID and IDD at tt."""
+def lna_design(design, choices, spiral_table, source, form, gm_ids, idd, notes):
+    """design/lna.toml from a sized bias.Design, with each device's predicted gm/ID and IDD at tt, and
+    the comment lines of notes."""
     spirals_out = [{"name": name, "w": _number(item.width * 1e6), "s": _number(item.space * 1e6),
                     "d": _number(item.diameter * 1e6), "nr_r": item.turns} for name, item in spiral_table.items()]
     table = sizes_table(design, choices, gm_ids)
@@ -97,7 +92,7 @@ def lna_design(design, choices, spiral_table, source, form, gm_ids, idd, notes=S
     return _environment().get_template("lna.toml.j2").render(
         source=source, vdd=_number(choices.vdd), form=form, ibias_nom_ua=_number(design.ibias_nom * 1e6),
         ibias_full_scale_ua=f"{design.ibias_full_scale * 1e6:.12g}", code=choices.code,
-        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(idd * 1e3), notes=notes, verb=verb,
+        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(idd * 1e3), notes=notes,
         spirals=spirals_out, devices=devices, resistors=resistors, capacitors=capacitors)
 
 
@@ -160,8 +155,8 @@ def lna_dc_bench(sizes, source):
 def lna_op_deck(sizes):
     """A deck that prints ID, VGS, VDS and VDSsat of every device that the dc bench holds."""
     lines = ["* lna_op.sp   operating point of the LNA's stacked and bias devices", "Vdd vdd 0 {vdd}",
-             f"Ibias 0 ibias dc {sizes['ibias_nom_ua']:.6g}u", "Rsource in 0 50", "Rload out 0 50", "Xdut in out vdd 0 ibias lna",
-             ".control", "op"]
+             f"Ibias 0 ibias dc {sizes['ibias_nom_ua']:.6g}u", "Rsource in 0 50", "Rload out 0 50",
+             "Xdut in out vdd 0 ibias lna", ".control", "op"]
     for name, path, first, second in DC_DEVICES:
         for part in ("ids", "vgs", "vds", "vdss"):
             label = "id" if part == "ids" else part

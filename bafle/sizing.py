@@ -129,33 +129,50 @@ def with_values(choices, values):
 
 # ----------------------------------------------------------------- search
 
+def new_study(seed):
+    """An optuna study of the search: multivariate TPE from a fixed seed, quiet."""
+    import optuna
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    return optuna.create_study(direction="minimize",
+                               sampler=optuna.samplers.TPESampler(seed=seed, multivariate=True))
+
+
+def suggest(trial):
+    """One trial's values of the free variables, on logarithmic ranges."""
+    values = {name: trial.suggest_float(name, low, high, log=True) for name, (low, high) in SPIRAL_RANGES.items()}
+    values.update({name: trial.suggest_float(name, low, high, log=True)
+                   for name, (low, high) in ELEMENT_RANGES.items()})
+    values["m4"] = trial.suggest_int("m4", *M4_FINGERS)
+    return values
+
+
+def candidate(values, choices, library, tables, stack, gamma):
+    """The sized candidate of one trial's values, or None where it gives no design."""
+    try:
+        spirals = {name: library.synthesize(values[name]).spiral for name in SPIRAL_RANGES}
+        return evaluate(with_values(choices, values), spirals, tables, stack, gamma)
+    except (synthesis.SynthesisError, bias.BiasError, gmid.GmidError, lna.ModelError):
+        return None
+
+
 def search(choices, tables, stack, gamma, trials, seed, aims, library=None):
     """optuna's TPE over the free variables, a fixed number of trials from a fixed seed.
 
     Returns the best candidate, and the number of trials that gave a design.
     """
-    import optuna
-
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise SizingError(f"trials must be a whole number of at least 1, got {trials!r}")
     library = library or synthesis.Library(stack)
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(direction="minimize", sampler=optuna.samplers.TPESampler(seed=seed, multivariate=True))
+    study = new_study(seed)
     found = {}
 
     def objective(trial):
-        values = {name: trial.suggest_float(name, low, high, log=True) for name, (low, high) in SPIRAL_RANGES.items()}
-        values.update({name: trial.suggest_float(name, low, high, log=True)
-                       for name, (low, high) in ELEMENT_RANGES.items()})
-        values["m4"] = trial.suggest_int("m4", *M4_FINGERS)
-        try:
-            spirals = {name: library.synthesize(values[name]).spiral for name in SPIRAL_RANGES}
-            candidate = evaluate(with_values(choices, values), spirals, tables, stack, gamma)
-        except (synthesis.SynthesisError, bias.BiasError, gmid.GmidError, lna.ModelError):
+        sized = candidate(suggest(trial), choices, library, tables, stack, gamma)
+        if sized is None:
             return math.inf
-        value = cost(candidate.figures, aims)
-        found[trial.number] = candidate
-        return value
+        found[trial.number] = sized
+        return cost(sized.figures, aims)
 
     study.optimize(objective, n_trials=trials)
     finite = [trial for trial in study.trials if trial.value is not None and math.isfinite(trial.value)]

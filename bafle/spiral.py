@@ -483,11 +483,17 @@ def pi_model(spiral, stack, cwind=1.0):
                    cwind * winding_capacitance(spiral, stack) / 2, cwind * crossing_capacitance(spiral, stack))
 
 
+def series_impedance(model, omega):
+    """The winding between LA and LB: R, L and the skin-effect ladder, at angular frequency omega."""
+    omega = np.asarray(omega, dtype=float)
+    ladder = 1j * omega * model.ladder_l * model.ladder_r / (model.ladder_r + 1j * omega * model.ladder_l)
+    return model.resistance + 1j * omega * model.inductance + ladder
+
+
 def impedance(model, frequency, shorted_end=True):
     """Z looking into LA with LB and the substrate grounded."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-    series = model.resistance + 1j * omega * model.inductance
-    series = series + 1j * omega * model.ladder_l * model.ladder_r / (model.ladder_r + 1j * omega * model.ladder_l)
+    series = series_impedance(model, omega)
     shunt = 1j * omega * (model.shunt + model.across)
     return 1 / (1 / series + shunt)
 

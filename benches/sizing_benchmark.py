@@ -12,34 +12,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-import optuna  # noqa: E402
-
-from bafle import bench, bias, design, gmid, netlist, ngspice, rf, sizing, spiral, synthesis  # noqa: E402
-
-NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
-
+from bafle import bench, bias, design, gmid, lna, netlist, ngspice, sizing, spiral, synthesis  # noqa: E402
 
 def simulate(candidate, folder, stack, source):
     """The sp and noise benches on the candidate's netlist, run by ngspice at tt: two runs."""
     folder.mkdir(parents=True, exist_ok=True)
-    sizes = candidate.sizes
-    sizes = dict(sizes, ibias_nom_ua=candidate.design.ibias_nom * 1e6)
+    sizes = dict(candidate.sizes, ibias_nom_ua=candidate.design.ibias_nom * 1e6)
+    (folder / "inductor2.lib").write_text((ROOT / "models" / "inductor2.lib").read_text())
     files = ["inductor2.lib"]
     for name, item in candidate.spirals.items():
         (folder / f"ind_{name}.spice").write_text(netlist.spiral_netlist(name, item, source))
         files.append(f"ind_{name}.spice")
     (folder / "lna.spice").write_text(netlist.lna_netlist(sizes, source))
-    (folder / "inductor2.lib").write_text((ROOT / "models" / "inductor2.lib").read_text())
     files.append("lna.spice")
-    figures = {}
     for template, name in (("lna_sp.sp.j2", "sp"), ("lna_noise.sp.j2", "noise")):
         deck = bench.corner_deck(netlist.lna_rf_bench(template, sizes, source), bench.Corner(), files=files,
                                  root=folder)
         ngspice.run(deck, folder / name, f"lna_{name}.sp")
-    band = rf.read_wrdata((folder / "sp" / "sp_band.txt").read_text(), NAMES)
-    noise = rf.read_wrdata((folder / "noise" / "noise_band.txt").read_text(), ("inoise_spectrum",))
-    figures.update(rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_2_2"]))
-    figures["nf_max_db"] = float(max(rf.noise_figure_db(noise["inoise_spectrum"][rf.in_band(noise["frequency"])])))
+    figures = sizing.band_figures(lna.simulated(folder / "sp", folder / "noise"))
     figures["idd_ma"] = candidate.figures["idd_ma"]
     return figures
 
@@ -58,30 +48,21 @@ def run(mode, trials, seed, folder):
     started = time.monotonic()
 
     def objective(trial):
-        values = {name: trial.suggest_float(name, low, high, log=True)
-                  for name, (low, high) in sizing.SPIRAL_RANGES.items()}
-        values.update({name: trial.suggest_float(name, low, high, log=True)
-                       for name, (low, high) in sizing.ELEMENT_RANGES.items()})
-        values["m4"] = trial.suggest_int("m4", *sizing.M4_FINGERS)
-        try:
-            spirals = {name: library.synthesize(values[name]).spiral for name in sizing.SPIRAL_RANGES}
-            candidate = sizing.evaluate(sizing.with_values(choices, values), spirals, tables, stack, gamma)
-        except (synthesis.SynthesisError, bias.BiasError, gmid.GmidError, sizing.lna.ModelError):
+        sized = sizing.candidate(sizing.suggest(trial), choices, library, tables, stack, gamma)
+        if sized is None:
             return math.inf
-        figures = candidate.figures
+        figures = sized.figures
         if mode == "ngspice":
             runs["ngspice"] += 2
-            figures = simulate(candidate, folder / f"trial_{trial.number}", stack, "benchmark")
+            figures = simulate(sized, folder / f"trial_{trial.number}", stack, "benchmark")
         if all(row.margin(figures[row.figure]) >= 0 for row in predicted):
             found.setdefault("trial", trial.number)
             found.setdefault("seconds", time.monotonic() - started)
-            found.setdefault("candidate", candidate)
+            found.setdefault("candidate", sized)
             trial.study.stop()
         return sizing.cost(figures, aims)
 
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    study = optuna.create_study(direction="minimize",
-                                sampler=optuna.samplers.TPESampler(seed=seed, multivariate=True))
+    study = sizing.new_study(seed)
     study.optimize(objective, n_trials=trials)
     if "candidate" in found and mode == "model":
         runs["ngspice"] += 2

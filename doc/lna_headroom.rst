@@ -349,9 +349,12 @@ Every figure above comes from the commands below, run on design/lna.toml as comm
    * - Command
      - Figures
    * - ``bafle headroom`` and ``bafle headroom --brief``
-     - Table 1 (ngspice column of its operating point), Table 3, the stack failures of section 3
+     - the branch currents and predicted IDD of section 1, Table 1 (the node voltages it prints from
+       ngspice), Table 3, the stack failures of section 3
+   * - design/lna.toml as committed
+     - R1 and R2 in section 1
    * - ``python3 benches/lna_dc_crossings.py --locked``
-     - Table 4
+     - Table 4, and the IDD of 9.92 mA at tt in section 1
    * - ``signoff run signoff/lna.toml`` (the spec items of report.json)
      - the row figures at the end of section 4
    * - ``python3 benches/lna_dc_crossings.py``

@@ -12,9 +12,10 @@ to 1.05 dB in S11. On the schematic the design meets the flatness, S11, NF, IDD 
 four corners and in 40 mismatch samples, and misses S21 at slow_hot by 0.35 dB and in 15 of the 40
 samples. The block has no layout yet, so no row is signed off.
 
-The elements that the search chose are listed in Table 1, from design/lna.toml as committed. Each spiral
-is a symmetric octagon on TopMetal2 with 2.1 µm between turns, and its Q is that of its pi model at
-6 GHz with the far end grounded.
+The elements that the search chose are listed in Table 1, from design/lna.toml as committed, with each
+spiral's modified Wheeler inductance and its Q at 6 GHz as ``bafle report`` prints them (the Q of the
+inductor2 model in ngspice, far end grounded). Each spiral is a symmetric octagon on TopMetal2 with
+2.1 µm between turns.
 
 .. list-table:: Table 1. RF elements of the sized design.
    :header-rows: 1
@@ -51,7 +52,7 @@ is a symmetric octagon on TopMetal2 with 2.1 µm between turns, and its Q is tha
      - 2 fingers of 2 µm at 0.13 µm
      - sg13_lv_pmos in triode
 
-The inductances are modified Wheeler values. Greenhouse reads 4.9 to 8.9 % below them on these six, and
+Greenhouse reads 4.9 to 8.8 % below Wheeler on these six in the same report, and
 doc/spiral_inductance.rst explains the gap.
 
 2. Small-signal model
@@ -67,8 +68,8 @@ enters as its channel conductance at the tables' least VDS. Each bias node is it
 with its bypass capacitor.
 
 Noise comes from every resistor and spiral as 4kT Re(Y) and from each signal device's drain as
-4kT γ gm. γ is taken from an ngspice .noise run of one sg13_lv_nmos per corner (0.795 at tt), cached
-beside the gm/ID tables like them. The noise factor is referred to a 50 Ω source at 290 K, as the noise
+4kT γ gm. γ is taken from an ngspice .noise run of one sg13_lv_nmos per corner, cached beside the gm/ID
+tables like them. It read 0.795 at tt in a one-off call of ``gmid.noise_coefficient``, not kept. The noise factor is referred to a 50 Ω source at 290 K, as the noise
 bench refers it.
 
 3. Benches
@@ -113,8 +114,8 @@ sp bench's nf_sp_max_db is printed beside nf_max_db and not used for the row.
 ========================
 
 tests/test_release_proof.py runs both benches on netlist/lna.spice at tt and holds the model's S21, S11
-and NF within 1 dB of ngspice at each of the 76 band points. S21 agrees to 0.19 dB and NF to 0.09 dB
-everywhere. S11 agrees to 1 dB up to 10.1 GHz and at 10.6 GHz, and misses by 1.02 to 1.05 dB from 10.2 to
+and NF within 1 dB of ngspice at each of the 76 band points. A one-off script, not kept, took the largest
+differences from the same arrays: S21 agrees to 0.19 dB and NF to 0.09 dB everywhere. S11 agrees to 1 dB up to 10.1 GHz and at 10.6 GHz, and misses by 1.02 to 1.05 dB from 10.2 to
 10.5 GHz, where S11 falls from −12.6 to −14.2 dB towards a minimum. The model reads higher there, on the
 pessimistic side of the −8 dB row. Those four points stay in the test as listed misses, and their cause
 is not found.
@@ -231,8 +232,10 @@ row and 0.7 dB below the NF row), less a small reward for gain and low noise. A 
 only where every row that the model predicts is met at tt without that room, and the headroom study
 still picks two branches.
 
-``bafle size`` took 265 s on one core of this machine, and two runs, one of them held to one core by
-``taskset``, wrote the same design file. The devices' currents and gm/ID are those of the sizing file
+``bafle size`` took 284 s on one core in the CI run of doc/ci_budget.rst. Two runs of the same search
+under its earlier name ``bafle search``, one of them held to one core by ``taskset``, took 265 and 262 s
+and wrote the same design file, and the CI run's fresh sizing equals the committed one, which signoff's
+rebuilt check holds. The devices' currents and gm/ID are those of the sizing file
 (design/lna_sizing.toml). Its choices were reached through four earlier bias sizings whose searches did
 not reach the S21 row, listed in Table 5 by their least S21 at tt. Those runs were made before the sizing file and the
 search's ranges took their committed form, with ``bafle search``, the earlier name of the search.

@@ -107,3 +107,28 @@ def test_main_job_verbs_print_their_tables(root, capsys, verb, words):
     arguments = ["--build", str(root / "build"), "--models", str(root / "build" / "models"), *verb]
     assert cli.main(arguments) == 0
     assert words in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("old, new", [("trials = 600", "trials = 1.5"), ("seed   = 7", 'seed   = "seven"'),
+                                      ("trials = 600", "trials = true")])
+def test_size_with_a_garbled_search_table_writes_nothing(root, tmp_path, capsys, old, new):
+    text = (root / "design" / "lna_sizing.toml").read_text()
+    assert old in text
+    sizing = tmp_path / "lna_sizing.toml"
+    sizing.write_text(text.replace(old, new))
+    design = tmp_path / "lna.toml"
+    code = cli.main(["--sizing", str(sizing), "--design", str(design), "--build", str(root / "build"), "size"])
+    assert code != 0
+    assert "must be a whole number" in capsys.readouterr().err
+    assert not design.exists()
+
+
+def test_netlist_of_a_stack_design_is_refused(root, tmp_path, capsys):
+    design = tmp_path / "lna.toml"
+    design.write_text((root / "design" / "lna.toml").read_text().replace('form                = "two_branch"',
+                                                                           'form                = "stack"'))
+    out = tmp_path / "out"
+    code = cli.main(["--design", str(design), "--build", str(out), "--netlists", str(out / "netlist"),
+                     "--models", str(out / "models"), "--benches", str(out / "benches"), "netlist"])
+    assert code != 0
+    assert "form must be two_branch" in capsys.readouterr().err
