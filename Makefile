@@ -11,11 +11,12 @@ SIZING  := design/lna_sizing.toml
 SOURCES := $(wildcard bafle/*.py bafle/layout/*.py templates/*.j2) $(DESIGN)
 
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice) $(BUILD)/netlist/lna.spice
-BENCHES  := $(BUILD)/benches/lna_dc.sp $(BUILD)/benches/lna_sp.sp $(BUILD)/benches/lna_noise.sp
+BENCHES  := $(BUILD)/benches/lna_dc.sp $(BUILD)/benches/lna_sp.sp $(BUILD)/benches/lna_noise.sp \
+            $(BUILD)/benches/lna_iip3.sp $(BUILD)/benches/lna_supply.sp
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice)
 
-.PHONY: all size sized netlist layout extract report tables views test pytest signoff install clean
+.PHONY: all size sized netlist layout extract report tables tolerance views test pytest signoff install clean
 
 # ----------------------------------------------------------------- main job
 
@@ -51,6 +52,10 @@ report: netlist layout extract tables
 # gm/ID tables, swept again only when the sweep deck changes
 tables: install
 	$(BAFLE) tables --jobs 2
+
+# the ten percent L and R cases at tt, netlists and runs under $(BUILD)/tolerance
+tolerance: install tables
+	$(BAFLE) tolerance
 
 # ----------------------------------------------------------------- committed views
 

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import dataclasses
+import shutil
 from pathlib import Path
 
 from . import ngspice
@@ -62,4 +63,9 @@ def run(bench_path, corner, folder, replace=None, root=ROOT):
 
 
 def run_text(text, corner, folder, name="deck.sp", root=ROOT):
-    return ngspice.run(corner_deck(text, corner, root=root), folder, name)
+    """Run a bench's text at a corner in a fresh folder, so that no earlier run's file can be read as its own."""
+    deck = corner_deck(text, corner, root=root)
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    return ngspice.run(deck, folder, name)

@@ -5,6 +5,7 @@
 import argparse
 import math
 import re
+import shutil
 import sys
 import tempfile
 import time
@@ -28,13 +29,15 @@ from . import rf
 from . import sizing as sizings
 from . import spiral as spirals
 from . import synthesis
+from . import tolerance as tolerances
 from .files import Outputs
 from .layout import spiral as spiral_layout
 
 ROOT = Path(__file__).resolve().parent.parent
 FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
             budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError, bench.BenchError,
-            sizings.SizingError, synthesis.SynthesisError, rf.RfError, lna.ModelError)
+            sizings.SizingError, synthesis.SynthesisError, rf.RfError, lna.ModelError,
+            tolerances.ToleranceError)
 
 
 def _shown(path):
@@ -68,6 +71,9 @@ def do_netlist(arguments):
     for name in ("lna_sp", "lna_noise"):
         outputs.text(Path(arguments.benches) / f"{name}.sp",
                      netlists.lna_rf_bench(f"{name}.sp.j2", sizes, _shown(arguments.design)))
+    outputs.text(Path(arguments.benches) / "lna_iip3.sp", netlists.lna_iip3_bench(sizes, _shown(arguments.design)))
+    outputs.text(Path(arguments.benches) / "lna_supply.sp",
+                 netlists.lna_supply_bench(sizes, _shown(arguments.design)))
     stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
     outputs.text(Path(arguments.models) / "inductor2.lib", netlists.inductor_model(stack, stack_name))
     for path in outputs.commit():
@@ -404,6 +410,99 @@ def do_rf(arguments):
         print(f"wrote {path}")
 
 
+# ----------------------------------------------------------------- tolerance
+
+def tolerance_case(case, sizes, table, stack, stack_name, benches, folder, source):
+    """One case's netlists written in its folder, and ngspice's sp and noise benches on them at tt."""
+    scaled = tolerances.scaled_sizes(sizes, case.resistance)
+    scale = None if case.inductance == 1.0 else case.inductance
+
+    # a fresh folder, so that a bench which writes nothing cannot leave an earlier run's file to be read
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    outputs = Outputs()
+    outputs.text(folder / "inductor2.lib", netlists.inductor_model(stack, stack_name))
+    for name, item in table.items():
+        outputs.text(folder / f"{designs.cell_name(name)}.spice", netlists.spiral_netlist(name, item, source, scale))
+    outputs.text(folder / "lna.spice", netlists.lna_netlist(scaled, source))
+    files = [str(path.resolve()) for path in outputs.commit()]
+
+    for name in ("lna_sp", "lna_noise"):
+        path = Path(benches) / f"{name}.sp"
+        if not path.is_file():
+            raise bench.BenchError(f"{path} is missing")
+        ngspice.run(bench.corner_deck(path.read_text(), bench.Corner(), files=files), folder / name, f"{name}.sp")
+    return scaled, lna.simulated(folder / "lna_sp", folder / "lna_noise")
+
+
+def format_tolerance(rows):
+    """rows: (case, {source: figures}, {source: shifts}), the sources being ngspice and model."""
+    def span(found, figure):
+        return f"{found[f'{figure}_min_db']:.2f} to {found[f'{figure}_max_db']:.2f}"
+
+    def moved(pair):
+        return f"{pair[0]:+.2f}, {pair[1]:+.2f}"
+
+    sources = ("ngspice", "model")
+    top = (f"{'':<26}{'S21 dB':^32}{'S11 max dB':^18}{'S22 max dB':^18}{'NF dB':^32}"
+           f"{'S21 shift dB, low, high':^32}{'NF shift dB, low, high':^32}")
+    header = f"{'case':<18}{'L':>4}{'R':>4}" + "".join(
+        f"{source:>{width}}" for width in (16, 9, 9, 16, 16) for source in sources)
+    lines = [top.rstrip(), header, "-" * len(header)]
+    for case, found, shifts in rows:
+        cells = [f"{case.name:<18}{case.inductance:>4.1f}{case.resistance:>4.1f}"]
+        cells += [f"{span(found[source], 's21'):>16}" for source in sources]
+        cells += [f"{found[source][figure]:>9.2f}" for figure in ("s11_max_db", "s22_max_db") for source in sources]
+        cells += [f"{span(found[source], 'nf'):>16}" for source in sources]
+        cells += [f"{moved(shifts[source][figure]):>16}" for figure in ("s21", "nf") for source in sources]
+        lines.append("".join(cells))
+    lines.append("")
+    limit = tolerances.SHIFT_LIMIT_DB
+    for figure, title in (("s21", "S21"), ("nf", "NF")):
+        for source in sources:
+            moves = {case.name: shifts[source][figure] for case, _, shifts in rows if not case.nominal}
+            if not moves:
+                continue
+            name, worst = tolerances.largest(moves)
+            outside = [name for name, pair in moves.items() if not tolerances.within(pair)]
+            state = (f"moves more than {limit:g} dB from nominal in {len(outside)} of {len(moves)} cases"
+                     if outside else f"stays within {limit:g} dB of nominal in every case")
+            lines.append(f"{title} by {source} {state}, the largest move {worst:+.2f} dB at {name}")
+    return "\n".join(lines)
+
+
+def do_tolerance(arguments):
+    source = _shown(arguments.design)
+    data = designs.load(arguments.design)
+    sizes = designs.lna_sizes(data, source)
+    stack = _stack(arguments)
+    stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
+    cases = list(tolerances.CASES)
+    if arguments.case is not None:
+        chosen = tolerances.case(arguments.case)
+        cases = [item for item in cases if item.nominal or item is chosen]
+
+    choices, table, tables, sized = _sized(arguments, committed=True)
+    gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
+    found = {}
+    for case in cases:
+        folder = Path(arguments.build) / "tolerance" / case.name
+        scaled, simulated = tolerance_case(case, sizes, table, stack, stack_name, arguments.benches, folder, source)
+        predicted = lna.predict(scaled, table, stack, tables, tolerances.scaled_design(sized, scaled), choices, "tt",
+                                gamma=gamma, inductance_scale=case.inductance)
+        if not np.allclose(simulated.frequency, predicted.frequency):
+            raise rf.RfError("the benches and the model were not taken on the same frequencies")
+        found[case.name] = {"ngspice": tolerances.figures(simulated), "model": tolerances.figures(predicted)}
+
+    nominal = found["nominal"]
+    rows = [(case, found[case.name], {kind: tolerances.shifts(found[case.name][kind], nominal[kind])
+                                      for kind in ("ngspice", "model")}) for case in cases]
+    print("LNA at tt over 3.1-10.6 GHz with every spiral's Wheeler L and every rppd's R scaled: ngspice on the "
+          f"netlists under {_shown(Path(arguments.build) / 'tolerance')}, then the small-signal model")
+    print(format_tolerance(rows))
+
+
 # ----------------------------------------------------------------- entry
 
 def parser():
@@ -432,6 +531,10 @@ def parser():
     verb = verbs.add_parser("rf", help="print the model's and ngspice's S-parameters and NF at tt, with the plot")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
     verb.set_defaults(function=do_rf)
+    verb = verbs.add_parser("tolerance", help="print the LNA at tt with every spiral's L and every rppd's R "
+                                              "scaled by ten percent, by ngspice and by the model")
+    verb.add_argument("--case", default=None, help="one case beside nominal (default: all seven)")
+    verb.set_defaults(function=do_tolerance)
     verb = verbs.add_parser("headroom", help="print the operating point, the headroom study and its verdict")
     verb.add_argument("--brief", action="store_true", help="only the least slack of each form at each corner")
     verb.set_defaults(function=do_headroom)

@@ -83,11 +83,12 @@ def device_point(table, size, point):
 
 # ----------------------------------------------------------------- assembly
 
-def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None):
+def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None, inductance_scale=1.0):
     """The LNA's small-signal model at an operating point of bias.operating_point.
 
     sizes are the checked tables of design/lna.toml, spirals the Spiral of each inductor and
-    gamma the drain noise coefficient of the corner from gmid.noise_coefficient.
+    gamma the drain noise coefficient of the corner from gmid.noise_coefficient. inductance_scale
+    scales every spiral's Wheeler inductance, as lscale does in inductor2.
     """
     if corner not in TABLE_CORNERS:
         raise ModelError(f"corner {corner!r} is not one of {', '.join(TABLE_CORNERS)}")
@@ -99,7 +100,7 @@ def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None):
     for name, a, b in SPIRALS:
         if name not in spirals:
             raise ModelError(f"spiral {name} is missing")
-        model = spiral.pi_model(spirals[name], stack)
+        model = spiral.pi_model(spirals[name], stack, inductance_scale=inductance_scale)
         branches.append(Branch(name, a, b, _spiral(model)))
         branches.append(Branch(f"{name}_a", a, "0", _capacitor(model.shunt), False))
         branches.append(Branch(f"{name}_b", b, "0", _capacitor(model.shunt), False))
@@ -243,7 +244,8 @@ def solve(model, frequency):
 
 # ----------------------------------------------------------------- the design as drawn
 
-def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequency=None, gamma=None, point=None):
+def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequency=None, gamma=None, point=None,
+            inductance_scale=1.0):
     """Response of the sized design at a corner, its operating point taken from the tables."""
     if corner not in TABLE_CORNERS:
         raise ModelError(f"corner {corner!r} is not one of {', '.join(TABLE_CORNERS)}")
@@ -259,7 +261,7 @@ def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequen
     points["m4"] = bias.DevicePoint(current=0.0, vgs=point.nodes["o2"] - point.nodes["vg4"], vds=0.05,
                                     vsb=max(vdd - point.nodes["o2"], 0.0), vdsat=0.0, gm_id=0.0)
     point = dataclasses.replace(point, devices=points)
-    model = build(sizes, spirals, stack, tables, point, corner, gamma)
+    model = build(sizes, spirals, stack, tables, point, corner, gamma, inductance_scale)
     if frequency is None:
         frequency = np.linspace(rf.BAND[0], rf.BAND[1], rf.BAND_POINTS)
     return solve(model, frequency)

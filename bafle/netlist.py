@@ -9,7 +9,9 @@ import jinja2
 from . import bias
 from . import design as designs
 from . import passives
+from . import rf
 from . import spiral as spirals
+from .values import positive
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -24,11 +26,13 @@ def _um(value):
     return f"{value * 1e6:.6g}"
 
 
-def spiral_netlist(name, spiral, source):
+def spiral_netlist(name, spiral, source, scale=None):
+    """The spiral's cell; a scale of its Wheeler inductance goes on the instance as lscale only when given."""
     cell = designs.cell_name(name)
+    lscale = None if scale is None else _number(float(positive("inductance scale", scale, spirals.SpiralError)))
     return _environment().get_template("spiral.spice.j2").render(
         cell=cell, name=name, source=source, w=_um(spiral.width), s=_um(spiral.space), d=_um(spiral.diameter),
-        nr_r=spiral.turns)
+        nr_r=spiral.turns, lscale=lscale)
 
 
 def inductor_model(stack, stack_name):
@@ -172,3 +176,27 @@ def lna_op_deck(sizes):
 def lna_rf_bench(template, sizes, source):
     """benches/lna_sp.sp or benches/lna_noise.sp, fed at ibias_nom."""
     return _environment().get_template(template).render(source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u")
+
+
+# Two-tone bench: one beat to settle, one saved, 2 ps samples (83 a period at 6 GHz)
+IIP3_STEP = 2e-12
+IIP3_RELTOL = 1e-5
+
+
+def lna_iip3_bench(sizes, source):
+    """benches/lna_iip3.sp, two tones of rf.TONE_DBM each from a 50 ohm source, fed at ibias_nom."""
+    low, high = rf.TONES
+    beat = 1 / (high - low)
+    return _environment().get_template("lna_iip3.sp.j2").render(
+        source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u", tone_dbm=f"{rf.TONE_DBM:g}",
+        tone=_number(rf.source_amplitude(rf.TONE_DBM)), low=f"{low / 1e9:g}g", high=f"{high / 1e9:g}g",
+        step=f"{IIP3_STEP * 1e12:g}p", settle=f"{beat * 1e9:g}n", stop=f"{2 * beat * 1e9:g}n",
+        reltol=f"{IIP3_RELTOL:g}")
+
+
+def lna_supply_bench(sizes, source):
+    """benches/lna_supply.sp, an AC volt on vdd with both ports in 50 ohm, fed at ibias_nom."""
+    low, high = rf.SUPPLY_BAND
+    return _environment().get_template("lna_supply.sp.j2").render(
+        source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u", points=rf.SUPPLY_POINTS,
+        low=f"{low / 1e6:g}meg", high=f"{high / 1e6:g}meg", band=f"{low / 1e6:g}-{high / 1e6:g} MHz")

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from bafle.values import positive
+
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
 TAN_22_5 = math.sqrt(2.0) - 1.0
@@ -477,9 +479,14 @@ class PiModel:
     across: float              # LA to LB
 
 
-def pi_model(spiral, stack, cwind=1.0):
+def pi_model(spiral, stack, cwind=1.0, inductance_scale=1.0):
+    """inductor2 as a PiModel; inductance_scale scales the Wheeler inductance alone, as lscale does."""
+    scale = float(positive("inductance scale", inductance_scale, SpiralError))
     rx, lx = skin_ladder(spiral, stack)
-    return PiModel(wheeler_inductance(spiral) - lx, dc_resistance(spiral, stack), rx, lx,
+    if scale * wheeler_inductance(spiral) <= lx:
+        raise SpiralError(f"an inductance scale of {scale:g} leaves no series L beside the skin ladder's "
+                          f"{lx * 1e12:.1f} pH")
+    return PiModel(scale * wheeler_inductance(spiral) - lx, dc_resistance(spiral, stack), rx, lx,
                    cwind * winding_capacitance(spiral, stack) / 2, cwind * crossing_capacitance(spiral, stack))
 
 

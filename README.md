@@ -30,6 +30,8 @@ benches and the spiral model over the committed ones.
 runs the dc bench at the corner crossings outside CI.
 `make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
 sweep deck changes.
+`make tolerance` runs the LNA at tt with every spiral's L and every rppd's R scaled by ten percent, in the
+seven cases of doc/lna_tolerance.rst, by ngspice and by the model. It is not part of `make`.
 
 ## 2. Tools
 
@@ -60,5 +62,5 @@ build/ and never committed.
 | models/ | inductor2.lib, the spiral model generated from the kit's stack file |
 | signoff/ | lna.toml, the locked limits and pending |
 | benches/ | ngspice benches and their post scripts |
-| doc/ | design review table, LNA headroom and bias, LNA RF performance, spiral inductance, sizing benchmark, CI budget |
+| doc/ | design review table, LNA headroom and bias, LNA RF performance, LNA tolerance table, spiral inductance, sizing benchmark, CI budget |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
