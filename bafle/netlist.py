@@ -178,7 +178,8 @@ def lna_rf_bench(template, sizes, source):
     return _environment().get_template(template).render(source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u")
 
 
-# Two-tone bench: one beat to settle, one saved, 2 ps samples (83 a period at 6 GHz)
+# Two-tone bench: beats to settle before the one saved, 2 ps samples (83 a period at 6 GHz)
+IIP3_SETTLE_BEATS = 4
 IIP3_STEP = 2e-12
 IIP3_RELTOL = 1e-5
 
@@ -190,8 +191,8 @@ def lna_iip3_bench(sizes, source):
     return _environment().get_template("lna_iip3.sp.j2").render(
         source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u", tone_dbm=f"{rf.TONE_DBM:g}",
         tone=_number(rf.source_amplitude(rf.TONE_DBM)), low=f"{low / 1e9:g}g", high=f"{high / 1e9:g}g",
-        step=f"{IIP3_STEP * 1e12:g}p", settle=f"{beat * 1e9:g}n", stop=f"{2 * beat * 1e9:g}n",
-        reltol=f"{IIP3_RELTOL:g}")
+        step=f"{IIP3_STEP * 1e12:g}p", settle_beats=IIP3_SETTLE_BEATS, settle=f"{IIP3_SETTLE_BEATS * beat * 1e9:g}n",
+        stop=f"{(IIP3_SETTLE_BEATS + 1) * beat * 1e9:g}n", reltol=f"{IIP3_RELTOL:g}")
 
 
 def lna_supply_bench(sizes, source):

@@ -10,9 +10,10 @@ equations that size the LNA are in place as functions: the ECMA-368 noise budget
 from the kit's 1.2 V devices, the Miller transform of the feedback into the input network, and shunt and
 series peaking. The LNA's schematic is built in the two-branch form that the headroom study chose
 (doc/lna_headroom.rst), with its bias input, and its RF elements and spirals are chosen with optuna on
-the tool's small-signal model of the whole block (doc/lna_rf.rst). The dc, sp and noise benches hold the
-schematic to the specification's rows at every corner. The iip3 bench, the layout and the bias DAC are
-not built yet, and signoff/pending lists every part of the specification that is still open.
+the tool's small-signal model of the whole block (doc/lna_rf.rst). The dc, sp, noise, two-tone iip3 and
+supply-to-output benches hold the schematic to the specification's rows at every corner, and the mismatch
+rows over 40 samples. The layout and the bias DAC are not built yet, and signoff/pending lists every part
+of the specification that is still open.
 
 ## 1. Use
 
