@@ -161,9 +161,10 @@ simulated S-parameters to build/lna_tt.s2p through scikit-rf and plots both to b
 5. Schematic at the locked corners
 ==================================
 
-``signoff run`` holds the schematic to every row at the four locked corners, with the sp, noise and dc
-benches, and to the mismatch rows with 40 samples at tt. The figures are listed in Table 4 from the
-spec items of that run's report.json.
+``signoff run`` holds the schematic to every row at the four locked corners, with the sp, noise, dc,
+iip3 and supply benches, and to the mismatch rows with 40 samples at tt. The figures are listed in
+Table 4 from the spec items of that run's report.json. The iip3 and supply rows were added from the run
+of doc/lna_linearity.rst section 4, which read the same values in every other row.
 
 .. list-table:: Table 4. RF rows on the schematic.
    :header-rows: 1
@@ -210,6 +211,18 @@ spec items of that run's report.json.
      - −2.30
      - −2.05
      - −3.50
+     -
+   * - iip3 (dBm)
+     - −0.99
+     - −0.67
+     - −6.44
+     - −3.16
+     -
+   * - supply_gain (dB, stretch)
+     - −20.60
+     - −23.13
+     - −34.58
+     - −17.70
      -
 
 S21 misses at slow_hot by 0.35 dB and in 15 of the 40 samples, by up to 1.17 dB. Over the same samples
@@ -277,6 +290,7 @@ too, so rf_half stands with its own row on signoff/pending until the S21 row is 
 8. Not done yet
 ===============
 
-The iip3 bench, the layout, the extraction and the re-simulation are not built, and no row of this
-datasheet is signed off. The comparison of this search with optuna driving ngspice directly is in
-doc/sizing_benchmark.rst.
+The layout, the extraction and the re-simulation are not built, and no row of this datasheet is
+signed off. The iip3 and supply benches, their checks and their settling are described in
+doc/lna_linearity.rst, and the ten percent L and R cases in doc/lna_tolerance.rst. The comparison of
+this search with optuna driving ngspice directly is in doc/sizing_benchmark.rst.

@@ -63,5 +63,5 @@ build/ and never committed.
 | models/ | inductor2.lib, the spiral model generated from the kit's stack file |
 | signoff/ | lna.toml, the locked limits and pending |
 | benches/ | ngspice benches and their post scripts |
-| doc/ | design review table, LNA headroom and bias, LNA RF performance, LNA tolerance table, spiral inductance, sizing benchmark, CI budget |
+| doc/ | design review table, LNA headroom and bias, LNA RF performance, LNA linearity and supply rejection, LNA tolerance table, spiral inductance, sizing benchmark, CI budget |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
