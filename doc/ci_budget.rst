@@ -6,12 +6,11 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that added the RF datasheet and the sizing benchmark (573af57), with an
-empty HOME and the run held to two cores by ``taskset -c 0,1``. The Python packages were already in
-pip's cache, and no ../shared lay beside the clone, so signoff's lock check was not applicable there.
-Steps that the run's log does not time on their own are marked, and their figure comes from the separate
-run named in the note. Earlier runs of the same kind showed the signoff steps varying by about half from
-run to run.
+fresh clone of main at the commit that added the linearity datasheet (a8f3b52), with an empty HOME, a
+read-only copy of ../shared beside the clone and the run held to two cores by ``taskset -c 0,1``. The
+Python packages were already in pip's cache. Steps that the run's log does not time on their own are
+marked, and their figure comes from the separate run named in the note. Earlier runs of the same kind
+showed the signoff steps varying by about half from run to run.
 
 .. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
@@ -25,52 +24,96 @@ run to run.
      - not timed alone in this run; the figure is the one measured at c386366 for ``make`` on a fresh
        clone, before the LNA netlist was added
    * - ``bafle tables``
-     - 28 s
+     - 27 s
      - ten sweeps (two devices at five corners), two ngspice runs at a time, one thread each
    * - ``bafle size`` into build/design
-     - 284 s
-     - the bias sizing, 600 optuna trials on the small-signal model on one core, and the headroom study
-       of the chosen design, as printed by the run
+     - 281 s
+     - the 600 optuna trials on the small-signal model on one core, as printed by the run; the bias
+       sizing and the headroom study around them add a few seconds
    * - pytest
-     - 34 s
-     - 688 tests, 4 of them listed misses, the gm/ID and bias tests reading the tables that the step
-       above cached
+     - 209 s
+     - 785 tests, 4 of them listed misses; tests/test_iip3_bench.py takes about 190 s of it, because it
+       runs the iip3 bench on the LNA at two drives, side by side
    * - signoff drc
-     - 15 s
+     - 9 s
      - six spiral cells, kit KLayout deck
    * - signoff lvs
-     - 25 s
+     - 18 s
      - kit KLayout deck, for inductor2
    * - signoff pex
      - 14 s
      - Magic's capacitance for the comparison
    * - signoff spec
-     - 64 s
-     - the dc, sp and noise benches on the LNA's schematic at four corners, the idd row again at 1.2 V at
-       the three corners whose supply differs, and 40 mismatch samples at tt for the mismatch rows
+     - 364 s
+     - the dc, sp, noise, iip3 and supply benches on the LNA's schematic at four corners, the idd row
+       again at 1.2 V at the three corners whose supply differs, and 40 mismatch samples at tt for the
+       mismatch rows
    * - signoff faults
-     - 34 s
+     - 36 s
      - m1_half_width and rf_half (sp bench), tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less
        (lvs:ind_lg)
    * - signoff lock, rebuilt, goals
      - 0 s
      -
    * - whole ``make test``
-     - 463 s
+     - 934 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 471 s
+     - 943 s
      - wall time of the run
 
-The search dominates the run, and it does not shorten with more cores, because optuna's trials run one
-after another. It leaves 52 minutes of the hour for the iip3 bench, the layout, its extraction and the
-bias DAC.
+The search and the iip3 bench take most of the run. The search does not shorten with more cores,
+because optuna's trials run one after another. The run leaves 44 minutes of the hour for the layout,
+its extraction, the re-simulation of every bench on the extracted netlist and the bias DAC.
 
-One run of each bench on the schematic at tt, signoff's own start included, took the wall time below on
-one core (``signoff sim signoff/lna.toml BENCH --corner tt --schematic --samples 0`` under
+2. Benches under signoff
+========================
+
+``signoff run signoff/lna.toml`` was also run alone in the working copy at e5878cf, whose benches are
+those of a8f3b52, under ``taskset -c 0,1``. It took 447 s of wall time. Its checks overlap, so their times add up to more
+than that (spec 393 s, lvs 199 s, faults 53 s, drc 14 s, pex 15 s). The runs of each bench in its spec
+check, taken from the times of each run folder's deck and log, are listed in Table 2.
+
+.. list-table:: Table 2. Bench runs in one signoff run on two cores.
+   :header-rows: 1
+   :widths: 16 16 22 46
+
+   * - Bench
+     - Runs
+     - Longest run
+     - Note
+   * - dc
+     - 48
+     - 0.4 s
+     - four corners, each again at 1.2 V for the idd row, and 40 samples
+   * - sp
+     - 44
+     - 12 s
+     - four corners and 40 samples; most runs take under 1 s, and the longest ran beside an iip3 run
+   * - noise
+     - 44
+     - 0.8 s
+     - four corners and 40 samples
+   * - iip3
+     - 4
+     - 178 s
+     - four corners only, 157 to 178 s each, two at a time; five 200 ns beats at 2 ps steps and
+       reltol = 1e-5, of which four settle (doc/lna_linearity.rst section 3)
+   * - supply
+     - 4
+     - 0.4 s
+     - four corners only
+
+The iip3 bench is the one whose time counts. It runs only at the four corners, because no mismatch or
+fault row names it. Its number of points is fixed by the 2 ps step and the five beats, and the
+settling study shows that fewer beats read up to 1.2 dB low at slow_cold, so it was not shortened. On
+the extracted netlist each run will take longer, by a factor not measured yet.
+
+One run of each of the older benches on the schematic at tt, signoff's own start included, took the wall
+time below on one core (``signoff sim signoff/lna.toml BENCH --corner tt --schematic --samples 0`` under
 ``taskset -c 0``, in the clone of 573af57): dc 1.50 s, sp 1.30 s and noise 1.08 s.
 
-2. Main job and tables
+3. Main job and tables
 ======================
 
 ``make`` on a fresh clone of 916b146 ran in 48.7 s on two cores (``taskset -c 0,1``). That includes the
@@ -78,8 +121,8 @@ editable install, the sweep of the gm/ID tables (28 s), the spiral table, the no
 study with ngspice's operating point, and ``bafle rf`` with its two ngspice runs, its Touchstone file
 and its plot. At c386366, before the LNA netlist, ``make`` took 11.3 s without the tables.
 
-``bafle tables`` on a fresh clone swept all ten tables in 28 s of wall time on two cores, in the CI run
-of section 1 and in the ``make`` run above alike. Each sweep holds 120 devices (five lengths, three finger widths,
-four VSB values, each as one finger and as two) over 49 VGS and 24 VDS points and takes about 4 s in
-ngspice. A run with the tables already cached takes about 1 s, because a table is swept again only when
+``bafle tables`` on a fresh clone swept all ten tables in 27 s of wall time on two cores in the CI run
+of section 1, and in 28 s in the ``make`` run above. Each sweep holds 120 devices (five lengths, three
+finger widths, four VSB values, each as one finger and as two) over 49 VGS and 24 VDS points and takes
+about 4 s in ngspice. A run with the tables already cached takes about 1 s, because a table is swept again only when
 its rendered deck changes.

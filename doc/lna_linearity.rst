@@ -134,8 +134,9 @@ The run times are wall times on this machine with other runs beside them, so the
 4. Results at the locked corners
 ================================
 
-``signoff run signoff/lna.toml`` on two cores (``taskset -c 0,1``, at the commit that set four beats of
-settling) gave the figures of Table 3, from its values.csv and the post scripts' logs.
+``signoff run signoff/lna.toml`` on two cores (``taskset -c 0,1``, in the working copy at e5878cf, the
+commit that set four beats of settling) gave the figures of Table 3, from its values.csv and the post
+scripts' logs. The CI run of doc/ci_budget.rst section 1 read the same iip3 and supply figures.
 
 .. list-table:: Table 3. Linearity and supply rows on the schematic.
    :header-rows: 1

@@ -80,8 +80,8 @@ and the other up.
 ==========
 
 The figures in Tables 2 and 3 are those printed by one run of ``python3 -m bafle tolerance`` at commit
-4d8fed2, with uncommitted changes in the working tree, among them this verb, the lscale parameter and
-the iip3 and supply benches. The run took 8 s. The ngspice figures are listed in Table 2.
+a8f3b52, with a clean working tree. A first run, on the uncommitted tree that added the verb, printed
+the same table in 8 s. The ngspice figures are listed in Table 2.
 
 .. list-table:: Table 2. Band figures by ngspice at tt.
    :header-rows: 1
@@ -325,8 +325,8 @@ tests/test_tolerance.py checks the parts that the table rests on. Among its test
   of the same scaled schematic within 5 mV, and each 10 % step moves VD1 and VDS2 by more than 10 mV.
 - ``bafle tolerance --case l_plus_r_plus`` runs, and its nominal netlists equal the committed ones.
 
-``python3 -m pytest -x -q tests/test_tolerance.py`` passed with 52 tests in 4.8 s, on the same working
-tree as the table.
+``python3 -m pytest -x -q tests/test_tolerance.py`` passed with 52 tests in 4.8 s, on the uncommitted
+tree of the first run of section 4.
 
 8. Not done
 ===========
