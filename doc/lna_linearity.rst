@@ -61,7 +61,8 @@ offsets, and four times the cubic term reads 6.15 dB lower, in the right sense.
 
 On the LNA at tt the same test reads the tone gain (power into the load over the power available at
 6 GHz) against S21 at 6 GHz from the sp bench, within 0.3 dB. In the signoff run of section 4 the tone
-gain at tt was 11.43 dB, and a separate sp run at tt read S21 = 11.47 dB at 6 GHz. The test also runs the
+gain at tt was 11.43 dB, and a one-off run of benches/lna_sp.sp at tt (not kept) read S21 = 11.47 dB
+at 6 GHz. The test also runs the
 LNA at −30 and −36 dBm a tone and holds each fundamental to a slope of 1 ± 0.05 dB per dB and each
 third-order tone to 3 ± 0.5 dB per dB. In one run of the test, with the bench as committed, the
 fundamentals rose 1.00 dB per dB and the third-order tones 3.34 (lower) and 3.29 dB (upper) per dB.
@@ -70,15 +71,16 @@ The supply deck and post script were run unchanged on RC dividers of known trans
 LNA (tests/test_supply_bench.py). With 50 Ω from vdd to out over 50 Ω beside the bench's 50 Ω load,
 the figure reads one third (−9.54 dB). With a shunt capacitor of 100 Ω at 50 MHz beside the load the
 greatest gain sits at 10 MHz, and with that capacitor in series from vdd it sits at 500 MHz. Each of the
-three reads its hand value within 0.01 dB.
+three read its hand value within 0.01 dB in the runs of that test.
 
 3. Drive, tolerance and settling
 ================================
 
-The third-order tones were read at several drives at tt with one beat of settling and reltol = 1e-5
-(one-off runs of the same deck, not kept). From −36 to −30 dBm they rose 3.36 and 3.32 dB per dB of
-drive (lower and upper side), and the fundamentals 1.00. IIP3 read −0.89 dBm at −30 dBm, −0.35 at
-−33, +0.03 at −36 and +0.68 at −39. The drive is thus weakly nonlinear but not purely cubic, and the
+The third-order tones were read at several drives at tt while the bench still settled one beat, at
+reltol = 1e-5. In one run of tests/test_iip3_bench.py on that form of the bench they rose 3.36 and
+3.32 dB per dB of drive from −36 to −30 dBm (lower and upper side), and the fundamentals 1.00. In
+one-off runs of the same deck (not kept) IIP3 read −0.89 dBm at −30 dBm, −0.35 at −33, +0.03 at −36 and
++0.68 at −39. The drive is thus weakly nonlinear but not purely cubic, and the
 figure at −30 dBm is about 1 dB lower than the one that a smaller drive gives. The bench keeps
 −30 dBm, the drive of the plan. At −42 dBm the lower tone lay near −121 dBm at the output and was not
 taken as a reading.

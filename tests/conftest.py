@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bafle import design, spiral  # noqa: E402
+from bafle import bench, design, ngspice, spiral  # noqa: E402
 
 
 @pytest.fixture(scope="session")
@@ -38,3 +38,27 @@ def bench_script():
         spec.loader.exec_module(module)
         return module
     return load
+
+
+@pytest.fixture(scope="session")
+def bench_on_cell(root):
+    """A committed bench run unchanged, with a stand-in cell of the lna ports in place of the LNA."""
+    def run(deck_name, cell, folder, corner=None):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cell.spice").write_text(cell)
+        text = (root / "benches" / deck_name).read_text()
+        deck = bench.corner_deck(text, corner or bench.Corner(), files=("cell.spice",), root=folder)
+        ngspice.run(deck, folder / "run", deck_name)
+        return folder / "run"
+    return run
+
+
+@pytest.fixture(scope="session")
+def post_figures(bench_script):
+    """A post script's exit code, the figures it printed and its error text, for a run folder."""
+    def run(capsys, name, folder):
+        code = bench_script(name).main([f"{name}.py", str(folder)])
+        out, err = capsys.readouterr()
+        figures = {key: float(value) for key, _, value in (line.partition(" = ") for line in out.splitlines())}
+        return code, figures, err
+    return run

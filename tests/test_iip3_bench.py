@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from bafle import bench, ngspice, rf
+from bafle import bench, rf
 
 GAIN = 10.0
 TONE_LINE = f".param tone = {rf.source_amplitude(rf.TONE_DBM):.6g}"
@@ -34,20 +34,10 @@ Rsupply  vdd    vss    1meg
 """
 
 
-def run_cubic(root, folder, a3):
-    folder.mkdir()
-    (folder / "cubic.spice").write_text(cubic_cell(a3))
-    text = (root / "benches" / "lna_iip3.sp").read_text()
-    deck = bench.corner_deck(text, bench.Corner(), files=("cubic.spice",), root=folder)
-    ngspice.run(deck, folder / "run", "lna_iip3.sp")
-    return folder / "run"
-
-
-def post(bench_script, capsys, folder):
-    code = bench_script("lna_iip3_post").main(["lna_iip3_post.py", str(folder)])
-    out, err = capsys.readouterr()
+def post(post_figures, capsys, folder):
+    code, figures, err = post_figures(capsys, "lna_iip3_post", folder)
     assert code == 0, err
-    return {name: float(value) for name, _, value in (line.partition(" = ") for line in out.splitlines())}
+    return figures
 
 
 # ----------------------------------------------------------------- cubic of known IIP3
@@ -58,9 +48,10 @@ def test_cubic_term_for_minus_5_dbm():
     assert 0.75 * cubic_term(-5) * amplitude ** 3 == pytest.approx(GAIN * amplitude, rel=1e-12)
 
 
-def test_cubic_reads_its_iip3_and_a_larger_term_reads_lower(root, bench_script, capsys, tmp_path):
-    known = post(bench_script, capsys, run_cubic(root, tmp_path / "known", cubic_term(-5)))
-    larger = post(bench_script, capsys, run_cubic(root, tmp_path / "larger", 4 * cubic_term(-5)))
+def test_cubic_reads_its_iip3_and_a_larger_term_reads_lower(bench_on_cell, post_figures, capsys, tmp_path):
+    known = post(post_figures, capsys, bench_on_cell("lna_iip3.sp", cubic_cell(cubic_term(-5)), tmp_path / "known"))
+    larger = post(post_figures, capsys,
+                  bench_on_cell("lna_iip3.sp", cubic_cell(4 * cubic_term(-5)), tmp_path / "larger"))
     assert known["iip3_dbm"] == pytest.approx(-5, abs=0.5)
     assert known["tone_gain_db"] == pytest.approx(20 * math.log10(GAIN), abs=0.2)
     assert known["tone_dbm"] == pytest.approx(-30, abs=0.05)

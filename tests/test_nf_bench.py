@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from bafle import bench, ngspice, rf
+from bafle import bench, rf
 
 RATIO   = math.sqrt(2)
 SHUNT   = 50 * (RATIO + 1) / (RATIO - 1)
@@ -27,29 +27,14 @@ Rsupply     vdd    vss   1meg
 
 # ----------------------------------------------------------------- helpers
 
-def run_bench(root, folder, deck_name, temperature):
-    (folder / "pad.spice").write_text(PAD)
-    text = (root / "benches" / deck_name).read_text()
-    deck = bench.corner_deck(text, bench.Corner("tt", 1.2, temperature), files=("pad.spice",), root=folder)
-    ngspice.run(deck, folder / "run", deck_name)
-    return folder / "run"
-
-
-def run_post(bench_script, capsys, name, folder):
-    code = bench_script(name).main([f"{name}.py", str(folder)])
-    out, err = capsys.readouterr()
-    figures = {name: float(value) for name, _, value in (line.partition(" = ") for line in out.splitlines())}
-    return code, figures, err
-
-
 def report(capsys, text):
     with capsys.disabled():
         print(f"\n{text}")
 
 
 @pytest.fixture(scope="module")
-def sp_folder(root, tmp_path_factory):
-    return run_bench(root, tmp_path_factory.mktemp("sp"), "lna_sp.sp", 27.0)
+def sp_folder(bench_on_cell, tmp_path_factory):
+    return bench_on_cell("lna_sp.sp", PAD, tmp_path_factory.mktemp("sp"))
 
 
 # ----------------------------------------------------------------- pad layout
@@ -66,9 +51,10 @@ def test_pad_is_matched_with_a_loss_of_2():
 # ----------------------------------------------------------------- noise bench
 
 @pytest.mark.parametrize("temperature, expected", [(-40, 2.56), (27, 3.09), (85, 3.49)])
-def test_noise_bench_reads_the_pad_at_its_temperature(bench_script, root, capsys, tmp_path, temperature, expected):
-    folder = run_bench(root, tmp_path, "lna_noise.sp", temperature)
-    code, figures, err = run_post(bench_script, capsys, "lna_noise_post", folder)
+def test_noise_bench_reads_the_pad_at_its_temperature(bench_on_cell, post_figures, capsys, tmp_path, temperature,
+                                                     expected):
+    folder = bench_on_cell("lna_noise.sp", PAD, tmp_path, bench.Corner("tt", 1.2, temperature))
+    code, figures, err = post_figures(capsys, "lna_noise_post", folder)
     assert code == 0, err
     report(capsys, f"noise bench at {temperature:g} C: nf_max_db = {figures['nf_max_db']:.4f}, "
                    f"nf_min_db = {figures['nf_min_db']:.4f}")
@@ -80,8 +66,8 @@ def test_noise_bench_reads_the_pad_at_its_temperature(bench_script, root, capsys
 
 # ----------------------------------------------------------------- sp bench
 
-def test_sp_post_reads_the_pad(bench_script, root, capsys, sp_folder):
-    code, figures, err = run_post(bench_script, capsys, "lna_sp_post", sp_folder)
+def test_sp_post_reads_the_pad(post_figures, capsys, sp_folder):
+    code, figures, err = post_figures(capsys, "lna_sp_post", sp_folder)
     assert code == 0, err
 
     assert figures["s21_min_db"] == pytest.approx(-LOSS_DB, abs=0.01)

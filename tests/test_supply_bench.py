@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from bafle import bench, ngspice
+from bafle import bench
 
 R = 50.0
 C = 1 / (2 * math.pi * 50e6 * 100.0)      # 100 ohm at 50 MHz
@@ -41,32 +41,27 @@ def transfer_db(top, bottom, frequency):
     return 20 * math.log10(abs(shunt / (impedance(top, frequency) + shunt)))
 
 
-def simulated(root, tmp_path, bench_script, capsys, top, bottom):
-    (tmp_path / "divider.spice").write_text(divider(top, bottom))
-    text = (root / "benches" / "lna_supply.sp").read_text()
-    deck = bench.corner_deck(text, bench.Corner(), files=("divider.spice",), root=tmp_path)
-    ngspice.run(deck, tmp_path / "run", "lna_supply.sp")
-    code = bench_script("lna_supply_post").main(["lna_supply_post.py", str(tmp_path / "run")])
-    out, err = capsys.readouterr()
+def simulated(bench_on_cell, post_figures, capsys, tmp_path, top, bottom):
+    folder = bench_on_cell("lna_supply.sp", divider(top, bottom), tmp_path)
+    code, figures, err = post_figures(capsys, "lna_supply_post", folder)
     assert code == 0, err
-    name, _, value = out.strip().partition(" = ")
-    assert name == "supply_gain_max_db"
-    return float(value)
+    assert list(figures) == ["supply_gain_max_db"]
+    return figures["supply_gain_max_db"]
 
 
-def test_resistive_divider_reads_one_third(root, tmp_path, bench_script, capsys):
-    gain = simulated(root, tmp_path, bench_script, capsys, "part_r", "part_r")
+def test_resistive_divider_reads_one_third(bench_on_cell, post_figures, capsys, tmp_path):
+    gain = simulated(bench_on_cell, post_figures, capsys, tmp_path, "part_r", "part_r")
     assert gain == pytest.approx(20 * math.log10(1 / 3), abs=0.01)
 
 
-def test_low_pass_peaks_at_the_bottom_of_the_band(root, tmp_path, bench_script, capsys):
-    gain = simulated(root, tmp_path, bench_script, capsys, "part_r", "part_c")
+def test_low_pass_peaks_at_the_bottom_of_the_band(bench_on_cell, post_figures, capsys, tmp_path):
+    gain = simulated(bench_on_cell, post_figures, capsys, tmp_path, "part_r", "part_c")
     assert gain == pytest.approx(transfer_db("part_r", "part_c", 10e6), abs=0.01)
     assert transfer_db("part_r", "part_c", 500e6) < gain - 3
 
 
-def test_high_pass_peaks_at_the_top_of_the_band(root, tmp_path, bench_script, capsys):
-    gain = simulated(root, tmp_path, bench_script, capsys, "part_c", "part_r")
+def test_high_pass_peaks_at_the_top_of_the_band(bench_on_cell, post_figures, capsys, tmp_path):
+    gain = simulated(bench_on_cell, post_figures, capsys, tmp_path, "part_c", "part_r")
     assert gain == pytest.approx(transfer_db("part_c", "part_r", 500e6), abs=0.01)
     assert transfer_db("part_c", "part_r", 10e6) < gain - 10
 

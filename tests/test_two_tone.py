@@ -45,12 +45,6 @@ def printed(out):
     return {name: float(value) for name, _, value in (line.partition(" = ") for line in out.splitlines())}
 
 
-def run_post(bench_script, capsys, name, folder):
-    code = bench_script(name).main([f"{name}.py", str(folder)])
-    out, err = capsys.readouterr()
-    return code, printed(out), err
-
-
 # ----------------------------------------------------------------- powers
 
 def test_minus_30_dbm_is_20_mv_of_emf():
@@ -179,17 +173,17 @@ def test_supply_band_must_be_whole(grid, reason):
 
 # ----------------------------------------------------------------- post scripts
 
-def test_iip3_post_prints_the_figures(bench_script, capsys, tmp_path):
+def test_iip3_post_prints_the_figures(post_figures, capsys, tmp_path):
     (tmp_path / "iip3_beat.txt").write_text(beat_file(*beat()))
-    code, figures, err = run_post(bench_script, capsys, "lna_iip3_post", tmp_path)
+    code, figures, err = post_figures(capsys, "lna_iip3_post", tmp_path)
     assert code == 0, err
     assert figures["iip3_dbm"] == pytest.approx(-10, abs=1e-4)
     assert figures["tone_gain_db"] == pytest.approx(20, abs=1e-4)
 
 
-def test_supply_post_prints_the_figure(bench_script, capsys, tmp_path):
+def test_supply_post_prints_the_figure(post_figures, capsys, tmp_path):
     (tmp_path / "supply_band.txt").write_text(supply_file(SUPPLY_GRID, np.full(SUPPLY_GRID.size, 0.01j)))
-    code, figures, err = run_post(bench_script, capsys, "lna_supply_post", tmp_path)
+    code, figures, err = post_figures(capsys, "lna_supply_post", tmp_path)
     assert code == 0, err
     assert figures == pytest.approx({"supply_gain_max_db": -40.0}, abs=1e-4)
 
@@ -209,7 +203,7 @@ POST_FILES = {
 @pytest.mark.parametrize("name", POST_FILES)
 @pytest.mark.parametrize("case, reason", [("missing", "missing"), ("garbled", "not a number"),
                                           ("no output column", "no column v(out)"), ("empty", "no data rows")])
-def test_post_scripts_refuse_bad_files(bench_script, capsys, tmp_path, name, case, reason):
+def test_post_scripts_refuse_bad_files(post_figures, capsys, tmp_path, name, case, reason):
     file, make = POST_FILES[name]
     text = make()
     if case == "garbled":
@@ -220,7 +214,7 @@ def test_post_scripts_refuse_bad_files(bench_script, capsys, tmp_path, name, cas
         text = text.splitlines(keepends=True)[0]
     if case != "missing":
         (tmp_path / file).write_text(text)
-    code, figures, err = run_post(bench_script, capsys, name, tmp_path)
+    code, figures, err = post_figures(capsys, name, tmp_path)
     assert code == 1
     assert err.startswith(f"{name}: ") and reason in err
     assert figures == {}
