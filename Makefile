@@ -59,13 +59,13 @@ tolerance: install tables
 
 # ----------------------------------------------------------------- committed views
 
-# design/lna.toml from the sizing choices and the gm/ID tables
+# the search: design/lna_choices.toml and design/lna.toml from the sizing file and the gm/ID tables
 size: install tables
 	$(BAFLE) size
 
-# a fresh sizing beside the committed one, which signoff's rebuilt compares
+# design/lna.toml rebuilt from the committed choices without the search, which signoff's rebuilt compares
 sized: install tables
-	$(BAFLE) --design $(BUILD)/design/lna.toml size
+	$(BAFLE) --design $(BUILD)/design/lna.toml design
 
 views: netlist
 	cp $(NETLISTS) netlist/

@@ -26,6 +26,42 @@ class Corner:
     cap: str = "typ"
 
 
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "bcs", "wcs")
+
+
+def corners(limits, source="limits"):
+    """The [[corner]] entries of a limits table as {name: Corner}, every value checked."""
+    entries = limits.get("corner")
+    if not isinstance(entries, list) or not entries:
+        raise BenchError(f"{source}: has no [[corner]]")
+    found = {}
+    for entry in entries:
+        name = entry.get("name") if isinstance(entry, dict) else None
+        if not isinstance(name, str) or not name:
+            raise BenchError(f"{source}: a corner has no name")
+        if name in found:
+            raise BenchError(f"{source}: corner {name} is given twice")
+        process = entry.get("process")
+        if process not in PROCESSES:
+            raise BenchError(f"{source}: corner {name} has process {process!r}, not one of {', '.join(PROCESSES)}")
+        values = {}
+        for key in ("vdd", "temp"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+                raise BenchError(f"{source}: corner {name} has {key} {value!r}, not a number")
+            values[key] = float(value)
+        passive = {}
+        for key in ("res", "cap"):
+            value = entry.get(key, "typ")
+            if value not in PASSIVE_CORNERS:
+                raise BenchError(f"{source}: corner {name} has {key} {value!r}, not one of "
+                                 f"{', '.join(PASSIVE_CORNERS)}")
+            passive[key] = value
+        found[name] = Corner(process, values["vdd"], values["temp"], passive["res"], passive["cap"])
+    return found
+
+
 def corner_deck(bench, corner, files=LNA_FILES, root=ROOT):
     """A bench with the kit's corner libraries, the temperature and the cells it needs, and {vdd} filled in.
 

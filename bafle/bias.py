@@ -7,7 +7,7 @@ import math
 
 from scipy import optimize
 
-from bafle import gmid, headroom
+from bafle import gmid, headroom, passives
 from bafle.values import positive
 
 # Devices of the two-branch form. The internal mirror MN/MNC copies ibias into the PMOS
@@ -17,7 +17,7 @@ PMOS_DEVICES = ("m4", "mp1", "mp2", "mp3", "mp4", "mp5")
 FEEDS = {"mp2": "mr", "mp3": "mk", "mp4": "mg3", "mp5": "mg4"}
 CHOSEN = ("m1", "m1c", "m2", "m3", "mnc", "mp1")
 COUNTED = ("mg4", "m4")                  # sized by their finger count
-RESISTOR_CORNERS = {"typ": 1.0, "wcs": 286.0 / 260.0, "bcs": 234.0 / 260.0}   # rppd sheet against typ
+RESISTOR_CORNERS = {name: sheet / passives.RPPD_SHEET for name, sheet in passives.RPPD_SHEETS.items()}
 TABLE_CORNERS = {"tt": "tt_27"}
 
 # Corners of the headroom study: name, gm/ID table, VDD, rppd corner. Only the slow ones decide.
@@ -54,10 +54,11 @@ class Device:
     length: float
     finger_width: float
     fingers: int
+    strength: float = 1.0   # current at a bias against the drawn device, for a mismatch sample
 
     @property
     def width(self):
-        return self.fingers * self.finger_width
+        return self.fingers * self.finger_width * self.strength
 
 
 def fingers_for(width, finger_width, multiple=1):
@@ -162,6 +163,7 @@ class Choices:
     devices: dict           # name: (kind, length, finger width, gm/ID or fingers)
     elements: dict          # name: value in ohm or farad
     resistor_widths: dict   # name: rppd body width
+    metal_tc1: float = 0.0  # per K, of the spirals' metal from 27 C
     sizing_vds: float = 0.3
 
 
@@ -189,6 +191,7 @@ def _value(table, key, where):
 def read_choices(data, source="sizing"):
     """Choices of design/lna_sizing.toml, every value checked."""
     supply, drive = _section(data, "supply", source), _section(data, "drive", source)
+    metal = _section(data, "metal", source)
     currents, branch = _section(data, "bias", source), _section(data, "branch", source)
     devices, elements = _section(data, "device", source), _section(data, "element", source)
     widths = _section(data, "resistor_width", source)
@@ -226,6 +229,7 @@ def read_choices(data, source="sizing"):
         first_drain=_positive("bias.first_drain", _value(currents, "first_drain", f"{source}: bias")),
         second_drain=_positive("bias.second_drain", _value(currents, "second_drain", f"{source}: bias")),
         branches=shares, devices=chosen, elements=values,
+        metal_tc1=_value(metal, "tc1", f"{source}: metal"),
         resistor_widths={name: _positive(f"resistor_width.{name}", _value(widths, name, f"{source}: resistor_width"))
                          * 1e-6 for name in ELEMENTS_R + SET_RESISTORS})
 
@@ -400,13 +404,25 @@ def _voltages(design, tables, corner, vdd, current, resistance, resistance_scale
     return nodes
 
 
-def operating_point(design, tables, corner, vdd, ibias=None, resistance_scale=1.0):
+def with_strengths(design, strengths):
+    """The design with some devices' currents scaled at every bias, as a mismatch sample draws them."""
+    devices = dict(design.devices)
+    for name, strength in (strengths or {}).items():
+        if name not in devices:
+            raise BiasError(f"{name} is not a device of the design")
+        devices[name] = dataclasses.replace(devices[name], strength=_positive(f"strength of {name}", strength))
+    return dataclasses.replace(design, devices=devices)
+
+
+def operating_point(design, tables, corner, vdd, ibias=None, resistance_scale=1.0, strengths=None):
     """Node voltages and device points of the two-branch form.
 
     The voltages are solved from the tables, the diodes first and then each cascode's source from
     its gate and drain. The mirrors' currents then follow from the tables at those voltages, so
     the output resistance of every copy counts, and both steps repeat until the currents settle.
+    strengths scales named devices' currents, as with_strengths does.
     """
+    design = with_strengths(design, strengths)
     vdd = _positive("vdd", vdd)
     ibias = design.ibias_nom if ibias is None else _positive("ibias", ibias)
     scale = ibias / design.ibias_nom

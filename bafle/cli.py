@@ -9,6 +9,7 @@ import shutil
 import sys
 import tempfile
 import time
+import tomllib
 from pathlib import Path
 
 import jinja2
@@ -57,6 +58,13 @@ def _stack(arguments):
     return spirals.read_stack(arguments.stack or spirals.default_stack_path())
 
 
+def _inductor_model(arguments, stack):
+    """inductor2.lib from the stack and the metal's tc1 of the sizing file."""
+    stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
+    choices = biases.read_choices(designs.load(arguments.sizing), _shown(arguments.sizing))
+    return netlists.inductor_model(stack, stack_name, choices.metal_tc1, _shown(arguments.sizing))
+
+
 # ----------------------------------------------------------------- verbs
 
 def do_netlist(arguments):
@@ -66,7 +74,9 @@ def do_netlist(arguments):
         outputs.text(Path(arguments.netlists) / f"{designs.cell_name(name)}.spice",
                      netlists.spiral_netlist(name, spiral, _shown(arguments.design)))
     sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
-    outputs.text(Path(arguments.netlists) / "lna.spice", netlists.lna_netlist(sizes, _shown(arguments.design)))
+    for cell in netlists.CELLS:
+        outputs.text(Path(arguments.netlists) / f"{cell}.spice",
+                     netlists.lna_netlist(sizes, _shown(arguments.design), cell))
     outputs.text(Path(arguments.benches) / "lna_dc.sp", netlists.lna_dc_bench(sizes, _shown(arguments.design)))
     for name in ("lna_sp", "lna_noise"):
         outputs.text(Path(arguments.benches) / f"{name}.sp",
@@ -74,8 +84,7 @@ def do_netlist(arguments):
     outputs.text(Path(arguments.benches) / "lna_iip3.sp", netlists.lna_iip3_bench(sizes, _shown(arguments.design)))
     outputs.text(Path(arguments.benches) / "lna_supply.sp",
                  netlists.lna_supply_bench(sizes, _shown(arguments.design)))
-    stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
-    outputs.text(Path(arguments.models) / "inductor2.lib", netlists.inductor_model(stack, stack_name))
+    outputs.text(Path(arguments.models) / "inductor2.lib", _inductor_model(arguments, stack))
     for path in outputs.commit():
         print(f"wrote {path}")
 
@@ -337,7 +346,7 @@ def do_size(arguments):
                                       f"against {row.sense} {row.limit:g}, whatever the RF elements")
 
     stack = _stack(arguments)
-    gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
+    gamma = _gamma(arguments, tables, "tt_27")
     started = time.monotonic()
     best, finished = sizings.search(choices, tables, stack, gamma, trials, seed, sizings.targets(predicted))
     print(f"{finished} of {trials} trials gave a design in {time.monotonic() - started:.0f} s (seed {seed})")
@@ -348,48 +357,79 @@ def do_size(arguments):
         raise sizings.SizingError(f"row {worst.name} cannot be met: best {best.figures[worst.figure]:.2f} "
                                   f"against {worst.sense} {worst.limit:g}; no design was written")
 
-    rows, form = biases.study(best.design, tables)
-    if form != headrooms.TWO_BRANCH:
-        raise biases.BiasError("the headroom study passes the three-high stack, which the template does not draw")
-    biases.check_code(biases.nominal_code(best.design.ibias_nom, best.design.ibias_full_scale), best.point.idd)
-    notes = ("Cg, RB, the bias devices, RK and RG3 follow from the bias equations. The",
-             "spirals, Rf, R1, R2, CC1, Cf, CC2, CC3, C4 and M4 were chosen by optuna's TPE",
-             f"in {trials} trials from seed {seed}, with the small-signal model at tt as the",
-             "objective. RG2, Cb, Cdec and the bypass caps are the sizing file's values.")
-    text = netlists.lna_design(best.design, best.choices, best.spirals, source, form,
-                               {name: item.gm_id for name, item in best.point.devices.items()}, best.point.idd,
-                               notes)
+    # the choices are written as the file keeps them, and the design is rebuilt from that file
+    chosen_text = sizings.choices_text(best, trials, seed, finished, source)
+    chosen = sizings.read_chosen(tomllib.loads(chosen_text), _shown(arguments.choices))
+    text, design = sizings.rebuild(choices, chosen, tables, stack, source, _shown(arguments.choices))
+    outputs = Outputs()
+    outputs.text(Path(arguments.choices), chosen_text)
+    outputs.text(Path(arguments.design), text)
+    for path in outputs.commit():
+        print(f"wrote {path}")
+    print(f"ibias_nom {design.ibias_nom * 1e6:.1f} uA, full scale {design.ibias_full_scale * 1e6:.1f} uA, "
+          f"code {choices.code}")
+
+
+def do_design(arguments):
+    source = _shown(arguments.sizing)
+    choices = biases.read_choices(designs.load(arguments.sizing), source)
+    chosen = sizings.read_chosen(designs.load(arguments.choices), _shown(arguments.choices))
+    tables, _ = gmid.build_tables(Path(arguments.build) / "gmid", jobs=2)
+    text, _ = sizings.rebuild(choices, chosen, tables, _stack(arguments), source, _shown(arguments.choices))
     outputs = Outputs()
     outputs.text(Path(arguments.design), text)
     for path in outputs.commit():
         print(f"wrote {path}")
-    print(f"form {form}, ibias_nom {best.design.ibias_nom * 1e6:.1f} uA, full scale "
-          f"{best.design.ibias_full_scale * 1e6:.1f} uA, code {choices.code}, IDD {best.point.idd * 1e3:.2f} mA predicted")
 
 
-def _rf_prediction(arguments):
-    """The model's response at tt for the committed design, and ngspice's sp and noise benches."""
+def _gamma(arguments, tables, key):
+    """The drain noise coefficient of the NMOS at one gm/ID table's process and temperature."""
+    return gmid.noise_coefficient(tables[("nmos", key)], Path(arguments.build) / "gmid" / f"nmos_{key}")
+
+
+def _corner(arguments, name):
+    """A locked corner of the limits file by name, as a bench.Corner."""
+    corners = bench.corners(designs.load(arguments.limits), _shown(arguments.limits))
+    if name not in corners:
+        raise bench.BenchError(f"corner {name!r} is not one of {', '.join(corners)}")
+    return corners[name]
+
+
+def _rf_prediction(arguments, name="tt"):
+    """The model's response at a locked corner for the committed design, and ngspice's sp and noise benches."""
+    corner = _corner(arguments, name)
     sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
     choices, table, tables, sized = _sized(arguments, committed=True)
     stack = _stack(arguments)
-    gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
-    predicted = lna.predict(sizes, table, stack, tables, sized, choices, "tt", gamma=gamma)
+    gamma = _gamma(arguments, tables, lna.table_corner(corner))
+    predicted = lna.predict(sizes, table, stack, tables, sized, choices, corner, gamma=gamma)
 
-    folder = Path(arguments.build) / "report"
-    bench.run("benches/lna_sp.sp", bench.Corner(), folder / "lna_sp")
-    bench.run("benches/lna_noise.sp", bench.Corner(), folder / "lna_noise")
+    folder = Path(arguments.build) / "report" / name
+    bench.run("benches/lna_sp.sp", corner, folder / "lna_sp")
+    bench.run("benches/lna_noise.sp", corner, folder / "lna_noise")
     simulated = lna.simulated(folder / "lna_sp", folder / "lna_noise")
     if not np.allclose(simulated.frequency, predicted.frequency):
         raise rf.RfError("the benches and the model were not taken on the same frequencies")
     return predicted, simulated
 
 
+def agreement(predicted, simulated):
+    """The largest difference between the model and ngspice over the band, in dB, for S21, S11 and NF."""
+    pairs = {"S21": (rf.decibels(predicted.s21), rf.decibels(simulated.s21)),
+             "S11": (rf.reflection_db(predicted.s11), rf.reflection_db(simulated.s11)),
+             "NF": (predicted.nf_db, simulated.nf_db)}
+    return {name: float(np.max(np.abs(model - spice))) for name, (model, spice) in pairs.items()}
+
+
 def do_rf(arguments):
-    predicted, simulated = _rf_prediction(arguments)
+    name = arguments.corner
+    predicted, simulated = _rf_prediction(arguments, name)
+    corner = _corner(arguments, name)
     limits = designs.load(arguments.limits)
     rows, other = sizings.rows(limits)
     figures = {"model": sizings.band_figures(predicted), "ngspice": sizings.band_figures(simulated)}
-    print("LNA at tt over 3.1-10.6 GHz: the small-signal model, then ngspice on netlist/lna.spice")
+    print(f"LNA at {name} ({corner.process}, {corner.vdd:g} V, {corner.temp:g} C, res {corner.res}, cap "
+          f"{corner.cap}) over 3.1-10.6 GHz: the small-signal model, then ngspice on netlist/lna.spice")
     print(f"{'row':<14}{'limit':>12}{'model':>10}{'ngspice':>10}")
     for row in rows:
         if row.figure in figures["model"]:
@@ -404,15 +444,17 @@ def do_rf(arguments):
         print(f"{simulated.frequency[k] / 1e9:>6.1f}" + "".join(
             f"{cells[0][j]:>8.2f}{cells[1][j]:>8.2f}" if j < 3 else f"{cells[0][j]:>7.2f}{cells[1][j]:>7.2f}"
             for j in range(4)))
+    largest = agreement(predicted, simulated)
+    print("largest difference over the band: " + ", ".join(f"{key} {value:.2f} dB" for key, value in largest.items()))
     build = Path(arguments.build)
-    for path in reports.touchstone(simulated, build / "lna_tt.s2p"), reports.plot(predicted, simulated, rows,
-                                                                                  build / "lna_tt.png"):
+    for path in reports.touchstone(simulated, build / f"lna_{name}.s2p"), reports.plot(predicted, simulated, rows,
+                                                                                       build / f"lna_{name}.png"):
         print(f"wrote {path}")
 
 
 # ----------------------------------------------------------------- tolerance
 
-def tolerance_case(case, sizes, table, stack, stack_name, benches, folder, source):
+def tolerance_case(case, sizes, table, model_text, benches, folder, source):
     """One case's netlists written in its folder, and ngspice's sp and noise benches on them at tt."""
     scaled = tolerances.scaled_sizes(sizes, case.resistance)
     scale = None if case.inductance == 1.0 else case.inductance
@@ -422,7 +464,7 @@ def tolerance_case(case, sizes, table, stack, stack_name, benches, folder, sourc
     if folder.exists():
         shutil.rmtree(folder)
     outputs = Outputs()
-    outputs.text(folder / "inductor2.lib", netlists.inductor_model(stack, stack_name))
+    outputs.text(folder / "inductor2.lib", model_text)
     for name, item in table.items():
         outputs.text(folder / f"{designs.cell_name(name)}.spice", netlists.spiral_netlist(name, item, source, scale))
     outputs.text(folder / "lna.spice", netlists.lna_netlist(scaled, source))
@@ -477,19 +519,19 @@ def do_tolerance(arguments):
     data = designs.load(arguments.design)
     sizes = designs.lna_sizes(data, source)
     stack = _stack(arguments)
-    stack_name = Path(arguments.stack).name if arguments.stack else "sg13g2_typ.itf"
+    model_text = _inductor_model(arguments, stack)
     cases = list(tolerances.CASES)
     if arguments.case is not None:
         chosen = tolerances.case(arguments.case)
         cases = [item for item in cases if item.nominal or item is chosen]
 
     choices, table, tables, sized = _sized(arguments, committed=True)
-    gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], Path(arguments.build) / "gmid" / "nmos_tt_27")
+    gamma = _gamma(arguments, tables, "tt_27")
     found = {}
     for case in cases:
         folder = Path(arguments.build) / "tolerance" / case.name
-        scaled, simulated = tolerance_case(case, sizes, table, stack, stack_name, arguments.benches, folder, source)
-        predicted = lna.predict(scaled, table, stack, tables, tolerances.scaled_design(sized, scaled), choices, "tt",
+        scaled, simulated = tolerance_case(case, sizes, table, model_text, arguments.benches, folder, source)
+        predicted = lna.predict(scaled, table, stack, tables, tolerances.scaled_design(sized, scaled), choices,
                                 gamma=gamma, inductance_scale=case.inductance)
         if not np.allclose(simulated.frequency, predicted.frequency):
             raise rf.RfError("the benches and the model were not taken on the same frequencies")
@@ -509,6 +551,7 @@ def parser():
     top = argparse.ArgumentParser(prog="bafle", description="Sizing, drawing and extraction of the bafle blocks.")
     top.add_argument("--design", default=str(ROOT / "design" / "lna.toml"))
     top.add_argument("--sizing", default=str(ROOT / "design" / "lna_sizing.toml"))
+    top.add_argument("--choices", default=str(ROOT / "design" / "lna_choices.toml"))
     top.add_argument("--stack", default=None, help="ITF stack file (default: the kit's sg13g2_typ.itf)")
     top.add_argument("--build", default=str(ROOT / "build"))
     top.add_argument("--netlists", default=str(ROOT / "netlist"))
@@ -523,13 +566,19 @@ def parser():
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
-    verb = verbs.add_parser("size", help="size the bias, choose the RF elements with optuna, write design/lna.toml")
+    verb = verbs.add_parser("size", help="size the bias, choose the RF elements with optuna, write "
+                                         "design/lna_choices.toml and design/lna.toml")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
     verb.add_argument("--trials", default=None, help="trials of the search (default: the sizing file's)")
     verb.add_argument("--seed", default=None, help="seed of the search (default: the sizing file's)")
     verb.set_defaults(function=do_size)
-    verb = verbs.add_parser("rf", help="print the model's and ngspice's S-parameters and NF at tt, with the plot")
+    verb = verbs.add_parser("design", help="rebuild design/lna.toml from the sizing file, the search's choices "
+                                           "and the gm/ID tables, without the search")
+    verb.set_defaults(function=do_design)
+    verb = verbs.add_parser("rf", help="print the model's and ngspice's S-parameters and NF at a corner, with "
+                                       "the plot")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
+    verb.add_argument("--corner", default="tt", help="a corner of the limits file (default: tt)")
     verb.set_defaults(function=do_rf)
     verb = verbs.add_parser("tolerance", help="print the LNA at tt with every spiral's L and every rppd's R "
                                               "scaled by ten percent, by ngspice and by the model")

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from . import bias
+from . import passives
 from . import spiral as spirals
 
 SPIRALS = ("l1", "lg", "ls", "l2", "l3", "l4")
@@ -69,7 +70,7 @@ TOP_KEYS = {"form": str, "ibias_nom_ua": float, "ibias_full_scale_ua": float, "n
 PART_KEYS = {
     "device": {"kind": str, "l_um": float, "finger_um": float, "fingers": int, "id_ua": float, "gm_id": float},
     "resistor": {"ohm": float, "w_um": float, "l_um": float},
-    "capacitor": {"pf": float, "w_um": float, "l_um": float},
+    "capacitor": {"pf": float, "w_um": float, "l_um": float, "instances": int},
 }
 KINDS = ("nmos", "pmos")
 PARTS = {"device": bias.NMOS_DEVICES + bias.PMOS_DEVICES, "resistor": bias.ELEMENTS_R + bias.SET_RESISTORS,
@@ -124,4 +125,12 @@ def lna_sizes(design, source="design"):
             result[part][name] = {key: _typed(f"{where}.{key}", entry[key], kind) for key, kind in keys.items()}
             if part == "device" and result[part][name]["kind"] not in KINDS:
                 raise DesignError(f"{where}.kind must be nmos or pmos, got {entry['kind']!r}")
+            if part == "capacitor":
+                item = result[part][name]
+                if item["instances"] < 1:
+                    raise DesignError(f"{where}.instances must be at least 1, got {item['instances']}")
+                largest = max(item["w_um"], item["l_um"]) * 1e-6
+                if largest > passives.CMIM_MAX_SIDE * (1 + 1e-9):
+                    raise DesignError(f"{where} has a side of {largest * 1e6:g} um, above the "
+                                      f"{passives.CMIM_MAX_SIDE * 1e6:g} um of one cap_cmim (MIM.g)")
     return result

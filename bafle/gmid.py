@@ -42,6 +42,15 @@ class GmidError(ValueError):
     pass
 
 
+def corner_key(process, temp):
+    """The table of a process at a temperature, such as ss_85; a corner without a table fails."""
+    for key, (swept_process, swept_temp) in CORNERS.items():
+        if swept_process == process and swept_temp == temp:
+            return key
+    raise GmidError(f"no gm/ID table is swept at process {process!r} and {temp!r} C "
+                    f"(tables: {', '.join(CORNERS)})")
+
+
 # ----------------------------------------------------------------- sweep definition
 
 @dataclasses.dataclass(frozen=True)
@@ -49,7 +58,7 @@ class Sweep:
     lengths: tuple = (0.13e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1.0e-6)
     vsb: tuple = (0.0, 0.2, 0.4, 0.6)
     vgs: tuple = (0.0, 1.2, 0.025)         # start, stop, step
-    vds: tuple = (0.05, 1.2, 0.05)
+    vds: tuple = (0.05, 1.35, 0.05)         # up to the fast corner's 1.32 V
     finger_widths: tuple = (1e-6, 2e-6, 5e-6)
 
     def axis(self, name):

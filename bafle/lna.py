@@ -8,11 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
-from bafle import bias, passives, rf, spiral
+from bafle import bench, bias, gmid, passives, rf, spiral
 
 PORT = 50.0
-# The model is built at tt only, where its rppd and cap_cmim values are the typical ones.
-TABLE_CORNERS = {"tt": ("tt_27", 27.0)}
+TYPICAL = bench.Corner()
 
 # Spirals: name, first node, second node. vdd is an AC ground in every bench.
 SPIRALS = (("l1", "n1", "g1"), ("lg", "g1", "gcold"), ("ls", "s1", "0"), ("l2", "n2", "o1"),
@@ -74,49 +73,75 @@ def _spiral(model):
     return lambda omega: 1 / spiral.series_impedance(model, omega)
 
 
-def device_point(table, size, point):
-    """Small-signal parameters of a device at its operating point, from the gm/ID tables."""
+def device_point(table, size, point, strength=1.0):
+    """Small-signal parameters of a device at its operating point, from the gm/ID tables.
+
+    strength scales the device's current at that bias, as a mismatch of its threshold or
+    mobility would.
+    """
     length, finger = size["l_um"] * 1e-6, size["finger_um"] * 1e-6
-    width = finger * size["fingers"]
+    width = finger * size["fingers"] * strength
     return table.operating_point(length, finger, point.vds, point.vsb, vgs=point.vgs, width=width)
+
+
+def table_corner(corner):
+    """The gm/ID table of a corner's process and temperature."""
+    try:
+        return gmid.corner_key(corner.process, corner.temp)
+    except gmid.GmidError as error:
+        raise ModelError(str(error)) from None
+
+
+def resistance(item, corner=TYPICAL):
+    return passives.rppd_resistance(item["w_um"] * 1e-6, item["l_um"] * 1e-6, corner.res, corner.temp)
+
+
+def capacitance(item, corner=TYPICAL):
+    return item["instances"] * passives.cmim_capacitance(item["w_um"] * 1e-6, item["l_um"] * 1e-6, corner.cap,
+                                                         corner.temp)
+
+
+def resistance_scale(sizes, corner=TYPICAL):
+    """rppd at a corner against typ and 27 C, taken on RK, for the bias solver's resistors."""
+    item = sizes["resistor"]["rk"]
+    return resistance(item, corner) / resistance(item)
 
 
 # ----------------------------------------------------------------- assembly
 
-def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None, inductance_scale=1.0):
+def build(sizes, spirals, stack, tables, point, corner=TYPICAL, gamma=None, inductance_scale=1.0, metal_tc1=None,
+          strengths=None):
     """The LNA's small-signal model at an operating point of bias.operating_point.
 
-    sizes are the checked tables of design/lna.toml, spirals the Spiral of each inductor and
-    gamma the drain noise coefficient of the corner from gmid.noise_coefficient. inductance_scale
-    scales every spiral's Wheeler inductance, as lscale does in inductor2.
+    sizes are the checked tables of design/lna.toml, spirals the Spiral of each inductor, corner
+    a bench.Corner and gamma the drain noise coefficient of the corner's process and temperature
+    from gmid.noise_coefficient. inductance_scale scales every spiral's Wheeler inductance, as
+    lscale does in inductor2, and metal_tc1 sets the spirals' resistance away from 27 C.
+    strengths scales a device's current at its bias, for a mismatch sample.
     """
-    if corner not in TABLE_CORNERS:
-        raise ModelError(f"corner {corner!r} is not one of {', '.join(TABLE_CORNERS)}")
-    table_corner, temp = TABLE_CORNERS[corner]
+    table = table_corner(corner)
     if gamma is None or not 0 < gamma < 10:
         raise ModelError(f"the drain noise coefficient is missing or out of range, got {gamma!r}")
+    strengths = strengths or {}
     branches, sources = [], []
 
     for name, a, b in SPIRALS:
         if name not in spirals:
             raise ModelError(f"spiral {name} is missing")
-        model = spiral.pi_model(spirals[name], stack, inductance_scale=inductance_scale)
+        model = spiral.pi_model(spirals[name], stack, inductance_scale=inductance_scale, temperature=corner.temp,
+                                metal_tc1=metal_tc1)
         branches.append(Branch(name, a, b, _spiral(model)))
         branches.append(Branch(f"{name}_a", a, "0", _capacitor(model.shunt), False))
         branches.append(Branch(f"{name}_b", b, "0", _capacitor(model.shunt), False))
         branches.append(Branch(f"{name}_x", a, b, _capacitor(model.across), False))
     for name, a, b in RESISTORS:
-        item = sizes["resistor"][name]
-        resistance = passives.rppd_resistance(item["w_um"] * 1e-6, item["l_um"] * 1e-6)
-        branches.append(Branch(name, a, b, _conductance(1 / resistance)))
+        branches.append(Branch(name, a, b, _conductance(1 / resistance(sizes["resistor"][name], corner))))
     for name, a, b in CAPACITORS:
-        item = sizes["capacitor"][name]
-        capacitance = passives.cmim_capacitance(item["w_um"] * 1e-6, item["l_um"] * 1e-6)
-        branches.append(Branch(name, a, b, _capacitor(capacitance), False))
+        branches.append(Branch(name, a, b, _capacitor(capacitance(sizes["capacitor"][name], corner)), False))
 
     def look(name):
         size = sizes["device"][name]
-        return device_point(tables[(size["kind"], table_corner)], size, point.devices[name])
+        return device_point(tables[(size["kind"], table)], size, point.devices[name], strengths.get(name, 1.0))
 
     # signal devices
     for name, drain, gate, source in DEVICES:
@@ -136,7 +161,7 @@ def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None, inducta
     m4_point = point.devices.get("m4")
     if m4_point is None:
         raise ModelError("the operating point holds no M4")
-    item = device_point(tables[(m4["kind"], table_corner)], m4, m4_point)
+    item = device_point(tables[(m4["kind"], table)], m4, m4_point)
     branches += [Branch("m4_ds", "o2", "f4", _conductance(item.gds)),
                  Branch("m4_gs", "vg4", "o2", _capacitor(item.cgg / 2), False),
                  Branch("m4_gd", "vg4", "f4", _capacitor(item.cgg / 2), False),
@@ -144,8 +169,7 @@ def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None, inducta
                  Branch("m4_sb", "o2", "0", _capacitor(item.cjs), False)]
 
     # bias nodes: the diodes' small-signal conductance, with RK and RG3 under MK and MG3
-    resistors = {name: passives.rppd_resistance(sizes["resistor"][name]["w_um"] * 1e-6,
-                                                sizes["resistor"][name]["l_um"] * 1e-6) for name in ("rk", "rg3")}
+    resistors = {name: resistance(sizes["resistor"][name], corner) for name in ("rk", "rg3")}
     for node, name, under in (("ibias", "mb", None), ("vc", "mk", "rk"), ("vr", "mr", None), ("vg3", "mg3", "rg3"),
                               ("vg4", "mg4", None)):
         conductance = look(name).gm
@@ -160,7 +184,7 @@ def build(sizes, spirals, stack, tables, point, corner="tt", gamma=None, inducta
     for port in ("in", "out"):
         if port not in nodes:
             raise ModelError(f"the model has no node {port}")
-    return Model(tuple(branches), tuple(sources), temp + 273.15, tuple(nodes))
+    return Model(tuple(branches), tuple(sources), corner.temp + 273.15, tuple(nodes))
 
 
 # ----------------------------------------------------------------- solving
@@ -244,24 +268,27 @@ def solve(model, frequency):
 
 # ----------------------------------------------------------------- the design as drawn
 
-def predict(sizes, spirals, stack, tables, design, choices, corner="tt", frequency=None, gamma=None, point=None,
-            inductance_scale=1.0):
-    """Response of the sized design at a corner, its operating point taken from the tables."""
-    if corner not in TABLE_CORNERS:
-        raise ModelError(f"corner {corner!r} is not one of {', '.join(TABLE_CORNERS)}")
+def predict(sizes, spirals, stack, tables, design, choices, corner=TYPICAL, frequency=None, gamma=None, point=None,
+            inductance_scale=1.0, strengths=None):
+    """Response of the sized design at a bench.Corner, its operating point taken from the tables.
+
+    strengths scales each named device's current at its bias, in the operating point and in the
+    small-signal model alike.
+    """
     if gamma is None:
         raise ModelError("the drain noise coefficient is missing")
-    table_corner, _ = TABLE_CORNERS[corner]
-    vdd = choices.vdd
+    table = table_corner(corner)
+    vdd = corner.vdd
     if point is None:
-        point = bias.operating_point(design, tables, table_corner, vdd)
+        point = bias.operating_point(design, tables, table, vdd, resistance_scale=resistance_scale(sizes, corner),
+                                     strengths=strengths)
 
     # M4 sits at zero VDS, which the tables reach only at their least VDS
     points = dict(point.devices)
     points["m4"] = bias.DevicePoint(current=0.0, vgs=point.nodes["o2"] - point.nodes["vg4"], vds=0.05,
                                     vsb=max(vdd - point.nodes["o2"], 0.0), vdsat=0.0, gm_id=0.0)
     point = dataclasses.replace(point, devices=points)
-    model = build(sizes, spirals, stack, tables, point, corner, gamma, inductance_scale)
+    model = build(sizes, spirals, stack, tables, point, corner, gamma, inductance_scale, choices.metal_tc1, strengths)
     if frequency is None:
         frequency = np.linspace(rf.BAND[0], rf.BAND[1], rf.BAND_POINTS)
     return solve(model, frequency)

@@ -35,7 +35,9 @@ def spiral_netlist(name, spiral, source, scale=None):
         nr_r=spiral.turns, lscale=lscale)
 
 
-def inductor_model(stack, stack_name):
+def inductor_model(stack, stack_name, metal_tc1, tc_source):
+    """models/inductor2.lib from the stack, with the metal's tc1 and the file that gives it."""
+    spirals.metal_factor(spirals.NOMINAL_TEMP, metal_tc1)
     f1, f2 = spirals.SKIN_FIT
     values = {
         "rsh2": stack.sheet("TopMetal2"), "rsh1": stack.sheet("TopMetal1"), "rvia": stack.via_resistance("TopVia2"),
@@ -47,7 +49,8 @@ def inductor_model(stack, stack_name):
     }
     text = {key: f"{value:.6e}" for key, value in values.items()}
     return _environment().get_template("inductor2.lib.j2").render(
-        stack=stack_name, f1_ghz=f"{f1 / 1e9:g}", f2_ghz=f"{f2 / 1e9:g}", **text)
+        stack=stack_name, f1_ghz=f"{f1 / 1e9:g}", f2_ghz=f"{f2 / 1e9:g}", tcmetal=f"{metal_tc1:.6e}",
+        tc_source=tc_source, **text)
 
 
 # ----------------------------------------------------------------- LNA
@@ -60,12 +63,22 @@ def _rounded(value):
     return float(_number(value))
 
 
+# Figures that the gm/ID tables set are written to these steps, far above the tables' last digits
+GM_ID_STEP = 0.01
+IDD_STEP_MA = 0.001
+
+
+def _stepped(value, step):
+    return round(round(value / step) * step, 9)
+
+
 def sizes_table(design, choices, gm_ids=None):
     """The device, resistor and capacitor tables of design/lna.toml, as design.lna_sizes reads them."""
     gm_ids = gm_ids or {}
     devices = {name: {"kind": device.kind, "l_um": _rounded(device.length * 1e6),
                       "finger_um": _rounded(device.finger_width * 1e6), "fingers": device.fingers,
-                      "id_ua": _rounded(design.currents[name] * 1e6), "gm_id": _rounded(gm_ids.get(name, 0.0))}
+                      "id_ua": _rounded(design.currents[name] * 1e6),
+                      "gm_id": _stepped(gm_ids.get(name, 0.0), GM_ID_STEP)}
                for name, device in design.devices.items()}
     values = dict(choices.elements)
     values.update(design.resistors)
@@ -76,8 +89,9 @@ def sizes_table(design, choices, gm_ids=None):
                            "l_um": _rounded(passives.rppd_length(values[name], width) * 1e6)}
     capacitors = {}
     for name in bias.ELEMENTS_C:
-        side = _rounded(passives.cmim_side(values[name]) * 1e6)
-        capacitors[name] = {"pf": _rounded(values[name] * 1e12), "w_um": side, "l_um": side}
+        count, side = passives.cmim_instances(values[name])
+        side = _rounded(side * 1e6)
+        capacitors[name] = {"pf": _rounded(values[name] * 1e12), "w_um": side, "l_um": side, "instances": count}
     return {"device": devices, "resistor": resistors, "capacitor": capacitors}
 
 
@@ -91,24 +105,31 @@ def lna_design(design, choices, spiral_table, source, form, gm_ids, idd, notes):
                                  for key, value in item.items()}} for name, item in table["device"].items()]
     resistors = [{"name": name, **{key: _number(value) for key, value in item.items()}}
                  for name, item in table["resistor"].items()]
-    capacitors = [{"name": name, **{key: _number(value) for key, value in item.items()}}
-                  for name, item in table["capacitor"].items()]
+    capacitors = [{"name": name, **{key: _number(value) if isinstance(value, float) else value
+                                    for key, value in item.items()}} for name, item in table["capacitor"].items()]
     return _environment().get_template("lna.toml.j2").render(
         source=source, vdd=_number(choices.vdd), form=form, ibias_nom_ua=_number(design.ibias_nom * 1e6),
         ibias_full_scale_ua=f"{design.ibias_full_scale * 1e6:.12g}", code=choices.code,
-        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(idd * 1e3), notes=notes,
+        mirror_ratio=choices.mirror_ratio, idd_nom_ma=_number(_stepped(idd * 1e3, IDD_STEP_MA)), notes=notes,
         spirals=spirals_out, devices=devices, resistors=resistors, capacitors=capacitors)
 
 
-def lna_netlist(sizes, source):
-    """netlist/lna.spice from the checked tables of design/lna.toml."""
+CELLS = {"lna": "schematic of the LNA and its bias input",
+         "lna_bias": "the LNA's bias input alone, for the DAC's benches"}
+
+
+def lna_netlist(sizes, source, cell="lna"):
+    """netlist/lna.spice, or netlist/lna_bias.spice, from the checked tables of design/lna.toml."""
+    if cell not in CELLS:
+        raise designs.DesignError(f"the LNA template draws {' and '.join(CELLS)}, not {cell!r}")
     devices = {name: {"w": _number(item["finger_um"] * item["fingers"]), "l": _number(item["l_um"]),
                       "ng": item["fingers"]} for name, item in sizes["device"].items()}
     resistors = {name: {"w": _number(item["w_um"]), "l": _number(item["l_um"])}
                  for name, item in sizes["resistor"].items()}
-    capacitors = {name: {"w": _number(item["w_um"]), "l": _number(item["l_um"])}
+    capacitors = {name: {"w": _number(item["w_um"]), "l": _number(item["l_um"]), "instances": item["instances"]}
                   for name, item in sizes["capacitor"].items()}
-    return _environment().get_template("lna.spice.j2").render(source=source, d=devices, r=resistors, c=capacitors)
+    return _environment().get_template("lna.spice.j2").render(
+        cell=cell, title=CELLS[cell], source=source, d=devices, r=resistors, c=capacitors)
 
 
 # Stacked and bias devices whose VDS the dc bench holds above VDSsat: name, instance path,
@@ -119,20 +140,20 @@ DC_DEVICES = (
     ("m1c", "xdut.xm1c", "xdut.o1", "xdut.d1"),
     ("m2", "xdut.xm2", "xdut.d2", "0"),
     ("m3", "xdut.xm3", "xdut.o2", "xdut.d2"),
-    ("mb", "xdut.xbias.xmb", "xdut.xbias.nb", "0"),
-    ("mbc", "xdut.xbias.xmbc", "ibias", "xdut.xbias.nb"),
-    ("mn", "xdut.xbias.xmn", "xdut.xbias.dn", "0"),
-    ("mnc", "xdut.xbias.xmnc", "xdut.xbias.vp", "xdut.xbias.dn"),
-    ("mr", "xdut.xbias.xmr", "xdut.xbias.dr", "0"),
-    ("mrc", "xdut.xbias.xmrc", "xdut.vr", "xdut.xbias.dr"),
-    ("mk", "xdut.xbias.xmk", "xdut.vc", "xdut.xbias.sk"),
-    ("mg3", "xdut.xbias.xmg3", "xdut.vg3", "xdut.xbias.s3"),
-    ("mg4", "xdut.xbias.xmg4", "xdut.vg4", "0"),
-    ("mp1", "xdut.xbias.xmp1", "vdd", "xdut.xbias.vp"),
-    ("mp2", "xdut.xbias.xmp2", "vdd", "xdut.vr"),
-    ("mp3", "xdut.xbias.xmp3", "vdd", "xdut.vc"),
-    ("mp4", "xdut.xbias.xmp4", "vdd", "xdut.vg3"),
-    ("mp5", "xdut.xbias.xmp5", "vdd", "xdut.vg4"),
+    ("mb", "xdut.xmb", "xdut.nb", "0"),
+    ("mbc", "xdut.xmbc", "ibias", "xdut.nb"),
+    ("mn", "xdut.xmn", "xdut.dn", "0"),
+    ("mnc", "xdut.xmnc", "xdut.vp", "xdut.dn"),
+    ("mr", "xdut.xmr", "xdut.dr", "0"),
+    ("mrc", "xdut.xmrc", "xdut.vr", "xdut.dr"),
+    ("mk", "xdut.xmk", "xdut.vc", "xdut.sk"),
+    ("mg3", "xdut.xmg3", "xdut.vg3", "xdut.s3"),
+    ("mg4", "xdut.xmg4", "xdut.vg4", "0"),
+    ("mp1", "xdut.xmp1", "vdd", "xdut.vp"),
+    ("mp2", "xdut.xmp2", "vdd", "xdut.vr"),
+    ("mp3", "xdut.xmp3", "vdd", "xdut.vc"),
+    ("mp4", "xdut.xmp4", "vdd", "xdut.vg3"),
+    ("mp5", "xdut.xmp5", "vdd", "xdut.vg4"),
 )
 
 

@@ -28,7 +28,8 @@ def read_wrdata(text, names, scale="frequency"):
     """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
 
     A complex vector takes two columns of the same name, real then imaginary, and comes back
-    complex. Every name asked for must be there, and every value a finite number.
+    complex. Every name asked for must be there, and each of its values a finite number. A column
+    that is not asked for may hold nan, as ngspice's noise column does for a passive two-port.
     """
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < 2:
@@ -40,17 +41,14 @@ def read_wrdata(text, names, scale="frequency"):
         values = np.array(rows, dtype=float)
     except ValueError:
         raise RfError("the file has a value that is not a number") from None
-    if not np.all(np.isfinite(values)):
-        raise RfError("the file has a value that is not finite")
     columns = {}
     for name in (scale,) + tuple(names):
         places = [k for k, item in enumerate(header) if item.lower() == name.lower()]
-        if len(places) == 1:
-            columns[name] = values[:, places[0]]
-        elif len(places) == 2:
-            columns[name] = values[:, places[0]] + 1j * values[:, places[1]]
-        else:
+        if len(places) not in (1, 2):
             raise RfError(f"the file has no column {name}")
+        if not np.all(np.isfinite(values[:, places])):
+            raise RfError(f"the file's column {name} has a value that is not finite")
+        columns[name] = values[:, places[0]] if len(places) == 1 else values[:, places[0]] + 1j * values[:, places[1]]
     return columns
 
 

@@ -479,14 +479,36 @@ class PiModel:
     across: float              # LA to LB
 
 
-def pi_model(spiral, stack, cwind=1.0, inductance_scale=1.0):
-    """inductor2 as a PiModel; inductance_scale scales the Wheeler inductance alone, as lscale does."""
+NOMINAL_TEMP = 27.0             # C, where the stack's sheet resistances hold
+
+
+def metal_factor(temperature, metal_tc1):
+    """Resistance of the spiral's metal at a temperature against 27 C, as tc1 scales inductor2's resistors."""
+    for name, value in (("temperature", temperature), ("metal tc1", metal_tc1)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpiralError(f"{name} must be a number, got {value!r}")
+    factor = 1 + metal_tc1 * (temperature - NOMINAL_TEMP)
+    if factor <= 0:
+        raise SpiralError(f"a tc1 of {metal_tc1:g} per K leaves no resistance at {temperature:g} C")
+    return factor
+
+
+def pi_model(spiral, stack, cwind=1.0, inductance_scale=1.0, temperature=NOMINAL_TEMP, metal_tc1=None):
+    """inductor2 as a PiModel; inductance_scale scales the Wheeler inductance alone, as lscale does.
+
+    Away from 27 C the metal's tc1 must be given, and it scales both series resistors.
+    """
     scale = float(positive("inductance scale", inductance_scale, SpiralError))
+    if metal_tc1 is None:
+        if temperature != NOMINAL_TEMP:
+            raise SpiralError(f"the spiral at {temperature!r} C needs the metal's tc1")
+        metal_tc1 = 0.0
+    factor = metal_factor(temperature, metal_tc1)
     rx, lx = skin_ladder(spiral, stack)
     if scale * wheeler_inductance(spiral) <= lx:
         raise SpiralError(f"an inductance scale of {scale:g} leaves no series L beside the skin ladder's "
                           f"{lx * 1e12:.1f} pH")
-    return PiModel(scale * wheeler_inductance(spiral) - lx, dc_resistance(spiral, stack), rx, lx,
+    return PiModel(scale * wheeler_inductance(spiral) - lx, factor * dc_resistance(spiral, stack), factor * rx, lx,
                    cwind * winding_capacitance(spiral, stack) / 2, cwind * crossing_capacitance(spiral, stack))
 
 

@@ -14,12 +14,11 @@ NAMES = ("s_1_1", "s_2_1", "s_1_2", "s_2_2")
 
 
 def figures(band_text, wide_text):
-    band = rf.read_wrdata(band_text, NAMES + ("nf",))
+    # the deck's nf column is left unread, because ngspice writes nan there for a passive two-port
+    band = rf.read_wrdata(band_text, ("s_1_1", "s_2_1", "s_2_2"))
     wide = rf.read_wrdata(wide_text, NAMES)
     result = rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_2_2"])
     result["mu_min"] = rf.mu_min(wide["frequency"], *(wide[name] for name in NAMES))
-    inside = rf.in_band(band["frequency"])
-    result["nf_sp_max_db"] = float(band["nf"].real[inside].max())
     return result
 
 

@@ -78,7 +78,8 @@ def test_size_without_a_section_writes_nothing(root, tmp_path, capsys, section, 
     sizing = tmp_path / "lna_sizing.toml"
     sizing.write_text(_without((root / "design" / "lna_sizing.toml").read_text(), section))
     design = tmp_path / "lna.toml"
-    code = cli.main(["--sizing", str(sizing), "--design", str(design), "--build", str(root / "build"), "size"])
+    code = cli.main(["--sizing", str(sizing), "--design", str(design), "--choices", str(tmp_path / "choices.toml"), "--build",
+                     str(root / "build"), "size"])
     assert code != 0
     assert words in capsys.readouterr().err
     assert not design.exists()
@@ -117,7 +118,8 @@ def test_size_with_a_garbled_search_table_writes_nothing(root, tmp_path, capsys,
     sizing = tmp_path / "lna_sizing.toml"
     sizing.write_text(text.replace(old, new))
     design = tmp_path / "lna.toml"
-    code = cli.main(["--sizing", str(sizing), "--design", str(design), "--build", str(root / "build"), "size"])
+    code = cli.main(["--sizing", str(sizing), "--design", str(design), "--choices", str(tmp_path / "choices.toml"), "--build",
+                     str(root / "build"), "size"])
     assert code != 0
     assert "must be a whole number" in capsys.readouterr().err
     assert not design.exists()

@@ -72,7 +72,7 @@ def step_deck(root, ibias):
 # ----------------------------------------------------------------- bias input
 
 def test_ibias_sits_at_one_vgs_of_mb(tables, sizes, ibias_nom, tmp_path):
-    shown = "print v(ibias)\nlet vnb = v(xdut.xbias.nb)\nprint vnb"
+    shown = "print v(ibias)\nlet vnb = v(xdut.nb)\nprint vnb"
     output = bench.run(DC_BENCH, SLOW_COLD, tmp_path / "slow_cold", replace={"print v(ibias)": shown})
     values = ngspice.results(output, ["v(ibias)", "vnb"])
 

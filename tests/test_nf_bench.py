@@ -4,6 +4,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from bafle import bench, rf
@@ -72,7 +73,11 @@ def test_sp_post_reads_the_pad(post_figures, capsys, sp_folder):
 
     assert figures["s21_min_db"] == pytest.approx(-LOSS_DB, abs=0.01)
     assert figures["s21_max_db"] == pytest.approx(-LOSS_DB, abs=0.01)
-    assert figures["nf_sp_max_db"] == pytest.approx(LOSS_DB, abs=0.02)
+    assert figures["mu_min"] > 1
+
+    # ngspice's own .sp noise refers the pad's noise to 290 K, so it reads the loss
+    band = rf.read_wrdata((sp_folder / "sp_band.txt").read_text(), ("nf",))
+    assert np.max(band["nf"].real) == pytest.approx(LOSS_DB, abs=0.02)
     assert figures["mu_min"] > 1
     assert figures["s11_max_db"] < -100
     assert figures["s22_max_db"] < -100

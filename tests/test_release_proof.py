@@ -28,7 +28,7 @@ def compared(root, tmp_path_factory):
     sized = bias.size(choices, tables, *(spiral.dc_resistance(spirals[name], stack) for name in ("l2", "l4", "ls")))
     assert netlist.sizes_table(sized, choices)["device"]["m1"]["fingers"] == sizes["device"]["m1"]["fingers"]
     gamma = gmid.noise_coefficient(tables[("nmos", "tt_27")], root / "build" / "gmid" / "nmos_tt_27")
-    predicted = lna.predict(sizes, spirals, stack, tables, sized, choices, "tt", gamma=gamma)
+    predicted = lna.predict(sizes, spirals, stack, tables, sized, choices, gamma=gamma)
 
     folder = tmp_path_factory.mktemp("proof")
     bench.run("benches/lna_sp.sp", bench.Corner(), folder / "sp")

@@ -63,6 +63,19 @@ def test_bad_wrdata_is_refused(text):
 
 # ----------------------------------------------------------------- band coverage
 
+def test_nan_in_a_column_left_unread_is_allowed():
+    text = SMALL.replace("frequency s_2_1 s_2_1 inoise_spectrum", "frequency s_2_1 s_2_1 nf").replace("3e-9", "-nan")
+    assert np.array_equal(rf.read_wrdata(text, ("s_2_1",))["s_2_1"], [0.5 - 0.25j, -1.0 + 2.0j])
+    with pytest.raises(RfError, match="column nf"):
+        rf.read_wrdata(text, ("s_2_1", "nf"))
+
+
+@pytest.mark.parametrize("bad", ["nan", "inf", "-nan"])
+def test_non_finite_frequency_is_refused(bad):
+    with pytest.raises(RfError, match="column frequency"):
+        rf.read_wrdata(SMALL.replace("2.0e9", bad), ("s_2_1",))
+
+
 def test_76_points_edge_to_edge_pass():
     assert np.array_equal(rf.in_band(BAND_GRID), np.arange(76))
 
@@ -148,7 +161,7 @@ def test_passive_loss_of_2_and_below_1(temperature, expected):
 
 SOURCE_NOISE = 4 * rf.BOLTZMANN * 290 * 50
 EXPECTED = {"lna_sp_post":    {"s21_min_db": 14.0, "s21_max_db": 16.0, "flatness_db": 2.0, "s11_max_db": -20.0,
-                              "s22_max_db": 20 * math.log10(0.2), "mu_min": 5.0, "nf_sp_max_db": 2.5},
+                              "s22_max_db": 20 * math.log10(0.2), "mu_min": 5.0},
             "lna_noise_post": {"nf_max_db": 10 * math.log10(3), "nf_min_db": 10 * math.log10(2)}}
 
 
@@ -215,3 +228,32 @@ def test_script_runs_alone_on_a_folder(root, tmp_path, name):
                           capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stderr
     assert printed(done.stdout) == pytest.approx(EXPECTED[name], abs=1e-4)
+
+
+# ----------------------------------------------------------------- a passive two-port
+
+SERIES = """.subckt lna in out vdd vss ibias
+R1 in out 100
+RB ibias vss 1k
+.ends lna
+"""
+
+
+def test_series_resistor_through_the_sp_bench(bench_on_cell, post_figures, capsys, tmp_path):
+    # ngspice writes nan in the deck's nf column for this two-port, which no figure reads
+    folder = bench_on_cell("lna_sp.sp", SERIES, tmp_path)
+    header, first = (folder / "sp_band.txt").read_text().splitlines()[:2]
+    assert "nan" in first.split()[header.split().index("nf")]
+
+    code, figures, err = post_figures(capsys, "lna_sp_post", folder)
+    assert code == 0, err
+
+    # 100 ohm between two 50 ohm ports: S21 = 100 / 200 and S11 = 100 / 200
+    half = 20 * math.log10(0.5)
+    assert figures["s21_min_db"] == pytest.approx(half, abs=1e-3)
+    assert figures["flatness_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["s11_max_db"] == pytest.approx(half, abs=1e-3)
+    assert figures["s22_max_db"] == pytest.approx(half, abs=1e-3)
+
+    # delta = 0.5 * 0.5 - 0.5 * 0.5 = 0, so mu = (1 - 0.25) / (0.5 + 0.25) = 1, stable only just
+    assert figures["mu_min"] == pytest.approx(1.0, abs=1e-3)

@@ -7,7 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from bafle import cli, netlist, spiral
+from bafle import cli, design, netlist, ngspice, spiral
+
+TC1 = 3.9e-3            # metal.tc1 of design/lna_sizing.toml
 
 
 # ----------------------------------------------------------------- Wheeler against Greenhouse
@@ -101,12 +103,46 @@ def test_stack_refuses_a_missing_layer(tmp_path):
 
 def test_python_model_and_ngspice_subcircuit_agree(spirals, stack, root, tmp_path):
     library = tmp_path / "inductor2.lib"
-    library.write_text(netlist.inductor_model(stack, "sg13g2_typ.itf"))
+    library.write_text(netlist.inductor_model(stack, "sg13g2_typ.itf", TC1, "design/lna_sizing.toml"))
     rows = cli.spiral_rows(spirals, stack, library, tmp_path / "run")
     for row in rows:
         model = spiral.pi_model(spirals[row["name"]], stack)
         assert row["l_1g"] == pytest.approx(spiral.effective_inductance(model, 1e9), rel=0.02), row["name"]
         assert row["q_6g"] == pytest.approx(spiral.quality_factor(model, 6e9), rel=0.05), row["name"]
+
+
+def test_sizing_file_gives_the_metal_coefficient(root):
+    data = design.load(root / "design" / "lna_sizing.toml")
+    assert data["metal"]["tc1"] == TC1
+
+
+def test_spiral_resistance_at_85_c_against_ngspice_and_by_hand(spirals, stack, tmp_path):
+    item = spirals["l2"]
+    library = tmp_path / "inductor2.lib"
+    library.write_text(netlist.inductor_model(stack, "sg13g2_typ.itf", TC1, "design/lna_sizing.toml"))
+    w, s, d = (f"{value * 1e6:g}u" for value in (item.width, item.space, item.diameter))
+    deck = "\n".join([
+        "* spiral_hot.sp   one spiral's DC resistance at 85 C",
+        f".include {library}",
+        ".temp 85",
+        "V1 a 0 dc 0.01",
+        f"XL1 a 0 0 inductor2 w={w} s={s} d={d} nr_r={item.turns}",
+        ".control", "op", "let resistance = 0.01 / abs(i(v1))", "print resistance", ".endc", ".end", ""])
+    found = ngspice.results(ngspice.run(deck, tmp_path / "run", "spiral_hot.sp"), ["resistance"])["resistance"]
+
+    # 58 K above 27 C at 3.9e-3 per K is 1.2262 times the stack's resistance at 27 C
+    by_hand = spiral.dc_resistance(item, stack) * (1 + 3.9e-3 * 58)
+    model = spiral.pi_model(item, stack, temperature=85, metal_tc1=TC1)
+    assert found == pytest.approx(by_hand, rel=1e-4)
+    assert model.resistance == pytest.approx(by_hand, rel=1e-9)
+    assert model.ladder_r == pytest.approx(spiral.pi_model(item, stack).ladder_r * 1.2262, rel=1e-9)
+    assert found / spiral.dc_resistance(item, stack) > 1.2
+
+
+@pytest.mark.parametrize("temperature, metal_tc1", [(85, None), (85, "fast"), (float("nan"), TC1), (-300, 0.01)])
+def test_spiral_away_from_27_c_needs_a_good_coefficient(spirals, stack, temperature, metal_tc1):
+    with pytest.raises(spiral.SpiralError):
+        spiral.pi_model(spirals["l2"], stack, temperature=temperature, metal_tc1=metal_tc1)
 
 
 def test_skin_ladder_meets_both_band_edges(spirals, stack):

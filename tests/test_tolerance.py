@@ -17,6 +17,8 @@ PROBE_HZ = 10e6
 # The paper's Table 1 rows in its order: L scale, R scale
 PAPER_ROWS = ((1.0, 1.0), (0.9, 1.0), (0.9, 0.9), (0.9, 1.1), (1.1, 1.0), (1.1, 0.9), (1.1, 1.1))
 
+TC1 = 3.9e-3            # metal.tc1 of design/lna_sizing.toml
+
 
 @pytest.fixture(scope="module")
 def sizes(root):
@@ -127,7 +129,7 @@ def test_lscale_raises_the_low_frequency_inductance_by_ten_percent(stack, tmp_pa
     # w 8 um, d 120 um, one turn: modified Wheeler 2.962e-10 H by hand (test_spiral_model.py), so
     # lscale=1.1 gives 3.258e-10 H. At 10 MHz the skin ladder adds its Lx back and the capacitance
     # does not count, so Im(Z)/omega reads the scaled Wheeler L.
-    (tmp_path / "inductor2.lib").write_text(netlist.inductor_model(stack, "sg13g2_typ.itf"))
+    (tmp_path / "inductor2.lib").write_text(netlist.inductor_model(stack, "sg13g2_typ.itf", TC1, "design/lna_sizing.toml"))
     deck = "\n".join([
         "* spiral_lscale.sp   one spiral with and without lscale",
         ".include inductor2.lib",

@@ -8,11 +8,13 @@ import pytest
 
 from bafle import design, netlist
 
+TC1 = 3.9e-3            # metal.tc1 of design/lna_sizing.toml
+
 
 def test_committed_model_equals_a_fresh_render(root, stack):
     # Stands in for signoff's rebuilt check, which reads every .lib file as Liberty.
     committed = (root / "models" / "inductor2.lib").read_text()
-    assert committed == netlist.inductor_model(stack, "sg13g2_typ.itf")
+    assert committed == netlist.inductor_model(stack, "sg13g2_typ.itf", TC1, "design/lna_sizing.toml")
 
 
 def test_committed_netlists_equal_a_fresh_render(root, spirals):
