@@ -10,7 +10,7 @@ DESIGN  := design/lna.toml
 SIZING  := design/lna_sizing.toml
 SOURCES := $(wildcard bafle/*.py bafle/layout/*.py templates/*.j2) $(DESIGN)
 
-NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice) $(BUILD)/netlist/lna.spice
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/ind_%.spice) $(BUILD)/netlist/lna.spice $(BUILD)/netlist/lna_bias.spice
 BENCHES  := $(BUILD)/benches/lna_dc.sp $(BUILD)/benches/lna_sp.sp $(BUILD)/benches/lna_noise.sp \
             $(BUILD)/benches/lna_iip3.sp $(BUILD)/benches/lna_supply.sp
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds)
