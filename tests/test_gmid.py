@@ -137,7 +137,7 @@ def test_slow_cold_corner_is_slower_than_fast_cold(tables):
 
 
 @pytest.mark.parametrize("arguments, words", [
-    ({"vds": 1.2001}, "vds 1.2001 V is outside"),
+    ({"vds": 1.3501}, "vds 1.3501 V is outside"),
     ({"vds": 0.0499}, "vds 0.0499 V is outside"),
     ({"vsb": 0.6001}, "vsb 0.6001 V is outside"),
     ({"vgs": 1.2001}, "vgs 1.2001 V is outside"),
@@ -162,7 +162,7 @@ def test_width_below_one_finger_fails(tables):
 
 def test_look_up_at_the_table_edges_passes(tables):
     table = tables["pmos", "ff_m40"]
-    for vds, vsb, vgs in ((1.2, 0.6, 1.2), (0.05, 0.0, 0.0)):
+    for vds, vsb, vgs in ((1.35, 0.6, 1.2), (0.05, 0.0, 0.0)):
         assert table.operating_point(1e-6, 1e-6, vds, vsb, vgs=vgs, width=1e-6).id > 0
 
 

@@ -292,7 +292,7 @@ def test_verb_runs_one_case_beside_nominal(root, capsys):
 
     # the nominal case is the committed schematic; the other carries lscale on every spiral
     folder = root / "build" / "tolerance"
-    for path in sorted((root / "netlist").glob("*.spice")):
+    for path in (root / name for name in bench.LNA_FILES if name.startswith("netlist/")):
         assert (folder / "nominal" / path.name).read_text() == path.read_text(), path.name
     for name, *_ in lna.SPIRALS:
         assert " lscale=1.1\n" in (folder / "l_plus_r_plus" / f"ind_{name}.spice").read_text(), name

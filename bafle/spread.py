@@ -1,0 +1,109 @@
+# =============================================================================
+# spread.py   LNA figures at their own 3-sigma mismatch points
+# =============================================================================
+
+import dataclasses
+import math
+
+# Devices whose mismatch sets a branch current: MB to M1, MN into MP1 and its outputs, MR to M2
+MIRROR_DEVICES = ("mb", "m1", "mn", "mp1", "mp2", "mp3", "mp4", "mp5", "mr", "m2")
+STEP = 0.01                 # ln of a device's strength for the central differences
+POINT = 3.0                 # sigmas
+
+
+class SpreadError(ValueError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Spread:
+    figure: str
+    sense: str              # min or max: the side on which the figure's row is missed
+    nominal: float
+    sigma: float
+    shifts: dict            # device: ln of its strength at the figure's 3-sigma point
+    at_point: float         # the figure with the model run at that point
+
+
+def _checked_sigmas(sigmas):
+    if not sigmas:
+        raise SpreadError("no device sigma is given")
+    for name, value in sigmas.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise SpreadError(f"the sigma of {name} must be a finite number of zero or more, got {value!r}")
+    return dict(sigmas)
+
+
+def gradients(evaluate, names, step=STEP):
+    """d figure / d ln(strength) of each named device, by central differences of evaluate.
+
+    evaluate takes {device: strength} and returns {figure: value}.
+    """
+    if not step > 0:
+        raise SpreadError(f"the step must be positive, got {step!r}")
+    found = {}
+    for name in names:
+        up, down = evaluate({name: math.exp(step)}), evaluate({name: math.exp(-step)})
+        for figure in up:
+            if figure not in down:
+                raise SpreadError(f"figure {figure} is missing from one side of {name}'s difference")
+            found.setdefault(figure, {})[name] = (up[figure] - down[figure]) / (2 * step)
+    return found
+
+
+def sigma(gradient, sigmas):
+    """A figure's sigma: its gradient against every device's sigma, summed in quadrature."""
+    sigmas = _checked_sigmas(sigmas)
+    missing = [name for name in gradient if name not in sigmas]
+    if missing:
+        raise SpreadError(f"no sigma is given for {', '.join(missing)}")
+    return math.sqrt(sum((gradient[name] * sigmas[name]) ** 2 for name in gradient))
+
+
+def worst_shifts(gradient, sigmas, sense, points=POINT):
+    """Each device's shift at the point, points sigmas out, where a linear figure moves furthest towards its row.
+
+    For a figure with a least value (sense min) the point lowers it, for one with a greatest value
+    (sense max) it raises it. Every device moves by its sigma squared times its gradient over the
+    figure's sigma, so a device shared by two branches is counted once.
+    """
+    if sense not in ("min", "max"):
+        raise SpreadError(f"sense must be min or max, got {sense!r}")
+    total = sigma(gradient, sigmas)
+    if total == 0:
+        return {name: 0.0 for name in gradient}
+    sign = -1.0 if sense == "min" else 1.0
+    return {name: sign * points * sigmas[name] ** 2 * gradient[name] / total for name in gradient}
+
+
+def spreads(evaluate, sigmas, senses, points=POINT, step=STEP):
+    """Each figure of senses ({figure: min or max}) at nominal, its sigma and its value at its own point."""
+    sigmas = _checked_sigmas(sigmas)
+    nominal = evaluate({})
+    missing = [figure for figure in senses if figure not in nominal]
+    if missing:
+        raise SpreadError(f"the model gives no {', '.join(missing)}")
+    found = gradients(evaluate, tuple(sigmas), step)
+    result = {}
+    for figure, sense in senses.items():
+        shifts = worst_shifts(found[figure], sigmas, sense, points)
+        value = evaluate({name: math.exp(shift) for name, shift in shifts.items()})[figure]
+        result[figure] = Spread(figure, sense, nominal[figure], sigma(found[figure], sigmas), shifts, value)
+    return result
+
+
+def worst(values, sense):
+    """The key whose value lies furthest towards a row of this sense (the least for min, the greatest for max).
+
+    Ties go to the first key, so the pick does not depend on the order of equal values.
+    """
+    if sense not in ("min", "max"):
+        raise SpreadError(f"sense must be min or max, got {sense!r}")
+    if not values:
+        raise SpreadError("no value is given")
+    for name, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SpreadError(f"the value at {name} must be a finite number, got {value!r}")
+    pick = min if sense == "min" else max
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]

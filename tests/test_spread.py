@@ -1,0 +1,99 @@
+# =============================================================================
+# test_spread.py   figures at their own 3-sigma points
+# =============================================================================
+
+import math
+
+import pytest
+
+from bafle import spread
+from bafle.spread import SpreadError
+
+SIGMAS = {"mb": 0.05, "m1": 0.03, "mn": 0.04}
+
+
+def branches(strengths):
+    """Two branches that share MB: I1 = N s_m1 / s_mb and I2 = s_mn / s_mb, and two figures of them."""
+    strength = {name: strengths.get(name, 1.0) for name in SIGMAS}
+    first = math.log(strength["m1"] / strength["mb"])
+    second = math.log(strength["mn"] / strength["mb"])
+    return {"gain": 10.0 + 2.0 * first + 1.0 * second, "current": 5.0 + 3.0 * first - 0.5 * second}
+
+
+# ----------------------------------------------------------------- by hand
+
+def test_gradients_of_two_branches_that_share_a_device():
+    found = spread.gradients(branches, tuple(SIGMAS))
+    assert found["gain"] == pytest.approx({"mb": -3.0, "m1": 2.0, "mn": 1.0}, rel=1e-6)
+    assert found["current"] == pytest.approx({"mb": -2.5, "m1": 3.0, "mn": -0.5}, rel=1e-6)
+
+
+def test_shared_device_is_counted_once():
+    # MB enters both branches, so its terms add before the square: 3 * 0.05, not 2 * 0.05 and 1 * 0.05
+    gradient = spread.gradients(branches, tuple(SIGMAS))["gain"]
+    by_hand = math.sqrt((3.0 * 0.05) ** 2 + (2.0 * 0.03) ** 2 + (1.0 * 0.04) ** 2)
+    assert spread.sigma(gradient, SIGMAS) == pytest.approx(by_hand, rel=1e-6)
+    apart = math.sqrt((2.0 * 0.05) ** 2 + (1.0 * 0.05) ** 2 + (2.0 * 0.03) ** 2 + (1.0 * 0.04) ** 2)
+    assert abs(spread.sigma(gradient, SIGMAS) - apart) > 0.01
+
+
+@pytest.mark.parametrize("sense, sign", [("min", -1.0), ("max", 1.0)])
+def test_a_linear_figure_moves_three_sigma_towards_its_row(sense, sign):
+    found = spread.spreads(branches, SIGMAS, {"gain": sense, "current": sense})
+    for figure, item in found.items():
+        assert item.at_point == pytest.approx(item.nominal + sign * 3 * item.sigma, rel=1e-6)
+        assert math.sqrt(sum((shift / SIGMAS[name]) ** 2 for name, shift in item.shifts.items())) == \
+            pytest.approx(3.0, rel=1e-6)
+
+
+def test_each_figure_takes_its_own_point():
+    found = spread.spreads(branches, SIGMAS, {"gain": "min", "current": "max"})
+    assert found["gain"].shifts != found["current"].shifts
+    assert found["gain"].shifts["m1"] < 0 < found["current"].shifts["m1"]
+
+
+def test_a_figure_that_no_device_moves_stays_at_nominal():
+    found = spread.spreads(lambda strengths: {"flat": 1.0}, SIGMAS, {"flat": "min"})
+    assert found["flat"].sigma == 0 and found["flat"].at_point == 1.0
+
+
+# ----------------------------------------------------------------- worst of several
+
+@pytest.mark.parametrize("values", [{"tt": 10.1, "slow_hot": 9.6}, {"slow_hot": 9.6, "tt": 10.1}])
+def test_worst_of_a_least_figure_in_both_orders(values):
+    assert spread.worst(values, "min") == ("slow_hot", 9.6)
+
+
+@pytest.mark.parametrize("values", [{"tt": -9.3, "slow_hot": -8.2}, {"slow_hot": -8.2, "tt": -9.3}])
+def test_worst_of_a_greatest_figure_in_both_orders(values):
+    assert spread.worst(values, "max") == ("slow_hot", -8.2)
+
+
+def test_worst_of_equal_values_is_the_first():
+    assert spread.worst({"a": 1.0, "b": 1.0}, "min") == ("a", 1.0)
+
+
+# ----------------------------------------------------------------- garbled inputs
+
+@pytest.mark.parametrize("sigmas", [{}, {"mb": -0.01, "m1": 0.03, "mn": 0.04}, {"mb": math.nan, "m1": 0.03, "mn": 0.04},
+                                    {"mb": "0.05", "m1": 0.03, "mn": 0.04}])
+def test_bad_sigmas_are_refused(sigmas):
+    with pytest.raises(SpreadError):
+        spread.spreads(branches, sigmas, {"gain": "min"})
+
+
+def test_a_device_without_a_sigma_is_refused():
+    gradient = spread.gradients(branches, tuple(SIGMAS))["gain"]
+    with pytest.raises(SpreadError, match="mn"):
+        spread.sigma(gradient, {"mb": 0.05, "m1": 0.03})
+
+
+@pytest.mark.parametrize("call", [lambda: spread.spreads(branches, SIGMAS, {"noise": "min"}),
+                                  lambda: spread.spreads(branches, SIGMAS, {"gain": "least"}),
+                                  lambda: spread.gradients(branches, ("mb",), step=0.0),
+                                  lambda: spread.worst({}, "min"),
+                                  lambda: spread.worst({"tt": math.nan}, "max"),
+                                  lambda: spread.worst({"tt": 1.0}, "lowest")])
+def test_garbled_calls_are_refused(call):
+    with pytest.raises(SpreadError):
+        call()
