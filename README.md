@@ -22,11 +22,17 @@ On a fresh clone, two commands are needed.
 | Command | What it does |
 |---|---|
 | `make` | installs the package, reads design/lna.toml, writes the netlists and benches, draws and extracts the spirals, sweeps the gm/ID tables, prints the spiral table, the noise budget, the LNA's operating point and headroom verdict, and the model's and ngspice's S-parameters and NF at tt (with build/lna_tt.s2p and build/lna_tt.png) |
-| `make test` | builds everything from source, sizes the LNA afresh beside the committed design, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
+| `make test` | builds everything from source, rebuilds design/lna.toml beside the committed one from the search's committed choices, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
-`make size` writes design/lna.toml from design/lna_sizing.toml, the gm/ID tables and a search of 600
-optuna trials (about five minutes on one core), and `make views` then copies freshly rendered netlists,
-benches and the spiral model over the committed ones.
+`make size` runs the search, 600 optuna trials from design/lna_sizing.toml and the gm/ID tables (about
+five minutes on one core), and writes its choices to design/lna_choices.toml and the sized design to
+design/lna.toml. The search's path depends on the last digits of the tables, which differ from machine to
+machine, so CI never repeats it. `bafle design` rebuilds design/lna.toml from the committed choices and
+fresh tables instead, and writes every figure that the tables set coarsely enough to come out the same on
+any machine. `make views` then copies freshly rendered netlists, benches and the spiral model over the
+committed ones. netlist/lna.spice is the LNA, flat with its bias devices at its top level, and
+netlist/lna_bias.spice is its bias input alone, rendered from the same template for the DAC's benches.
+`bafle rf --corner NAME` prints the model beside ngspice at any locked corner.
 `bafle headroom` prints every condition of the headroom study, and `python3 benches/lna_dc_crossings.py`
 runs the dc bench at the corner crossings outside CI.
 `make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
