@@ -7,10 +7,12 @@ bafle LNA RF performance
 
 The LNA's RF elements and spirals are chosen by ``bafle size`` on the tool's small-signal model of the
 whole block, and the schematic that it writes is held by ngspice's .sp and .noise benches at every
-locked corner. At tt the model and ngspice agree to 0.19 dB in S21 and 0.09 dB in NF over the band, and
-to 1.05 dB in S11. On the schematic the design meets the flatness, S11, NF, IDD and stability rows at all
-four corners and in 40 mismatch samples, and misses S21 at slow_hot by 0.35 dB and in 15 of the 40
-samples. The block has no layout yet, so no row is signed off.
+locked corner. The model is evaluated at each corner with that corner's gm/ID tables, rppd and cap_cmim
+values and spiral loss, and at tt it agrees with ngspice to 0.19 dB in S21 and 0.09 dB in NF over the
+band, and to 1.05 dB in S11. On the schematic the design meets the flatness, S11, IDD and stability rows
+at all four corners and in 40 mismatch samples. It misses S21 at slow_hot by 0.53 dB and in 15 of the 40
+samples, and NF at slow_hot by 0.09 dB, since the spirals' resistance now follows the temperature. The
+block has no layout yet, so no row is signed off.
 
 The elements that the search chose are listed in Table 1, from design/lna.toml as committed, with each
 spiral's modified Wheeler inductance and its Q at 6 GHz as ``bafle report`` prints them (the Q of the
@@ -67,6 +69,18 @@ two-finger devices, split into area and perimeter parts and scaled with the kit'
 enters as its channel conductance at the tables' least VDS. Each bias node is its diode's conductance
 with its bypass capacitor.
 
+At a corner the devices are taken from the gm/ID table of the corner's process and temperature, at the
+operating point that the bias study solves there with the corner's supply, so the mirrors set the same
+current densities as in ngspice. rppd and cap_cmim take the corner's values as the kit's cornerRES and
+cornerCAP libraries set them (rppd sheet 234, 260 and 286 Ω for bcs, typ and wcs, the MIM's area term
+0.9, 1 and 1.1 times typical) and the kit's temperature coefficients from 27 °C. The spirals' resistance,
+both the DC part and the skin-effect ladder's resistor, follows the metal's tc1 of 3.9e-3 per K from
+27 °C. The stack file gives no coefficient, so the value is the handbook figure of bulk aluminium, and
+design/lna_sizing.toml holds it with that source. models/inductor2.lib puts the same tc1 on both of its
+resistors, so ngspice and the model see the same loss. tests/test_spiral_model.py runs an ngspice
+operating point of L2 at 85 °C and holds its resistance to the model's and to the stack's value times
+1.2262 by hand. The gm/ID tables reach 1.35 V of VDS, past fast_cold's 1.32 V supply.
+
 Noise comes from every resistor and spiral as 4kT Re(Y) and from each signal device's drain as
 4kT γ gm. γ is taken from an ngspice .noise run of one sg13_lv_nmos per corner, cached beside the gm/ID
 tables like them. It read 0.795 at tt in a one-off call of ``gmid.noise_coefficient``, not kept. The noise factor is referred to a 50 Ω source at 290 K, as the noise
@@ -77,8 +91,10 @@ bench refers it.
 
 The sp bench (benches/lna_sp.sp) drives the LNA between 50 Ω ports with ngspice's .sp on 76 points from
 3.1 to 10.6 GHz and on 300 points from 0.1 to 30 GHz. benches/lna_sp_post.py prints s21_min_db,
-s21_max_db, flatness_db, s11_max_db, s22_max_db, mu_min (Edwards–Sinsky) and nf_sp_max_db, the NF of
-ngspice's own .sp noise analysis. The noise bench (benches/lna_noise.sp) drives the LNA from a noiseless
+s21_max_db, flatness_db, s11_max_db, s22_max_db and mu_min (Edwards–Sinsky). It reads only the
+S-parameter columns, because the deck's nf column of ngspice's own .sp noise analysis holds nan for a
+passive two-port, as tests/test_rf.py shows on a series resistor of 100 Ω (S21 and S11 of −6.02 dB and a
+mu of 1 by hand). The noise bench (benches/lna_noise.sp) drives the LNA from a noiseless
 50 Ω source into a noiseless 50 Ω load, and benches/lna_noise_post.py prints nf_max_db with
 F = 1 + v²/(4k·290 K·50 Ω), where v is the noise referred to the source. Both run at ibias_nom.
 
@@ -108,7 +124,7 @@ the same post script, by tests/test_nf_bench.py. The readings are listed in Tabl
      -
 
 ngspice's .sp noise refers the pad's noise to 290 K and so reads its loss, 3.0103 dB, which is why the
-sp bench's nf_sp_max_db is printed beside nf_max_db and not used for the row.
+row takes the noise bench and not the sp bench's nf column.
 
 4. Model against ngspice
 ========================
@@ -158,13 +174,54 @@ simulated S-parameters to build/lna_tt.s2p through scikit-rf and plots both to b
      - −2.54 dB
      - −2.72 dB
 
+``bafle rf --corner NAME`` prints the same comparison at any locked corner. The 1 dB proof is held at tt
+only, and at the other corners the agreement is a printed figure. The band figures and the largest
+difference over the band at each corner are listed in Table 3a, as printed by the four runs of
+``bafle rf --corner`` on the committed design of this datasheet.
+
+.. list-table:: Table 3a. Model and ngspice at the locked corners.
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - least S21, model and ngspice (dB)
+     - greatest S11, model and ngspice (dB)
+     - greatest NF, model and ngspice (dB)
+     - largest difference in S21, S11 and NF (dB)
+   * - tt
+     - 10.11, 10.11
+     - −9.40, −9.34
+     - 4.85, 4.88
+     - 0.19, 1.05, 0.09
+   * - slow_hot
+     - 9.42, 9.47
+     - −8.33, −8.19
+     - 5.65, 5.59
+     - 0.17, 1.07, 0.07
+   * - slow_cold
+     - 11.43, 11.60
+     - −8.71, −8.48
+     - 3.83, 3.71
+     - 0.35, 0.64, 0.12
+   * - fast_cold
+     - 10.54, 10.57
+     - −9.61, −10.44
+     - 4.00, 4.06
+     - 0.23, 1.05, 0.10
+
+The model reads S11 within about 1 dB at every corner and, as at tt, high near its minimum, where it
+misses by up to 1.07 dB at slow_hot. tests/test_corners.py holds S21 and NF within 0.5 dB and S11 within
+1.5 dB of ngspice at slow_hot, and shows that the model's NF there falls when the metal is held at its
+27 °C resistance.
+
 5. Schematic at the locked corners
 ==================================
 
 ``signoff run`` holds the schematic to every row at the four locked corners, with the sp, noise, dc,
 iip3 and supply benches, and to the mismatch rows with 40 samples at tt. The figures are listed in
-Table 4 from the spec items of that run's report.json. The iip3 and supply rows were added from the run
-of doc/lna_linearity.rst section 4, which read the same values in every other row.
+Table 4 from the values.csv of one such run on the committed design of this datasheet, after the spirals'
+resistors took the metal's tc1, the cap_cmim capacitors were split into squares of at most 75 µm and the
+lna cell was rendered flat.
 
 .. list-table:: Table 4. RF rows on the schematic.
    :header-rows: 1
@@ -178,28 +235,28 @@ of doc/lna_linearity.rst section 4, which read the same values in every other ro
      - 40 samples
    * - s21_min (dB)
      - 10.11
-     - 9.65
-     - 11.35
-     - 10.32
-     - 8.83 to 11.10
+     - 9.47
+     - 11.60
+     - 10.57
+     - 8.87 to 11.05
    * - flatness (dB)
      - 2.10
-     - 1.99
-     - 2.30
-     - 2.13
-     - 2.03 to 2.15
+     - 2.05
+     - 2.24
+     - 2.05
+     - 1.99 to 2.16
    * - s11_max (dB)
      - −9.34
-     - −8.20
-     - −8.49
-     - −10.81
-     - −9.54 to −8.98
+     - −8.19
+     - −8.48
+     - −10.44
+     - −9.62 to −8.81
    * - nf_max (dB)
      - 4.88
-     - 5.42
-     - 3.87
-     - 4.24
-     - 4.67 to 5.15
+     - 5.59
+     - 3.71
+     - 4.07
+     - 4.63 to 5.21
    * - mu_min
      - 1.012
      - 1.021
@@ -209,28 +266,29 @@ of doc/lna_linearity.rst section 4, which read the same values in every other ro
    * - s22_max (dB, stretch)
      - −2.72
      - −2.30
-     - −2.05
-     - −3.50
+     - −2.02
+     - −3.54
      -
    * - iip3 (dBm)
      - −0.99
-     - −0.67
-     - −6.44
-     - −3.16
+     - −0.49
+     - −6.65
+     - −3.27
      -
    * - supply_gain (dB, stretch)
      - −20.60
-     - −23.13
-     - −34.58
-     - −17.70
+     - −23.92
+     - −32.17
+     - −17.31
      -
 
-S21 misses at slow_hot by 0.35 dB and in 15 of the 40 samples, by up to 1.17 dB. Over the same samples
-IDD spreads from 8.84 to 10.84 mA, and M1 mirrors MB, a device of 4 fingers, but the share of the S21
-spread that the mirror causes was not measured. mu_min stays above 1 by less than 0.03 at every corner.
-S22 misses its stretch row by more than 6 dB, because the search does not aim at it. The system noise
-factor goal, 10^0.17 (F + 9/G) from the worst NF and the least S21 over the corners, reads 6.60
-(8.19 dB).
+S21 misses at slow_hot by 0.53 dB and in 15 of the 40 samples, by up to 1.13 dB, and NF misses at
+slow_hot by 0.09 dB. Before the spirals' loss followed the temperature, the same design read 9.65 dB and
+5.42 dB at slow_hot, so the 85 °C loss costs 0.18 dB of S21 and 0.17 dB of NF there, as the design review
+expected (finding U5). Over the samples IDD spreads from 8.76 to 10.86 mA. mu_min stays above 1 by less
+than 0.03 at every corner. S22 misses its stretch row by more than 6 dB, because the search does not aim
+at it. The system noise factor goal, 10^0.17 (F + 9/G) from the worst NF and the least S21 over the
+corners, reads 6.86 (8.37 dB).
 
 6. Search
 =========
@@ -245,10 +303,31 @@ row and 0.7 dB below the NF row), less a small reward for gain and low noise. A 
 only where every row that the model predicts is met at tt without that room, and the headroom study
 still picks two branches.
 
-``bafle size`` took 284 s on one core in the CI run of doc/ci_budget.rst. Two runs of the same search
-under its earlier name ``bafle search``, one of them held to one core by ``taskset``, took 265 and 262 s
-and wrote the same design file, and the CI run's fresh sizing equals the committed one, which signoff's
-rebuilt check holds. The devices' currents and gm/ID are those of the sizing file
+``bafle size`` writes the values that the search chose to design/lna_choices.toml, each to six
+significant digits, and the sized design to design/lna.toml. ``bafle design`` rebuilds design/lna.toml
+from the sizing file, the committed choices and fresh gm/ID tables without the search, and that is what
+``make test`` runs. Every number of design/lna.toml that the tables set is written coarsely, gm/ID to 0.01
+and IDD to 1 µA, and the finger counts are whole numbers, so a difference in the tables' last digits cannot
+change the file. tests/test_sizing.py rebuilds the committed design from tables whose every swept value
+is moved by 1e-9 relative and requires the same file, and it shows that a move of 1e-3 does change it.
+
+The search itself is not repeated in CI, because its path is not the same on every machine. On another
+machine the committed search of 600 trials from seed 7 reached 9.94 dB against the committed 10.11 dB, and
+``bafle size`` wrote no design there, while ``bafle rf`` gave 10.11 dB for the committed design on both
+machines. TPE picks each trial from the ranking of the earlier ones, so a difference in the last digit of
+one cost moves every later trial. A second test runs a search of 24 trials twice in separate processes
+and requires the same choices, which shows only that the search is deterministic on one machine.
+
+Both machines reported 599 of 600 trials with a design. A run of the same search with every refused trial
+printed, made for this datasheet and not kept, found the one refusal at trial 4 (the fifth). The first ten
+trials of TPE are drawn at random from the seed alone, so that trial is the same on every machine. It drew
+R1 = 142.7 Ω, whose drop pulls the output node o2 down to about 0.51 V. M4's source sits on o2 and its
+body on vdd, so its |VSB| reached 0.687 V, beyond the 0.6 V that the gm/ID tables sweep, and the look-up
+refused the trial. The refusal is therefore not the cause of the different result. The same run reproduced
+the committed design's figures (least S21 10.106 dB, IDD 9.934 mA at tt).
+
+``bafle size`` took 257 s on this machine for the committed choices, with 599 designs. The
+devices' currents and gm/ID are those of the sizing file
 (design/lna_sizing.toml). Its choices were reached through four earlier bias sizings whose searches did
 not reach the S21 row, listed in Table 5 by their least S21 at tt. Those runs were made before the sizing file and the
 search's ranges took their committed form, with ``bafle search``, the earlier name of the search.
