@@ -210,3 +210,82 @@ models on a sizing of their own. Each case is given with the test or run that no
      - MBC's gate is taken ahead of any RC filter.
      - MBC's gate is the cascode node vc, which has no series resistor; tests/test_lna_bias.py steps
        ibias from 0 to ibias_nom and reads no overshoot of M1's current at tt
+
+4. Cases from the review of the sizing over corners and mismatch
+=================================================================
+
+The plan for sizing over corners and mismatch, the layout and the extraction was read by one reviewer
+after the schematic met its rows at tt but not at slow_hot or over mismatch. The reviewer worked the cases
+below with ngspice, the kit's models and the kit's DRC deck. Each case is given with the test or run that
+covers it, or the pending row of the part that will.
+
+.. list-table:: Table 4. Sizing, layout and extraction cases.
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - signoff renames the nets of a flat extracted netlist but not its device probes, and 28 of the
+       dc bench's probes sat inside the lna_bias subcircuit, so idd and both headroom rows would have
+       no figure after layout.
+     - high
+     - The lna cell is rendered flat with the bias devices at its top level, and the same template
+       renders lna_bias on its own for the DAC's benches.
+     - netlist/lna.spice holds no subcircuit call for its bias, and benches/lna_dc.sp probes
+       @n.xdut.xmb and the like; tests/test_views.py holds netlist/lna_bias.spice to the LNA's own
+       bias devices; the dc bench reads every probe on the schematic at the four corners in
+       ``signoff run``; its run on the first extracted block waits for the layout
+       (bafle:layout:lna_whole_block)
+   * - U2
+     - KLayout's MOS extractor gives one device per finger, 1,473 instead of 25, which made the iip3
+       transient about 314 times slower and changed the mirror's mismatch.
+     - high
+     - The extraction writes each schematic MOS as one instance with its name, w, l and ng, and the
+       budget names iip3 as the bench that drives it.
+     - not built yet (bafle:extract:own_rc)
+   * - U3
+     - The kit draws a 2 nm length error and a 4 nm width error once per instance, so Pelgrom's law
+       alone put the MB to M1 mirror at 4.28 % where the full models read 6.07 %.
+     - high
+     - Each device's sigma adds the per-instance terms in quadrature to A_VT and A_beta fitted from
+       device pairs, and each figure is taken at its own 3-sigma point.
+     - MISMATCH_COVERAGE
+   * - U4
+     - MIM.g allows 5625 µm² for one cap_cmim, but Cg was an 81.6 µm square and Cdec a 115.42 µm one.
+     - medium
+     - A capacitor larger than a 75 µm square is split into equal squares, Cg into two of 57.685 µm
+       and Cdec into three of 66.615 µm, and a side above 75 µm is refused.
+     - tests/test_passives.py (a 75 µm square is one device, a 75.005 µm one is refused or split);
+       tests/test_views.py (no cap_cmim above 75 µm in either netlist); design.lna_sizes refuses a
+       larger side; the drawn check, with the kit's MIM.g on a 75.005 µm square, waits for the device
+       generators (bafle:layout:lna_whole_block)
+   * - U5
+     - models/inductor2.lib had no temperature coefficient, so every corner simulated the spirals at
+       27 °C while the model did not.
+     - medium
+     - Both resistors of inductor2 and the model's spiral resistance take a metal tc1 of 3.9e-3 per K
+       from 27 °C, kept in design/lna_sizing.toml with its source.
+     - tests/test_spiral_model.py (L2 at 85 °C in ngspice, in the model and by hand agree within
+       0.01 %); ``signoff run`` on the schematic now reads NF 5.59 dB at slow_hot, on pending as
+       lna:spec:nf_max/schematic; the extraction's wiring resistors are not built yet
+       (bafle:extract:own_rc)
+   * - U6
+     - S21 at tt fell by about 1 dB for each 10 % less bias current, so the design margins looked out
+       of reach with the bias as it was.
+     - medium
+     - The search takes the bias as well, each figure at its own 3-sigma point, and where the margins
+       are not reached the datasheet gives each row's best margin with three recorded attempts.
+     - not done yet; the rows stand on pending as lna:spec:s21_min/schematic,
+       lna:spec:s21_min_mc/schematic and lna:spec:nf_max/schematic
+   * - U7
+     - Running one search twice on one machine could not show the failure, which came from another
+       machine's tables.
+     - low
+     - CI rebuilds design/lna.toml from the committed choices and does not repeat the search.
+     - tests/test_sizing.py (tables moved by 1e-9 rebuild the same file and a move of 1e-3 changes
+       it; two processes searching 24 trials write the same choices, on one machine only);
+       ``signoff run``'s rebuilt check on design/lna.toml
