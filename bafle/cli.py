@@ -23,12 +23,14 @@ from . import extract as extraction
 from . import gmid
 from . import headroom as headrooms
 from . import lna
+from . import mismatch as mismatches
 from . import netlist as netlists
 from . import ngspice
 from . import plots as reports
 from . import rf
 from . import sizing as sizings
 from . import spiral as spirals
+from . import spread as spreads
 from . import synthesis
 from . import tolerance as tolerances
 from .files import Outputs
@@ -38,7 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FAILURES = (designs.DesignError, spirals.SpiralError, extraction.ExtractError, ngspice.SimulationError,
             budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError, bench.BenchError,
             sizings.SizingError, synthesis.SynthesisError, rf.RfError, lna.ModelError,
-            tolerances.ToleranceError)
+            tolerances.ToleranceError, mismatches.MismatchError, spreads.SpreadError)
 
 
 def _shown(path):
@@ -452,6 +454,42 @@ def do_rf(arguments):
         print(f"wrote {path}")
 
 
+# ----------------------------------------------------------------- mismatch
+
+def mismatch_spreads(arguments, found=None):
+    """The committed design's device sigmas at tt and each predicted row's figure at its own 3-sigma point."""
+    choices, table, tables, sized = _sized(arguments, committed=True)
+    sizes = designs.lna_sizes(designs.load(arguments.design), _shown(arguments.design))
+    point = biases.operating_point(sized, tables, "tt_27", choices.vdd)
+    found = found or mismatches.characterise(arguments.build, jobs=2, design_path=arguments.design,
+                                             drain_voltage=point.nodes["d1"])
+    coefficients = {kind: mismatches.fitted(found.fits[kind], found.kit[kind]) for kind in found.fits}
+    sigmas = spreads.device_sigmas(sized, point, coefficients, found.length_tables)
+    rows, _ = sizings.rows(designs.load(arguments.limits))
+    evaluate = spreads.lna_figures(sized, sizes, table, _stack(arguments), tables, choices,
+                                   _gamma(arguments, tables, "tt_27"))
+    return found, point, sigmas, spreads.spreads(evaluate, sigmas, {row.figure: row.sense for row in rows})
+
+
+def do_mismatch(arguments):
+    found, point, sigmas, figures = mismatch_spreads(arguments)
+    print("\n".join(mismatches.report(arguments.build, found=found)))
+    print()
+    print(f"Device current sigma at tt, 27 C and {point.vdd:g} V, from the fitted A_VT and A_beta and the kit's "
+          f"length and width sigmas")
+    print(f"{'device':<8}{'ID uA':>9}{'gm/ID':>8}{'sigma %':>9}")
+    for name, value in sigmas.items():
+        item = point.devices[name]
+        print(f"{name.upper():<8}{item.current * 1e6:>9.1f}{item.gm_id:>8.2f}{value * 100:>9.2f}")
+    print()
+    print("Each predicted figure at tt, nominal and at its own 3-sigma point over the mirrors")
+    print(f"{'figure':<14}{'nominal':>10}{'sigma':>8}{'3 sigma':>10}  largest moves at the point")
+    for figure, item in figures.items():
+        moves = sorted(item.shifts.items(), key=lambda pair: -abs(pair[1]))[:3]
+        print(f"{figure:<14}{item.nominal:>10.2f}{item.sigma:>8.2f}{item.at_point:>10.2f}  "
+              + ", ".join(f"{name.upper()} {100 * (math.exp(shift) - 1):+.1f} %" for name, shift in moves))
+
+
 # ----------------------------------------------------------------- tolerance
 
 def tolerance_case(case, sizes, table, model_text, benches, folder, source):
@@ -584,6 +622,10 @@ def parser():
                                               "scaled by ten percent, by ngspice and by the model")
     verb.add_argument("--case", default=None, help="one case beside nominal (default: all seven)")
     verb.set_defaults(function=do_tolerance)
+    verb = verbs.add_parser("mismatch", help="fit the kit's mismatch, check the MB to M1 mirror and print each "
+                                             "figure at its own 3-sigma point")
+    verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
+    verb.set_defaults(function=do_mismatch)
     verb = verbs.add_parser("headroom", help="print the operating point, the headroom study and its verdict")
     verb.add_argument("--brief", action="store_true", help="only the least slack of each form at each corner")
     verb.set_defaults(function=do_headroom)

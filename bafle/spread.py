@@ -5,6 +5,8 @@
 import dataclasses
 import math
 
+from bafle import bias, lna, mismatch, sizing
+
 # Devices whose mismatch sets a branch current: MB to M1, MN into MP1 and its outputs, MR to M2
 MIRROR_DEVICES = ("mb", "m1", "mn", "mp1", "mp2", "mp3", "mp4", "mp5", "mr", "m2")
 STEP = 0.01                 # ln of a device's strength for the central differences
@@ -107,3 +109,42 @@ def worst(values, sense):
     pick = min if sense == "min" else max
     name = pick(values, key=lambda key: values[key])
     return name, values[name]
+
+
+# ----------------------------------------------------------------- the LNA
+
+def device_sigmas(design, point, coefficients, length_tables, names=MIRROR_DEVICES, instances=None):
+    """Relative sigma of each named device's current at its operating point.
+
+    coefficients and length_tables are keyed by nmos and pmos; instances gives the repeated
+    instances of a device that is split, one where it is not named.
+    """
+    instances = instances or {}
+    found = {}
+    for name in names:
+        if name not in design.devices or name not in point.devices:
+            raise SpreadError(f"{name} is not a device of the design and its operating point")
+        device, at = design.devices[name], point.devices[name]
+        if device.kind not in coefficients or device.kind not in length_tables:
+            raise SpreadError(f"no mismatch coefficients or length table of the {device.kind}")
+        sensitivity = mismatch.length_sensitivity(length_tables[device.kind], device.length, device.finger_width,
+                                                  at.vds, at.vsb, at.vgs)
+        found[name] = mismatch.current_sigma(coefficients[device.kind], at.gm_id, device.width, device.length,
+                                             sensitivity, instances.get(name, 1))
+    return found
+
+
+def lna_figures(design, sizes, spirals, stack, tables, choices, gamma, corner=lna.TYPICAL):
+    """A function of device strengths that gives the model's band figures and IDD at a corner."""
+    table = lna.table_corner(corner)
+    scale = lna.resistance_scale(sizes, corner)
+
+    def evaluate(strengths):
+        point = bias.operating_point(design, tables, table, corner.vdd, resistance_scale=scale, strengths=strengths)
+        response = lna.predict(sizes, spirals, stack, tables, design, choices, corner, gamma=gamma, point=point,
+                               strengths=strengths)
+        figures = sizing.band_figures(response)
+        figures["idd_ma"] = point.idd * 1e3
+        return figures
+
+    return evaluate

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from bafle import spread
+from bafle import cli, spread
 from bafle.spread import SpreadError
 
 SIGMAS = {"mb": 0.05, "m1": 0.03, "mn": 0.04}
@@ -97,3 +97,44 @@ def test_a_device_without_a_sigma_is_refused():
 def test_garbled_calls_are_refused(call):
     with pytest.raises(SpreadError):
         call()
+
+
+# ----------------------------------------------------------------- the LNA
+
+@pytest.fixture(scope="module")
+def lna_spreads(root):
+    arguments = cli.parser().parse_args(["--build", str(root / "build"), "mismatch"])
+    return cli.mismatch_spreads(arguments)
+
+
+def test_small_mirror_devices_spread_most(lna_spreads):
+    _, _, sigmas, _ = lna_spreads
+    # MB is 4 fingers at L 0.13 um, where the 2 nm length draw alone moves ID by about 2.6 %
+    assert 0.04 < sigmas["mb"] < 0.07
+    assert sigmas["m1"] < sigmas["mb"] and sigmas["m2"] < sigmas["mr"]
+    assert all(sigmas[name] < 0.01 for name in ("mp1", "mp2", "mp3", "mp4"))
+
+
+def test_the_3_sigma_points_lie_on_the_rows_side(lna_spreads):
+    _, _, _, figures = lna_spreads
+    assert figures["s21_min_db"].at_point < figures["s21_min_db"].nominal - 1.0
+    assert figures["idd_ma"].at_point > figures["idd_ma"].nominal + 1.0
+    assert figures["nf_max_db"].at_point > figures["nf_max_db"].nominal
+
+
+def test_mismatch_verb_prints_every_part(root, capsys):
+    assert cli.main(["--build", str(root / "build"), "mismatch"]) == 0
+    out = capsys.readouterr().out
+    for words in ("sg13_lv_nmos", "all terms", "MB ", "s21_min_db", "idd_ma"):
+        assert words in out, words
+
+
+def test_a_device_outside_the_design_is_refused(lna_spreads, root):
+    found, point, _, _ = lna_spreads
+    arguments = cli.parser().parse_args(["--build", str(root / "build"), "mismatch"])
+    _, _, tables, sized = cli._sized(arguments, committed=True)
+    coefficients = {kind: found.kit[kind] for kind in found.kit}
+    with pytest.raises(SpreadError, match="m9"):
+        spread.device_sigmas(sized, point, coefficients, found.length_tables, names=("mb", "m9"))
+    with pytest.raises(SpreadError, match="pmos"):
+        spread.device_sigmas(sized, point, {"nmos": found.kit["nmos"]}, found.length_tables, names=("mp1",))
