@@ -253,7 +253,10 @@ covers it, or the pending row of the part that will.
      - high
      - Each device's sigma adds the per-instance terms in quadrature to A_VT and A_beta fitted from
        device pairs, and each figure is taken at its own 3-sigma point.
-     - MISMATCH_COVERAGE
+     - ``bafle mismatch`` (doc/lna_rf.rst section 6): A_VT fitted within 2 % and A_beta within 6 % of the kit's
+       values, and the mirror read 5.72 % in 200 copies against 5.85 % predicted; tests/test_mismatch.py
+       holds both; tests/test_spread.py holds the quadrature sum and the 3-sigma point by hand, with a
+       device shared by two branches counted once
    * - U4
      - MIM.g allows 5625 µm² for one cap_cmim, but Cg was an 81.6 µm square and Cdec a 115.42 µm one.
      - medium

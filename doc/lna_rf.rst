@@ -290,7 +290,104 @@ than 0.03 at every corner. S22 misses its stretch row by more than 6 dB, because
 at it. The system noise factor goal, 10^0.17 (F + 9/G) from the worst NF and the least S21 over the
 corners, reads 6.86 (8.37 dB).
 
-6. Search
+6. Mismatch
+===========
+
+The kit's mismatch models draw, once for each instance of sg13_lv_nmos and sg13_lv_pmos, a threshold and
+a mobility error whose sigmas shrink with the square root of the area, a length error of 2 nm and a width
+error of 4 nm on the whole width, whatever the device's size. ``bafle mismatch`` fits A_VT and A_beta of
+both devices from fixed-seed Monte Carlo runs of device pairs with the length and width errors switched
+off, 150 pairs at each of three areas (1, 4 and 16 fingers of 1 µm at L 0.5 µm) and two gate biases,
+from seed 1. The fit is listed in Table 6 beside the kit's own parameters, which it must land within 15 %
+of (tests/test_mismatch.py).
+
+.. list-table:: Table 6. Pelgrom coefficients at tt and 27 °C.
+   :header-rows: 1
+   :widths: 22 20 14 20 14 10
+
+   * - Device
+     - A_VT fit (mV µm)
+     - A_VT kit
+     - A_beta fit (% µm)
+     - A_beta kit
+     - residual
+   * - sg13_lv_nmos
+     - 3.93 ± 0.14
+     - 3.90
+     - 0.53 ± 0.07
+     - 0.50
+     - 4.1 %
+   * - sg13_lv_pmos
+     - 2.23 ± 0.08
+     - 2.20
+     - 0.35 ± 0.05
+     - 0.33
+     - 4.0 %
+
+Each device's current sigma is the sum in quadrature of the area terms, (gm/ID · A_VT)² and A_beta² over
+W·L, and the per-instance terms, (∂lnID/∂L · 2 nm)² and (4 nm / W)², where ∂lnID/∂L comes from gm/ID
+tables swept at L − 2 nm and L + 2 nm at the device's bias. A device split into k repeated instances
+divides its per-instance terms by k, because each instance draws its own errors. The MB to M1 mirror
+(4 and 160 fingers at L 0.13 µm, 112.5 µA, both drains held at VD1 of 0.26 V) was run as 200 copies with
+every term on, from seed 1, and read a sigma of I(M1)/ibias of 5.72 % against 5.85 % predicted, and
+4.62 % against 4.54 % with the length and width terms off. The length term alone moves MB's current by
+about 2.6 %, so a mirror of one wide instance on each side does not improve with area.
+
+Each predicted figure's sigma is the sum in quadrature of its sensitivity to the current of every device
+whose mismatch sets a branch current (MB, M1, MN, MP1 to MP5, MR and M2), each taken through the bias
+solver so that a device shared by both branches, MB and MN, is counted once. Each figure is then evaluated
+at its own 3-sigma point, where every device moves by 3 σ² times its sensitivity over the figure's sigma.
+The figures are listed in Table 7 from ``bafle mismatch`` on the committed design, beside the 40 samples
+of the signoff run of Table 4.
+
+.. list-table:: Table 7. Figures at their own 3-sigma points and over 40 samples at tt.
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Figure
+     - Model, nominal
+     - Model, sigma
+     - Model, 3-sigma point
+     - 40 samples, sigma
+     - 40 samples, worst
+   * - least S21 (dB)
+     - 10.11
+     - 0.59
+     - 8.29
+     - 0.55
+     - 8.87
+   * - IDD (mA)
+     - 9.93
+     - 0.53
+     - 11.71
+     - 0.50
+     - 10.86
+   * - greatest NF (dB)
+     - 4.85
+     - 0.11
+     - 5.23
+     - 0.13
+     - 5.21
+   * - greatest S11 (dB)
+     - −9.40
+     - 0.25
+     - −8.67
+     - 0.14
+     - −8.81
+   * - flatness (dB)
+     - 2.25
+     - 0.07
+     - 2.47
+     - 0.04
+     - 2.16
+
+The 3-sigma-low S21 lies 0.58 dB under the least of the 40 samples, and the 3-sigma-high IDD 0.85 mA over
+the greatest, as a point 3 sigma out should bound the worst of 40 samples in most draws. The sigmas of
+S21, IDD and NF agree with the samples' within 0.05 dB, 0.03 mA and 0.02 dB, while the model's S11 and
+flatness sigmas read about twice the samples'. At the S21 point MB carries 12 % more current than drawn
+and MR 7 % more, so the small replica devices set most of the spread.
+
+7. Search
 =========
 
 The search is optuna's TPE sampler, multivariate, from seed 7 for 600 trials, over the six spirals'
@@ -357,7 +454,7 @@ search's ranges took their committed form, with ``bafle search``, the earlier na
      - 9.34 dB
      - −9.66 dB
 
-7. Faults
+8. Faults
 =========
 
 m1_half_width halves M1's fingers in design/lna.toml and rf_half halves Rf, each rebuilt with
@@ -366,10 +463,13 @@ meets, and signoff's faults check caught it. With rf_half, S11 stayed below −8
 the least S21 fell by 1.3 to 1.6 dB, so rf_half targets s21_min on the schematic. That row is missed without the fault
 too, so rf_half stands with its own row on signoff/pending until the S21 row is met.
 
-8. Not done yet
+9. Not done yet
 ===============
 
-The layout, the extraction and the re-simulation are not built, and no row of this datasheet is
-signed off. The iip3 and supply benches, their checks and their settling are described in
+The search still runs at tt only with the bias fixed by hand, so S21 at slow_hot and over mismatch and NF
+at slow_hot stay on signoff/pending, and no design margin is left for the layout. The model now gives
+every corner and each figure's 3-sigma point, which a search over the bias and the RF elements together
+will take as its objective. The layout, the extraction and the re-simulation are not built, and no row
+of this datasheet is signed off. The iip3 and supply benches, their checks and their settling are described in
 doc/lna_linearity.rst, and the ten percent L and R cases in doc/lna_tolerance.rst. The comparison of
 this search with optuna driving ngspice directly is in doc/sizing_benchmark.rst.
