@@ -60,9 +60,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - high
      - A cap_cmim of 10 pF or more at Lg's cold end, fed through RB, in the schematic and the model.
      - the input network model holds Cg and RB at Lg's cold end and refuses Cg below 10 pF
-       (tests/test_matching.py); the schematic has Cg of 10 pF (81.6 µm square, rounded up,
-       tests/test_passives.py) at Lg's cold end, fed by RB from the pin; S11 is not simulated yet
-       (lna:spec:s11_max)
+       (tests/test_matching.py); the schematic has Cg of 10 pF (two 57.685 µm squares, rounded up,
+       tests/test_passives.py) at Lg's cold end, fed by RB from the pin; S11 is met on the schematic at
+       every corner and pending until the layout (lna:spec:s11_max)
    * - R6
      - Magic extracts spiral metal as wire, so an extraction with the model's oxide C inside holds too
        little capacitance, and adding both counts it twice.
@@ -147,7 +147,8 @@ design/lna.toml, while the DAC's side is not built yet.
        the LNA's bias network.
      - the pin carries MB alone and sits at 0.673 V at ss, 1.08 V, −40 °C
        (tests/test_lna_bias.py, within 15 mV of one VGS of MB from the gm/ID tables); the bias input
-       is the subcircuit lna_bias for the DAC's benches; the DAC side is not built yet
+       is rendered on its own as netlist/lna_bias.spice for the DAC's benches; the DAC side is not
+       built yet
        (bafle:dac:sizing, bias_dac:spec:compliance)
    * - S2
      - iref's direction and value, the LSB current and the LNA's nominal code are not fixed, so an LNA

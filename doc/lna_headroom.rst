@@ -171,8 +171,8 @@ its PMOS feed allows 0.916 V, VD1 + VDS2 + VGS3 + margin reaches 1.291 V against
 at 0.949 V stands 27 mV above what its feed allows. At slow_hot the same conditions fail by 301, 214 and
 45 mV. This is the review's finding R3, seen with the device choices of this design.
 
-The verdict is two branches. ``bafle size`` refuses to write a design whose verdict is the stack, because
-the template draws only the two-branch form.
+The verdict is two branches. ``bafle size`` and ``bafle design`` refuse to write a design whose verdict is
+the stack, because the template draws only the two-branch form.
 
 4. Sign-off at the locked corners
 =================================
