@@ -409,21 +409,31 @@ def _number(name, value, zero=False):
 
 # ----------------------------------------------------------------- building and caching
 
-def _cached(path, digest):
-    """The stored sweep, or None when there is none, it is stale or it can't be read.
+def cached(path, digest, names=QUANTITIES + PAIRED):
+    """The stored arrays of a run, or None when there are none, they are stale or they can't be read.
 
-    A cache file that can't be read is swept again rather than trusted or reported, because it
+    A cache file that can't be read is run again rather than trusted or reported, because it
     is only a copy of what ngspice gives.
     """
+    path = Path(path)
     if not path.is_file():
         return None
     try:
         with np.load(path) as stored:
             if str(stored["definition"]) != digest:
                 return None
-            return {quantity: stored[quantity] for quantity in QUANTITIES + PAIRED}
+            return {name: stored[name] for name in names}
     except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
         return None
+
+
+def store(path, digest, arrays):
+    """Arrays of a run written as the cache that cached reads, keyed by the run's digest."""
+    buffer = io.BytesIO()
+    np.savez(buffer, definition=np.array(digest), **arrays)
+    outputs = Outputs()
+    outputs.data(Path(path), buffer.getvalue())
+    outputs.commit()
 
 
 def build_table(device, corner, folder, sweep=SWEEP):
@@ -435,7 +445,7 @@ def build_table(device, corner, folder, sweep=SWEEP):
     deck = sweep_deck(device, corner, sweep)
     digest = definition_hash(deck)
     path = folder / "table.npz"
-    data = _cached(path, digest)
+    data = cached(path, digest)
     if data is not None:
         return Table(device, corner, data, sweep), False
 
@@ -446,12 +456,7 @@ def build_table(device, corner, folder, sweep=SWEEP):
         raise GmidError(f"ngspice wrote no sweep output in {folder}")
     data = parse_sweep(output.read_text(), device, sweep)
     table = Table(device, corner, data, sweep)
-
-    buffer = io.BytesIO()
-    np.savez(buffer, definition=np.array(digest), **data)
-    outputs = Outputs()
-    outputs.data(path, buffer.getvalue())
-    outputs.commit()
+    store(path, digest, data)
     output.unlink()
     return table, True
 
@@ -510,13 +515,9 @@ def noise_coefficient(table, folder, probe=NOISE_PROBE):
     digest = definition_hash(deck)
     folder = Path(folder)
     path = folder / "drain_noise.npz"
-    if path.is_file():
-        try:
-            with np.load(path) as stored:
-                if str(stored["definition"]) == digest:
-                    return float(stored["gamma"])
-        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
-            pass
+    stored = cached(path, digest, ("gamma",))
+    if stored is not None:
+        return float(stored["gamma"])
 
     output = ngspice.run(deck, folder, f"drain_noise_{table.corner}.sp")
     values = ngspice.results(output, ["gm", "ids", "noise_low", "noise_mid", "noise_high"])
@@ -527,9 +528,5 @@ def noise_coefficient(table, folder, probe=NOISE_PROBE):
     gamma = float(np.mean([current ** 2 / (4 * BOLTZMANN * temp * values["gm"]) for current in currents]))
     if not 0.1 < gamma < 10:
         raise GmidError(f"the noise probe at {table.corner} gives gamma {gamma:.3g}, which no MOSFET has")
-    buffer = io.BytesIO()
-    np.savez(buffer, definition=np.array(digest), gamma=np.array(gamma), width=np.array(width))
-    outputs = Outputs()
-    outputs.data(path, buffer.getvalue())
-    outputs.commit()
+    store(path, digest, {"gamma": np.array(gamma), "width": np.array(width)})
     return gamma

@@ -4,18 +4,15 @@
 
 import concurrent.futures
 import dataclasses
-import io
 import math
 import re
 import tomllib
-import zipfile
 from pathlib import Path
 
 import jinja2
 import numpy as np
 
 from . import gmid, ngspice
-from .files import Outputs
 from .values import finite, positive
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -281,40 +278,19 @@ def _printed(folder, quantities, shape):
     return arrays
 
 
-def _cached(path, digest, names):
-    """The stored arrays, or None when there are none, they are stale or they can't be read.
-
-    A cache file that can't be read is run again rather than trusted, because it is only a
-    copy of what ngspice gives.
-    """
-    if not path.is_file():
-        return None
-    try:
-        with np.load(path) as stored:
-            if str(stored["definition"]) != digest:
-                return None
-            return {name: stored[name] for name in names}
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile):
-        return None
-
-
 def _run(deck, folder, name, read, names):
     """Arrays of one deck's run in its own folder, read back from the cache while deck and models are unchanged."""
     folder = Path(folder)
     digest = gmid.definition_hash(deck)
     path = folder / "result.npz"
-    stored = _cached(path, digest, names)
+    stored = gmid.cached(path, digest, names)
     if stored is not None:
         return stored, False
 
     (folder / "ngspice.out").unlink(missing_ok=True)
     ngspice.run(deck, folder, name)
     arrays = read(folder)
-    buffer = io.BytesIO()
-    np.savez(buffer, definition=np.array(digest), **arrays)
-    outputs = Outputs()
-    outputs.data(path, buffer.getvalue())
-    outputs.commit()
+    gmid.store(path, digest, arrays)
     return arrays, True
 
 
