@@ -423,8 +423,35 @@ def agreement(predicted, simulated):
     return {name: float(np.max(np.abs(model - spice))) for name, (model, spice) in pairs.items()}
 
 
+def format_corners(rows, figures):
+    """Each predicted band row at every corner, model then ngspice, with the worst corner of each."""
+    names = list(figures)
+    lines = [f"{'row':<12}{'limit':>10}" + "".join(f"{name:>20}" for name in names) + f"{'worst by model':>18}"
+             f"{'worst by ngspice':>18}"]
+    for row in rows:
+        if row.figure not in figures[names[0]]["model"]:
+            continue
+        cells = "".join(f"{figures[name]['model'][row.figure]:>10.2f}{figures[name]['ngspice'][row.figure]:>10.2f}"
+                        for name in names)
+        worst = [spreads.worst({name: figures[name][source][row.figure] for name in names}, row.sense)
+                 for source in ("model", "ngspice")]
+        lines.append(f"{row.name:<12}{row.sense + ' ' + format(row.limit, 'g'):>10}{cells}"
+                     + "".join(f"{f'{name} {value:.2f}':>18}" for name, value in worst))
+    return "\n".join(lines)
+
+
 def do_rf(arguments):
     name = arguments.corner
+    if name == "all":
+        rows, _ = sizings.rows(designs.load(arguments.limits))
+        figures = {}
+        for corner in bench.corners(designs.load(arguments.limits), _shown(arguments.limits)):
+            predicted, simulated = _rf_prediction(arguments, corner)
+            figures[corner] = {"model": sizings.band_figures(predicted), "ngspice": sizings.band_figures(simulated)}
+        print("LNA at every locked corner over 3.1-10.6 GHz: the small-signal model, then ngspice on "
+              "netlist/lna.spice")
+        print(format_corners(rows, figures))
+        return
     predicted, simulated = _rf_prediction(arguments, name)
     corner = _corner(arguments, name)
     limits = designs.load(arguments.limits)
@@ -616,7 +643,7 @@ def parser():
     verb = verbs.add_parser("rf", help="print the model's and ngspice's S-parameters and NF at a corner, with "
                                        "the plot")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
-    verb.add_argument("--corner", default="tt", help="a corner of the limits file (default: tt)")
+    verb.add_argument("--corner", default="tt", help="a corner of the limits file, or all (default: tt)")
     verb.set_defaults(function=do_rf)
     verb = verbs.add_parser("tolerance", help="print the LNA at tt with every spiral's L and every rppd's R "
                                               "scaled by ten percent, by ngspice and by the model")

@@ -7,7 +7,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from bafle import bench, bias, cli, design, gmid, lna, rf, spiral
+from bafle import bench, bias, cli, design, gmid, lna, rf, sizing, spiral
 from bafle.bench import BenchError
 
 LOCKED = {"tt": ("tt", 1.2, 27.0, "typ", "typ"), "slow_hot": ("ss", 1.08, 85.0, "wcs", "wcs"),
@@ -101,3 +101,26 @@ def test_model_sees_the_spirals_loss_at_85_c(root, slow_hot):
 def test_rf_verb_refuses_an_unknown_corner(root, capsys):
     assert cli.main(["--build", str(root / "build"), "rf", "--corner", "nokit"]) != 0
     assert "corner 'nokit' is not one of" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------- every corner
+
+def _figures(values):
+    return {name: {source: {"s21_min_db": value, "nf_max_db": 5.0 - value / 10} for source in ("model", "ngspice")}
+            for name, value in values.items()}
+
+
+@pytest.mark.parametrize("values", [{"tt": 10.1, "slow_hot": 9.5}, {"slow_hot": 9.5, "tt": 10.1}])
+def test_corner_table_names_the_worst_corner_in_either_order(root, values):
+    rows, _ = sizing.rows(design.load(root / "signoff" / "lna.limits.toml"))
+    lines = cli.format_corners(rows, _figures(values)).splitlines()
+    s21 = next(line for line in lines if line.startswith("s21_min"))
+    nf = next(line for line in lines if line.startswith("nf_max"))
+    assert s21.split()[-4:] == ["slow_hot", "9.50", "slow_hot", "9.50"]
+    assert nf.split()[-4:] == ["slow_hot", "4.05", "slow_hot", "4.05"]
+
+
+def test_rf_verb_prints_every_corner(root, capsys):
+    assert cli.main(["--build", str(root / "build"), "rf", "--corner", "all"]) == 0
+    out = capsys.readouterr().out
+    assert all(name in out for name in LOCKED) and "worst by ngspice" in out
