@@ -32,7 +32,10 @@ fresh tables instead, and writes every figure that the tables set coarsely enoug
 any machine. `make views` then copies freshly rendered netlists, benches and the spiral model over the
 committed ones. netlist/lna.spice is the LNA, flat with its bias devices at its top level, and
 netlist/lna_bias.spice is its bias input alone, rendered from the same template for the DAC's benches.
-`bafle rf --corner NAME` prints the model beside ngspice at any locked corner.
+`bafle rf --corner NAME` prints the model beside ngspice at any locked corner, and `--corner all` at
+every one with the worst corner of each row. `bafle mismatch` fits the kit's mismatch from device pairs,
+checks the MB to M1 mirror against a Monte Carlo run and prints each figure at its own 3-sigma point
+(doc/lna_rf.rst section 6).
 `bafle headroom` prints every condition of the headroom study, and `python3 benches/lna_dc_crossings.py`
 runs the dc bench at the corner crossings outside CI.
 `make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
