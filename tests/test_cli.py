@@ -2,9 +2,11 @@
 # test_cli.py   bafle verbs on bad design files
 # =============================================================================
 
+import tomllib
+
 import pytest
 
-from bafle import cli
+from bafle import cli, design, netlist
 
 GOOD = {"w": 8.0, "s": 2.1, "d": 160.0, "nr_r": 2}
 
@@ -134,3 +136,35 @@ def test_netlist_of_a_stack_design_is_refused(root, tmp_path, capsys):
                      "--models", str(out / "models"), "--benches", str(out / "benches"), "netlist"])
     assert code != 0
     assert "form must be two_branch" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------- capacitors of the design file
+
+def _capacitor(root, old, new):
+    text = (root / "design" / "lna.toml").read_text()
+    block = "[capacitor.cg]\npf        = 10\nw_um      = 57.685\nl_um      = 57.685\ninstances = 2\n"
+    assert block in text
+    return design.lna_sizes(tomllib.loads(text.replace(block, block.replace(old, new))), "design")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("w_um      = 57.685", "w_um      = 75.005", "above the 75 um"),
+    ("l_um      = 57.685", "l_um      = 75.005", "above the 75 um"),
+    ("instances = 2", "instances = 0", "instances must be at least 1"),
+    ("instances = 2", "instances = 1.5", "must be a whole number"),
+    ("instances = 2\n", "", "has no key instances"),
+])
+def test_capacitor_past_its_limits_is_refused(root, old, new, words):
+    with pytest.raises(design.DesignError, match=words):
+        _capacitor(root, old, new)
+
+
+def test_capacitor_of_75_um_is_taken(root):
+    sizes = _capacitor(root, "w_um      = 57.685\nl_um      = 57.685", "w_um      = 75\nl_um      = 75")
+    assert sizes["capacitor"]["cg"]["w_um"] == 75
+
+
+def test_the_template_draws_no_other_cell(root):
+    sizes = design.lna_sizes(design.load(root / "design" / "lna.toml"))
+    with pytest.raises(design.DesignError, match="nokit"):
+        netlist.lna_netlist(sizes, "design/lna.toml", "nokit")
