@@ -6,11 +6,11 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that added the linearity datasheet (a8f3b52), with an empty HOME, a
-read-only copy of ../shared beside the clone and the run held to two cores by ``taskset -c 0,1``. The
-Python packages were already in pip's cache. Steps that the run's log does not time on their own are
-marked, and their figure comes from the separate run named in the note. Earlier runs of the same kind
-showed the signoff steps varying by about half from run to run.
+fresh clone of main at the commit that named the corner and mismatch verbs in the README (9aeb5b1), with
+an empty HOME, a read-only copy of ../shared beside the clone and the run held to two cores by
+``taskset -c 0,1``. The Python packages were already in pip's cache. Steps that the run's log does not
+time on their own are marked, and their figure comes from the separate run named in the note. Earlier
+runs of the same kind showed the signoff steps varying by about half from run to run.
 
 .. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
@@ -24,47 +24,57 @@ showed the signoff steps varying by about half from run to run.
      - not timed alone in this run; the figure is the one measured at c386366 for ``make`` on a fresh
        clone, before the LNA netlist was added
    * - ``bafle tables``
-     - 27 s
-     - ten sweeps (two devices at five corners), two ngspice runs at a time, one thread each
-   * - ``bafle size`` into build/design
-     - 281 s
-     - the 600 optuna trials on the small-signal model on one core, as printed by the run; the bias
-       sizing and the headroom study around them add a few seconds
+     - 24 s
+     - ten sweeps (two devices at five corners, VDS up to 1.35 V), two ngspice runs at a time, one
+       thread each
+   * - ``bafle design`` into build/design
+     - a few s
+     - the rebuild of design/lna.toml from the committed choices, not timed alone; the search no longer
+       runs in CI, which saved the 281 s that it took at a8f3b52
    * - pytest
-     - 209 s
-     - 785 tests, 4 of them listed misses; tests/test_iip3_bench.py takes about 190 s of it, because it
-       runs the iip3 bench on the LNA at two drives, side by side
+     - 286 s
+     - 948 tests, 4 of them listed misses; tests/test_iip3_bench.py takes about 140 s of it, because it
+       runs the iip3 bench on the LNA at two drives, side by side, and the searches of
+       tests/test_sizing.py and the mismatch runs of tests/test_mismatch.py and tests/test_spread.py take
+       most of the rest
    * - signoff drc
-     - 9 s
+     - 12 s
      - six spiral cells, kit KLayout deck
    * - signoff lvs
-     - 18 s
+     - 19 s
      - kit KLayout deck, for inductor2
    * - signoff pex
-     - 14 s
+     - 8 s
      - Magic's capacitance for the comparison
    * - signoff spec
-     - 364 s
+     - 338 s
      - the dc, sp, noise, iip3 and supply benches on the LNA's schematic at four corners, the idd row
        again at 1.2 V at the three corners whose supply differs, and 40 mismatch samples at tt for the
        mismatch rows
    * - signoff faults
-     - 36 s
+     - 28 s
      - m1_half_width and rf_half (sp bench), tm2_spacing_cut (drc:ind_l2) and lg_one_turn_less
        (lvs:ind_lg)
    * - signoff lock, rebuilt, goals
      - 0 s
      -
    * - whole ``make test``
-     - 934 s
+     - 690 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 943 s
+     - 695 s
      - wall time of the run
 
-The search and the iip3 bench take most of the run. The search does not shorten with more cores,
-because optuna's trials run one after another. The run leaves 44 minutes of the hour for the layout,
-its extraction, the re-simulation of every bench on the extracted netlist and the bias DAC.
+The iip3 bench takes the largest share, in signoff and in pytest. A run of the same kind at the commit
+before (8f43c51) took 696 s, with the same split. The run leaves 48 minutes of the hour for the layout, its
+extraction, the re-simulation of every bench on the extracted netlist and the bias DAC.
+
+The slowest tests were listed by ``pytest --durations`` in the same clone after the run, brought to
+8198535 (955 tests, with the capacitor tests of the design file), with the mismatch runs and gm/ID tables
+already cached, under ``taskset -c 0,1``. That pass took 252 s. Its
+slowest items were the iip3 bench's fixture (139 s), the two searches of 24 trials in separate processes
+(15 s), the three searches of three trials with relaxed limits (14 s) and the mismatch verb's fixture and
+run (13 and 11 s).
 
 2. Benches under signoff
 ========================
