@@ -100,9 +100,9 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - medium
      - One .dc sweep over the code decoded by B-sources, one cheap row for each LNA fault, a 200 ns
        iip3 beat, and measured run times.
-     - doc/ci_budget.rst: on two cores the whole CI run took 943 s, of which signoff's spec check
-       (dc, sp, noise, iip3 and supply at four corners, and 40 samples) took 364 s and the LNA's
-       faults, each on its one cheap row, 36 s. Each iip3 run takes 157 to 178 s, because the
+     - doc/ci_budget.rst: on two cores the whole CI run took 695 s at 9aeb5b1, of which signoff's
+       spec check (dc, sp, noise, iip3 and supply at four corners, and 40 samples) took 338 s and the
+       LNA's faults, each on its one cheap row, 28 s. Each iip3 run takes 157 to 178 s, because the
        200 ns beat follows four beats of settling that slow_cold needs (doc/lna_linearity.rst
        section 3). No fault names the iip3 row, so it runs only at the four corners. The DAC is not
        built yet
