@@ -3,6 +3,7 @@
 # =============================================================================
 
 import dataclasses
+import math
 import shutil
 from pathlib import Path
 
@@ -48,7 +49,7 @@ def corners(limits, source="limits"):
         values = {}
         for key in ("vdd", "temp"):
             value = entry.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value != value:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise BenchError(f"{source}: corner {name} has {key} {value!r}, not a number")
             values[key] = float(value)
         passive = {}

@@ -176,8 +176,8 @@ simulated S-parameters to build/lna_tt.s2p through scikit-rf and plots both to b
 
 ``bafle rf --corner NAME`` prints the same comparison at any locked corner. The 1 dB proof is held at tt
 only, and at the other corners the agreement is a printed figure. The band figures and the largest
-difference over the band at each corner are listed in Table 3a, as printed by the four runs of
-``bafle rf --corner`` on the committed design of this datasheet.
+difference over the band at each corner are listed in Table 3a, as printed by ``bafle rf --corner`` at
+each corner at 5b9822e, whose design file is that of dada00a.
 
 .. list-table:: Table 3a. Model and ngspice at the locked corners.
    :header-rows: 1
@@ -219,9 +219,9 @@ misses by up to 1.07 dB at slow_hot. tests/test_corners.py holds S21 and NF with
 
 ``signoff run`` holds the schematic to every row at the four locked corners, with the sp, noise, dc,
 iip3 and supply benches, and to the mismatch rows with 40 samples at tt. The figures are listed in
-Table 4 from the values.csv of one such run on the committed design of this datasheet, after the spirals'
-resistors took the metal's tc1, the cap_cmim capacitors were split into squares of at most 75 µm and the
-lna cell was rendered flat.
+Table 4 from the values.csv of one such run at 50a3e37, after the spirals' resistors took the metal's
+tc1, the cap_cmim capacitors were split into squares of at most 75 µm and the lna cell was rendered
+flat. Its design file, netlists and benches are those of 5b9822e.
 
 .. list-table:: Table 4. RF rows on the schematic.
    :header-rows: 1
@@ -298,8 +298,8 @@ a mobility error whose sigmas shrink with the square root of the area, a length 
 error of 4 nm on the whole width, whatever the device's size. ``bafle mismatch`` fits A_VT and A_beta of
 both devices from fixed-seed Monte Carlo runs of device pairs with the length and width errors switched
 off, 150 pairs at each of three areas (1, 4 and 16 fingers of 1 µm at L 0.5 µm) and two gate biases,
-from seed 1. The fit is listed in Table 6 beside the kit's own parameters, which it must land within 15 %
-of (tests/test_mismatch.py).
+from seed 1. The fit is listed in Table 6 beside the kit's own parameters, as ``bafle mismatch`` printed
+it at 5b9822e. tests/test_mismatch.py holds A_VT within 15 % of the kit's value.
 
 .. list-table:: Table 6. Pelgrom coefficients at tt and 27 °C.
    :header-rows: 1
@@ -329,7 +329,7 @@ W·L, and the per-instance terms, (∂lnID/∂L · 2 nm)² and (4 nm / W)², whe
 tables swept at L − 2 nm and L + 2 nm at the device's bias. A device split into k repeated instances
 divides its per-instance terms by k, because each instance draws its own errors. The MB to M1 mirror
 (4 and 160 fingers at L 0.13 µm, 112.5 µA, both drains held at VD1 of 0.26 V) was run as 200 copies with
-every term on, from seed 1, and read a sigma of I(M1)/ibias of 5.72 % against 5.85 % predicted, and
+every term on, from seed 1, by ``bafle mismatch`` at 5b9822e, and read a sigma of I(M1)/ibias of 5.72 % against 5.85 % predicted, and
 4.62 % against 4.54 % with the length and width terms off. The length term alone moves MB's current by
 about 2.6 %, so a mirror of one wide instance on each side does not improve with area.
 
@@ -337,8 +337,8 @@ Each predicted figure's sigma is the sum in quadrature of its sensitivity to the
 whose mismatch sets a branch current (MB, M1, MN, MP1 to MP5, MR and M2), each taken through the bias
 solver so that a device shared by both branches, MB and MN, is counted once. Each figure is then evaluated
 at its own 3-sigma point, where every device moves by 3 σ² times its sensitivity over the figure's sigma.
-The figures are listed in Table 7 from ``bafle mismatch`` on the committed design, beside the 40 samples
-of the signoff run of Table 4.
+The figures are listed in Table 7 from ``bafle mismatch`` at 5b9822e, beside the 40 samples of the
+signoff run of Table 4.
 
 .. list-table:: Table 7. Figures at their own 3-sigma points and over 40 samples at tt.
    :header-rows: 1
@@ -423,7 +423,8 @@ body on vdd, so its |VSB| reached 0.687 V, beyond the 0.6 V that the gm/ID table
 refused the trial. The refusal is therefore not the cause of the different result. The same run reproduced
 the committed design's figures (least S21 10.106 dB, IDD 9.934 mA at tt).
 
-``bafle size`` took 257 s on this machine for the committed choices, with 599 designs. The
+``bafle size`` took 257 s on this machine in the run that wrote the choices committed in dada00a, with
+599 designs. The
 devices' currents and gm/ID are those of the sizing file
 (design/lna_sizing.toml). Its choices were reached through four earlier bias sizings whose searches did
 not reach the S21 row, listed in Table 5 by their least S21 at tt. Those runs were made before the sizing file and the

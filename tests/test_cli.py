@@ -168,3 +168,23 @@ def test_the_template_draws_no_other_cell(root):
     sizes = design.lna_sizes(design.load(root / "design" / "lna.toml"))
     with pytest.raises(design.DesignError, match="nokit"):
         netlist.lna_netlist(sizes, "design/lna.toml", "nokit")
+
+
+# ----------------------------------------------------------------- the metal's coefficient
+
+@pytest.mark.parametrize("old, new, words", [
+    ("[metal]\ntc1 = 3.9e-3", "[metal]\ntc = 3.9e-3", "metal has no key tc1"),
+    ("[metal]\ntc1 = 3.9e-3", '[metal]\ntc1 = "hot"', "metal.tc1 must be a number"),
+    ("[metal]\ntc1 = 3.9e-3", "[metals]\ntc1 = 3.9e-3", "missing table [metal]"),
+])
+def test_netlist_without_a_good_metal_coefficient_writes_nothing(root, tmp_path, capsys, old, new, words):
+    text = (root / "design" / "lna_sizing.toml").read_text()
+    assert old in text
+    sizing = tmp_path / "lna_sizing.toml"
+    sizing.write_text(text.replace(old, new))
+    out = tmp_path / "out"
+    code = cli.main(["--sizing", str(sizing), "--build", str(out), "--netlists", str(out / "netlist"),
+                     "--models", str(out / "models"), "--benches", str(out / "benches"), "netlist"])
+    assert code != 0
+    assert words in capsys.readouterr().err
+    assert not out.exists() or not any(item.is_file() for item in out.rglob("*"))

@@ -47,6 +47,7 @@ def _entries(**change):
     ({}, "no [[corner]]"),
     (_entries(process="nokit"), "process 'nokit'"),
     (_entries(vdd="1.08"), "vdd '1.08'"),
+    (_entries(vdd=float("inf")), "vdd inf"),
     (_entries(temp=None), "temp None"),
     (_entries(res="slow"), "res 'slow'"),
     (_entries(name=None), "has no name"),
