@@ -2,14 +2,13 @@
 # devices.py   devices and nets from the kit's layers
 # =============================================================================
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
-from .extract import ExtractError, read_cell
 from .layout.layers import LAYERS
+from .reading import ExtractError, read_cell, spice_number
 
 # ----------------------------------------------------------------- layers
 
@@ -110,20 +109,6 @@ class _Fingers(db.DeviceClassFactory):
 
 
 # ----------------------------------------------------------------- schematic
-
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15}
-
-
-def spice_number(text):
-    """A SPICE value with its scale suffix; a unit after the suffix is refused, since nothing here writes one."""
-    found = NUMBER.fullmatch(text)
-    if not found:
-        raise ValueError(f"{text!r} is no number")
-    suffix = found.group(2)
-    return float(found.group(1)) * SCALE[suffix.lower() if suffix else None]
-
 
 class _KitDevices(db.NetlistSpiceReaderDelegate):
     """The kit's devices, which are subcircuits in the kit, as devices, and no other element."""

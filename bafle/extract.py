@@ -10,50 +10,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import spiral as spirals, stack as stacks
+from . import devices, spiral as spirals, stack as stacks
 from .layout.layers import LAYERS
-
-
-class ExtractError(ValueError):
-    pass
-
-
-def _region(layout, cell, name):
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index))
-
-
-def _texts(layout, cell, name):
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    found = []
-    if index is None:
-        return found
-    shapes = cell.begin_shapes_rec(index)
-    while not shapes.at_end():
-        shape = shapes.shape()
-        if shape.is_text():
-            text = shape.text.transformed(shapes.trans())
-            found.append((text.string, text.x, text.y))
-        shapes.next()
-    return found
-
-
-def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"layout {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ExtractError(f"{path}: cannot read it as GDS ({error})") from None
-    if not layout.has_cell(name):
-        raise ExtractError(f"{path} has no cell {name}")
-    return layout, layout.cell(name)
+from .reading import ExtractError, read_cell, region as _region, spice_number, texts as _texts
 
 
 def measure_spiral(layout, cell):
@@ -268,8 +227,6 @@ def net_capacitance(extraction, stack):
 
 def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None):
     """The flat extracted netlist of a block: devices under their schematic names, spirals, wiring capacitance."""
-    from . import devices
-
     layout, cell = read_cell(gds, name)
     if cell.child_cells():
         raise ExtractError(f"{name}: the block must be flat, it holds {cell.child_cells()} cells")
@@ -423,8 +380,6 @@ def wiring_load(text, grounds=("vss", "vdd"), stack=None):
 
 def _farads(text):
     """A capacitance read as the device reader reads a SPICE value."""
-    from .devices import spice_number
-
     try:
         return spice_number(text)
     except ValueError:

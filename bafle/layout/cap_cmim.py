@@ -4,8 +4,8 @@
 
 import math
 
-from .. import extract
 from ..passives import CMIM_MAX_SIDE, PassiveError
+from ..reading import ExtractError, region
 from .drawing import NM, Drawing, down as _down, nanometres, rule as _rule, up as _up
 from .layers import RULES
 
@@ -88,11 +88,11 @@ def cell(side, name):
 
 def measure(layout, cell):
     """Side in metres of the one square MIM of a cell."""
-    plate = extract._region(layout, cell, "MIM").merged()
+    plate = region(layout, cell, "MIM").merged()
     if plate.count() != 1 or not plate.is_box():
-        raise extract.ExtractError(f"{cell.name}: {plate.count()} MIM plates, where one rectangle is needed")
+        raise ExtractError(f"{cell.name}: {plate.count()} MIM plates, where one rectangle is needed")
     box = plate.bbox()
     if box.width() != box.height():
-        raise extract.ExtractError(f"{cell.name}: MIM is {box.width()} by {box.height()} database units, "
+        raise ExtractError(f"{cell.name}: MIM is {box.width()} by {box.height()} database units, "
                                    f"not square")
     return box.width() * layout.dbu * 1e-6

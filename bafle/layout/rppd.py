@@ -2,8 +2,8 @@
 # layout/rppd.py   straight rppd resistor with contacted heads
 # =============================================================================
 
-from .. import extract
 from ..passives import PassiveError
+from ..reading import ExtractError, region
 from .drawing import Drawing, down as _down, nanometres, rule as _rule, up as _up
 from .layers import RULES
 from .spiral import substrate_tie
@@ -80,15 +80,15 @@ def cell(width, length, name):
 
 def measure(layout, cell):
     """Body width and length in metres, read from the drawn layers as the kit's decks find the body."""
-    body = extract._region(layout, cell, "PolyRes")
+    body = region(layout, cell, "PolyRes")
     for layer in ("GatPoly", "pSD", "SalBlock", "EXTBlock"):
-        body &= extract._region(layout, cell, layer)
+        body &= region(layout, cell, layer)
     body.merge()
     if body.count() != 1 or not body.is_box():
-        raise extract.ExtractError(f"{cell.name}: {body.count()} rppd bodies, where one straight body is needed")
-    heads = (extract._region(layout, cell, "GatPoly") - body).merged()
+        raise ExtractError(f"{cell.name}: {body.count()} rppd bodies, where one straight body is needed")
+    heads = (region(layout, cell, "GatPoly") - body).merged()
     if heads.count() != 2:
-        raise extract.ExtractError(f"{cell.name}: {heads.count()} rppd heads, where two are needed")
+        raise ExtractError(f"{cell.name}: {heads.count()} rppd heads, where two are needed")
     box, first, second = body.bbox(), *(polygon.bbox() for polygon in heads.each())
     along_x = first.center().y == second.center().y
     dbu = layout.dbu * 1e-6
