@@ -78,8 +78,10 @@ def do_extract(arguments):
         cell = designs.cell_name(name)
         text, *_ = extraction.spiral_netlist(cell, Path(arguments.gds) / f"{cell}.gds", stack)
         files[Path(arguments.pex) / f"{cell}.spice"] = text
-    text, *_ = extraction.block_netlist(Path(arguments.gds) / "lna.gds", "lna", Path(arguments.netlists) / "lna.spice",
-                                        stack, arguments.netlists, "lna.gds")
+    choices = biases.read_choices(designs.load(arguments.sizing), _shown(arguments.sizing))
+    block = extraction.block_netlist(Path(arguments.gds) / "lna.gds", "lna", Path(arguments.netlists) / "lna.spice",
+                                     stack, arguments.netlists, "lna.gds", tc1=choices.metal_tc1)
+    text = block.text
     files[Path(arguments.pex) / "lna.spice"] = text
     _write(files)
     print(extraction.format_node_rows(extraction.rf_node_rows(text, Path(arguments.netlists) / "lna.spice",

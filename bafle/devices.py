@@ -66,6 +66,9 @@ MARGIN = 1000
 # Mismatches named in one error
 SHOWN = 20
 
+# Property of a combined MOS that holds its fingers' places
+PLACES = "places"
+
 
 def _compare_sizes(device_class, names):
     equal = None
@@ -473,8 +476,17 @@ def combine_fingers(circuit):
         first = fingers[0]
         for parameter in ("W", "AS", "AD", "PS", "PD", "NG"):
             first.set_parameter(parameter, sum(finger.parameter(parameter) for finger in fingers))
+        first.set_property(PLACES, [[finger.trans.disp.x, finger.trans.disp.y] for finger in fingers])
         for finger in fingers[1:]:
             circuit.remove_device(finger)
+
+
+def places(device):
+    """Where each finger of a combined MOS sits, or where any other device sits, in um."""
+    found = device.property(PLACES)
+    if found is None:
+        return [(device.trans.disp.x, device.trans.disp.y)]
+    return [tuple(place) for place in found]
 
 
 # ----------------------------------------------------------------- cross-reference
@@ -485,6 +497,7 @@ class Instance:
     model: str
     nets: tuple
     sizes: dict          # w and l in metres, ng a count
+    device: db.Device = field(default=None, repr=False, compare=False)
 
     def line(self):
         return f"{self.name} {' '.join(self.nets)} {self.model} {_size_text(self.sizes)}"
@@ -608,7 +621,7 @@ def cross_reference(l2n, circuit, schematic):
             nets = drawn
         if model == "rppd" and [nets[1], nets[0], nets[2]] == drawn:
             nets = drawn
-        instances.append(Instance(schematic.spelled(f"X{wanted.name}"), model, tuple(nets), _sizes(device)))
+        instances.append(Instance(schematic.spelled(f"X{wanted.name}"), model, tuple(nets), _sizes(device), device))
     nets = {schematic.spelled(net.name): reference.other_net_for(net) for net in schematic.circuit.each_net()}
     return Extraction(schematic.name, schematic.ports, instances, nets, l2n)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import devices, spiral as spirals, stack as stacks
+from . import capacitance as capacitances, devices, resistance, spiral as spirals, stack as stacks
 from .layout.layers import LAYERS
 from .reading import ExtractError, read_cell, region as _region, spice_number, texts as _texts
 
@@ -186,47 +186,205 @@ def _without_spirals(schematic_path, scratch):
     return path
 
 
-def net_capacitance(extraction, stack):
-    """Wiring capacitance of every net to the substrate, and between nets where one metal lies over another."""
+# ----------------------------------------------------------------- elements
+
+# Nets that carry resistance: the RF nodes of the wiring budget and every net of a branch current
+RESISTIVE = ("in", "n1", "g1", "s1", "d1", "o1", "nf", "n2", "n3", "g2", "d2", "o2", "n4", "f4", "out", "vdd", "vss")
+SUBSTRATE = "vss"
+DEVICE_REACH = 3000             # database units around a MOS's diffusion and gate poly that hold its own metal
+PASSIVE_REACH = 1000            # around an rppd's body and heads, or a MIM's bottom plate
+CONTACT_PAD = 100               # contacts closer than twice this share one pad
+EXIT = 10                       # width of the band inside an element's box where its wiring leaves it
+TERMINALS = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"),
+             "rppd": ("a", "b", "sub"), "cap_cmim": ("plus", "minus")}
+KIT_TERMINALS = {"d": "D", "g": "G", "s": "S", "b": "B", "a": "A", "sub": "SUB", "plus": "PLUS", "minus": "MINUS"}
+
+
+@dataclasses.dataclass
+class Element:
+    """A device, spiral or port of the block, with the port of each terminal that meets its net."""
+
+    name: str
+    kind: str                   # mos, rppd, mim, spiral or port
+    box: object                 # db.Box of its own metal, None for spirals and ports
+    ports: dict                 # terminal -> (net, resistance.Port); a body or substrate terminal has none
+
+
+@dataclasses.dataclass
+class BlockExtraction:
+    """The extracted netlist of a block and the figures behind it."""
+
+    text: str
+    nodes: dict                 # (element, terminal) -> node
+    capacitance: capacitances.Capacitance
+    owners: dict                # owner name -> capacitances.Owner
+    spirals: dict               # spiral instance -> (LA net, LB net, Spiral, winding to ground, across)
+    resistors: list             # (net, node, node, ohms)
+    routes: dict                # (element, terminal) -> (net, ohms from the terminal to its route, or None)
+    arrays: dict                # net -> [(cut, box, cuts)]
+
+
+def _terminal_shapes(l2n, device, terminal):
+    """The layer shapes of one device terminal, by the l2n's layer name."""
+    kind = device.device_class()
+    net = device.net_for_terminal(kind.terminal_id(terminal))
+    for reference in net.each_terminal():
+        if reference.device().id() == device.id() and reference.terminal_id() == kind.terminal_id(terminal):
+            return {l2n.layer_name(index): region for index, region in l2n.shapes_of_terminal(reference).items()}
+    raise ExtractError(f"{device.expanded_name()}: no shapes on terminal {terminal}")
+
+
+def _pads(contacts):
+    return contacts.sized(CONTACT_PAD).merged()
+
+
+def elements(layout, cell, extraction, cut_spirals_found, spiral_nets, port_points):
+    """Every device, spiral and block port with its own box and its terminals' ports."""
     l2n = extraction.l2n
-    regions = {}
-    for name, net in extraction.nets.items():
-        if net is None:
-            continue
-        regions[name] = {metal: l2n.shapes_of_net(net, l2n.layer_by_name(metal), True).merged() for metal in METALS}
-    every = {metal: sum((regions[name][metal] for name in regions), db.Region()).merged() for metal in METALS}
-    mim = l2n.layer_by_name("MIM")
-    mim = db.Region() if mim is None else db.Region(list(mim.each())).merged()
-    dbu = l2n.internal_layout().dbu * 1e-6
-    ground, between = {name: 0.0 for name in regions}, {}
-    for name, by_metal in regions.items():
-        for index, metal in enumerate(METALS):
-            shape = by_metal[metal]
-            if shape.is_empty():
+    unit = layout.dbu
+    active = _region(layout, cell, "Activ").merged()
+    resistive = (_region(layout, cell, "PolyRes") + _region(layout, cell, "RES")).merged()
+    poly = (_region(layout, cell, "GatPoly") - resistive).merged()
+    contacts = _region(layout, cell, "Cont")
+
+    def net_contacts(net):
+        return l2n.shapes_of_net(extraction.nets[net], l2n.layer_by_name("Cont"), True)
+
+    found = {}
+    for instance in extraction.instances:
+        names = TERMINALS[instance.model]
+        terminals = dict(zip(names, instance.nets))
+        ports = {}
+        if instance.model in devices.MOS:
+            points = db.Region([db.Box(round(x / unit), round(y / unit), round(x / unit) + 1, round(y / unit) + 1)
+                                for x, y in devices.places(instance.device)])
+            own = active.interacting(points)
+            gates = poly.interacting(own)
+            if own.is_empty():
+                raise ExtractError(f"{instance.name}: no diffusion under its fingers")
+            box = (own + gates).bbox().enlarged(DEVICE_REACH)
+            for terminal in ("d", "s"):
+                pads = _pads(net_contacts(terminals[terminal]) & own)
+                ports[terminal] = (terminals[terminal], resistance.Port((instance.name, terminal),
+                                                                      {"diffusion": list(pads.each())}))
+            pads = _pads(net_contacts(terminals["g"]) & (gates - own))
+            ports["g"] = (terminals["g"], resistance.Port((instance.name, "g"), {"poly": list(pads.each())}))
+            kind = "mos"
+        elif instance.model == "rppd":
+            heads = {terminal: _terminal_shapes(l2n, instance.device, KIT_TERMINALS[terminal]).get("poly", db.Region())
+                     for terminal in ("a", "b")}
+            box = (heads["a"] + heads["b"]).bbox().enlarged(PASSIVE_REACH)
+            for terminal in ("a", "b"):
+                pads = _pads(net_contacts(terminals[terminal]) & heads[terminal])
+                ports[terminal] = (terminals[terminal], resistance.Port((instance.name, terminal),
+                                                                      {"poly": list(pads.each())}))
+            kind = "rppd"
+        else:
+            plate = _terminal_shapes(l2n, instance.device, "PLUS").get("MIM", db.Region()).merged()
+            bottom = _terminal_shapes(l2n, instance.device, "MINUS").get("Metal5", db.Region()).merged()
+            box = (plate + bottom).bbox().enlarged(PASSIVE_REACH)
+            ports["plus"] = (terminals["plus"], resistance.Port((instance.name, "plus"), {"MIM": list(plate.each())}))
+            ports["minus"] = (terminals["minus"], resistance.Port((instance.name, "minus"),
+                                                                 {"Metal5": list(plate.each())}))
+            kind = "mim"
+        for terminal, (net, port) in ports.items():
+            if port.empty():
+                raise ExtractError(f"{instance.name}: terminal {terminal} on {net} has no contact or plate")
+        found[instance.name] = Element(instance.name, kind, box, ports)
+
+    for instance, (a, b, spiral) in spiral_nets.items():
+        ports = {lead: (net, resistance.Port((instance, lead), points={"TopMetal2": [spiral.leads[lead]]}))
+                 for lead, net in (("LA", a), ("LB", b))}
+        found[instance] = Element(instance, "spiral", None, ports)
+    for port, (metal, point) in port_points.items():
+        found[port] = Element(port, "port", None, {port: (port, resistance.Port(("port", port), points={metal: [point]}))})
+    return found
+
+
+def owners(found):
+    """The MIMs first, then every MOS and rppd, whose own metal the capacitance tells apart from routing."""
+    ordered = [e for e in found.values() if e.kind == "mim"] + [e for e in found.values() if e.kind in ("mos", "rppd")]
+    return {e.name: capacitances.Owner(e.name, "mim" if e.kind == "mim" else "device", e.box) for e in ordered}
+
+
+def port_points(layout, cell, ports):
+    """Each block port's label point on its pin, and the metal it lies on."""
+    found = {}
+    for metal in METALS:
+        pins = _region(layout, cell, f"{metal}pin")
+        for text, x, y in _texts(layout, cell, f"{metal}text"):
+            if text not in ports or not pins.interacting(db.Region(db.Box(x, y, x + 1, y + 1))).count():
                 continue
-            remaining = shape
-            for lower in reversed(METALS[:index]):
-                under = remaining & every[lower]
-                if under.is_empty():
-                    continue
-                for other, other_metal in regions.items():
-                    if other == name:
-                        continue
-                    overlap = under & other_metal[lower]
-                    if metal == "TopMetal1" and lower == "Metal5":
-                        overlap -= mim
-                    area = overlap.area() * dbu ** 2
-                    if area > 0:
-                        key = tuple(sorted((name, other)))
-                        between[key] = between.get(key, 0.0) + area * stack.between(lower, metal)
-                remaining = remaining - every[lower]
-            ground[name] += (stack.permittance(metal) * remaining.area() * dbu ** 2
-                             + stacks.fringe_per_length(stack, metal) * shape.perimeter() * dbu)
-    return ground, between
+            if text in found:
+                raise ExtractError(f"port {text} is labelled on two pins")
+            found[text] = (metal, db.Point(x, y))
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise ExtractError(f"port {missing[0]} has no label on a pin")
+    return found
 
 
-def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None):
-    """The flat extracted netlist of a block: devices under their schematic names, spirals, wiring capacitance."""
+# ----------------------------------------------------------------- geometry of a net
+
+CUT_LAYERS = {"Via1": "Via1", "Via2": "Via2", "Via3": "Via3", "Via4": "Via4", "TopVia1": "top_vias",
+              "TopVia2": "TopVia2", "Vmim": "plate_vias"}
+
+# least space between the cuts of one array, database units
+CUT_SPACE = {"Via1": 220, "Via2": 220, "Via3": 220, "Via4": 220, "TopVia1": 420, "TopVia2": 1060, "Vmim": 420}
+
+
+def net_geometry(extraction, net, found):
+    """Conductor and cut regions of one net for the R extractor, the contacts only under its ports' pads."""
+    l2n = extraction.l2n
+    layout_net = extraction.nets[net]
+
+    def shapes(name):
+        return l2n.shapes_of_net(layout_net, l2n.layer_by_name(name), True)
+
+    geometry = {metal: shapes(metal) for metal in METALS}
+    geometry["MIM"] = shapes("MIM")
+    for cut, layer in CUT_LAYERS.items():
+        geometry[cut] = shapes(layer)
+    pads = {"diffusion": db.Region(), "poly": db.Region()}
+    for element in found.values():
+        for terminal, (terminal_net, port) in element.ports.items():
+            if terminal_net == net:
+                for layer in ("diffusion", "poly"):
+                    pads[layer] += db.Region(port.polygons.get(layer, []))
+    contacts = shapes("Cont")
+    geometry["diffusion"] = pads["diffusion"].merged()
+    geometry["poly"] = pads["poly"].merged()
+    geometry["diffusion_contacts"] = contacts & geometry["diffusion"]
+    geometry["poly_contacts"] = contacts & geometry["poly"]
+    return geometry
+
+
+def net_ports(net, found):
+    """Every port on a net, in the order of the elements."""
+    return [port for element in found.values() for terminal, (terminal_net, port) in element.ports.items()
+            if terminal_net == net]
+
+
+def route_resistance(geometry, port, box, tech, dbu):
+    """From one terminal to where its net's wiring leaves the element's box, or None if it never does."""
+    inside = db.Region(box)
+    band = inside - db.Region(box.enlarged(-EXIT))
+    clipped = {name: region & inside for name, region in geometry.items()}
+    exits = {}
+    for metal in METALS + ("MIM",):
+        pieces = (clipped.get(metal, db.Region()) & band).merged()
+        if not pieces.is_empty():
+            exits[metal] = list(pieces.each())
+    if not exits:
+        return None
+    keys, conductance = resistance.network(clipped, [port, resistance.Port(("route",), exits)], tech, dbu)
+    return resistance.between(conductance, [0], [1])
+
+
+# ----------------------------------------------------------------- block
+
+def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None, tc1=0.0):
+    """The flat extracted netlist of a block: devices under their schematic names, spirals, wiring R and C."""
     layout, cell = read_cell(gds, name)
     if cell.child_cells():
         raise ExtractError(f"{name}: the block must be flat, it holds {cell.child_cells()} cells")
@@ -237,10 +395,10 @@ def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None):
     l2n, circuit = devices.extract_layout(layout, cell)
     extraction = devices.cross_reference(l2n, circuit, schematic)
     by_net = {net.expanded_name(): net_name for net_name, net in extraction.nets.items() if net is not None}
+    dbu = layout.dbu
 
     # spirals, matched to the schematic's by their lead nets and their sizes
-    lines, spiral_caps = [], []
-    used = set()
+    spiral_nets, drawn = {}, {}
     for spiral in cut:
         nets = []
         for lead in ("LA", "LB"):
@@ -252,10 +410,9 @@ def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None):
                                    f"schematic net")
             nets.append(by_net[net.expanded_name()])
         match = [instance for instance, (a, b, _, _) in wanted.items() if (a, b) == tuple(nets)]
-        if len(match) != 1 or match[0] in used:
+        if len(match) != 1 or match[0] in spiral_nets:
             raise ExtractError(f"{name}: a spiral from {nets[0]} to {nets[1]} matches no schematic spiral")
         instance = match[0]
-        used.add(instance)
         a, b, sub, sizes = wanted[instance]
         for key in ("w", "s", "d"):
             if abs(spiral.sizes[key] - sizes[key]) > SPIRAL_TOLERANCE * sizes[key]:
@@ -264,39 +421,109 @@ def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None):
         if spiral.sizes["nr_r"] != sizes["nr_r"]:
             raise ExtractError(f"{name}: {instance} is drawn with {spiral.sizes['nr_r']} turns, its schematic "
                                f"has {sizes['nr_r']}")
-        lines.append(f"{instance} {a} {b} {sub} inductor2 w={spiral.sizes['w'] * 1e6:.4f}u "
-                     f"s={spiral.sizes['s'] * 1e6:.4f}u d={spiral.sizes['d'] * 1e6:.4f}u "
-                     f"nr_r={spiral.sizes['nr_r']} cwind=0")
-        spiral_caps.append((instance, a, b, sub, spiral.ground, spiral.across))
-    missing = sorted(set(wanted) - used)
+        spiral_nets[instance] = (a, b, spiral)
+        drawn[instance] = (a, b, sub)
+    missing = sorted(set(wanted) - set(spiral_nets))
     if missing:
         raise ExtractError(f"{name}: the layout has no spiral for {', '.join(missing)}")
 
-    ground, between = net_capacitance(extraction, stack)
-    substrate = "vss"
-    text = [f"* {name}.spice   {name} extracted: devices, spirals and wiring capacitance",
+    found = elements(layout, cell, extraction, cut, spiral_nets, port_points(layout, cell, extraction.ports))
+    own = owners(found)
+
+    # resistance
+    tech = resistance.technology(stack)
+    nodes, resistors, routes, arrays = {}, [], {}, {}
+    for net in RESISTIVE:
+        if extraction.nets.get(net) is None:
+            continue
+        geometry = net_geometry(extraction, net, found)
+        ports = net_ports(net, found)
+        keys, conductance = resistance.network(geometry, ports, tech, dbu)
+        if not resistance.joined(conductance):
+            raise ExtractError(f"{name}: the wiring of {net} does not join all of "
+                               f"{', '.join('.'.join(key) for key in keys)}")
+        main = (("port", net) if ("port", net) in keys else
+                max(keys, key=lambda key: (conductance[keys.index(key)][keys.index(key)], key)))
+        count = 0
+        for key in keys:
+            if key == main:
+                nodes[key] = net
+            else:
+                count += 1
+                nodes[key] = f"{net}__{count}"
+        resistors += [(net, nodes[a], nodes[b], ohms) for a, b, ohms in resistance.resistors(keys, conductance)]
+        for port in ports:
+            element, terminal = port.key
+            if element in found and found[element].box is not None:
+                routes[port.key] = (net, route_resistance(geometry, port, found[element].box, tech, dbu))
+        arrays[net] = [(cut_name, box, count) for cut_name in CUT_LAYERS
+                       for box, count in resistance.arrays(geometry[cut_name], CUT_SPACE[cut_name])]
+
+    def node(element, terminal, net):
+        return nodes.get((element, terminal), net)
+
+    # capacitance
+    shapes = {net_name: {metal: l2n.shapes_of_net(net, l2n.layer_by_name(metal), True).merged() for metal in METALS}
+              for net_name, net in extraction.nets.items() if net is not None}
+    mim = l2n.layer_by_name("MIM")
+    mim = db.Region() if mim is None else db.Region(list(mim.each())).merged()
+    capacitance = capacitances.net_capacitance(shapes, stack, own.values(), dbu, mim)
+
+    # netlist
+    text = [f"* {name}.spice   {name} extracted: devices, spirals, wiring resistance and capacitance",
             f"* Generated by `bafle extract` from {source or Path(gds).name}; do not edit.",
             f".subckt {name} {' '.join(extraction.ports)}"]
-    text += [instance.line() for instance in extraction.instances]
-    text += lines
+    for instance in extraction.instances:
+        terminals = TERMINALS[instance.model]
+        nets = tuple(node(instance.name, terminal, net) for terminal, net in zip(terminals, instance.nets))
+        text.append(dataclasses.replace(instance, nets=nets).line())
+    spirals_found = {}
+    for instance, (a, b, spiral) in spiral_nets.items():
+        sub = drawn[instance][2]
+        first, second = node(instance, "LA", a), node(instance, "LB", b)
+        text.append(f"{instance} {first} {second} {sub} inductor2 w={spiral.sizes['w'] * 1e6:.4f}u "
+                    f"s={spiral.sizes['s'] * 1e6:.4f}u d={spiral.sizes['d'] * 1e6:.4f}u "
+                    f"nr_r={spiral.sizes['nr_r']} cwind=0")
+        spirals_found[instance] = (a, b, spirals.Spiral(spiral.sizes["w"], spiral.sizes["s"], spiral.sizes["d"],
+                                                        spiral.sizes["nr_r"]), spiral.ground, spiral.across)
+    for index, (net, first, second, ohms) in enumerate(resistors, start=1):
+        text.append(f"Rw{index} {first} {second} {ohms:.6g} tc1={tc1:g}")
+
     # a lead on the substrate's own net keeps no capacitance
-    for instance, a, b, sub, spiral_ground, spiral_across in spiral_caps:
-        for end, net in (("a", a), ("b", b)):
+    for instance, (a, b, spiral, spiral_ground, spiral_across) in spirals_found.items():
+        sub = drawn[instance][2]
+        for end, lead, net in (("a", "LA", a), ("b", "LB", b)):
             if net != sub:
-                text.append(f"C{instance[1:]}_{end} {net} {sub} {spiral_ground / 2 * 1e15:.4f}f")
+                text.append(f"C{instance[1:]}_{end} {node(instance, lead, net)} {sub} {spiral_ground / 2 * 1e15:.4f}f")
         if spiral_across > 0:
-            text.append(f"C{instance[1:]}_x {a} {b} {spiral_across * 1e15:.4f}f")
-    for net_name in sorted(ground):
-        if net_name != substrate and ground[net_name] > 0:
-            text.append(f"Cw_{net_name} {net_name} {substrate} {ground[net_name] * 1e15:.4f}f")
-    for (first, second), value in sorted(between.items()):
-        if substrate in (first, second):
-            other = second if first == substrate else first
-            text.append(f"Cv_{other}_{substrate} {other} {substrate} {value * 1e15:.4f}f")
-        else:
-            text.append(f"Cx_{first}_{second} {first} {second} {value * 1e15:.4f}f")
+            text.append(f"C{instance[1:]}_x {node(instance, 'LA', a)} {node(instance, 'LB', b)} "
+                        f"{spiral_across * 1e15:.4f}f")
+
+    def owned(owner, net):
+        if owner is None:
+            return net
+        element = found[owner]
+        for terminal, (terminal_net, _) in element.ports.items():
+            if terminal_net == net:
+                return node(owner, terminal, net)
+        return net
+
+    letter = {"device": "d", "mim": "m", "routing": "r"}
+    for index, ((net, owner), value) in enumerate(sorted(capacitance.ground.items(), key=_sort_key), start=1):
+        if net != SUBSTRATE and value > 0:
+            origin = letter[capacitance.origin_of(owner, own)]
+            text.append(f"Cs{origin}{index} {owned(owner, net)} {SUBSTRATE} {value * 1e15:.5f}f")
+    for index, ((first, second, owner), value) in enumerate(sorted(capacitance.coupling.items(), key=_sort_key),
+                                                          start=1):
+        if value > 0:
+            origin = letter[capacitance.origin_of(owner, own)]
+            text.append(f"Cc{origin}{index} {owned(owner, first)} {owned(owner, second)} {value * 1e15:.5f}f")
     text.append(f".ends {name}")
-    return "\n".join(text) + "\n", ground, between
+    return BlockExtraction("\n".join(text) + "\n", nodes, capacitance, own, spirals_found, resistors, routes, arrays)
+
+
+def _sort_key(item):
+    return tuple("" if part is None else str(part) for part in item[0])
 
 
 # ----------------------------------------------------------------- RF nodes

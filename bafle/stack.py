@@ -102,7 +102,10 @@ def _stack(layers, vias, source):
         below = tuple(e for k, e in layers[index + 1:] if k == "dielectric")
         if not below:
             raise StackError(f"{source}: no dielectric under {name}")
-        conductors[name] = (thickness, sheet, sum(t for _, t, _ in below), below)
+        above = [e for k, e in layers[:index] if k == "dielectric"]
+        if not above:
+            raise StackError(f"{source}: no dielectric over {name}")
+        conductors[name] = (thickness, sheet, sum(t for _, t, _ in below), below, above[-1][2])
 
     # metals and vias of the block
     for name in METALS:
@@ -153,6 +156,10 @@ class LayerStack:
         """(name, thickness, er) of every dielectric under the conductor, top first."""
         return self._conductor(name)[3]
 
+    def lateral(self, name):
+        """Relative permittivity beside a conductor, that of the dielectric that embeds it."""
+        return self._conductor(name)[4]
+
     def permittance(self, name):
         """Plate capacitance per area from a conductor's bottom to the substrate, layers in series."""
         return EPS0 / sum(t / er for _, t, er in self.dielectrics(name))
@@ -182,6 +189,22 @@ def fringe_per_length(stack, layer):
     """Sakurai-Tamaru fringe of one edge over the substrate."""
     h, t = stack.height(layer), stack.thickness(layer)
     return EPS0 * stack.permittivity(layer) * 1.40 * (t / h) ** 0.222
+
+
+def ground_fraction(stack, layer, space):
+    """The part of an edge's fringe that still reaches the substrate with a neighbour at space.
+
+    A line charge at height h puts (2/pi) atan(x/h) of its image charge within x of its foot, so a
+    neighbour at space intercepts the rest.
+    """
+    return 2 / math.pi * math.atan(space / stack.height(layer))
+
+
+def coupling_per_length(stack, layer, space):
+    """Two facing edges on one metal: the sidewall plate, and the fringe that the neighbour takes from the substrate."""
+    space = positive("space", space, StackError)
+    sidewall = EPS0 * stack.lateral(layer) * stack.thickness(layer) / space
+    return sidewall + fringe_per_length(stack, layer) * (1 - ground_fraction(stack, layer, space))
 
 
 def plate_capacitance(stack, layer, area, perimeter):
