@@ -100,28 +100,15 @@ def lna_netlist(sizes, source, cell="lna"):
         cell=cell, title=CELLS[cell], source=source, d=devices, r=resistors, c=capacitors)
 
 
-# Stacked and bias devices whose VDS the dc bench holds above VDSsat: name, instance path,
-# drain net and source net as the bench sees them. M4 is left out, because it works in
-# triode at zero VDS by design.
+# Stacked and bias devices whose VDS the dc bench holds above VDSsat: name and instance path.
+# Each VDS is the device's own, read inside it, so that on an extraction with resistance the
+# wiring's IR drops count against it. M4 is left out, because it works in triode at zero VDS
+# by design.
 DC_DEVICES = (
-    ("m1", "xdut.xm1", "xdut.d1", "xdut.s1"),
-    ("m1c", "xdut.xm1c", "xdut.o1", "xdut.d1"),
-    ("m2", "xdut.xm2", "xdut.d2", "0"),
-    ("m3", "xdut.xm3", "xdut.o2", "xdut.d2"),
-    ("mb", "xdut.xmb", "xdut.nb", "0"),
-    ("mbc", "xdut.xmbc", "ibias", "xdut.nb"),
-    ("mn", "xdut.xmn", "xdut.dn", "0"),
-    ("mnc", "xdut.xmnc", "xdut.vp", "xdut.dn"),
-    ("mr", "xdut.xmr", "xdut.dr", "0"),
-    ("mrc", "xdut.xmrc", "xdut.vr", "xdut.dr"),
-    ("mk", "xdut.xmk", "xdut.vc", "xdut.sk"),
-    ("mg3", "xdut.xmg3", "xdut.vg3", "xdut.s3"),
-    ("mg4", "xdut.xmg4", "xdut.vg4", "0"),
-    ("mp1", "xdut.xmp1", "vdd", "xdut.vp"),
-    ("mp2", "xdut.xmp2", "vdd", "xdut.vr"),
-    ("mp3", "xdut.xmp3", "vdd", "xdut.vc"),
-    ("mp4", "xdut.xmp4", "vdd", "xdut.vg3"),
-    ("mp5", "xdut.xmp5", "vdd", "xdut.vg4"),
+    ("m1", "xdut.xm1"), ("m1c", "xdut.xm1c"), ("m2", "xdut.xm2"), ("m3", "xdut.xm3"),
+    ("mb", "xdut.xmb"), ("mbc", "xdut.xmbc"), ("mn", "xdut.xmn"), ("mnc", "xdut.xmnc"),
+    ("mr", "xdut.xmr"), ("mrc", "xdut.xmrc"), ("mk", "xdut.xmk"), ("mg3", "xdut.xmg3"), ("mg4", "xdut.xmg4"),
+    ("mp1", "xdut.xmp1"), ("mp2", "xdut.xmp2"), ("mp3", "xdut.xmp3"), ("mp4", "xdut.xmp4"), ("mp5", "xdut.xmp5"),
 )
 
 
@@ -134,12 +121,12 @@ def _voltage(net):
 
 
 def lna_dc_bench(sizes, source):
-    """benches/lna_dc.sp; a PMOS is listed with its source as the first net, so VDS reads as a magnitude."""
+    """benches/lna_dc.sp; the model gives a PMOS's VDS as a magnitude, as it gives its VDSsat."""
     devices = []
-    for name, path, first, second in DC_DEVICES:
+    for name, path in DC_DEVICES:
         kind = sizes["device"][name]["kind"]
         model = f"n.{path}.nsg13_lv_{kind}"
-        devices.append({"name": name, "model": model, "vds": f"{_voltage(first)} - {_voltage(second)}"})
+        devices.append({"name": name, "model": model, "vds": f"abs(@{model}[vds])"})
     return _environment().get_template("lna_dc.sp.j2").render(
         source=source, ibias_nom=f"{sizes['ibias_nom_ua']:.6g}u",
         ibias_full_scale=f"{sizes['ibias_full_scale_ua']:.9g}u", devices=devices)
@@ -150,7 +137,7 @@ def lna_op_deck(sizes):
     lines = ["* lna_op.sp   operating point of the LNA's stacked and bias devices", "Vdd vdd 0 {vdd}",
              f"Ibias 0 ibias dc {sizes['ibias_nom_ua']:.6g}u", "Rsource in 0 50", "Rload out 0 50",
              "Xdut in out vdd 0 ibias lna", ".control", "op"]
-    for name, path, first, second in DC_DEVICES:
+    for name, path in DC_DEVICES:
         for part in ("ids", "vgs", "vds", "vdss"):
             label = "id" if part == "ids" else part
             kind = sizes["device"][name]["kind"]
