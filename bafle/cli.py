@@ -81,11 +81,11 @@ def do_extract(arguments):
     choices = biases.read_choices(designs.load(arguments.sizing), _shown(arguments.sizing))
     block = extraction.block_netlist(Path(arguments.gds) / "lna.gds", "lna", Path(arguments.netlists) / "lna.spice",
                                      stack, arguments.netlists, "lna.gds", tc1=choices.metal_tc1)
-    text = block.text
-    files[Path(arguments.pex) / "lna.spice"] = text
+    files[Path(arguments.pex) / "lna.spice"] = block.text
     _write(files)
-    print(extraction.format_node_rows(extraction.rf_node_rows(text, Path(arguments.netlists) / "lna.spice",
-                                                              _sizes(arguments), Path(arguments.build) / "nodes")))
+    tables = extraction.rf_tables(block, stack, Path(arguments.netlists) / "lna.spice", _sizes(arguments),
+                                  Path(arguments.build) / "nodes")
+    print("\n\n".join(tables))
 
 
 def do_report(arguments):

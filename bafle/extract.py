@@ -9,8 +9,10 @@ import tempfile
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
-from . import capacitance as capacitances, devices, resistance, spiral as spirals, stack as stacks
+from . import capacitance as capacitances, devices, netlist as netlists, resistance, spiral as spirals
+from . import stack as stacks
 from .layout.layers import LAYERS
 from .reading import ExtractError, read_cell, region as _region, spice_number, texts as _texts
 
@@ -456,8 +458,11 @@ def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None, 
             element, terminal = port.key
             if element in found and found[element].box is not None:
                 routes[port.key] = (net, route_resistance(geometry, port, found[element].box, tech, dbu))
+        # a MOS's own Via1 from its finger strips to its rails belongs to the device
+        inside = db.Region([element.box for element in found.values() if element.kind == "mos"])
         arrays[net] = [(cut_name, box, count) for cut_name in CUT_LAYERS
-                       for box, count in resistance.arrays(geometry[cut_name], CUT_SPACE[cut_name])]
+                       for box, count in resistance.arrays(geometry[cut_name], CUT_SPACE[cut_name])
+                       if not (cut_name == "Via1" and inside.interacting(db.Region(box)).count())]
 
     def node(element, terminal, net):
         return nodes.get((element, terminal), net)
@@ -528,28 +533,162 @@ def _sort_key(item):
 
 # ----------------------------------------------------------------- RF nodes
 
-RF_NODES = (("in", "input"), ("g1", "M1's gate"), ("d1", "M1's drain"), ("o1", "cascode output"),
-            ("g2", "M2's gate"), ("out", "output"))
+# The RF nodes of the wiring budget, each with its place and its budget for routing alone,
+# in farads; d1 and d2 hold routing and device metal together
+RF_NODES = (
+    ("in",  "input",             None),
+    ("n1",  "CC1 to L1",         10e-15),
+    ("g1",  "M1's gate",         15e-15),
+    ("s1",  "M1's source",       10e-15),
+    ("d1",  "M1's drain",        5e-15),
+    ("o1",  "cascode output",    15e-15),
+    ("nf",  "Rf to Cf",          10e-15),
+    ("n3",  "CC2 to L3",         15e-15),
+    ("g2",  "M2's gate",         15e-15),
+    ("d2",  "M2's drain",        5e-15),
+    ("o2",  "M3's drain",        15e-15),
+    ("f4",  "M4's drain",        10e-15),
+    ("out", "output",            10e-15),
+)
+BUDGET_NODES = ("g1", "s1", "d1", "o1", "n1", "n3", "g2", "d2", "o2", "out")
+ROUTING_BUDGET = 100e-15        # routing over the ten nodes of the first block's count
+ROUTE_BUDGET = 0.5              # ohms from each RF device terminal to its route
+SOURCE_BUDGET = 0.25            # at M1's source
+SOURCE_TERMINAL = ("XM1", "s")
+ORIGINS = ("device", "mim", "lead", "routing")
 TERMINAL_PARTS = {0: ("cdd", "cjd"), 1: ("cgg",), 2: ("css", "cjs")}
 
 
-def capacitor_totals(text):
-    """Each net's capacitance summed over every capacitor of an extracted netlist that touches it, in farads."""
-    totals = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        words = line.split()
-        if not words or not words[0].upper().startswith("C"):
+def lead_excess(result, stack):
+    """Each spiral end's extracted winding capacitance beyond the spirals' model, by net, in farads."""
+    found = {}
+    for a, b, spiral, ground, across in result.spirals.values():
+        model = spirals.pi_model(spiral, stack)
+        for net in (a, b):
+            found[net] = found.get(net, 0.0) + ground / 2 - model.shunt + across - model.across
+    return found
+
+
+def node_capacitance(result, stack, net):
+    """A net's capacitance by origin, every capacitor that touches it counted whole, the windings' own share aside."""
+    parts = dict.fromkeys(ORIGINS, 0.0)
+    owners = result.owners
+    for (name, owner), value in result.capacitance.ground.items():
+        if name == net:
+            parts[result.capacitance.origin_of(owner, owners)] += value
+    for (first, second, owner), value in result.capacitance.coupling.items():
+        if net in (first, second):
+            parts[result.capacitance.origin_of(owner, owners)] += value
+    parts["lead"] += lead_excess(result, stack).get(net, 0.0)
+    return parts
+
+
+def route_rows(result, nets=tuple(node for node, _, _ in RF_NODES)):
+    """(element, terminal, net, ohms or None) of every device terminal on an RF node, in the block's order."""
+    return [(element, terminal, net, ohms) for (element, terminal), (net, ohms) in result.routes.items()
+            if net in nets]
+
+
+def node_rows(result, stack, schematic_text, capacitances, nodes=RF_NODES):
+    """Per RF node: MOS capacitance of the schematic, the extraction's by origin, and the worst terminal to its route."""
+    mos = schematic_mos(schematic_text)
+    routes = route_rows(result)
+    rows = []
+    for net, what, _ in nodes:
+        parts = node_capacitance(result, stack, net)
+        if not any(parts.values()):
+            raise ExtractError(f"the extraction holds no capacitance on {net}")
+        device = 0.0
+        for instance, _, nets in mos:
+            for index, names in TERMINAL_PARTS.items():
+                if nets[index] == net:
+                    device += sum(capacitances[(instance, part)] for part in names)
+        resistances = [(ohms, f"{element}.{terminal}") for element, terminal, name, ohms in routes
+                       if name == net and ohms is not None]
+        worst = max(resistances) if resistances else (None, "-")
+        rows.append((net, what, device, parts, worst))
+    return rows
+
+
+def format_node_rows(rows):
+    head = (f"{'node':5s} {'':16s} {'MOS':>7s} {'device':>7s} {'MIM':>7s} {'leads':>7s} {'routing':>8s} "
+            f"{'total':>7s}   {'worst terminal to route':>26s}")
+    lines = [head, f"{'':22s} {'fF':>7s} {'fF':>7s} {'fF':>7s} {'fF':>7s} {'fF':>8s} {'fF':>7s}   {'ohm':>26s}"]
+    for net, what, device, parts, (ohms, where) in rows:
+        resistance_text = f"{where} {ohms:.3f}" if ohms is not None else "-"
+        lines.append(f"{net:5s} {what:16s} {device * 1e15:7.2f} {parts['device'] * 1e15:7.2f} "
+                     f"{parts['mim'] * 1e15:7.2f} {parts['lead'] * 1e15:7.2f} {parts['routing'] * 1e15:8.2f} "
+                     f"{sum(parts.values()) * 1e15:7.2f}   {resistance_text:>26s}")
+    ten = [row for row in rows if row[0] in BUDGET_NODES]
+    lines.append(f"{'the ten RF nodes of the budget':39s} "
+                 f"{sum(row[3]['routing'] for row in ten) * 1e15:27.2f} "
+                 f"{sum(sum(row[3].values()) for row in ten) * 1e15:7.2f}")
+    return "\n".join(lines)
+
+
+def format_route_rows(rows):
+    lines = [f"{'terminal':14s} {'net':5s} {'to route, ohm':>14s}"]
+    for element, terminal, net, ohms in rows:
+        lines.append(f"{element + '.' + terminal:14s} {net:5s} {'inside' if ohms is None else f'{ohms:.4f}':>14s}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------- stacks of cuts
+
+BRANCHES = {"s1": "XM1", "d1": "XM1", "o1": "XM1", "n2": "XM1", "d2": "XM2", "o2": "XM2", "n4": "XM2",
+            "vdd": "vdd", "vss": "vdd"}
+
+
+def stacks_of(arrays):
+    """Arrays of adjacent cut levels whose boxes overlap, joined into stacks: {cut: count} by stack."""
+    order = list(CUT_LAYERS)
+    parent = list(range(len(arrays)))
+
+    def root(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+
+    for i, (cut_i, box_i, _) in enumerate(arrays):
+        for j, (cut_j, box_j, _) in enumerate(arrays):
+            if j > i and abs(order.index(cut_i) - order.index(cut_j)) == 1 and box_i.overlaps(box_j):
+                parent[root(j)] = root(i)
+    groups = {}
+    for k, (cut, box, count) in enumerate(arrays):
+        group = groups.setdefault(root(k), {"box": box, "cuts": {}})
+        group["box"] = group["box"] + box
+        group["cuts"][cut] = group["cuts"].get(cut, 0) + count
+    return sorted(groups.values(), key=lambda item: (item["box"].left, item["box"].bottom))
+
+
+def stack_rows(result, currents, dbu=0.001):
+    """(net, branch current in amperes, {cut: count}, place in um) of every stack on a net of a branch current."""
+    rows = []
+    for net, source in BRANCHES.items():
+        if net not in result.arrays:
             continue
-        if len(words) != 4:
-            raise ExtractError(f"line {number} is no capacitor of two nets and a value: {line.strip()!r}")
-        value = _farads(words[3])
-        for net in set(words[1:3]):
-            totals[net] = totals.get(net, 0.0) + value
-    return totals
+        current = currents[(source.upper(), "idd" if source == "vdd" else "ids")]
+        for item in stacks_of(result.arrays[net]):
+            centre = item["box"].center()
+            rows.append((net, current, item["cuts"], (centre.x * dbu, centre.y * dbu)))
+    return rows
 
 
-_WIRING = re.compile(r"C(w|v|x)_\S+$")
+def format_stack_rows(rows):
+    cuts = list(CUT_LAYERS)
+    lines = [f"{'net':5s} {'mA':>6s} " + " ".join(f"{cut:>7s}" for cut in cuts) + f"   {'at, um':>18s}"]
+    for net, current, counts, (x, y) in rows:
+        lines.append(f"{net:5s} {current * 1e3:6.2f} " + " ".join(f"{counts.get(cut, 0) or '-':>7}" for cut in cuts)
+                     + f"   ({x:7.1f}, {y:7.1f})")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------- the model's load
+
+_CAPACITOR = re.compile(r"C(s|c)(d|m|r)\d+$")
 _LEAD = re.compile(r"C(L\w+)_([abx])$")
+_WIRE = re.compile(r"Rw\d+$")
 
 
 def _drawn_spirals(text):
@@ -564,45 +703,122 @@ def _drawn_spirals(text):
     return found
 
 
-def wiring_load(text, grounds=("vss", "vdd"), stack=None):
-    """The wiring capacitance of an extracted block as a fixed load, in farads on every net but grounds.
+def net_of(node):
+    """The net of a node: NET__N belongs to NET."""
+    return node.split("__")[0]
 
-    Cw and Cv lines go to the substrate. A Cx line couples two nets and is counted to ground on
-    both, which holds where the two do not swing together. A spiral's own lead capacitors are left
-    out, because the spiral's model holds its winding. Given the stack, the part of each lead
-    capacitor beyond that model's (the bare TopMetal1 of the underpasses, mostly) is kept.
+
+def _star(nodes, edges):
+    """A resistance from each node to one common point that best gives every pair's resistance, least squares.
+
+    For two nodes it halves the resistance between them; for more it is the nearest star to the mesh.
     """
-    drawn = _drawn_spirals(text) if stack is not None else {}
-    load, seen = {}, False
+    index = {node: k for k, node in enumerate(nodes)}
+    laplacian = np.zeros((len(nodes), len(nodes)))
+    for first, second, ohms in edges:
+        a, b = index[first], index[second]
+        laplacian[a, a] += 1 / ohms
+        laplacian[b, b] += 1 / ohms
+        laplacian[a, b] -= 1 / ohms
+        laplacian[b, a] -= 1 / ohms
+    inverse = np.linalg.pinv(laplacian)
+    rows, targets = [], []
+    for a in range(len(nodes)):
+        for b in range(a + 1, len(nodes)):
+            row = np.zeros(len(nodes))
+            row[a] = row[b] = 1.0
+            rows.append(row)
+            targets.append(inverse[a, a] + inverse[b, b] - 2 * inverse[a, b])
+    if not rows:
+        return {nodes[0]: 0.0}
+    solved, *_ = np.linalg.lstsq(np.array(rows), np.array(targets), rcond=None)
+    return {node: max(float(value), 0.0) for node, value in zip(nodes, solved)}
 
-    def add(nets, value):
-        for net in nets:
-            if net not in grounds:
-                load[net] = load.get(net, 0.0) + value
+
+MODEL_TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2, "inductor2": 3}
+
+
+def wiring_load(text, stack=None):
+    """The parasitics of an extracted block on the small-signal model's nets and elements, as a lna.Parasitics.
+
+    Every capacitor to the substrate goes to ground, and every one between two nets across them.
+    Each net's wiring resistors become the nearest star, and each element of the model takes its
+    node's arm in series with its terminal. A spiral's own lead capacitors are left out, because
+    the spiral's model holds its winding. Given the stack, the part of each lead capacitor beyond
+    that model's (the bare TopMetal1 of the underpasses, mostly) is kept.
+    """
+    from . import lna
+
+    drawn = _drawn_spirals(text) if stack is not None else {}
+    ground, across, wires, terminals = {}, {}, {}, []
+    seen = False
+
+    def add(table, key, value):
+        table[key] = table.get(key, 0.0) + value
 
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
             continue
-        if words[0].upper().startswith("X"):
+        name = words[0]
+        if name.upper().startswith("X"):
+            model = next((word for word in words[1:] if word in MODEL_TERMINALS), None)
+            if model is None:
+                raise ExtractError(f"line {number}: {name} is no device of the extraction")
+            terminals += [(name[1:].lower(), node) for node in words[1:1 + MODEL_TERMINALS[model]]]
             continue
-        lead = _LEAD.match(words[0])
-        if not (lead or _WIRING.match(words[0])) or len(words) != 4 or words[1] == words[2]:
+        if _WIRE.match(name):
+            ohms = _farads(words[3]) if len(words) >= 4 else math.nan
+            if len(words) != 5 or net_of(words[1]) != net_of(words[2]) or not ohms > 0 or not math.isfinite(ohms):
+                raise ExtractError(f"line {number} is no wiring resistor within one net: {line.strip()!r}")
+            wires.setdefault(net_of(words[1]), []).append((words[1], words[2], ohms))
+            continue
+        lead = _LEAD.match(name)
+        if not (lead or _CAPACITOR.match(name)) or len(words) != 4 or net_of(words[1]) == net_of(words[2]):
             raise ExtractError(f"line {number} is no wiring capacitor: {line.strip()!r}")
         value = _farads(words[3])
         if not math.isfinite(value) or value < 0:
             raise ExtractError(f"line {number} holds a capacitance that is not zero or more: {words[3]!r}")
-        if not lead:
-            seen = True
-            add(words[1:3], value)
-        elif stack is not None:
+        first, second = net_of(words[1]), net_of(words[2])
+        if lead:
+            if stack is None:
+                continue
             if lead.group(1) not in drawn:
-                raise ExtractError(f"line {number}: {words[0]} belongs to no spiral of the netlist")
+                raise ExtractError(f"line {number}: {name} belongs to no spiral of the netlist")
             model = spirals.pi_model(drawn[lead.group(1)], stack)
-            add(words[1:3], value - (model.across if lead.group(2) == "x" else model.shunt))
+            value -= model.across if lead.group(2) == "x" else model.shunt
+        else:
+            seen = True
+        if lead and lead.group(2) != "x" or name.startswith("Cs"):
+            add(ground, first, value)
+        else:
+            add(across, tuple(sorted((first, second))), value)
     if not seen:
         raise ExtractError("the extracted netlist holds no wiring capacitor")
-    return load
+
+    # The windings' excess across a spiral can fall a few attofarads under zero, where the
+    # extraction's crossings and the model's closed form part.
+    across = {key: max(value, 0.0) for key, value in across.items()}
+
+    series, known = {}, lna.elements()
+    for net, edges in wires.items():
+        nodes = sorted({node for first, second, _ in edges for node in (first, second)})
+        arms = _star(nodes, edges)
+        for element, node in terminals:
+            if node in arms and element in known:
+                series[element, net] = arms[node]
+    grounded = {net: value for net, value in ground.items() if net not in SUPPLIES}
+    coupled = {}
+    for (first, second), value in across.items():
+        inside = [net for net in (first, second) if net not in SUPPLIES]
+        if len(inside) == 2:
+            coupled[first, second] = value
+        elif inside:
+            grounded[inside[0]] = grounded.get(inside[0], 0.0) + value
+    return lna.Parasitics(grounded, coupled, series)
+
+
+SUPPLIES = ("vdd", "vss")
 
 
 def _farads(text):
@@ -623,35 +839,8 @@ def schematic_mos(text):
     return found
 
 
-def node_rows(extracted_text, schematic_text, capacitances, nodes=RF_NODES):
-    """Per RF node: the extracted wiring capacitance beside the MOS capacitance that the schematic already has."""
-    totals = capacitor_totals(extracted_text)
-    mos = schematic_mos(schematic_text)
-    rows = []
-    for net, what in nodes:
-        device = 0.0
-        for instance, _, nets in mos:
-            for index, parts in TERMINAL_PARTS.items():
-                if nets[index] == net:
-                    device += sum(capacitances[(instance, part)] for part in parts)
-        if net not in totals:
-            raise ExtractError(f"the extracted netlist holds no capacitance on {net}")
-        rows.append((net, what, totals[net], device))
-    return rows
-
-
-def format_node_rows(rows):
-    lines = [f"{'node':6s} {'':16s} {'wiring fF':>10s} {'MOS fF':>10s} {'ratio':>7s}"]
-    for net, what, wiring, device in rows:
-        ratio = f"{wiring / device:7.2f}" if device > 0 else f"{'-':>7s}"
-        lines.append(f"{net:6s} {what:16s} {wiring * 1e15:10.2f} {device * 1e15:10.2f} {ratio}")
-    return "\n".join(lines)
-
-
-def rf_node_rows(extracted_text, schematic_path, sizes, folder):
-    """node_rows with the schematic's MOS capacitances from one ngspice operating point at tt."""
-    from . import netlist as netlists
-
+def rf_tables(result, stack, schematic_path, sizes, folder):
+    """The RF node, terminal and stack tables of an extracted block, with one ngspice operating point at tt."""
     path = Path(schematic_path)
     if not path.is_file():
         raise ExtractError(f"schematic {path} is missing")
@@ -659,5 +848,8 @@ def rf_node_rows(extracted_text, schematic_path, sizes, folder):
     mos = schematic_mos(schematic)
     if not mos:
         raise ExtractError(f"{path} holds no MOS")
-    capacitances = netlists.device_capacitances(sizes, [(instance, kind) for instance, kind, _ in mos], folder)
-    return node_rows(extracted_text, schematic, capacitances)
+    points = netlists.device_points(sizes, [(instance, kind) for instance, kind, _ in mos], folder)
+    currents = {(instance.upper(), part): value for (instance, part), value in points.items()}
+    return (format_node_rows(node_rows(result, stack, schematic, points)),
+            format_route_rows(route_rows(result)),
+            format_stack_rows(stack_rows(result, currents)))

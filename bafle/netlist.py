@@ -208,23 +208,28 @@ def views(spiral_table, sizes, source, model_text, netlist_folder, bench_folder,
 
 MOS_CAPACITANCES = ("cgg", "cdd", "css", "cjd", "cjs")
 
+# Each MOS's terminal capacitances and its drain current, and the supply current
+MOS_PARTS = MOS_CAPACITANCES + ("ids",)
 
-def lna_capacitance_deck(sizes, devices):
-    """A deck that prints the terminal capacitances of the given MOS, (instance, kind) each, at the operating point."""
+
+def lna_point_deck(sizes, devices):
+    """A deck that prints the terminal capacitances and current of the given MOS, (instance, kind) each, and IDD."""
     lines = ["* lna_caps.sp   terminal capacitances of the LNA's MOS at the operating point", "Vdd vdd 0 {vdd}",
              f"Ibias 0 ibias dc {sizes['ibias_nom_ua']:.6g}u", "Rsource in 0 50", "Rload out 0 50",
-             "Xdut in out vdd 0 ibias lna", ".control", "op"]
+             "Xdut in out vdd 0 ibias lna", ".control", "op", "let idd = -i(vdd)", "print idd"]
     for instance, kind in devices:
-        for part in MOS_CAPACITANCES:
+        for part in MOS_PARTS:
             lines.append(f"let {instance}_{part} = abs(@n.xdut.{instance}.nsg13_lv_{kind}[{part}])")
             lines.append(f"print {instance}_{part}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def device_capacitances(sizes, devices, folder):
-    """cgg, cdd, css, cjd and cjs of each MOS from ngspice at tt, keyed by (instance, part)."""
-    output = bench.run_text(lna_capacitance_deck(sizes, devices), bench.Corner(), folder, "lna_caps.sp")
-    names = [f"{instance}_{part}" for instance, _ in devices for part in MOS_CAPACITANCES]
-    values = ngspice.results(output, names)
-    return {(instance, part): values[f"{instance}_{part}"] for instance, _ in devices for part in MOS_CAPACITANCES}
+def device_points(sizes, devices, folder):
+    """cgg, cdd, css, cjd, cjs and ids of each MOS from ngspice at tt, keyed by (instance, part), and ("vdd", "idd")."""
+    output = bench.run_text(lna_point_deck(sizes, devices), bench.Corner(), folder, "lna_caps.sp")
+    names = [f"{instance}_{part}" for instance, _ in devices for part in MOS_PARTS]
+    values = ngspice.results(output, names + ["idd"])
+    found = {(instance, part): values[f"{instance}_{part}"] for instance, _ in devices for part in MOS_PARTS}
+    found[("vdd", "idd")] = values["idd"]
+    return found
