@@ -27,10 +27,23 @@ DEVICES = (("m1", "d1", "g1", "s1"), ("m1c", "o1", "vc", "d1"), ("m2", "d2", "g2
 M4 = ("o2", "f4", "vg4")
 # Bias nodes: the diode that sets each, and the resistor under it
 DIODES = (("ibias", "mb", None), ("vc", "mk", "rk"), ("vr", "mr", None), ("vg3", "mg3", "rg3"), ("vg4", "mg4", None))
+STABILITY_POINTS = 300              # the sp bench's 100 MHz steps over rf.STABILITY_BAND
 
 
 class ModelError(ValueError):
     pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Parasitics:
+    """Extracted parasitics held on the model, each keyed by the nets and elements of the model.
+
+    ground holds farads from a net to AC ground, across farads between two nets, and series the
+    ohms between an element's terminal on a net and that net.
+    """
+    ground: dict = dataclasses.field(default_factory=dict)
+    across: dict = dataclasses.field(default_factory=dict)
+    series: dict = dataclasses.field(default_factory=dict)
 
 
 # ----------------------------------------------------------------- elements
@@ -178,28 +191,36 @@ def build(sizes, spirals, stack, tables, point, corner=TYPICAL, gamma=None, indu
     from gmid.noise_coefficient. inductance_scale scales every spiral's Wheeler inductance, as
     lscale does in inductor2, and metal_tc1 sets the spirals' resistance away from 27 C.
     strengths scales a device's current at its bias and capacitances its gate capacitances, for
-    a mismatch sample. load holds fixed capacitances to AC ground, in farads by net, such as the
-    wiring of an extracted block.
+    a mismatch sample. load is a Parasitics on the model's own nets and elements, such as the
+    wiring of an extracted block. A series resistance moves every branch, source and coupling of
+    the element's terminal onto an inner node behind it.
     """
     table = table_corner(corner)
     if gamma is None or not 0 < gamma < 10:
         raise ModelError(f"the drain noise coefficient is missing or out of range, got {gamma!r}")
     strengths, capacitances = strengths or {}, capacitances or {}
+    parasitics, inner = _parasitic_parts(load)
     branches, sources = [], []
+
+    def at(element, net):
+        return inner.get((element, net), net)
 
     for name, a, b in SPIRALS:
         if name not in spirals:
             raise ModelError(f"spiral {name} is missing")
         model = spiral.pi_model(spirals[name], stack, inductance_scale=inductance_scale, temperature=corner.temp,
                                 metal_tc1=metal_tc1)
+        a, b = at(name, a), at(name, b)
         branches.append(Branch(name, a, b, _spiral(model)))
         branches.append(Branch(f"{name}_a", a, "0", _capacitor(model.shunt), False))
         branches.append(Branch(f"{name}_b", b, "0", _capacitor(model.shunt), False))
         branches.append(Branch(f"{name}_x", a, b, _capacitor(model.across), False))
     for name, a, b in RESISTORS:
-        branches.append(Branch(name, a, b, _conductance(1 / resistance(sizes["resistor"][name], corner))))
+        branches.append(Branch(name, at(name, a), at(name, b),
+                               _conductance(1 / resistance(sizes["resistor"][name], corner))))
     for name, a, b in CAPACITORS:
-        branches.append(Branch(name, a, b, _capacitor(capacitance(sizes["capacitor"][name], corner)), False))
+        branches.append(Branch(name, at(name, a), at(name, b),
+                               _capacitor(capacitance(sizes["capacitor"][name], corner)), False))
 
     def look(name):
         size = sizes["device"][name]
@@ -209,7 +230,7 @@ def build(sizes, spirals, stack, tables, point, corner=TYPICAL, gamma=None, indu
     # signal devices
     couplings = []
     for name, drain, gate, source in DEVICES:
-        parts = signal_device(name, drain, gate, source, look(name), gamma)
+        parts = signal_device(name, at(name, drain), at(name, gate), at(name, source), look(name), gamma)
         branches += parts[0]
         sources += parts[1]
         couplings += parts[2]
@@ -220,11 +241,12 @@ def build(sizes, spirals, stack, tables, point, corner=TYPICAL, gamma=None, indu
     if m4_point is None:
         raise ModelError("the operating point holds no M4")
     item = _device_point(tables, table, "m4", m4, m4_point)
-    branches += [Branch("m4_ds", "o2", "f4", _conductance(item.gds)),
-                 Branch("m4_gs", "vg4", "o2", _capacitor(item.cgg / 2), False),
-                 Branch("m4_gd", "vg4", "f4", _capacitor(item.cgg / 2), False),
-                 Branch("m4_db", "f4", "0", _capacitor(item.cjd), False),
-                 Branch("m4_sb", "o2", "0", _capacitor(item.cjs), False)]
+    source, drain, gate = (at("m4", net) for net in M4)
+    branches += [Branch("m4_ds", source, drain, _conductance(item.gds)),
+                 Branch("m4_gs", gate, source, _capacitor(item.cgg / 2), False),
+                 Branch("m4_gd", gate, drain, _capacitor(item.cgg / 2), False),
+                 Branch("m4_db", drain, "0", _capacitor(item.cjd), False),
+                 Branch("m4_sb", source, "0", _capacitor(item.cjs), False)]
 
     # bias nodes: the diodes' small-signal conductance, with RK and RG3 under MK and MG3
     resistors = {name: resistance(sizes["resistor"][name], corner) for name in ("rk", "rg3")}
@@ -232,18 +254,20 @@ def build(sizes, spirals, stack, tables, point, corner=TYPICAL, gamma=None, indu
         conductance = look(name).gm
         if under:
             conductance = 1 / (1 / conductance + resistors[under])
-        branches.append(Branch(f"{name}_diode", node, "0", _conductance(conductance)))
-        branches.append(Branch(f"{name}_gate", node, "0", _capacitor(look(name).cgg), False))
+        branches.append(Branch(f"{name}_diode", at(name, node), "0", _conductance(conductance)))
+        branches.append(Branch(f"{name}_gate", at(name, node), "0", _capacitor(look(name).cgg), False))
 
+    branches += parasitics
     nodes = sorted(({node for item in branches for node in (item.a, item.b)} |
                     {node for item in sources for node in (item.drain, item.source, item.plus, item.minus)})
                    - {"0"})
     for port in ("in", "out"):
         if port not in nodes:
             raise ModelError(f"the model has no node {port}")
-    branches += load_branches(load)
     return Model(tuple(branches), tuple(sources), corner.temp + 273.15, tuple(nodes), tuple(couplings))
 
+
+# ----------------------------------------------------------------- parasitics
 
 def nets():
     """The schematic's nets that the model draws as nodes, vdd and vss being its AC ground."""
@@ -253,23 +277,124 @@ def nets():
     return found - {"0"}
 
 
+def elements():
+    """Every element of the model by name, with the drawn nets that its terminals sit on."""
+    found = {name: {a, b} for name, a, b in SPIRALS + RESISTORS + CAPACITORS}
+    found.update({name: set(terminals) for name, *terminals in DEVICES})
+    found["m4"] = set(M4)
+    found.update({name: {node} for node, name, _ in DIODES})
+    return {name: terminals - {"0"} for name, terminals in found.items()}
+
+
+def _value(value, where, unit):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise ModelError(f"the fixed load {where} must be a {unit} of zero or more, got {value!r}")
+    return float(value)
+
+
+def _pair(key, kind):
+    if not (isinstance(key, tuple) and len(key) == 2 and all(isinstance(item, str) and item for item in key)):
+        raise ModelError(f"the fixed load's {kind} entry {key!r} is not a pair of names")
+    return key
+
+
+def _checked(load):
+    """The three parts of a Parasitics with every key and value checked, nets outside the model kept."""
+    if load is None:
+        load = Parasitics()
+    if not isinstance(load, Parasitics):
+        raise ModelError(f"a fixed load is a lna.Parasitics, got {type(load).__name__}")
+    for kind in ("ground", "across", "series"):
+        if not isinstance(getattr(load, kind), dict):
+            raise ModelError(f"the fixed load's {kind} part is not a dict")
+
+    ground = {}
+    for net, value in load.ground.items():
+        if not (isinstance(net, str) and net):
+            raise ModelError(f"the fixed load names {net!r}, which is no net name")
+        ground[net] = _value(value, f"on {net}", "capacitance")
+
+    across = {}
+    for key, value in load.across.items():
+        first, second = _pair(key, "across")
+        if first == second:
+            raise ModelError(f"the fixed load names {first} twice across")
+        across[key] = _value(value, f"across {first} and {second}", "capacitance")
+
+    series, known, drawn = {}, elements(), nets()
+    for key, value in load.series.items():
+        element, net = _pair(key, "series")
+        if element not in known:
+            raise ModelError(f"the fixed load names {element!r}, which is no element of the model")
+        if net in drawn and net not in known[element]:
+            raise ModelError(f"the fixed load names {element} on {net}, where it has no terminal")
+        series[key] = _value(value, f"in series with {element} on {net}", "resistance")
+    return ground, across, series
+
+
 def held_load(load):
-    """A fixed load split into the nets that the model draws and the rest, each as {net: farads}."""
+    """A Parasitics split into what the model can hold and the rest, each as a Parasitics.
+
+    A capacitor from a drawn net to one outside the model is held to ground on the drawn net,
+    because every net outside the model is a bias or supply net at AC ground.
+    """
+    ground, across, series = _checked(load)
     drawn = nets()
-    return ({net: value for net, value in load.items() if net in drawn},
-            {net: value for net, value in load.items() if net not in drawn})
+    held, left = Parasitics(), Parasitics()
+    for net, value in ground.items():
+        (held if net in drawn else left).ground[net] = value
+    for (first, second), value in across.items():
+        inside = [net for net in (first, second) if net in drawn]
+        if len(inside) == 2:
+            held.across[first, second] = value
+        elif inside:
+            held.ground[inside[0]] = held.ground.get(inside[0], 0.0) + value
+        else:
+            left.across[first, second] = value
+    for (element, net), value in series.items():
+        (held if net in drawn else left).series[element, net] = value
+    return held, left
+
+
+def _parasitic_parts(load):
+    """The Branches of a Parasitics and the inner node of each terminal behind a series resistance."""
+    ground, across, series = _checked(load)
+    drawn = nets()
+    for net in list(ground) + [net for pair in across for net in pair] + [net for _, net in series]:
+        if net not in drawn:
+            raise ModelError(f"the fixed load names {net!r}, which is no net that the model draws")
+
+    branches, inner = [], {}
+    for net, value in sorted(ground.items()):
+        branches.append(Branch(f"load_{net}", net, "0", _capacitor(value), False))
+    for (first, second), value in sorted(across.items()):
+        branches.append(Branch(f"load_{first}_{second}", first, second, _capacitor(value), False))
+
+    # a zero resistance leaves the terminal on its net, as no inner node is needed
+    for (element, net), value in sorted(series.items()):
+        if value > 0:
+            inner[element, net] = f"{net}@{element}"
+            branches.append(Branch(f"{element}_series_{net}", net, inner[element, net], _conductance(1 / value)))
+    return branches, inner
 
 
 def load_branches(load):
-    """A grounded capacitor Branch for each net of a fixed load, by net name."""
-    drawn, branches = nets(), []
-    for net, value in sorted((load or {}).items()):
-        if net not in drawn:
-            raise ModelError(f"the fixed load names {net!r}, which is no net that the model draws")
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-            raise ModelError(f"the fixed load on {net} must be a capacitance of zero or more, got {value!r}")
-        branches.append(Branch(f"load_{net}", net, "0", _capacitor(float(value)), False))
-    return branches
+    """The Branches of a Parasitics: its capacitors, and a noisy resistor in front of each series terminal."""
+    return _parasitic_parts(load)[0]
+
+
+def biased_design(design, load):
+    """The sized design with a load's series resistance under M1's source added to Ls's DC resistance.
+
+    M1's bias is set at its gate, so the drop across a resistance under its source lowers its
+    current as Ls's own resistance does. A drop across any other series resistance only moves a
+    drain or a bias node, which the operating point leaves out.
+    """
+    _, _, series = _checked(load)
+    extra = sum(series.get(key, 0.0) for key in (("m1", "s1"), ("ls", "s1")))
+    if not extra:
+        return design
+    return dataclasses.replace(design, source_resistance=design.source_resistance + extra)
 
 
 # ----------------------------------------------------------------- solving
@@ -361,15 +486,15 @@ def predict(sizes, spirals, stack, tables, design, choices, corner=TYPICAL, freq
 
     strengths scales each named device's current at its bias, in the operating point and in the
     small-signal model alike, and capacitances scales a device's gate capacitances. load is a
-    fixed capacitance to AC ground on named nets, as build takes it.
+    Parasitics, as build takes it, and a point that is not given is taken on biased_design.
     """
     if gamma is None:
         raise ModelError("the drain noise coefficient is missing")
     table = table_corner(corner)
     vdd = corner.vdd
     if point is None:
-        point = bias.operating_point(design, tables, table, vdd, resistor_scales=resistor_scales(sizes, corner),
-                                     strengths=strengths)
+        point = bias.operating_point(biased_design(design, load), tables, table, vdd,
+                                     resistor_scales=resistor_scales(sizes, corner), strengths=strengths)
 
     # M4 sits at zero VDS, which the tables reach only at their least VDS
     points = dict(point.devices)
@@ -381,6 +506,20 @@ def predict(sizes, spirals, stack, tables, design, choices, corner=TYPICAL, freq
     if frequency is None:
         frequency = np.linspace(rf.BAND[0], rf.BAND[1], rf.BAND_POINTS)
     return solve(model, frequency)
+
+
+def stability_frequencies():
+    """The points of the sp bench's stability sweep, 100 MHz apart over rf.STABILITY_BAND."""
+    return np.linspace(*rf.STABILITY_BAND, STABILITY_POINTS)
+
+
+def mu_min(response):
+    """The least Edwards-Sinsky mu of a response taken on stability_frequencies, as lna_sp_post.py reads it."""
+    expected = stability_frequencies()
+    if response.frequency.shape != expected.shape or not np.allclose(response.frequency, expected, rtol=1e-9,
+                                                                      atol=0):
+        raise ModelError("mu_min takes a response on the sp bench's own stability points")
+    return rf.mu_min(response.frequency, response.s11, response.s21, response.s12, response.s22)
 
 
 def simulated(sp_folder, noise_folder):

@@ -99,8 +99,8 @@ def cases(choices, spirals, tables, stack, gammas, corners, mismatch_data, load=
     """The sized design and every targeted figure at each corner and at its 3-sigma point at tt.
 
     gammas is keyed by gm/ID table, corners by name, and mismatch_data holds the fitted
-    coefficients and the length tables by device kind. load is a fixed capacitance on named
-    nets, as lna.build takes it.
+    coefficients and the length tables by device kind. load is a lna.Parasitics, as lna.build
+    takes it.
     """
     design = bias.size(choices, tables, spiral.dc_resistance(spirals["l2"], stack),
                        spiral.dc_resistance(spirals["l4"], stack), spiral.dc_resistance(spirals["ls"], stack))
@@ -184,6 +184,9 @@ def search(choices, tables, stack, gammas, corners, mismatch_data, aims, trials,
     Returns the best candidate and every candidate by trial.
     """
     bounds = ranges(start, span)
+
+    # a garbled load is refused here, because every trial would otherwise drop it as no design
+    lna.load_branches(load)
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise ResizingError(f"trials must be a whole number of at least 1, got {trials!r}")
     library = library or synthesis.Library(stack)
@@ -238,8 +241,9 @@ def front_points(found):
 # ----------------------------------------------------------------- the size verb
 
 def fixed_load(data, stack):
-    """The wiring of the extracted block that the sizing file's search.load names, on the nets that the
-    model draws, or None where it names none. The spirals' lead capacitors count beyond the model's own."""
+    """The parasitics of the extracted block that the sizing file's search.load names, as a lna.Parasitics
+    on the nets that the model draws, or None where it names none. The spirals' lead capacitors count
+    beyond the model's own."""
     name = data.get("search", {}).get("load")
     if name is None:
         return None

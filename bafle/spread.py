@@ -184,7 +184,11 @@ def device_changes(shifts, slopes):
 
 
 def lna_figures(design, sizes, spirals, stack, tables, choices, gamma, corner=lna.TYPICAL, slopes=None, load=None):
-    """A function of the variables' strengths that gives the model's band figures and IDD at a corner."""
+    """A function of the variables' strengths that gives the model's band figures and IDD at a corner.
+
+    load is a lna.Parasitics held on the model in every evaluation.
+    """
+    design = lna.biased_design(design, load)
     table = lna.table_corner(corner)
     scales = lna.resistor_scales(sizes, corner)
     slopes = slopes or {}

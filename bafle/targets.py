@@ -104,7 +104,8 @@ def margins(figures, targets):
 # ----------------------------------------------------------------- the model at a corner
 
 def corner_figures(design, sizes, spirals, stack, tables, choices, gamma, corner, load=None):
-    """Every targeted figure that the model gives at a bench.Corner, with a fixed load where given."""
+    """Every targeted figure that the model gives at a bench.Corner, with a lna.Parasitics load where given."""
+    design = lna.biased_design(design, load)
     table = lna.table_corner(corner)
     scales = lna.resistor_scales(sizes, corner)
     point = bias.operating_point(design, tables, table, corner.vdd, resistor_scales=scales)

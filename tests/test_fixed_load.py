@@ -85,9 +85,9 @@ def test_a_netlist_without_wiring_fails():
 
 
 def test_nets_outside_the_model_are_split_off():
-    held, left = lna.held_load({"o1": 1e-15, "vp": 2e-15, "g1": 3e-15})
-    assert held == {"o1": 1e-15, "g1": 3e-15}
-    assert left == {"vp": 2e-15}
+    held, left = lna.held_load(lna.Parasitics(ground={"o1": 1e-15, "vp": 2e-15, "g1": 3e-15}))
+    assert held == lna.Parasitics(ground={"o1": 1e-15, "g1": 3e-15})
+    assert left == lna.Parasitics(ground={"vp": 2e-15})
 
 
 @pytest.mark.parametrize("load, match", [({"vp": 1e-15}, "no net"), ({"vss": 1e-15}, "no net"),
@@ -97,7 +97,7 @@ def test_nets_outside_the_model_are_split_off():
                          ids=["bias net", "ground", "inner gate", "negative", "nan", "bool", "text"])
 def test_a_bad_load_is_refused(load, match):
     with pytest.raises(lna.ModelError, match=match):
-        lna.load_branches(load)
+        lna.load_branches(lna.Parasitics(ground=load))
 
 
 # ----------------------------------------------------------------- the search's load
@@ -165,18 +165,18 @@ def simulated_change(root, tmp_path_factory):
 
 
 def _model_change(model, net, value):
-    return rf.decibels(model({net: value}).s21) - rf.decibels(model().s21)
+    return rf.decibels(model(lna.Parasitics(ground={net: value})).s21) - rf.decibels(model().s21)
 
 
 def test_an_empty_load_leaves_the_response_unchanged(model):
-    plain, empty = model(), model({})
+    plain, empty = model(), model(lna.Parasitics())
     for name in ("s11", "s21", "s12", "s22", "noise_factor"):
         assert np.array_equal(getattr(plain, name), getattr(empty, name))
 
 
 def test_the_search_figures_carry_the_load(model):
     sized, sizes, spirals, stack, tables, choices, gamma = model.parts
-    load = {LOADED_NET: LOADED}
+    load = lna.Parasitics(ground={LOADED_NET: LOADED})
     figures = targets.corner_figures(sized, sizes, spirals, stack, tables, choices, gamma, bench.Corner(), load)
     expected = sizing.band_figures(model(load))
     assert figures["s21_min_db"] == expected["s21_min_db"]
