@@ -16,7 +16,7 @@ BENCHES  := $(BUILD)/benches/lna_dc.sp $(BUILD)/benches/lna_sp.sp $(BUILD)/bench
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds) $(BUILD)/gds/lna.gds
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice) $(BUILD)/pex/lna.spice
 
-.PHONY: all size sized netlist layout floorplan extract rules report tables tolerance views test pytest signoff install clean
+.PHONY: all size sized netlist layout floorplan extract compare kpex rules report tables tolerance views test pytest signoff install clean
 
 # ----------------------------------------------------------------- main job
 
@@ -54,6 +54,19 @@ extract: layout $(PEX)
 $(PEX) &: $(GDS) $(NETLISTS) $(SOURCES)
 	$(BAFLE) extract
 
+# klayout-pex in a venv of its own, made only where it is missing, and the block's
+# extraction against it net by net
+KPEX_PYTHON ?= /usr/bin/python3.13
+
+kpex: $(BUILD)/kpex/bin/kpex
+
+$(BUILD)/kpex/bin/kpex:
+	$(KPEX_PYTHON) -m venv $(BUILD)/kpex
+	$(BUILD)/kpex/bin/pip install --quiet --disable-pip-version-check klayout-pex==0.6.12
+
+compare: extract kpex
+	$(BAFLE) compare
+
 # the own layout rules: LU.b and the space beside wide metal on every drawn cell,
 # the guard ring on every drawn cell that holds M1, the block among them
 RING_CELLS := dev_input lna
@@ -63,7 +76,7 @@ rules: layout
 	$(PYTHON) -m bafle.rules.wide_space $(BUILD)/gds/*.gds
 	for cell in $(RING_CELLS); do $(PYTHON) -m bafle.rules.guard_ring $(BUILD)/gds/$$cell.gds || exit 1; done
 
-report: netlist layout floorplan extract rules tables
+report: netlist layout floorplan extract compare rules tables
 	$(BAFLE) --models $(BUILD)/models report
 	$(BAFLE) budget
 	$(BAFLE) headroom --brief
@@ -95,7 +108,7 @@ views: netlist layout floorplan
 
 # ----------------------------------------------------------------- tests
 
-test: netlist layout floorplan extract rules tables sized pytest signoff
+test: netlist layout floorplan extract kpex rules tables sized pytest signoff
 
 pytest: install
 	$(PYTHON) -m pytest -q tests

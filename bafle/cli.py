@@ -9,8 +9,8 @@ from pathlib import Path
 
 from . import bench, gmid, lna, ngspice, rf, synthesis, targets
 from . import bias as biases, budget as budgets, design as designs, extract as extraction, headroom as headrooms
-from . import mismatch as mismatches, netlist as netlists, plots as reports, resizing as resizings, sizing as sizings
-from . import spiral as spirals, spread as spreads, stack as stacks, tolerance as tolerances
+from . import kpex as kpexes, mismatch as mismatches, netlist as netlists, plots as reports, resizing as resizings
+from . import sizing as sizings, spiral as spirals, spread as spreads, stack as stacks, tolerance as tolerances
 from .files import Outputs
 from .layout import block as blocks, floorplan as floorplans
 
@@ -19,7 +19,7 @@ FAILURES = (designs.DesignError, spirals.SpiralError, stacks.StackError, extract
             ngspice.SimulationError, budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError,
             bench.BenchError, sizings.SizingError, synthesis.SynthesisError, rf.RfError, lna.ModelError,
             tolerances.ToleranceError, mismatches.MismatchError, spreads.SpreadError, targets.TargetError,
-            resizings.ResizingError, blocks.BlockError, floorplans.FloorplanError)
+            resizings.ResizingError, blocks.BlockError, floorplans.FloorplanError, kpexes.KpexError)
 
 
 def _shown(path):
@@ -86,6 +86,18 @@ def do_extract(arguments):
     tables = extraction.rf_tables(block, stack, Path(arguments.netlists) / "lna.spice", _sizes(arguments),
                                   Path(arguments.build) / "nodes")
     print("\n\n".join(tables))
+
+
+def do_compare(arguments):
+    stack = _stack(arguments)
+    choices = biases.read_choices(designs.load(arguments.sizing), _shown(arguments.sizing))
+    gds, schematic = Path(arguments.gds) / "lna.gds", Path(arguments.netlists) / "lna.spice"
+    block = extraction.block_netlist(gds, "lna", schematic, stack, arguments.netlists, "lna.gds",
+                                     tc1=choices.metal_tc1)
+    rows = extraction.kpex_rows(block, gds, schematic, "lna", Path(arguments.build) / "kpex-run")
+    print("capacitance of the RF nodes, own extraction against klayout-pex 2.5D, the spirals' windings and the "
+          "MIMs' own capacitance aside")
+    print(kpexes.format_rows(rows))
 
 
 def do_report(arguments):
@@ -286,7 +298,8 @@ def parser():
     verbs = top.add_subparsers(dest="verb", required=True)
     for name, function, text in (("netlist", do_netlist, "render schematic netlists and the spiral model"),
                                  ("layout", do_layout, "draw the spiral cells and the block"),
-                                 ("extract", do_extract, "extract the drawn spirals"),
+                                 ("extract", do_extract, "extract the drawn spirals and the block"),
+                                 ("compare", do_compare, "compare the block's extraction with klayout-pex"),
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)

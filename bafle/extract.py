@@ -11,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from . import capacitance as capacitances, devices, netlist as netlists, resistance, spiral as spirals
+from . import capacitance as capacitances, devices, kpex as kpexes, netlist as netlists, resistance
+from . import spiral as spirals
 from . import stack as stacks
 from .layout.layers import LAYERS
 from .reading import ExtractError, read_cell, region as _region, spice_number, texts as _texts
@@ -589,6 +590,27 @@ def route_rows(result, nets=tuple(node for node, _, _ in RF_NODES)):
             if net in nets]
 
 
+def route_misses(rows, budget=ROUTE_BUDGET, source_budget=SOURCE_BUDGET, source=SOURCE_TERMINAL):
+    """(terminal, net, ohms, budget) of every RF device terminal past its budget to its route; none where all hold.
+
+    A terminal whose net never leaves its device (d1 inside the input pair) has no route and no figure.
+    """
+    if not rows:
+        raise ExtractError("there is no RF device terminal to hold to its budget")
+    if not any((element, terminal) == source for element, terminal, _, _ in rows):
+        raise ExtractError(f"{'.'.join(source)} is not among the RF device terminals")
+    misses = []
+    for element, terminal, net, ohms in rows:
+        if ohms is None:
+            continue
+        if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or ohms < 0:
+            raise ExtractError(f"{element}.{terminal} has a resistance of {ohms!r} to its route")
+        limit = source_budget if (element, terminal) == source else budget
+        if ohms > limit:
+            misses.append((f"{element}.{terminal}", net, ohms, limit))
+    return misses
+
+
 def node_rows(result, stack, schematic_text, capacitances, nodes=RF_NODES):
     """Per RF node: MOS capacitance of the schematic, the extraction's by origin, and the worst terminal to its route."""
     mos = schematic_mos(schematic_text)
@@ -631,6 +653,33 @@ def format_route_rows(rows):
     for element, terminal, net, ohms in rows:
         lines.append(f"{element + '.' + terminal:14s} {net:5s} {'inside' if ohms is None else f'{ohms:.4f}':>14s}")
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------- klayout-pex
+
+def kpex_parts(result):
+    """Each net's capacitance to the substrate and to every other net, origins summed, the windings aside.
+
+    The spirals' windings are left out because klayout-pex reads no capacitance under their IND
+    marker, and the MIMs' own plate-to-plate capacitance is never extracted here.
+    """
+    parts = {}
+    for (net, _), value in result.capacitance.ground.items():
+        partners = parts.setdefault(net, {})
+        partners["substrate"] = partners.get("substrate", 0.0) + value
+    for (first, second, _), value in result.capacitance.coupling.items():
+        for one, other in ((first, second), (second, first)):
+            partners = parts.setdefault(one, {})
+            partners[other] = partners.get(other, 0.0) + value
+    return parts
+
+
+def kpex_rows(result, gds, schematic_path, cell, folder, kpex=None):
+    """The comparison with klayout-pex of every RF node, by its substrate part and each partner above 2 fF."""
+    csv = kpexes.run(gds, schematic_path, cell, folder, kpex)
+    names = kpexes.schematic_nets(Path(schematic_path).read_text(), cell)
+    theirs = kpexes.theirs(kpexes.read_csv(csv.read_text()), names)
+    return kpexes.compare(kpex_parts(result), theirs, [net for net, _, _ in RF_NODES])
 
 
 # ----------------------------------------------------------------- stacks of cuts
@@ -721,6 +770,8 @@ def _star(nodes, edges):
         laplacian[b, b] += 1 / ohms
         laplacian[a, b] -= 1 / ohms
         laplacian[b, a] -= 1 / ohms
+    if not resistance.joined(laplacian):
+        raise ExtractError(f"the wiring resistors of {net_of(nodes[0])} do not join all of its pieces")
     inverse = np.linalg.pinv(laplacian)
     rows, targets = [], []
     for a in range(len(nodes)):
@@ -768,7 +819,7 @@ def wiring_load(text, stack=None):
             terminals += [(name[1:].lower(), node) for node in words[1:1 + MODEL_TERMINALS[model]]]
             continue
         if _WIRE.match(name):
-            ohms = _farads(words[3]) if len(words) >= 4 else math.nan
+            ohms = _ohms(words[3]) if len(words) >= 4 else math.nan
             if len(words) != 5 or net_of(words[1]) != net_of(words[2]) or not ohms > 0 or not math.isfinite(ohms):
                 raise ExtractError(f"line {number} is no wiring resistor within one net: {line.strip()!r}")
             wires.setdefault(net_of(words[1]), []).append((words[1], words[2], ohms))
@@ -780,6 +831,8 @@ def wiring_load(text, stack=None):
         if not math.isfinite(value) or value < 0:
             raise ExtractError(f"line {number} holds a capacitance that is not zero or more: {words[3]!r}")
         first, second = net_of(words[1]), net_of(words[2])
+        if name.startswith("Cs") and second != SUBSTRATE:
+            raise ExtractError(f"line {number}: {name} goes to {words[2]}, not to the substrate {SUBSTRATE}")
         if lead:
             if stack is None:
                 continue
@@ -803,6 +856,9 @@ def wiring_load(text, stack=None):
     series, known = {}, lna.elements()
     for net, edges in wires.items():
         nodes = sorted({node for first, second, _ in edges for node in (first, second)})
+        off = sorted({node for _, node in terminals if net_of(node) == net and node not in nodes})
+        if off:
+            raise ExtractError(f"{off[0]} carries a terminal, but no wiring resistor of {net} reaches it")
         arms = _star(nodes, edges)
         for element, node in terminals:
             if node in arms and element in known:
@@ -819,6 +875,13 @@ def wiring_load(text, stack=None):
 
 
 SUPPLIES = ("vdd", "vss")
+
+
+def _ohms(text):
+    try:
+        return spice_number(text)
+    except ValueError:
+        raise ExtractError(f"cannot read resistance {text!r}") from None
 
 
 def _farads(text):

@@ -105,17 +105,36 @@ class Port:
         return not any(self.polygons.values()) and not any(self.points.values())
 
 
+def _layer(name, key):
+    if name not in CONDUCTORS:
+        raise ExtractError(f"port {key} lies on {name!r}, which is no conductor")
+    return CONDUCTORS[name]
+
+
+def _touches(port, geometry):
+    """True where some polygon or point of a port lies on its conductor's shapes."""
+    for name, items in port.polygons.items():
+        region = geometry.get(name, db.Region())
+        if any(region.interacting(db.Region(polygon)).count() for polygon in items):
+            return True
+    for name, items in port.points.items():
+        region = geometry.get(name, db.Region())
+        if any(region.interacting(db.Region(db.Box(point, point).enlarged(1))).count() for point in items):
+            return True
+    return False
+
+
 def _inputs(ports):
     """The extractor's port maps and, for each of its port nodes, the key of the port it belongs to."""
     polygons, points, owner = {}, {}, {}
     for port in ports:
         for name, items in port.polygons.items():
-            layer = CONDUCTORS[name]
+            layer = _layer(name, port.key)
             for polygon in items:
                 owner[("polygon", layer, len(polygons.setdefault(layer, [])))] = port.key
                 polygons[layer].append(polygon)
         for name, items in port.points.items():
-            layer = CONDUCTORS[name]
+            layer = _layer(name, port.key)
             for point in items:
                 owner[("vertex", layer, len(points.setdefault(layer, [])))] = port.key
                 points[layer].append(point)
@@ -148,17 +167,24 @@ def network(geometry, ports, tech, dbu):
     unknown = sorted(set(geometry) - set(layers))
     if unknown:
         raise ExtractError(f"no conductor or cut {unknown[0]!r}")
+    polygons, points, owner = _inputs(ports)
+    away = [port.key for port in ports if not _touches(port, geometry)]
+    if away:
+        raise ExtractError(f"port {away[0]} touches none of its net's shapes")
     if len(ports) == 1:
         return keys, np.zeros((1, 1))
     geo = {layers[name]: region for name, region in geometry.items() if not region.is_empty()}
-    polygons, points, owner = _inputs(ports)
     result = pex.RNetExtractor(dbu).extract(tech, geo, points, polygons)
     return reduce(result, owner, keys)
 
 
 def reduce(result, owner, keys):
-    """The Kron reduction of an extracted network onto the ports, each port's nodes shorted."""
-    index, edges = {}, []
+    """The Kron reduction of an extracted network onto the ports, each port's nodes shorted.
+
+    A port that meets no resistor (the only port on its part of the net) keeps an empty row.
+    """
+    index = {("port", key): place for place, key in enumerate(keys)}
+    edges = []
     for element in result.each_element():
         ends = []
         for node in (element.a(), element.b()):
@@ -170,11 +196,7 @@ def reduce(result, owner, keys):
         if not element.resistance() > 0 or not math.isfinite(element.resistance()):
             raise ExtractError(f"the extractor gave a resistance of {element.resistance()!r}")
         edges.append((ends[0], ends[1], 1 / element.resistance()))
-    kept = [index.get(("port", key)) for key in keys]
-    missing = [key for key, place in zip(keys, kept) if place is None]
-    if missing:
-        raise ExtractError(f"port {missing[0]} touches none of its net's shapes")
-    return keys, _kron(len(index), edges, kept)
+    return keys, _kron(len(index), edges, list(range(len(keys))))
 
 
 def _kron(count, edges, kept):
@@ -233,23 +255,29 @@ def between(conductance, first, second):
         for b, group_b in enumerate(groups):
             merged[a, b] = sum(conductance[i][j] for i in group_a for j in group_b)
 
-    # the second group held at zero, one ampere into the first
-    matrix = np.delete(np.delete(merged, 1, axis=0), 1, axis=1)
-    current = np.zeros(len(matrix))
-    current[0] = 1.0
-    try:
-        voltage = np.linalg.solve(matrix, current)
-    except np.linalg.LinAlgError:
+    # only the part of the network that holds the first group; the second group held at zero
+    reach, frontier = {0}, [0]
+    while frontier:
+        here = frontier.pop()
+        for other in range(len(groups)):
+            if other not in reach and -merged[here, other] > FLOOR:
+                reach.add(other)
+                frontier.append(other)
+    if 1 not in reach:
         return math.inf
-    return float(voltage[0]) if voltage[0] > 0 else math.inf
+    inside = [0] + sorted(reach - {0, 1})
+    matrix = merged[np.ix_(inside, inside)]
+    current = np.zeros(len(inside))
+    current[0] = 1.0
+    return float(np.linalg.solve(matrix, current)[0])
 
 
 # ----------------------------------------------------------------- cuts
 
 def arrays(region, space):
-    """Cut counts of each array of a cut layer, cuts no farther apart than space (database units) in one."""
+    """Cut counts of each array of a cut layer, cuts no farther apart than an even space (database units) in one."""
     found = []
-    for cluster in region.sized(space // 2 + 1).merged().each():
+    for cluster in region.sized(space // 2).merged().each():
         cuts = region.interacting(db.Region(cluster)).count()
         found.append((cluster.bbox(), cuts))
     return sorted(found, key=lambda item: (item[0].left, item[0].bottom))
