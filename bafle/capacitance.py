@@ -60,6 +60,18 @@ class _Places:
                 return owner.name
         return None
 
+    def crossings(self, line, start, end):
+        """Where a line crosses an owner's box between start and end, so that no piece of an edge spans two owners."""
+        axis, fixed, _ = line
+        found = set()
+        for owner in self.owners:
+            box = owner.box
+            if axis == "x" and box.bottom <= fixed <= box.top:
+                found.update(t for t in (box.left, box.right) if start < t < end)
+            elif axis == "y" and box.left <= fixed <= box.right:
+                found.update(t for t in (box.bottom, box.top) if start < t < end)
+        return found
+
     def split(self, region):
         """(owner, area in database units squared) of a region, routing last as None."""
         found = []
@@ -108,9 +120,9 @@ def _facing(pairs, own_first=True):
     return found
 
 
-def _pieces(start, end, parts):
+def _pieces(start, end, parts, crossings=()):
     """Elementary pieces of [start, end] with the nearest facing part over each: (a, b, space, partner)."""
-    cuts = {start, end}
+    cuts = {start, end} | set(crossings)
     for a, b, _, _ in parts:
         cuts.update(t for t in (a, b) if start < t < end)
     cuts = sorted(cuts)
@@ -189,7 +201,7 @@ def _edges(name, metal, shape, shapes, stack, places, unit, ground, coupling):
     for edge in shape.edges().each():
         line, (start, end) = _line(edge)
         parts = [part for part in facing.get(line, ()) if part[1] > start and part[0] < end]
-        for a, b, space, partner in _pieces(start, end, parts):
+        for a, b, space, partner in _pieces(start, end, parts, places.crossings(line, start, end)):
             owner = places.at(*_point(line, (a + b) / 2))
             length = (b - a) * unit
             if partner is None:

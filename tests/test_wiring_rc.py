@@ -346,11 +346,11 @@ def test_the_first_owner_listed_takes_a_shared_place(tmp_path, order):
     found = drawn_capacitance(tmp_path, [("a", "Metal1", 0, 0, 10, 10)], owners)
     first, second = order
 
-    # the top and bottom edges belong to the owner at their midpoint, x = 5 um
+    # the top and bottom edges are split where they cross into the second owner's own part
     side = 10 * UM
     wide, narrow = 6 * 10 * UM ** 2, 4 * 10 * UM ** 2
-    assert within(found.ground["a", first], plate("Metal1") * wide + fringe("Metal1") * 3 * side)
-    assert within(found.ground["a", second], plate("Metal1") * narrow + fringe("Metal1") * side)
+    assert within(found.ground["a", first], plate("Metal1") * wide + fringe("Metal1") * (side + 2 * 6 * UM))
+    assert within(found.ground["a", second], plate("Metal1") * narrow + fringe("Metal1") * (side + 2 * 4 * UM))
     assert set(found.ground) == {("a", "left"), ("a", "right")}
 
 
