@@ -3,6 +3,7 @@
 # =============================================================================
 
 import dataclasses
+import math
 
 import klayout.db as db
 
@@ -10,6 +11,11 @@ from . import stack as stacks
 from .reading import ExtractError
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+LAYERS = ("Activ", "GatPoly") + METALS
+
+# Bands beside an edge, in heights of its metal over the substrate; the part of its fringe
+# that lands between x1 and x2 is (2/pi) (atan(x2) - atan(x1))
+BANDS = (0.0, 0.25, 1.0, 4.0)
 
 # A neighbour farther than HALO times the metal's height shields too little of an
 # edge's fringe to count, under a sixth of it.
@@ -70,6 +76,32 @@ class _Places:
                 found.update(t for t in (box.left, box.right) if start < t < end)
             elif axis == "y" and box.left <= fixed <= box.right:
                 found.update(t for t in (box.bottom, box.top) if start < t < end)
+        return found
+
+    def zones(self, region):
+        """(owner, part of region) of a region, routing last as None; an unmerged region stays unmerged."""
+        found = []
+        for name, own in self.regions:
+            part = region & own
+            part.merged_semantics = region.merged_semantics
+            if not part.is_empty():
+                found.append((name, part))
+        rest = region - self.taken
+        rest.merged_semantics = region.merged_semantics
+        if not rest.is_empty():
+            found.append((None, rest))
+        return found
+
+    def lengths(self, edges):
+        """(owner, length in database units) of a set of edges."""
+        found = []
+        for name, own in self.regions:
+            length = edges.inside_part(own).length()
+            if length:
+                found.append((name, length))
+        rest = edges.outside_part(self.taken).length()
+        if rest:
+            found.append((None, rest))
         return found
 
     def split(self, region):
@@ -140,58 +172,135 @@ def _pieces(start, end, parts, crossings=()):
 def net_capacitance(shapes, stack, owners, dbu, mim=None):
     """Capacitance of every net by owner: plate and fringe to the substrate, overlap and facing edges between nets.
 
-    shapes maps net to {metal: merged Region}, in database units of dbu um. An edge's fringe is
-    shielded by the nearest facing edge on its metal within HALO heights, by the fraction that
-    stacks.ground_fraction leaves. The shielded part of a facing pair becomes their coupling with
-    the sidewall term, half from each side, and against an edge of the same net it is lost. The
-    MIM area between a capacitor's own plates counts nothing.
+    shapes maps net to {layer: merged Region} in database units of dbu um, the layers being the
+    metals and, under them, the net's diffusion (Activ) and gate poly (GatPoly). Diffusion and
+    the poly over it hold no capacitance of their own, which the device models carry, but they
+    shield what lies over them. An edge's fringe is shielded by the nearest facing edge on its
+    metal within HALO heights, which takes stacks.shielded_per_length of it into their coupling
+    with the sidewall, half from each side; against an edge of the same net that part is lost.
+    What is left lands beside the edge as a line charge's image does, on whatever conductor lies
+    nearest over the substrate there (_land). The MIM area between a capacitor's own plates counts
+    nothing.
     """
     places = _Places(owners)
     unit = dbu * 1e-6
     mim = db.Region() if mim is None else mim
-    every = {metal: sum((by_metal.get(metal, db.Region()) for by_metal in shapes.values()), db.Region()).merged()
-             for metal in METALS}
+    every = {layer: sum((by_layer.get(layer, db.Region()) for by_layer in shapes.values()), db.Region()).merged()
+             for layer in LAYERS}
+    visible = _Visible(shapes, every)
     ground, coupling = {}, {}
 
-    for name, by_metal in shapes.items():
-        for index, metal in enumerate(METALS):
-            shape = by_metal.get(metal, db.Region())
-            if shape.is_empty():
+    for name, by_layer in shapes.items():
+        for index, layer in enumerate(LAYERS):
+            shape = by_layer.get(layer, db.Region())
+            if layer not in METALS or shape.is_empty():
                 continue
 
-            # plates over the substrate and over another net's lower metal
+            # plates over the substrate and over another net's lower conductor
             remaining = shape
-            for lower in reversed(METALS[:index]):
+            for lower in reversed(LAYERS[:index]):
                 under = remaining & every[lower]
                 if under.is_empty():
                     continue
-                for other, other_metals in shapes.items():
-                    if other == name or other_metals.get(lower, db.Region()).is_empty():
+                box = under.bbox()
+                for other, other_layers in shapes.items():
+                    region = other_layers.get(lower, db.Region())
+                    if other == name or region.is_empty() or not region.bbox().overlaps(box):
                         continue
-                    overlap = under & other_metals[lower]
-                    if metal == "TopMetal1" and lower == "Metal5":
+                    overlap = under & other_layers[lower]
+                    if layer == "TopMetal1" and lower == "Metal5":
                         overlap -= mim
                     for owner, area in places.split(overlap):
-                        _add(coupling, (*sorted((name, other)), owner), area * unit ** 2 * stack.between(lower, metal))
+                        _add(coupling, (*sorted((name, other)), owner), area * unit ** 2 * stack.between(lower, layer))
                 remaining = remaining - every[lower]
             for owner, area in places.split(remaining):
-                _add(ground, (name, owner), area * unit ** 2 * stack.permittance(metal))
+                _add(ground, (name, owner), area * unit ** 2 * stack.permittance(layer))
 
-            _edges(name, metal, shape, shapes, stack, places, unit, ground, coupling)
+            fringe = _edges(name, layer, shape, shapes, stack, places, unit, coupling)
+            _land(name, index, shape, fringe, shapes, visible, stack, places, unit, ground, coupling)
     return Capacitance(ground, coupling)
 
 
-def _edges(name, metal, shape, shapes, stack, places, unit, ground, coupling):
-    """Fringe of every edge of one net on one metal, shielded and coupled by its nearest facing neighbour."""
+def _raw(region):
+    region.merged_semantics = False
+    return region
+
+
+def _land(name, index, shape, fringe, shapes, visible, stack, places, unit, ground, coupling):
+    """The fringe left to an edge after its neighbours, split between the substrate and the conductors under it.
+
+    Each band beside an edge takes the part of its fringe that lands at that distance, and a
+    conductor covering some of the band takes that share, the highest conductor first (visible
+    holds each lower layer less what lies over it). The bands are kept edge by edge, unmerged,
+    so that a net's own dense edges (a comb of strips) each keep their own band.
+    """
+    layer = LAYERS[index]
+    height = stack.height(layer) / unit
+    edges = shape.edges()
+    reach = shape.bbox().enlarged(int(BANDS[-1] * height))
+    under = {}
+    for lower in LAYERS[:index]:
+        for other, other_layers in shapes.items():
+            region = other_layers.get(lower, db.Region())
+            if not region.is_empty() and region.bbox().overlaps(reach):
+                near = visible[index][lower][other] & reach
+                if not near.is_empty():
+                    under.setdefault(lower, []).append((other, near))
+    landed = {}
+    for start, end in zip(BANDS, BANDS[1:]):
+        band = _raw(_raw(edges.extended(0, 0, int(end * height), -int(start * height), False)) - shape)
+        weight = 2 / math.pi * (math.atan(end) - math.atan(start))
+        for owner, zone in places.zones(band):
+            zone = _raw(zone)
+            total = zone.area() if owner in fringe else 0
+            if not total:
+                continue
+            box = zone.bbox()
+            for lower, candidates in under.items():
+                for other, near in candidates:
+                    if not near.bbox().overlaps(box):
+                        continue
+                    share = fringe[owner] * weight * _raw(zone & near).area() / total
+                    _add(landed, owner, share)
+                    if other != name and share:
+                        _add(coupling, (*sorted((name, other)), owner), share)
+    for owner, value in fringe.items():
+        _add(ground, (name, owner), value - landed.get(owner, 0.0))
+
+
+class _Visible(dict):
+    """For each layer's index, each lower layer of each net less every conductor between the two, made on first use."""
+
+    def __init__(self, shapes, every):
+        super().__init__()
+        self.shapes, self.every = shapes, every
+
+    def __missing__(self, index):
+        found, above = {}, db.Region()
+        for lower in reversed(LAYERS[:index]):
+            found[lower] = {other: other_layers[lower] - above for other, other_layers in self.shapes.items()
+                            if not other_layers.get(lower, db.Region()).is_empty()}
+            above = above + self.every[lower]
+        self[index] = found
+        return found
+
+
+def _edges(name, metal, shape, shapes, stack, places, unit, coupling):
+    """Each edge's fringe by owner, less what its nearest facing neighbour on its metal takes into their coupling."""
+    fringe_left = {}
+    if metal not in METALS:
+        for owner, length in places.lengths(shape.edges()):
+            _add(fringe_left, owner, stacks.fringe_per_length(stack, metal) * length * unit)
+        return fringe_left
     halo = int(HALO * stack.height(metal) / unit)
     fringe = stacks.fringe_per_length(stack, metal)
     reach = shape.bbox().enlarged(halo)
 
-    facing = {}
+    facing, per_length = {}, {}
     for line, start, end, space, _ in _facing(shape.space_check(halo, False, db.Metrics.Projection), own_first=False):
         facing.setdefault(line, []).append((start, end, space, name))
-    for other, other_metals in shapes.items():
-        neighbour = other_metals.get(metal, db.Region())
+    for other, other_layers in shapes.items():
+        neighbour = other_layers.get(metal, db.Region())
         if other == name or neighbour.is_empty() or not neighbour.bbox().overlaps(reach):
             continue
         pairs = shape.separation_check(neighbour, halo, False, db.Metrics.Projection)
@@ -205,10 +314,13 @@ def _edges(name, metal, shape, shapes, stack, places, unit, ground, coupling):
             owner = places.at(*_point(line, (a + b) / 2))
             length = (b - a) * unit
             if partner is None:
-                _add(ground, (name, owner), fringe * length)
+                _add(fringe_left, owner, fringe * length)
                 continue
-            space *= unit
-            _add(ground, (name, owner), fringe * length * stacks.ground_fraction(stack, metal, space))
+            if space not in per_length:
+                per_length[space] = (stacks.shielded_per_length(stack, metal, space * unit),
+                                     stacks.coupling_per_length(stack, metal, space * unit))
+            shielded, coupled = per_length[space]
+            _add(fringe_left, owner, (fringe - shielded) * length)
             if partner != name:
-                _add(coupling, (*sorted((name, partner)), owner),
-                     0.5 * length * stacks.coupling_per_length(stack, metal, space))
+                _add(coupling, (*sorted((name, partner)), owner), 0.5 * length * coupled)
+    return fringe_left

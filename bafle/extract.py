@@ -332,6 +332,9 @@ def port_points(layout, cell, ports):
 CUT_LAYERS = {"Via1": "Via1", "Via2": "Via2", "Via3": "Via3", "Via4": "Via4", "TopVia1": "top_vias",
               "TopVia2": "TopVia2", "Vmim": "plate_vias"}
 
+# diffusion of each net under its metal: MOS sources and drains, and the ties
+DIFFUSIONS = ("n_diffusion", "p_diffusion", "n_tap", "p_tap")
+
 # least space between the cuts of one array, database units
 CUT_SPACE = {"Via1": 220, "Via2": 220, "Via3": 220, "Via4": 220, "TopVia1": 420, "TopVia2": 1060, "Vmim": 420}
 
@@ -469,8 +472,14 @@ def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None, 
         return nodes.get((element, terminal), net)
 
     # capacitance
-    shapes = {net_name: {metal: l2n.shapes_of_net(net, l2n.layer_by_name(metal), True).merged() for metal in METALS}
-              for net_name, net in extraction.nets.items() if net is not None}
+    shapes = {}
+    for net_name, net in extraction.nets.items():
+        if net is None:
+            continue
+        shapes[net_name] = {metal: l2n.shapes_of_net(net, l2n.layer_by_name(metal), True).merged() for metal in METALS}
+        shapes[net_name]["Activ"] = sum((l2n.shapes_of_net(net, l2n.layer_by_name(layer), True)
+                                         for layer in DIFFUSIONS), db.Region()).merged()
+        shapes[net_name]["GatPoly"] = l2n.shapes_of_net(net, l2n.layer_by_name("poly"), True).merged()
     mim = l2n.layer_by_name("MIM")
     mim = db.Region() if mim is None else db.Region(list(mim.each())).merged()
     capacitance = capacitances.net_capacitance(shapes, stack, own.values(), dbu, mim)

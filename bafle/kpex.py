@@ -70,7 +70,7 @@ def run(gds, schematic, cell, out_dir, kpex=None, threads=1, timeout=900):
 
     # stale results
     out_dir = Path(out_dir)
-    folder = out_dir / f"{cell}__{cell}"
+    folder = out_dir / f"{Path(gds).stem}__{cell}"
     csv = folder / f"{cell}_k25d_pex_netlist.csv"
     log = folder / "kpex_plain.log"
     for path in (csv, log):

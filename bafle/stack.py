@@ -191,20 +191,29 @@ def fringe_per_length(stack, layer):
     return EPS0 * stack.permittivity(layer) * 1.40 * (t / h) ** 0.222
 
 
-def ground_fraction(stack, layer, space):
-    """The part of an edge's fringe that still reaches the substrate with a neighbour at space.
-
-    A line charge at height h puts (2/pi) atan(x/h) of its image charge within x of its foot, so a
-    neighbour at space intercepts the rest.
-    """
-    return 2 / math.pi * math.atan(space / stack.height(layer))
+def sidewall_per_length(stack, layer, space):
+    """The parallel plate between two facing sidewalls on one metal."""
+    space = positive("space", space, StackError)
+    return EPS0 * stack.lateral(layer) * stack.thickness(layer) / space
 
 
 def coupling_per_length(stack, layer, space):
-    """Two facing edges on one metal: the sidewall plate, and the fringe that the neighbour takes from the substrate."""
+    """Sakurai-Tamaru coupling of two lines on one metal over the substrate, never below their sidewall plate.
+
+    The width term of the formula, 0.03 w/h, is left out, because an edge does not know its
+    line's width; it is under 4 % of the rest for every metal here.
+    """
     space = positive("space", space, StackError)
-    sidewall = EPS0 * stack.lateral(layer) * stack.thickness(layer) / space
-    return sidewall + fringe_per_length(stack, layer) * (1 - ground_fraction(stack, layer, space))
+    h, t = stack.height(layer), stack.thickness(layer)
+    shape = 0.83 * (t / h) - 0.07 * (t / h) ** 0.222
+    return float(max(EPS0 * stack.permittivity(layer) * shape * (space / h) ** -1.34,
+                     sidewall_per_length(stack, layer, space)))
+
+
+def shielded_per_length(stack, layer, space):
+    """The part of an edge's fringe that a facing edge at space takes from the substrate: the coupling beyond the sidewall."""
+    return float(min(coupling_per_length(stack, layer, space) - sidewall_per_length(stack, layer, space),
+                     fringe_per_length(stack, layer)))
 
 
 def plate_capacitance(stack, layer, area, perimeter):

@@ -2,6 +2,7 @@
 # test_block_extraction.py   the block's own extraction
 # =============================================================================
 
+import math
 import re
 import shutil
 import sys
@@ -218,11 +219,13 @@ def test_metal_over_another_net_couples_to_it_and_is_shielded_from_the_substrate
     library.write_gds(str(tmp_path / "plates.gds"))
     ground, between = _ground(tmp_path / "plates.gds")
 
-    # 11.63 - 1.48 - 0.42 = 9.73 um of oxide at er 4.1 from the top of Metal1 to TopMetal2
-    assert between[("a", "b")] == pytest.approx(EPS0 * 4.1 / 9.73e-6 * (50e-6) ** 2, rel=1e-3, abs=0)
-    # b keeps only its fringe to the substrate, a all of its own
+    # 11.63 - 1.48 - 0.42 = 9.73 um of oxide at er 4.1 from the top of Metal1 to TopMetal2, and the
+    # fringe of b's two inner edges, which land on a out to four heights, (2/pi) atan(4) of it
     edge = _edge(itf_dielectrics.UNDER_TOPMETAL2, itf_dielectrics.THICKNESS["TopMetal2"])
-    assert ground["b"] == pytest.approx(edge * 200e-6, rel=1e-3, abs=0)
+    landed = 2 / math.pi * math.atan(4) * edge * 100e-6
+    assert between[("a", "b")] == pytest.approx(EPS0 * 4.1 / 9.73e-6 * (50e-6) ** 2 + landed, rel=1e-3, abs=0)
+    # b keeps the rest of its fringe to the substrate, a all of its own
+    assert ground["b"] == pytest.approx(edge * 200e-6 - landed, rel=1e-3, abs=0)
     assert ground["a"] == pytest.approx(HAND["a"], rel=0.05, abs=0)
 
 

@@ -28,9 +28,10 @@ RESISTANCE_TOLERANCE = 0.03
 # ----------------------------------------------------------------- hand formulas
 # Lengths are typed in um and turned into metres here. The fringe is Sakurai and
 # Tamaru's 1.40 eps0 er (t/h)^0.222 per edge, with er the series permittivity of
-# the dielectrics under the metal. A neighbour at space s leaves (2/pi) atan(s/h)
-# of an edge's fringe on the substrate and takes the rest as coupling, beside the
-# sidewall plate eps0 er t/s.
+# the dielectrics under the metal. Two facing lines on one metal couple by their
+# formula eps0 er [0.83 (t/h) - 0.07 (t/h)^0.222] (s/h)^-1.34, and never below
+# the sidewall plate eps0 er_embedding t/s. What the coupling holds beyond the
+# sidewall is taken from each facing edge's fringe to the substrate.
 
 EPS0 = 8.854e-12
 UM = 1e-6
@@ -57,18 +58,21 @@ def fringe(metal):
     return EPS0 * er * 1.40 * ratio ** 0.222
 
 
-def left_to_substrate(metal, space):
-    """Share of an edge's fringe that still reaches the substrate beside a neighbour at space um."""
-    return 2 / math.pi * math.atan(space * UM / height(metal))
-
-
 def sidewall(metal, space):
     return EPS0 * itf.EMBEDDING_ER * itf.THICKNESS[metal] * UM / (space * UM)
 
 
 def coupled(metal, space):
-    """F/m between two facing edges: the sidewall and the fringe that the neighbour shields."""
-    return sidewall(metal, space) + fringe(metal) * (1 - left_to_substrate(metal, space))
+    """F/m between two facing lines."""
+    er = height(metal) / series_thickness(metal)
+    ratio = itf.THICKNESS[metal] * UM / height(metal)
+    sakurai = EPS0 * er * (0.83 * ratio - 0.07 * ratio ** 0.222) * (space * UM / height(metal)) ** -1.34
+    return max(sakurai, sidewall(metal, space))
+
+
+def left_to_substrate(metal, space):
+    """F/m of a facing edge's fringe that still reaches the substrate beside a neighbour at space um."""
+    return fringe(metal) - min(coupled(metal, space) - sidewall(metal, space), fringe(metal))
 
 
 def within(value, reference, tolerance=CAPACITANCE_TOLERANCE):
@@ -184,7 +188,7 @@ def hand_pair(metal, space=SPACE):
     """Ground of each line and the coupling of the pair, with the facing edges shielded."""
     plate_part, _ = hand_line(metal)
     free = fringe(metal) * (LENGTH + 2 * WIDTH) * UM
-    shielded = fringe(metal) * LENGTH * UM * left_to_substrate(metal, space)
+    shielded = left_to_substrate(metal, space) * LENGTH * UM
     return plate_part + free + shielded, coupled(metal, space) * LENGTH * UM
 
 
@@ -195,12 +199,12 @@ def pair(tmp_path, metal="TopMetal2", names=("a", "b"), space=SPACE):
 
 
 def test_two_lines_couple_and_keep_their_shielded_fringe_by_hand(tmp_path):
-    # 2 um against h = 11.63 um leaves 10.8 % of the facing fringe on the substrate.
-    # Coupling: (4.1 eps0 3/2 + 0.892 x 38.3 aF/um) x 500 um = (54.5 + 34.2) x 500 = 44.3 fF
+    # 2 um against h = 11.63 um: 63.5 aF/um of coupling, 9.0 aF/um of it beyond the 54.5 aF/um
+    # sidewall, so each facing edge keeps 38.3 - 9.0 = 29.3 aF/um; 63.5 x 500 um = 31.8 fF
     ground, coupling = pair(tmp_path)
     hand_ground, hand_coupling = hand_pair("TopMetal2")
-    assert left_to_substrate("TopMetal2", SPACE) == pytest.approx(0.1084, rel=2e-3)
-    assert hand_coupling == pytest.approx(44.31e-15, rel=2e-3)
+    assert left_to_substrate("TopMetal2", SPACE) == pytest.approx(29.28e-12, rel=2e-3)
+    assert hand_coupling == pytest.approx(31.75e-15, rel=2e-3)
     assert set(coupling) == {("a", "b")}
     assert within(coupling["a", "b"], hand_coupling)
     for net in ("a", "b"):
@@ -210,9 +214,8 @@ def test_two_lines_couple_and_keep_their_shielded_fringe_by_hand(tmp_path):
 def test_the_shielded_fringe_is_replaced_by_the_coupling_not_added(tmp_path):
     alone = line_alone(tmp_path)
     ground, coupling = pair(tmp_path)
-    shielded = fringe("TopMetal2") * LENGTH * UM * (1 - left_to_substrate("TopMetal2", SPACE))
-    pair_coupling = (sidewall("TopMetal2", SPACE) + fringe("TopMetal2") * (1 - left_to_substrate("TopMetal2", SPACE))) \
-        * LENGTH * UM
+    shielded = (fringe("TopMetal2") - left_to_substrate("TopMetal2", SPACE)) * LENGTH * UM
+    pair_coupling = coupled("TopMetal2", SPACE) * LENGTH * UM
     replaced = alone - shielded + pair_coupling
     added = alone + pair_coupling
     for net in ("a", "b"):
@@ -245,11 +248,11 @@ def test_only_the_facing_part_of_an_edge_couples(tmp_path):
     ground, coupling = by_net(drawn_capacitance(tmp_path, [("a", "TopMetal2", 0, 0, LENGTH, WIDTH),
                                                            ("b", "TopMetal2", 125, 4, 375, 6)]))
     faced = LENGTH / 2
-    share = left_to_substrate("TopMetal2", SPACE)
+    kept = left_to_substrate("TopMetal2", SPACE)
     hand_a = (plate("TopMetal2") * LENGTH * WIDTH * UM ** 2
-              + fringe("TopMetal2") * (LENGTH + 2 * WIDTH + faced + faced * share) * UM)
+              + fringe("TopMetal2") * (LENGTH + 2 * WIDTH + faced) * UM + kept * faced * UM)
     hand_b = (plate("TopMetal2") * faced * WIDTH * UM ** 2
-              + fringe("TopMetal2") * (faced + 2 * WIDTH + faced * share) * UM)
+              + fringe("TopMetal2") * (faced + 2 * WIDTH) * UM + kept * faced * UM)
     assert within(coupling["a", "b"], coupled("TopMetal2", SPACE) * faced * UM)
     assert within(ground["a"], hand_a)
     assert within(ground["b"], hand_b)
@@ -305,20 +308,21 @@ def hand_comb(metal):
     half = STRIPS // 2
     ground = (plate(metal) * half * STRIP_WIDTH * STRIP_LENGTH * UM ** 2
               + fringe(metal) * (2 * half * STRIP_WIDTH + STRIP_LENGTH) * UM
-              + fringe(metal) * (STRIPS - 1) * STRIP_LENGTH * UM * left_to_substrate(metal, space))
+              + left_to_substrate(metal, space) * (STRIPS - 1) * STRIP_LENGTH * UM)
     return ground, coupled(metal, space) * (STRIPS - 1) * STRIP_LENGTH * UM
 
 
 def test_a_metal1_comb_couples_its_two_nets_by_hand(tmp_path):
-    # 0.30 um against h = 1.48 um: (4.1 eps0 0.42/0.30 + 0.873 x 44.9 aF/um) x 38 um = 3.42 fF
+    # 0.30 um against h = 1.48 um: 65.8 aF/um x 38 um = 2.50 fF, of which 15.0 aF/um is taken
+    # from each facing edge's 44.9 aF/um of fringe
     ground, coupling = comb(tmp_path)
     hand_ground, hand_coupling = hand_comb("Metal1")
-    assert hand_coupling == pytest.approx(3.421e-15, rel=2e-3)
-    assert hand_ground == pytest.approx(0.6164e-15, rel=2e-3)
+    assert hand_coupling == pytest.approx(2.500e-15, rel=2e-3)
+    assert hand_ground == pytest.approx(1.458e-15, rel=2e-3)
     assert within(coupling["a", "b"], hand_coupling)
     for net in ("a", "b"):
         assert within(ground[net], hand_ground)
-        assert ground[net] < coupling["a", "b"] / 4
+        assert ground[net] < coupling["a", "b"]
 
 
 @pytest.mark.parametrize("scale, metal", [(2.0, "Metal1"), (0.5, "Metal1"), (1.0, "Metal2")],
@@ -334,6 +338,47 @@ def test_a_comb_drawn_on_metal2_misses_the_metal1_figure(tmp_path):
     ground, coupling = comb(tmp_path, "Metal2")
     assert within(coupling["a", "b"], hand_comb("Metal2")[1])
     assert not within(coupling["a", "b"], hand_comb("Metal1")[1])
+
+
+# ----------------------------------------------------------------- fringe landing on a lower conductor
+# A Metal2 line 1 um wide and 100 um long with a Metal1 plane of another net beside it, from the
+# line's long edge out past four heights (9.6 um): that edge's fringe lands on the plane out to
+# four heights, (2/pi) atan(4) = 84.4 % of it, and the rest reaches the substrate.
+
+def beside(tmp_path, lower="Metal1", upper="Metal2"):
+    return by_net(drawn_capacitance(tmp_path, [("a", upper, 0, 0, 100, 1), ("b", lower, 0, 1, 100, 30)]))
+
+
+def hand_beside(upper="Metal2"):
+    landed = 2 / math.pi * math.atan(4)
+    ground = (plate(upper) * 100 * 1 * UM ** 2 + fringe(upper) * (100 + 2) * UM
+              + fringe(upper) * 100 * UM * (1 - landed))
+    return ground, fringe(upper) * 100 * UM * landed
+
+
+def test_a_fringe_lands_on_the_conductor_beside_it_by_hand(tmp_path):
+    # 39.2 aF/um x 0.844 x 100 um = 3.31 fF
+    ground, coupling = beside(tmp_path)
+    hand_ground, hand_coupling = hand_beside()
+    assert hand_coupling == pytest.approx(3.310e-15, rel=2e-3)
+    assert within(coupling["a", "b"], hand_coupling)
+    assert within(ground["a"], hand_ground)
+
+
+@pytest.mark.parametrize("scale, upper", [(2.0, "Metal2"), (0.5, "Metal2"), (1.0, "Metal3")],
+                         ids=["twice", "half", "Metal3 figure"])
+def test_the_landing_check_misses_a_wrong_figure(tmp_path, scale, upper):
+    ground, coupling = beside(tmp_path)
+    hand_ground, hand_coupling = hand_beside(upper)
+    assert not within(scale * coupling["a", "b"], hand_coupling)
+
+
+def test_a_conductor_of_the_same_net_beside_takes_the_fringe_without_coupling(tmp_path):
+    ground, coupling = by_net(drawn_capacitance(tmp_path, [("a", "Metal2", 0, 0, 100, 1), ("a", "Metal1", 0, 1, 100, 30)]))
+    hand_ground, _ = hand_beside()
+    metal1 = plate("Metal1") * 100 * 29 * UM ** 2 + fringe("Metal1") * 2 * (100 + 29) * UM
+    assert coupling == {}
+    assert within(ground["a"], hand_ground + metal1)
 
 
 # ----------------------------------------------------------------- owners and MIM plates
