@@ -4,6 +4,7 @@
 
 import dataclasses
 import datetime
+import itertools
 import math
 import tempfile
 from pathlib import Path
@@ -25,37 +26,83 @@ SUPPLY_NETS = ("vdd", "vss")
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
 
-# ----------------------------------------------------------------- routing rules
-# Each via's size and space, and the pad it needs on the metal below and
-# above: its enclosure on every side, at least the metal's least width, and
-# for Metal1 to Metal5 a square of the least area rounded up to 0.1 um.
+# ----------------------------------------------------------------- cuts
+# Each cut's size and spaces, and its enclosure (side, end) by the metal below
+# and above, with each metal's least width and area. Arrays keep the end
+# enclosure along their long axis and the side enclosure across it, and take
+# the larger space one way once they exceed the kit's count both ways.
 
 
-def _pad(size, enclosure, least=0, area=0.0):
-    side = max(size + 2 * enclosure, least, _up(math.sqrt(area) * 1000))
-    return side if not area else -(-side // 100) * 100
+@dataclasses.dataclass(frozen=True)
+class Cut:
+    size: int
+    space: int
+    array_space: int
+    array_count: int        # rows and columns beyond which array_space holds, 0 for none
+    below: tuple            # enclosure (side, end) by the metal below
+    above: tuple
+    least: tuple            # least width of the metal below and above
+    area: tuple             # least area below and above, nm^2
 
 
-VIA_RULES = {
-    "Via1":    (_rule("V1_a"), _rule("V1_b"), _pad(_rule("V1_a"), _rule("V1_c1"), area=RULES["M1_d"]),
-                _pad(_rule("V1_a"), _rule("Mn_c1"), area=RULES["Mn_d"])),
-    "TopVia1": (_rule("TV1_a"), _rule("TV1_b"), _pad(_rule("TV1_a"), _rule("TV1_c")),
-                _pad(_rule("TV1_a"), _rule("TV1_d"), _rule("TM1_a"))),
-    "TopVia2": (_rule("TV2_a"), _rule("TV2_b"), _pad(_rule("TV2_a"), _rule("TV2_c"), _rule("TM1_a")),
-                _pad(_rule("TV2_a"), _rule("TV2_d"), _rule("TM2_a"))),
+def _area(name):
+    return round(RULES[name] * 1e6)
+
+
+def _cut_n():
+    return Cut(_rule("Vn_a"), _rule("Vn_b"), _rule("Vn_b1"), RULES["Vn_b1_nr"], (_rule("Mn_c"), _rule("Vn_c1")),
+               (_rule("Mn_c"), _rule("Mn_c1")), (_rule("Mn_a"), _rule("Mn_a")), (_area("Mn_d"), _area("Mn_d")))
+
+
+CUTS = {
+    "Via1":    Cut(_rule("V1_a"), _rule("V1_b"), _rule("V1_b1"), RULES["V1_b1_nr"], (_rule("V1_c"), _rule("V1_c1")),
+                   (_rule("Mn_c"), _rule("Mn_c1")), (_rule("M1_a"), _rule("Mn_a")), (_area("M1_d"), _area("Mn_d"))),
+    "Via2":    _cut_n(),
+    "Via3":    _cut_n(),
+    "Via4":    _cut_n(),
+    "TopVia1": Cut(_rule("TV1_a"), _rule("TV1_b"), _rule("TV1_b"), 0, (_rule("TV1_c"),) * 2, (_rule("TV1_d"),) * 2,
+                   (_rule("Mn_a"), _rule("TM1_a")), (0, 0)),
+    "TopVia2": Cut(_rule("TV2_a"), _rule("TV2_b"), _rule("TV2_b"), 0, (_rule("TV2_c"),) * 2, (_rule("TV2_d"),) * 2,
+                   (_rule("TM1_a"), _rule("TM2_a")), (0, 0)),
 }
-for _name in ("Via2", "Via3", "Via4"):
-    VIA_RULES[_name] = (_rule("Vn_a"), _rule("Vn_b"), _pad(_rule("Vn_a"), _rule("Vn_c1"), area=RULES["Mn_d"]),
-                        _pad(_rule("Vn_a"), _rule("Mn_c1"), area=RULES["Mn_d"]))
+LEAST_CUTS = 2
+
+# The project's R extraction takes cuts nearer than 0.25 um as one via at
+# their centre. Long rows are drawn as arrays of ARRAY_CHUNK cuts set
+# ARRAY_SPLIT apart, so that the extraction sees the current spread along them.
+ARRAY_CHUNK = 4
+ARRAY_SPLIT = 300
 
 # Metal spaces as the wide-metal rules give them for lines wider than their
 # threshold over a run above 1 um, which every strap and trunk here may be
 SPACE = {"Metal1": _rule("M1_e"), "Metal2": _rule("Mn_e"), "Metal3": _rule("Mn_e"), "Metal4": _rule("Mn_e"),
          "Metal5": _rule("Mn_e"), "TopMetal1": _rule("TM1_b"), "TopMetal2": _rule("TM2_b")}
-SHORT_SPACE = {"Metal2": _rule("Mn_b")}
-VIA_SPACE = _rule("Vn_b")
+SHORT_SPACE = {"Metal1": _rule("M1_b"), "Metal2": _rule("Mn_b"), "Metal3": _rule("Mn_b"), "Metal4": _rule("Mn_b"),
+               "Metal5": _rule("Mn_b")}
+VIA_SPACE = {name: max(cut.space, cut.array_space) for name, cut in CUTS.items()}
+WIDE_TM2 = (_rule("TM2_bR_w"), _rule("TM2_bR"))
 
-TRUNK = {"dc": ("Metal4", 600), "rf": ("TopMetal2", 2000), "supply": ("Metal4", 3000)}
+# ----------------------------------------------------------------- trunks and straps
+# Trunk metal and width by class. The heavy supply taps carry the branch
+# currents on trunks of their own, which meet the supply's other trunk only at
+# the port, so their IR drop never reaches the bias devices.
+
+TRUNK = {"rf": ("TopMetal2", 4500), "dc": ("Metal4", 600), "supply": ("TopMetal2", 4500),
+         "heavy": ("TopMetal2", 10000)}
+HEAVY = "heavy"
+HEAVY_TAPS = {("XR1", "a"), ("XR2", "a"), ("XM2", "s"), ("XLS", "LB")}
+
+# supply trunks from the channel's RF side up, each heavy trunk beside its supply's other and nearest its taps
+SUPPLY_ORDER = ("vss/heavy", "vss", "vdd", "vdd/heavy")
+
+DC_STRAP = ("Metal3", 400)
+SUPPLY_STRAP = ("Metal3", 1000)      # bias devices' supply taps, whose drop the bias currents see
+RF_STRAP = ("TopMetal1", 4000)       # MOS taps, plates and leads of RF and heavy nets
+RF_TAP_PITCH = 20000                 # rail or gate bar length served by one tap
+RIM_STRAP = ("Metal5", 620)
+RF_RIM_STRAP = ("Metal5", 3000)
+PLATE_STRAP = ("TopMetal1", 2000)
+
 TRUNK_GAP = 1000                # beyond the metal's space between two trunks that share a track
 PACKING_PASSES = 6
 FEED_WIDTH = 4500               # spiral leads outside IND, under TM2.bR's 5 um width
@@ -70,19 +117,81 @@ TIE_WIDTH = 500
 TIE_IMPLANT = 300
 TIE_END = 200
 CONTACT_PITCH = 1000
+GRID_TOWER = 2000               # width of the stack from the grid's left rail to the vss trunk
 
 
 class BlockError(ValueError):
     pass
 
 
+def trunk_net(key):
+    return key.split("/")[0]
+
+
 def net_class(net):
+    if net.endswith(f"/{HEAVY}"):
+        return HEAVY
     if net in SUPPLY_NETS:
         return "supply"
     return "rf" if net in RF_NETS else "dc"
 
 
 # ----------------------------------------------------------------- shapes
+
+def _count(room, size, space):
+    return max(0, (room + space) // (size + space))
+
+
+def _line(room, size, space, chunk=0):
+    """Offsets of as many cuts as fit in room, in groups of chunk cuts kept ARRAY_SPLIT apart where chunk is set."""
+    if not chunk or space >= ARRAY_SPLIT:
+        return [k * (size + space) for k in range(_count(room, size, space))]
+    offsets, start = [], 0
+    while True:
+        group = [start + k * (size + space) for k in range(chunk)]
+        group = [offset for offset in group if offset + size <= room]
+        offsets += group
+        if len(group) < chunk:
+            return offsets
+        start = group[-1] + size + ARRAY_SPLIT
+
+
+def fit(cut, box, bounded=("below", "above")):
+    """Lower left corners of the cuts of an array centred in box, the enclosures of the bounded metals kept."""
+    x0, y0, x1, y1 = box
+    width, height = x1 - x0, y1 - y0
+    enclosures = [getattr(cut, side) for side in bounded] or [(0, 0)]
+    side, end = max(e[0] for e in enclosures), max(e[1] for e in enclosures)
+    along_x = width >= height
+    margin_x, margin_y = (end, side) if along_x else (side, end)
+    step_x = step_y = cut.space
+    columns = _count(width - 2 * margin_x, cut.size, step_x)
+    rows = _count(height - 2 * margin_y, cut.size, step_y)
+    if cut.array_count and columns > cut.array_count and rows > cut.array_count:
+        if along_x:
+            step_y = cut.array_space
+        else:
+            step_x = cut.array_space
+    xs = _line(width - 2 * margin_x, cut.size, step_x, ARRAY_CHUNK if along_x else 0)
+    ys = _line(height - 2 * margin_y, cut.size, step_y, 0 if along_x else ARRAY_CHUNK)
+    if not xs or not ys:
+        return []
+    left = _down(x0 + (width - xs[-1] - cut.size) // 2)
+    bottom = _down(y0 + (height - ys[-1] - cut.size) // 2)
+    return [(left + i, bottom + j) for i in xs for j in ys]
+
+
+def _grown(box, width, height):
+    """box grown about its centre to at least width by height, on the grid."""
+    x0, y0, x1, y1 = box
+    if x1 - x0 < width:
+        x0 = _down((x0 + x1 - width) // 2)
+        x1 = x0 + _up(width)
+    if y1 - y0 < height:
+        y0 = _down((y0 + y1 - height) // 2)
+        y1 = y0 + _up(height)
+    return x0, y0, x1, y1
+
 
 class Shapes:
     """Boxes in nm by layer, and labels."""
@@ -103,27 +212,59 @@ class Shapes:
     def centred(self, layer, x, y, width, height):
         self.box(layer, x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
 
-    def via(self, name, x, y, across=None, along=None):
-        """One via or an array of them centred on (x, y), with the pads of both metals."""
-        size, space, below, above = VIA_RULES[name]
+    def array(self, name, box, along=None, bounded=("below", "above"), least=LEAST_CUTS):
+        """An array of one cut in box, with the pads of both metals; box grows along an axis to hold least cuts."""
+        cut = CUTS[name]
         lower, upper = METALS[VIAS.index(name)], METALS[VIAS.index(name) + 1]
-        columns = max(1, ((across or 0) - (below - size) + space) // (size + space)) if across else 1
-        rows = max(1, ((along or 0) - (below - size) + space) // (size + space)) if along else 1
-        width = columns * size + (columns - 1) * space
-        height = rows * size + (rows - 1) * space
-        x0, y0 = _down(x - width // 2), _down(y - height // 2)
-        for i in range(columns):
-            for j in range(rows):
-                self.box(name, x0 + i * (size + space), y0 + j * (size + space),
-                         x0 + i * (size + space) + size, y0 + j * (size + space) + size)
-        for metal, pad in ((lower, below), (upper, above)):
-            self.centred(metal, x, y, max(pad, width + pad - size), max(pad, height + pad - size))
+        end = max(cut.below[1], cut.above[1])
+        side = max(cut.below[0], cut.above[0])
+        x0, y0, x1, y1 = box
+        if along is None:
+            along = "x" if x1 - x0 >= y1 - y0 else "y"
+        box = _grown(box, *((cut.size + 2 * end, cut.size + 2 * side) if along == "x" else
+                            (cut.size + 2 * side, cut.size + 2 * end)))
+        corners = fit(cut, box, bounded)
+        while len(corners) < least:
+            x0, y0, x1, y1 = box
+            box = _grown(box, x1 - x0 + (cut.size + cut.space if along == "x" else 0),
+                         y1 - y0 + (cut.size + cut.space if along == "y" else 0))
+            corners = fit(cut, box, bounded)
+        for x, y in corners:
+            self.box(name, x, y, x + cut.size, y + cut.size)
+        left, bottom = min(x for x, _ in corners), min(y for _, y in corners)
+        right, top = max(x for x, _ in corners) + cut.size, max(y for _, y in corners) + cut.size
+        along_x = box[2] - box[0] >= box[3] - box[1]
+        for metal, (rim_side, rim_end), least_width, area in ((lower, cut.below, cut.least[0], cut.area[0]),
+                                                              (upper, cut.above, cut.least[1], cut.area[1])):
+            rim_x, rim_y = (rim_end, rim_side) if along_x else (rim_side, rim_end)
+            pad = _grown((left - rim_x, bottom - rim_y, right + rim_x, top + rim_y), least_width, least_width)
+            width, height = pad[2] - pad[0], pad[3] - pad[1]
+            if width * height < area:
+                pad = _grown(pad, -(-area // height) if along_x else width,
+                             height if along_x else -(-area // width))
+            self.box(metal, *pad)
+        return box
 
-    def stack(self, x, y, start, stop, across=None):
-        """Vias from one metal to another at (x, y), either way up."""
+    def tower(self, box, start, stop, along=None, free=(), least=LEAST_CUTS):
+        """Arrays from one metal to another through box, either way up; free metals are not held to box."""
         first, last = sorted((METALS.index(start), METALS.index(stop)))
         for index in range(first, last):
-            self.via(VIAS[index], x, y, across if VIAS[index] == "TopVia2" else None)
+            bounded = [side for side, metal in (("below", METALS[index]), ("above", METALS[index + 1]))
+                       if metal not in free]
+            self.array(VIAS[index], box, along, bounded, least)
+
+    def via(self, name, x, y, across=None, along=None):
+        """An array centred on (x, y) across by along nm, with the pads of both metals."""
+        cut = CUTS[name]
+        self.array(name, (x - (across or cut.size) // 2, y - (along or cut.size) // 2,
+                          x - (across or cut.size) // 2 + (across or cut.size),
+                          y - (along or cut.size) // 2 + (along or cut.size)))
+
+    def stack(self, x, y, start, stop, across=None, along=None, direction="x"):
+        """Arrays from one metal to another centred on (x, y), either way up."""
+        width, height = across or 0, along or 0
+        self.tower((x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height),
+                   start, stop, direction)
 
 
 # ----------------------------------------------------------------- ports of the elements
@@ -183,6 +324,63 @@ class Access:
     facing: int             # +1 where the channel lies above the pin, -1 below
     rail: tuple = None      # the drawn pin box, where a MOS rail may be run further out
     x: int = None
+    trunk: str = None       # the trunk's key, the net unless the tap is a heavy one
+    target: int = None      # where the strap would rather stand
+    band: tuple = None      # y span of a tap's Metal5 on a MOS rail or gate bar
+    grow: int = 0           # Metal5 of a rail's tap grown up (+1) or down (-1) for a second row of TopVia1
+
+    def __post_init__(self):
+        if self.trunk is None:
+            self.trunk = self.net
+
+
+def _is_mos(element):
+    return element.name.startswith("XM") or element.name == "pair"
+
+
+def tapped(element, port, net):
+    """True for a MOS pin that carries RF or a branch current, whose rail or bar, if long, is stacked and tapped along."""
+    return _is_mos(element) and port != "b" and (net_class(net) == "rf" or (element.name, port) in HEAVY_TAPS)
+
+
+def bar_band(element, box):
+    """The y span of the Metal2 row on a gate bar: at the bar's edge away from the device's own Metal2."""
+    cut = CUTS["Via1"]
+    rim = _rule("V1_c")
+    rows = ((box[3] - rim - cut.size - cut.above[0], box[3] - rim + cut.above[0]),
+            (box[1] + rim - cut.above[0], box[1] + rim + cut.size + cut.above[0]))
+    metal2 = [item for item in _element_metal2(element) if item[1] < box[2] and item[3] > box[0]
+              and (item[2] >= box[3] or item[4] <= box[1])]
+
+    def clearance(row):
+        gaps = [max(b0 - row[1], row[0] - b1) for _, _, b0, _, b1 in metal2]
+        return min(gaps) if gaps else 0
+    return max(rows, key=clearance)
+
+
+def _outward(row, bar):
+    """The Metal3 to Metal5 band over a gate bar: its Metal2 row run out BAR_STACK away from the device."""
+    if row[1] >= bar[3] - _rule("V1_c"):
+        return row[0], row[0] + BAR_STACK
+    return row[1] - BAR_STACK, row[1]
+
+
+def _row_of(access):
+    """The Metal2 row of a tapped gate bar, at the band's edge on the bar."""
+    height = CUTS["Via1"].size + 2 * CUTS["Via1"].above[0]
+    y0, y1 = access.band
+    return (y0, y0 + height) if y0 >= access.rail[1] else (y1 - height, y1)
+
+
+def _segments(access):
+    """Taps along a stacked pin, one for each part of its length; each may stand anywhere on the pin."""
+    x0, _, x1, _ = access.rail
+    half = access.width // 2
+    count = max(1, math.ceil((x1 - x0) / RF_TAP_PITCH))
+    step = (x1 - x0) / count
+    low, high = _up(x0 + half), _down(x1 - half)
+    return [dataclasses.replace(access, low=low, high=high, target=_down(x0 + round((index + 0.5) * step)))
+            for index in range(count)]
 
 
 def accesses(found, channel):
@@ -197,22 +395,30 @@ def accesses(found, channel):
         for port, net in element.nets.items():
             metal, box = own[port]
             pin = rail = element.placed_box(box)
+            heavy = (element.name, port) in HEAVY_TAPS
+            trunk = f"{net}/{HEAVY}" if heavy else net
+            stacked = tapped(element, port, net) and rail[2] - rail[0] >= RF_STRAP[1]
+            band = None
             if metal in ("Metal1", "Metal2"):
                 if port in ("s", "d") and metal == "Metal2" and element.name.startswith("XM"):
                     pin = (x0 - RAIL_REACH, pin[1], pin[2], pin[3]) if port == "s" else \
                           (pin[0], pin[1], x1 + RAIL_REACH, pin[3])
-                elif port == "sub":
+                elif metal == "Metal1" and (port == "sub" or net in SUPPLY_NETS and port != "a"):
                     pin = (x0 - RAIL_REACH, pin[1], pin[2], pin[3])
-                low, high = pin[0] + 200, pin[2] - 200
+                strap, width = RF_STRAP if stacked or heavy else SUPPLY_STRAP if net in SUPPLY_NETS else DC_STRAP
+                reach = max(width // 2, _pad_length("Via1" if metal == "Metal1" else "Via2", 0) // 2)
+                low, high = pin[0] + reach, pin[2] - reach
                 if pin[2] - pin[0] < pin[3] - pin[1]:
                     low = high = _down((pin[0] + pin[2]) // 2)
-                strap, width = "Metal3", 400
+                if stacked:
+                    band = (rail[1], rail[3]) if metal == "Metal2" else _outward(bar_band(element, rail), rail)
             elif metal == "TopMetal1":
-                strap, width = "TopMetal1", 2000
+                strap, width = RF_STRAP if net_class(net) in ("rf", HEAVY) else PLATE_STRAP
+                width = min(width, pin[2] - pin[0])
                 low, high = pin[0] + width // 2, pin[2] - width // 2
             elif metal == "Metal5":
                 pin = element.placed_box(_metal_box(element, "Metal5"))
-                strap, width = "Metal5", 620
+                strap, width = RF_RIM_STRAP if net_class(net) in ("rf", HEAVY) else RIM_STRAP
                 low, high = pin[0] + width // 2, pin[2] - width // 2
             elif metal == "TopMetal2":
                 width = min(FEED_WIDTH, pin[2] - pin[0])
@@ -223,68 +429,180 @@ def accesses(found, channel):
                 raise BlockError(f"{element.name}: port {port} on {metal} has no way to the channel")
             if high < low:
                 raise BlockError(f"{element.name}: port {port} is too narrow for a strap")
-            result.append(Access(element.name, port, net, metal, pin, low, high, strap, width, facing, rail))
+            access = Access(element.name, port, net, metal, pin, low, high, strap, width, facing, rail,
+                            trunk=trunk, band=band)
+            result += _segments(access) if band is not None else [access]
     return result
+
+
+# ----------------------------------------------------------------- stacked pins
+# A tapped pin carries every metal up to Metal5 along its whole length,
+# joined by arrays, so that its taps need only TopVia1 and a TopMetal1 strap.
+
+TAP_TOP = "Metal5"
+BAR_STACK = 1460                # height of the stack over a gate bar, two rows of TopVia1
+
+
+def _element_metal2(element):
+    boxes = []
+    number, datatype = LAYERS["Metal2"]
+    for polygon in element.cell.polygons:
+        if (polygon.layer, polygon.datatype) == (number, datatype):
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            boxes.append(("Metal2", *element.placed_box((round(x0 * 1000), round(y0 * 1000),
+                                                         round(x1 * 1000), round(y1 * 1000)))))
+    return boxes
+
+
+def _free_runs(x0, x1, y0, y1, drawn, space, least):
+    """Parts of x0 to x1 that keep space from every drawn box crossing the band y0 to y1."""
+    blocked = sorted((a0 - space, a1 + space) for _, a0, b0, a1, b1 in drawn if b0 < y1 + space and b1 > y0 - space)
+    runs, start = [], x0
+    for a, b in blocked:
+        if a > start:
+            runs.append((start, min(a, x1)))
+        start = max(start, b)
+    if start < x1:
+        runs.append((start, x1))
+    return [(_up(a), _down(b)) for a, b in runs if _down(b) - _up(a) >= least]
+
+
+def stacked_pins(found_accesses, found):
+    """The stacks over every tapped pin, keyed by net."""
+    done, stacks = set(), {}
+    for access in found_accesses:
+        key = (access.element, access.port)
+        if access.band is None or key in done:
+            continue
+        done.add(key)
+        out = stacks.setdefault(access.trunk, Shapes())
+        x0, _, x1, _ = access.rail
+        y0, y1 = access.band
+        if access.metal == "Metal2":
+            out.tower((x0, y0, x1, y1), "Metal2", TAP_TOP, least=1)
+            continue
+
+        # gate bar: a Metal2 row between the device's own Metal2, the metals above along the whole bar
+        row0, row1 = _row_of(access)
+        least = _pad_length("Via1", row1 - row0)
+        for a, b in _free_runs(x0, x1, row0, row1, _element_metal2(found[access.element]), _rule("Mn_b"), least):
+            out.array("Via1", (a, row0, b, row1), "x", ("above",), 1)
+            out.array("Via2", (a, row0, b, row1), "x", least=1)
+            out.box("Metal3", a, y0, b, y1)
+        out.box("Metal3", x0, y0, x1, y1)
+        out.tower((x0, y0, x1, y1), "Metal3", TAP_TOP, "x", least=1)
+    return stacks
+
+
+def _row_length(name, count=LEAST_CUTS):
+    """Length of a pad that holds a row of count cuts."""
+    cut = CUTS[name]
+    return count * cut.size + (count - 1) * cut.space + 2 * max(cut.below[1], cut.above[1])
+
+
+def _pad_length(name, height=0):
+    """Least length of a pad of a row of LEAST_CUTS cuts that meets its area at height."""
+    cut = CUTS[name]
+    row = CUTS["Via1"].size + 2 * CUTS["Via1"].above[0]
+    return max(_row_length(name), _up(-(-max(cut.area) // (height or row))))
+
+
+# ----------------------------------------------------------------- routes
+
+def _run_out(out, access, x, half):
+    """The pin's own metal run out to a strap that stands beyond the drawn pin."""
+    x0, y0, x1, y1 = access.pin
+    r0, r1 = access.rail[0], access.rail[2]
+    if x - half < r0:
+        out.box(access.metal, x - half, y0, r0 + 100, y1)
+    elif x + half > r1:
+        out.box(access.metal, r1 - 100, y0, x + half, y1)
 
 
 def route(out, access, x, trunks, channel):
     """The shapes of one access with its strap at x: pin stack, strap, trunk stack."""
     bottom, top = channel
-    trunk_layer, trunk_y, trunk_width = trunks[access.net]
+    trunk_layer, trunk_y, trunk_width = trunks[access.trunk]
     trunk_y += bottom
     far = trunk_y + access.facing * (trunk_width // 2)
     x0, y0, x1, y1 = access.pin
     half = access.width // 2
     if access.metal == "TopMetal2":
-        edge = bottom + EDGE_BAND // 2 if access.facing > 0 else top - EDGE_BAND // 2
+        edge = bottom if access.facing > 0 else top
+        inner = edge + access.facing * access.width
         start = y1 if access.facing > 0 else y0
-        out.box("TopMetal2", x - half, start, x - half + access.width, edge)
-        out.via("TopVia2", x, edge, across=access.width)
+        out.box("TopMetal2", x - half, start, x - half + access.width, inner)
+        out.array("TopVia2", (x - half, min(edge, inner), x - half + access.width, max(edge, inner)))
         out.box("TopMetal1", x - half, edge, x - half + access.width, far)
     elif access.metal in ("TopMetal1", "Metal5"):
         start = y1 if access.facing > 0 else y0
         out.box(access.strap, x - half, start, x - half + access.width, far)
+    elif access.band is not None:
+        band0, band1 = access.band
+        if access.grow:
+            reach = BAR_STACK - (band1 - band0)
+            band0, band1 = (band0, band1 + reach) if access.grow > 0 else (band0 - reach, band1)
+            out.box(TAP_TOP, x - half, band0, x - half + access.width, band1)
+        inset = CUTS["TopVia1"].above[0] - CUTS["TopVia1"].below[0]
+        out.array("TopVia1", (x - half + inset, band0, x - half + access.width - inset, band1), "x", ("below",), 1)
+        out.box("TopMetal1", x - half, (band0 + band1) // 2, x - half + access.width, far)
     else:
+        tall = y1 - y0 > x1 - x0
         y = (y0 + y1) // 2
-        size = VIA_RULES["Via1"][0]
         if access.metal == "Metal1":
-            r0, r1 = access.rail[0], access.rail[2]
-            if x - 200 < r0:
-                out.box("Metal1", x - 200, y0, r0 + 100, y1)
-            elif x + 200 > r1:
-                out.box("Metal1", r1 - 100, y0, x + 200, y1)
-            out.box("Via1", x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
-            out.centred("Metal2", x, y, *((800, 200) if (x1 - x0) >= (y1 - y0) else (200, 800)))
-            out.box("Via2", x - size // 2, y - size // 2, x - size // 2 + size, y - size // 2 + size)
-            out.centred("Metal3", x, y, 400, 400)
+            row = CUTS["Via1"].size + 2 * CUTS["Via1"].above[0]
+            reach = _pad_length("Via1", row) // 2
+            box = (x - row // 2, y0, x - row // 2 + row, y1) if tall else \
+                  (x - reach, y - row // 2, x + reach, y - row // 2 + row)
+            _run_out(out, access, x, reach)
+            out.tower(box, "Metal1", "Metal3", "y" if tall else "x")
         else:
-            r0, r1 = access.rail[0], access.rail[2]
-            if x - 200 < r0:
-                out.box("Metal2", x - 200, y0, r0 + 100, y1)
-            elif x + 200 > r1:
-                out.box("Metal2", r1 - 100, y0, x + 200, y1)
-            out.via("Via2", x, y)
-        out.box("Metal3", x - half, y, x - half + access.width, far)
-    out.stack(x, trunk_y, access.strap, trunk_layer)
+            reach = _pad_length("Via2", y1 - y0) // 2
+            box = (x - reach, y0, x + reach, y1)
+            _run_out(out, access, x, reach)
+            out.tower(box, "Metal2", "Metal3", "x")
+        if access.strap != "Metal3":
+            out.tower(box, "Metal3", access.strap, "y" if tall else "x", free=(access.strap,))
+        out.box(access.strap, x - half, y, x - half + access.width, far)
+    along = "y" if trunk_width >= _row_length("TopVia2") and trunk_width > access.width else "x"
+    out.tower((x - half, trunk_y - trunk_width // 2, x - half + access.width, trunk_y - trunk_width // 2 + trunk_width),
+              access.strap, trunk_layer, along)
 
 
 def _space(layer, box, other):
-    """The space two shapes need: a via's, the metal's, or M2.b where a Metal2 pad is too short for M2.e."""
+    """The space two shapes need: a via's, the metal's, or the short one where neither runs 1 um beside the other."""
     if layer not in SPACE:
-        return VIA_SPACE
+        return VIA_SPACE.get(layer, 0)
+    if layer == "TopMetal2":
+        wide, space = WIDE_TM2
+        if max(min(box[3] - box[1], box[4] - box[2]), min(other[3] - other[1], other[4] - other[2])) > wide:
+            return space
+        return SPACE[layer]
     if layer in SHORT_SPACE and min(max(box[3] - box[1], box[4] - box[2]),
                                     max(other[3] - other[1], other[4] - other[2])) <= _rule("Mn_e_cr") * 1000:
         return SHORT_SPACE[layer]
     return SPACE[layer]
 
 
-def _conflicts(boxes, placed, bucket):
+def _touching(box, other):
+    return box[1] <= other[3] and other[1] <= box[3] and box[2] <= other[4] and other[2] <= box[4]
+
+
+def _conflicts(boxes, placed, bucket, net=None):
     for box in boxes:
         layer, x0, y0, x1, y1 = box
-        reach = SPACE.get(layer, VIA_SPACE)
-        for key in range((x0 - reach) // bucket, (x1 + reach) // bucket + 1):
-            for other in placed.get((layer, key), ()):
+        reach = max(SPACE.get(layer, VIA_SPACE.get(layer, 0)), WIDE_TM2[1] if layer == "TopMetal2" else 0)
+        keys = range((x0 - reach) // bucket, (x1 + reach) // bucket + 1)
+
+        # a cut that lies exactly on one of its own net's is that array's
+        if layer not in SPACE and any(other == box and owner == net for key in keys
+                                      for other, owner in placed.get((layer, key), ())):
+            continue
+        for key in keys:
+            for other, owner in placed.get((layer, key), ()):
                 _, a0, b0, a1, b1 = other
+                if owner == net and layer in SPACE and _touching(box, other):
+                    continue
                 space = _space(layer, box, other)
                 if x0 < a1 + space and a0 < x1 + space and y0 < b1 + space and b0 < y1 + space:
                     return True
@@ -292,35 +610,31 @@ def _conflicts(boxes, placed, bucket):
 
 
 BUCKET = 5000
+STEP = 100                      # strap positions on a common grid, so that one net's towers can coincide
+
+
+def _place(placed, boxes, net):
+    for box in boxes:
+        for key in range(box[1] // BUCKET, box[3] // BUCKET + 1):
+            placed.setdefault((box[0], key), []).append((box, net))
 
 
 def obstacles(found):
     """The Metal2 of every MOS and of the input pair, placed, which a pad or a rail's run must keep clear of."""
-    boxes = []
-    number, datatype = LAYERS["Metal2"]
-    for element in found.values():
-        if not (element.name.startswith("XM") or element.name == "pair"):
-            continue
-        for polygon in element.cell.polygons:
-            if (polygon.layer, polygon.datatype) == (number, datatype):
-                (x0, y0), (x1, y1) = polygon.bounding_box()
-                boxes.append(("Metal2", *element.placed_box((round(x0 * 1000), round(y0 * 1000),
-                                                             round(x1 * 1000), round(y1 * 1000)))))
-    return boxes
+    return [box for element in found.values() if _is_mos(element) for box in _element_metal2(element)]
 
 
 def _blocked(boxes, access, drawn):
-    """True where a Metal2 shape of the access comes nearer than M2.b to a drawn one other than its own pin.
-
-    M2.b alone holds here, since the pads are shorter than the 1 um run of M2.e.
-    """
-    space = _rule("Mn_b")
-    for layer, x0, y0, x1, y1 in boxes:
-        if layer != "Metal2":
+    """True where a Metal2 shape of the access comes nearer than the rules allow to a drawn one other than its own pin."""
+    for box in boxes:
+        if box[0] != "Metal2":
             continue
-        for _, a0, b0, a1, b1 in drawn:
+        _, x0, y0, x1, y1 = box
+        for other in drawn:
+            _, a0, b0, a1, b1 = other
             if access.rail is not None and access.metal == "Metal2" and (a0, b0, a1, b1) == tuple(access.rail):
                 continue
+            space = _space("Metal2", box, other)
             if x0 < a1 + space and a0 < x1 + space and y0 < b1 + space and b0 < y1 + space:
                 return True
     return False
@@ -329,38 +643,50 @@ def _blocked(boxes, access, drawn):
 def strap_targets(found_accesses):
     """Where each net's straps would rather stand: at its fixed leads, or else amid its pins."""
     found = {}
-    for net in {access.net for access in found_accesses}:
-        mine = [access for access in found_accesses if access.net == net]
+    for net in {access.trunk for access in found_accesses}:
+        mine = [access for access in found_accesses if access.trunk == net]
         fixed = [access.low for access in mine if access.low == access.high]
         centres = sorted((access.low + access.high) // 2 for access in mine)
         found[net] = sum(fixed) // len(fixed) if fixed else centres[(len(centres) - 1) // 2]
     return found
 
 
-def allocate(found_accesses, trunks, channel, drawn=()):
+def allocate(found_accesses, trunks, channel, drawn=(), fixed=None):
     """A strap position for every access, the most constrained first, each as far left as it will go."""
     placed = {}
+    for net, shapes in (fixed or {}).items():
+        _place(placed, shapes.boxes, net)
     targets = strap_targets(found_accesses)
     order = sorted(found_accesses, key=lambda a: (a.high - a.low, a.low, a.element, a.port))
     for access in order:
-        near = [box for box in drawn if box[1] < access.high + 2000 and box[3] > access.low - 2000]
-        candidates = sorted(range(_up(access.low), access.high + 1, 100),
-                            key=lambda x: (abs(x - targets[access.net]), x))
-        for x in candidates:
+        near = [box for box in drawn if box[1] < access.high + 2000 + access.width and
+                box[3] > access.low - 2000 - access.width]
+        target = targets[access.trunk] if access.target is None else access.target
+        candidates = sorted(range(-(-access.low // STEP) * STEP, access.high + 1, STEP) if access.high > access.low
+                            else [access.low], key=lambda x: (abs(x - target), x))
+        grows = (1, -1, 0) if access.band is not None and access.metal == "Metal2" else (0,)
+        for x, access.grow in itertools.product(candidates, grows):
             trial = Shapes()
             route(trial, access, x, trunks, channel)
-            if not _conflicts(trial.boxes, placed, BUCKET) and not _blocked(trial.boxes, access, near):
+            if not _conflicts(trial.boxes, placed, BUCKET, access.trunk) and not _blocked(trial.boxes, access, near):
                 break
         else:
             raise BlockError(f"{access.element}: no room for the strap of port {access.port} ({access.net})")
         access.x = x
-        for box in trial.boxes:
-            for key in range(box[1] // BUCKET, box[3] // BUCKET + 1):
-                placed.setdefault((box[0], key), []).append(box)
+        _place(placed, trial.boxes, access.trunk)
     return found_accesses
 
 
 # ----------------------------------------------------------------- drawing
+
+CLASSES = ("rf", "dc", "supply", HEAVY)
+
+
+def _row_space(layer, width, other):
+    if layer == "TopMetal2" and max(width, other) > WIDE_TM2[0]:
+        return WIDE_TM2[1]
+    return SPACE[layer]
+
 
 def tracks(nets, spans=None):
     """Centre y, layer and width of each net's trunk above the channel's bottom, and the channel's height.
@@ -370,37 +696,44 @@ def tracks(nets, spans=None):
     y = EDGE_BAND
     found = {}
     previous = None
+    ordered = sorted(nets, key=lambda net: (CLASSES.index(net_class(net)) if net_class(net) != HEAVY
+                                            else CLASSES.index("supply"), net))
     for kind in ("rf", "dc", "supply"):
-        members = [net for net in nets if net_class(net) == kind]
-        layer, width = TRUNK[kind]
+        members = [net for net in ordered if net_class(net) == kind or (kind == "supply" and net_class(net) == HEAVY)]
+        if kind == "supply":
+            members.sort(key=lambda net: SUPPLY_ORDER.index(net) if net in SUPPLY_ORDER else len(SUPPLY_ORDER))
         rows = []
-        for net in sorted(members, key=lambda net: (spans[net][0], net)) if spans else members:
+        for net in sorted(members, key=lambda net: (spans[net][0], SUPPLY_ORDER.index(net) if net in SUPPLY_ORDER
+                                                    else 0, net)) if spans else members:
             for row in rows if spans else ():
-                if spans[row[-1]][1] + SPACE[layer] + TRUNK_GAP <= spans[net][0]:
+                layer = TRUNK[net_class(net)][0]
+                if net_class(row[-1]) == net_class(net) and \
+                        spans[row[-1]][1] + SPACE[layer] + TRUNK_GAP <= spans[net][0]:
                     row.append(net)
                     break
             else:
                 rows.append([net])
         for row in rows:
+            layer, width = TRUNK[net_class(row[0])]
             if previous is not None:
-                y += SPACE[layer] if previous == layer else 1000
+                y += _row_space(layer, width, previous[1]) if previous[0] == layer else 1000
             for net in row:
                 found[net] = (layer, y + width // 2, width)
             y += width
-            previous = layer
+            previous = (layer, width)
     return found, y + EDGE_BAND
 
 
 def trunk_spans(found_accesses, edges):
-    """Left and right end of each net's trunk, the ports' trunks taken to the block's edges."""
+    """Left and right end of each trunk, the ports' trunks taken to the block's edges."""
     straps = {}
     for access in found_accesses:
-        straps.setdefault(access.net, []).append((access.x, access.width))
+        straps.setdefault(access.trunk, []).append((access.x, access.width))
     spans = {}
     for net, items in straps.items():
         left = min(x - max(width, 2000) for x, width in items)
         right = max(x + max(width, 2000) for x, width in items)
-        if net in PORTS:
+        if trunk_net(net) in PORTS:
             left, right = (left, edges[1]) if net == "out" else (edges[0], right)
         spans[net] = (left, right)
     return spans
@@ -420,9 +753,10 @@ def _apart(trunks, spans):
 
 
 def channel_nets(found):
-    """Every net of the elements, RF trunks first, then bias, then the supplies."""
+    """Every trunk of the elements, RF trunks first, then bias, then the supplies."""
     nets = {net for element in found.values() for net in element.nets.values()}
-    return sorted(nets, key=lambda net: ({"rf": 0, "dc": 1, "supply": 2}[net_class(net)], net))
+    nets |= {f"{found[name].nets[port]}/{HEAVY}" for name, port in HEAVY_TAPS if name in found}
+    return sorted(nets, key=lambda net: (CLASSES.index(net_class(net)), net))
 
 
 def draw(sizes, spiral_table, source="design/lna.toml"):
@@ -436,7 +770,9 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         channel = place(found, height)
         x0, _, x1, _ = outline(found)
         x0, x1 = x0 - 10000, x1 + 10000
-        found_accesses = allocate(accesses(found, channel), trunks, channel, obstacles(found))
+        found_accesses = accesses(found, channel)
+        stacks = stacked_pins(found_accesses, found)
+        found_accesses = allocate(found_accesses, trunks, channel, obstacles(found), stacks)
         settled = trunk_spans(found_accesses, (x0, x1))
         if spans is not None and _apart(trunks, settled):
             break
@@ -445,10 +781,12 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         raise BlockError(f"the trunks still overlap after {PACKING_PASSES} passes of packing")
 
     out = Shapes()
+    for shapes in stacks.values():
+        out.boxes += shapes.boxes
     for access in found_accesses:
         route(out, access, access.x, trunks, channel)
 
-    # trunks, the ports taken to the block's edges
+    # trunks, the ports taken to the block's edges, each heavy trunk joined to its supply's at the port
     for net, (left, right) in settled.items():
         layer, y, width = trunks[net]
         y += channel[0]
@@ -457,13 +795,22 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
             end = right - 2000 if net == "out" else left
             out.box(f"{layer}pin", end, y - width // 2, end + 2000, y - width // 2 + width)
             out.labels.append((f"{layer}text", net, end + 1000, y))
+        elif net_class(net) != HEAVY:
+            out.labels.append((f"{layer}text", net, _down((left + right) // 2), y))
+    for net in settled:
+        if net_class(net) == HEAVY:
+            (layer, y0, width0), (_, y1, width1) = trunks[net], trunks[trunk_net(net)]
+            joint = max(width0, width1)
+            out.box(layer, x0, channel[0] + min(y0 - width0 // 2, y1 - width1 // 2), x0 + joint,
+                    channel[0] + max(y0 + width0 // 2, y1 + width1 // 2))
     missing = sorted(set(PORTS) - set(settled))
     if missing:
         raise BlockError(f"the block has no net for port {', '.join(missing)}")
 
     ground_grid(out, x0 + 1000, x1 - 1000, channel)
     layer, y, width = trunks["vss"]
-    out.stack(x0 + 1500, channel[0] + y, "Metal1", layer)
+    y += channel[0]
+    out.tower((x0 + 1000, y - width // 2, x0 + 1000 + GRID_TOWER, y - width // 2 + width), "Metal1", layer, "y")
     return found, out, channel
 
 

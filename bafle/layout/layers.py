@@ -121,12 +121,16 @@ RULES = {
     "M1_d":       0.09,       # area, um^2
     "V1_a":       0.19,       # Via1 size
     "V1_b":       0.22,       # Via1 space
+    "V1_b1":      0.29,       # Via1 space one way in an array of more than V1_b1_nr rows and columns
+    "V1_b1_nr":   3,          # rows and columns, a count
     "V1_c":       0.01,       # Metal1 enclosure of Via1
     "V1_c1":      0.05,       # Metal1 endcap enclosure of Via1
     "Mn_a":       0.20,       # width
     "Mn_b":       0.21,       # space
     "Vn_a":       0.19,       # Via2 to Via4 size
     "Vn_b":       0.22,       # Via2 to Via4 space
+    "Vn_b1":      0.29,       # Via2 to Via4 space one way in an array of more than Vn_b1_nr rows and columns
+    "Vn_b1_nr":   3,          # rows and columns, a count
     "Vn_c1":      0.05,       # Metal2 to Metal4 endcap enclosure of the via above
     "Mn_c":       0.005,      # enclosure of the via below
     "Mn_c1":      0.05,       # endcap enclosure of the via below (M2.c1 to M5.c1)

@@ -192,11 +192,17 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
     join_x1 = strips[-1] + strip_half + m1_space + bar_height
     straps = [1, -1] if rf else [1]
     poly_y = {1: None, -1: -_rule("Gat_c")}
+    # An rf bar holds a Via1 row at its outer edge whose Metal2 keeps M2.e from the rails
+    row_reach = rail_gap + _rule("Mn_c") + via + _rule("V1_c")
     for side in straps:
         if side == 1:
             bar0 = max(top + m1_space, w + contact_gap - m1_cap)
+            if rf:
+                bar0 = max(bar0, top + row_reach - bar_height)
         else:
             bar0 = min(bottom - m1_space, -contact_gap + m1_cap) - bar_height
+            if rf:
+                bar0 = min(bar0, bottom - row_reach)
         cut0 = bar0 + m1_cap
         cuts = [gate + _down((l - cont) // 2) for gate in gates]
         for x in cuts:
