@@ -102,14 +102,14 @@ def test_only_one_ring_and_no_device_tie(drawn):
 
 
 def test_ring_clearance_by_hand(drawn):
-    # 0.44 um of gate strap below the Activ (M1.b 0.18 less the 0.02 um that the strips' Metal1 starts
-    # above it, a 0.26 um bar, 0.02 um of GatPoly beyond the bar) and the ring's 0.34 um clearance.
-    # With the 2 um finger this gives the 2.78 um that the LU.b rule reads on the cell.
+    # 0.445 um of gate strap below the Activ (M2.e 0.24, M2.c 0.005, a 0.19 um Via1 and V1.c 0.01 from the
+    # source rail, which starts 0.02 um above the Activ, so that the bar holds a row of Via1 whose Metal2
+    # keeps M2.e from the rail; 0.02 um of GatPoly beyond the bar) and the ring's 0.34 um clearance.
     layout, cell = extract.read_cell(drawn, "dev_input")
     (ring,) = [polygon for polygon in _region(layout, cell, "Activ").each() if polygon.holes()]
     hole = (db.Region(db.Polygon(list(ring.each_point_hull()))) - db.Region(ring)).bbox()
     devices = _devices(layout, cell)
-    assert devices["M1"].bbox().bottom - hole.bottom == hole.top - devices["M1C"].bbox().top == 440 + 340
+    assert devices["M1"].bbox().bottom - hole.bottom == hole.top - devices["M1C"].bbox().top == 445 + 340
 
 
 # ----------------------------------------------------------------- placement

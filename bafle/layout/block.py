@@ -87,7 +87,7 @@ WIDE_TM2 = (_rule("TM2_bR_w"), _rule("TM2_bR"))
 # currents on trunks of their own, which meet the supply's other trunk only at
 # the port, so their IR drop never reaches the bias devices.
 
-TRUNK = {"rf": ("TopMetal2", 4500), "dc": ("Metal4", 600), "supply": ("TopMetal2", 4500),
+TRUNK = {"rf": ("TopMetal2", 2000), "dc": ("Metal4", 600), "supply": ("TopMetal2", 4500),
          "heavy": ("TopMetal2", 10000)}
 HEAVY = "heavy"
 HEAVY_TAPS = {("XR1", "a"), ("XR2", "a"), ("XM2", "s"), ("XLS", "LB")}
@@ -405,7 +405,9 @@ def accesses(found, channel):
                           (pin[0], pin[1], x1 + RAIL_REACH, pin[3])
                 elif metal == "Metal1" and (port == "sub" or net in SUPPLY_NETS and port != "a"):
                     pin = (x0 - RAIL_REACH, pin[1], pin[2], pin[3])
-                strap, width = RF_STRAP if stacked or heavy else SUPPLY_STRAP if net in SUPPLY_NETS else DC_STRAP
+                current = port in ("s", "d") if _is_mos(element) else port in ("a", "b")
+                strap, width = RF_STRAP if stacked or heavy else \
+                    SUPPLY_STRAP if net in SUPPLY_NETS and current else DC_STRAP
                 reach = max(width // 2, _pad_length("Via1" if metal == "Metal1" else "Via2", 0) // 2)
                 low, high = pin[0] + reach, pin[2] - reach
                 if pin[2] - pin[0] < pin[3] - pin[1]:
@@ -588,6 +590,13 @@ def _touching(box, other):
     return box[1] <= other[3] and other[1] <= box[3] and box[2] <= other[4] and other[2] <= box[4]
 
 
+STRAP_METALS = ("Metal3", "Metal4", "Metal5")
+
+
+def _narrow(box):
+    return min(box[3] - box[1], box[4] - box[2]) <= _rule("Mn_e_w")
+
+
 def _conflicts(boxes, placed, bucket, net=None):
     for box in boxes:
         layer, x0, y0, x1, y1 = box
@@ -603,7 +612,10 @@ def _conflicts(boxes, placed, bucket, net=None):
                 _, a0, b0, a1, b1 = other
                 if owner == net and layer in SPACE and _touching(box, other):
                     continue
+                # merged with their own nets' shapes, short pads beside wide metal run long
                 space = _space(layer, box, other)
+                if layer in STRAP_METALS and not (_narrow(box) and _narrow(other)):
+                    space = SPACE[layer]
                 if x0 < a1 + space and a0 < x1 + space and y0 < b1 + space and b0 < y1 + space:
                     return True
     return False
@@ -861,6 +873,13 @@ def cell(sizes, spiral_table, source="design/lna.toml", name=CELL):
     for layer, text, x, y in out.labels:
         number, datatype = LAYERS[layer]
         result.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
+    # inner nodes named on their own metal
+    for element in found.values():
+        for net, (metal, point) in element.inner.items():
+            x, y = element.placed(*point)
+            number, datatype = LAYERS[f"{metal}text"]
+            result.add(gdstk.Label(net, (x / 1000, y / 1000), layer=number, texttype=datatype))
+
     # the guard ring carries its net's name, which the ring rule reads
     pair = found["pair"]
     metal, box = ports(pair)["vss"]

@@ -42,6 +42,7 @@ class Element:
     name: str
     cell: gdstk.Cell
     nets: dict                      # port -> net
+    inner: dict = dataclasses.field(default_factory=dict)   # inner node's net -> (metal, point in the cell, nm)
     origin: tuple = (0, 0)          # nm
     turned: bool = False            # rotated by 180 degrees about its origin
 
@@ -143,7 +144,8 @@ def elements(sizes, spiral_table, source="design/lna.toml"):
         raise FloorplanError("M1's drain is not M1C's source, so the pair cannot be drawn as a cascode")
     cell = input_pair.cell("lna_pair", *sizes_of)
     found["pair"] = Element("pair", cell, {"d": m1c_nets[0], "gc": m1c_nets[1], "g": m1_nets[1], "s": m1_nets[2],
-                                           "vss": m1_nets[3]})
+                                           "vss": m1_nets[3]},
+                            {m1_nets[0]: ("Metal2", input_pair.inner(*sizes_of))})
 
     placed = set(UPPER_SPIRALS + LOWER_SPIRALS + RF_ROW + BIAS_ROW + CAP_ROW)
     unplaced = sorted(set(found) - placed)

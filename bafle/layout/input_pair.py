@@ -118,6 +118,13 @@ def draw(input_size, cascode_size):
     return boxes, labels
 
 
+def inner(input_size, cascode_size):
+    """A point in nm on the Metal2 of the node between M1's drain and M1C's source: its first strap's centre."""
+    boxes, _ = draw(input_size, cascode_size)
+    x0, y0, x1, y1 = min(box[1:] for box in boxes if box[0] == "Metal2" and box[3] - box[1] < box[4] - box[2])
+    return _down((x0 + x1) // 2), _down((y0 + y1) // 2)
+
+
 def cell(name, input_size, cascode_size, clearance=None, width=None):
     """The pair wired as a cascode inside a vss guard ring; sizes are (finger width, length, fingers) in metres."""
     boxes, labels = draw(input_size, cascode_size)

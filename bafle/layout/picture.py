@@ -16,7 +16,7 @@ SHOWN = (
     ("Activ",     "#2e8b57", "devices (Activ)"),
     ("MIM",       "#c8a2c8", "MIM capacitors"),
     ("Metal3",    "#4169e1", "Metal3 straps"),
-    ("Metal4",    "#1e90ff", "Metal4 trunks"),
+    ("Metal4",    "#1e90ff", "Metal4 bias trunks"),
     ("TopMetal1", "#ff8c00", "TopMetal1"),
     ("TopMetal2", "#b22222", "TopMetal2"),
     ("IND",       "#808080", "IND marker"),
@@ -40,13 +40,18 @@ def _read(path, name):
         raise PictureError(str(error)) from None
 
 
-def _texts(layout, cell, names):
+def _texts(layout, cell, names, pinned=False):
+    """Texts on the named layers, with pinned only those on their metal's pin."""
     found = []
     for name in names:
         index = layout.find_layer(*LAYERS[name])
         if index is None:
             continue
         texts = db.Texts(cell.begin_shapes_rec(index))
+        if pinned:
+            pin = layout.find_layer(*LAYERS[name.replace("text", "pin")])
+            pins = db.Region() if pin is None else db.Region(cell.begin_shapes_rec(pin))
+            texts = texts.interacting(pins)
         found += [(text.string, text.x * layout.dbu, text.y * layout.dbu) for text in texts.each()]
     return found
 
@@ -78,7 +83,7 @@ def draw(gds, png, cell=None, title=None, generator="bafle/layout/picture.py"):
         handles.append(Patch(facecolor=colour if filled else "none", edgecolor=colour, label=caption))
 
     # port names outside the block's edge, spread apart and pointing at their pins
-    ports = sorted(_texts(layout, top, PORT_TEXTS), key=lambda item: (item[1] > box.center().x, item[2]))
+    ports = sorted(_texts(layout, top, PORT_TEXTS, pinned=True), key=lambda item: (item[1] > box.center().x, item[2]))
     spacing = box.height() / 20
     placed = {True: [], False: []}
     for text, x, y in ports:
