@@ -99,6 +99,7 @@ DC_STRAP = ("Metal3", 400)
 SUPPLY_STRAP = ("Metal3", 1000)      # bias devices' supply taps, whose drop the bias currents see
 RF_STRAP = ("TopMetal1", 4000)       # MOS taps, plates and leads of RF and heavy nets
 RF_TAP_PITCH = 20000                 # rail or gate bar length served by one tap
+HEAVY_TAP_PITCH = 30000              # on a heavy tap's rail, which leaves the RF pins more room
 RIM_STRAP = ("Metal5", 620)
 RF_RIM_STRAP = ("Metal5", 3000)
 PLATE_STRAP = ("TopMetal1", 2000)
@@ -376,7 +377,8 @@ def _segments(access):
     """Taps along a stacked pin, one for each part of its length; each may stand anywhere on the pin."""
     x0, _, x1, _ = access.rail
     half = access.width // 2
-    count = max(1, math.ceil((x1 - x0) / RF_TAP_PITCH))
+    pitch = RF_TAP_PITCH if net_class(access.net) == "rf" else HEAVY_TAP_PITCH
+    count = max(1, math.ceil((x1 - x0) / pitch))
     step = (x1 - x0) / count
     low, high = _up(x0 + half), _down(x1 - half)
     return [dataclasses.replace(access, low=low, high=high, target=_down(x0 + round((index + 0.5) * step)))
