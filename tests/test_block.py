@@ -391,7 +391,10 @@ def test_wide_space_passes(drawn, capsys):
     status, lines = _summary(wide_space, drawn.path, capsys)
     assert status == 0, lines
     (line,) = lines
-    assert "TopMetal2 0 outside IND" in line and line.endswith("violations: 0")
+    # the heavy supply trunks are the only TopMetal2 wider than TM2.bR's 5 um outside the spirals
+    wide = int(re.search(r"TopMetal2 (\d+) outside IND", line).group(1))
+    assert wide <= sum(1 for net in block.channel_nets(drawn.found) if block.net_class(net) == block.HEAVY)
+    assert line.endswith("violations: 0")
 
 
 def test_guard_ring_passes(drawn):

@@ -96,6 +96,7 @@ HEAVY_TAPS = {("XR1", "a"), ("XR2", "a"), ("XM2", "s"), ("XLS", "LB")}
 SUPPLY_ORDER = ("vss/heavy", "vss", "vdd", "vdd/heavy")
 
 DC_STRAP = ("Metal3", 400)
+SPARE_STRAP = "Metal5"              # for a Metal3 strap that finds no room, Metal5 being free in the channel
 SUPPLY_STRAP = ("Metal3", 1000)      # bias devices' supply taps, whose drop the bias currents see
 RF_STRAP = ("TopMetal1", 4000)       # MOS taps, plates and leads of RF and heavy nets
 RF_TAP_PITCH = 20000                 # rail or gate bar length served by one tap
@@ -329,6 +330,7 @@ class Access:
     target: int = None      # where the strap would rather stand
     band: tuple = None      # y span of a tap's Metal5 on a MOS rail or gate bar
     grow: int = 0           # Metal5 of a rail's tap grown up (+1) or down (-1) for a second row of TopVia1
+    rank: int = 0           # of a tap among its pin's, each pin's first taps placed before any second one
 
     def __post_init__(self):
         if self.trunk is None:
@@ -381,8 +383,9 @@ def _segments(access):
     count = max(1, math.ceil((x1 - x0) / pitch))
     step = (x1 - x0) / count
     low, high = _up(x0 + half), _down(x1 - half)
-    return [dataclasses.replace(access, low=low, high=high, target=_down(x0 + round((index + 0.5) * step)))
-            for index in range(count)]
+    middle = (count - 1) / 2
+    return [dataclasses.replace(access, low=low, high=high, target=_down(x0 + round((index + 0.5) * step)),
+                                rank=round(abs(index - middle))) for index in range(count)]
 
 
 def accesses(found, channel):
@@ -671,7 +674,8 @@ def allocate(found_accesses, trunks, channel, drawn=(), fixed=None):
     for net, shapes in (fixed or {}).items():
         _place(placed, shapes.boxes, net)
     targets = strap_targets(found_accesses)
-    order = sorted(found_accesses, key=lambda a: (a.high - a.low, a.low, a.element, a.port))
+    order = sorted(found_accesses, key=lambda a: (a.high - a.low if a.band is None else (a.rank + 1) * RF_TAP_PITCH,
+                                                  a.low, a.element, a.port))
     for access in order:
         near = [box for box in drawn if box[1] < access.high + 2000 + access.width and
                 box[3] > access.low - 2000 - access.width]
@@ -679,16 +683,27 @@ def allocate(found_accesses, trunks, channel, drawn=(), fixed=None):
         candidates = sorted(range(-(-access.low // STEP) * STEP, access.high + 1, STEP) if access.high > access.low
                             else [access.low], key=lambda x: (abs(x - target), x))
         grows = (1, -1, 0) if access.band is not None and access.metal == "Metal2" else (0,)
-        for x, access.grow in itertools.product(candidates, grows):
+        straps = (access.strap, SPARE_STRAP) if access.strap == DC_STRAP[0] else (access.strap,)
+        for access.strap, x, access.grow in itertools.product(straps, candidates, grows):
             trial = Shapes()
             route(trial, access, x, trunks, channel)
             if not _conflicts(trial.boxes, placed, BUCKET, access.trunk) and not _blocked(trial.boxes, access, near):
                 break
         else:
-            raise BlockError(f"{access.element}: no room for the strap of port {access.port} ({access.net})")
+            if access.band is None:
+                raise BlockError(f"{access.element}: no room for the strap of port {access.port} ({access.net})")
+            continue
         access.x = x
         _place(placed, trial.boxes, access.trunk)
-    return found_accesses
+
+    # a tap that found no room is left out while its pin keeps another
+    kept = [access for access in found_accesses if access.x is not None]
+    missing = {(access.element, access.port, access.net) for access in found_accesses} - \
+        {(access.element, access.port, access.net) for access in kept}
+    if missing:
+        element, port, net = min(missing)
+        raise BlockError(f"{element}: no room for the strap of port {port} ({net})")
+    return kept
 
 
 # ----------------------------------------------------------------- drawing
