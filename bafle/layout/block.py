@@ -409,7 +409,7 @@ def accesses(found, channel):
                     pin = (x0 - RAIL_REACH, pin[1], pin[2], pin[3]) if port == "s" else \
                           (pin[0], pin[1], x1 + RAIL_REACH, pin[3])
                 elif metal == "Metal1" and (port == "sub" or net in SUPPLY_NETS and port != "a"):
-                    pin = (x0 - RAIL_REACH, pin[1], pin[2], pin[3])
+                    pin = (x0 - RAIL_REACH, pin[1], max(pin[2], x1 + RAIL_REACH) if _is_mos(element) else pin[2], pin[3])
                 current = port in ("s", "d") if _is_mos(element) else port in ("a", "b")
                 strap, width = RF_STRAP if stacked or heavy else \
                     SUPPLY_STRAP if net in SUPPLY_NETS and current else DC_STRAP
