@@ -371,10 +371,14 @@ def net_ports(net, found):
             if terminal_net == net]
 
 
-def route_resistance(geometry, port, box, tech, dbu):
-    """From one terminal to where its net's wiring leaves the element's box, or None if it never does."""
+def route_resistance(geometry, port, box, tech, dbu, joined=None):
+    """From one terminal to where its net's wiring leaves the element's box, or None if it never does.
+
+    joined holds the boxes of the other devices on the net; wiring that passes straight into one
+    of them (M1's drain into M1C's source) leaves for no route.
+    """
     inside = db.Region(box)
-    band = inside - db.Region(box.enlarged(-EXIT))
+    band = inside - db.Region(box.enlarged(-EXIT)) - (joined or db.Region())
     clipped = {name: region & inside for name, region in geometry.items()}
     exits = {}
     for metal in METALS + ("MIM",):
@@ -461,7 +465,10 @@ def block_netlist(gds, name, schematic_path, stack, spiral_folder, source=None, 
         for port in ports:
             element, terminal = port.key
             if element in found and found[element].box is not None:
-                routes[port.key] = (net, route_resistance(geometry, port, found[element].box, tech, dbu))
+                joined = db.Region([other.box for other in found.values() if other.name != element
+                                    and other.box is not None
+                                    and any(item[0] == net for item in other.ports.values())])
+                routes[port.key] = (net, route_resistance(geometry, port, found[element].box, tech, dbu, joined))
         # a MOS's own Via1 from its finger strips to its rails belongs to the device
         inside = db.Region([element.box for element in found.values() if element.kind == "mos"])
         arrays[net] = [(cut_name, box, count) for cut_name in CUT_LAYERS

@@ -49,8 +49,6 @@ CUT_IDS = {name: 20 + index for index, name in enumerate(CUTS)}
 # a plate covers the whole plate, so its value never enters a result.
 PLATE_SHEET = 0.088
 
-# Cuts closer than this (um) count as one array
-MERGE = 0.25
 
 # Conductances below this (S) join nothing
 FLOOR = 1e-9
@@ -86,7 +84,10 @@ def technology(stack):
         via.bottom_conductor = CONDUCTORS[lower]
         via.top_conductor = CONDUCTORS[upper]
         via.resistance = _ohm_square_um(stack, cut)
-        via.merge_distance = MERGE
+
+        # Each cut stays a via of its own where it lies, because the extractor puts a merged
+        # group of cuts at one point, which takes away an array's spread along its rail.
+        via.merge_distance = 0.0
         tech.add_via(via)
     return tech
 
