@@ -802,7 +802,8 @@ def _star(nodes, edges):
     return {node: max(float(value), 0.0) for node, value in zip(nodes, solved)}
 
 
-MODEL_TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "cap_cmim": 2, "inductor2": 3}
+# Terminals of each device in an extracted line that carry current; a body or substrate comes last and is left out
+MODEL_TERMINALS = {"sg13_lv_nmos": 3, "sg13_lv_pmos": 3, "rppd": 2, "cap_cmim": 2, "inductor2": 2}
 
 
 def wiring_load(text, stack=None):
@@ -810,7 +811,7 @@ def wiring_load(text, stack=None):
 
     Every capacitor to the substrate goes to ground, and every one between two nets across them.
     Each net's wiring resistors become the nearest star, and each element of the model takes its
-    node's arm in series with its terminal. A spiral's own lead capacitors are left out, because
+    node's arm in series with its terminal, on "0" where the terminal sits on a supply. A spiral's own lead capacitors are left out, because
     the spiral's model holds its winding. Given the stack, the part of each lead capacitor beyond
     that model's (the bare TopMetal1 of the underpasses, mostly) is kept.
     """
@@ -876,9 +877,11 @@ def wiring_load(text, stack=None):
         if off:
             raise ExtractError(f"{off[0]} carries a terminal, but no wiring resistor of {net} reaches it")
         arms = _star(nodes, edges)
+        # the model draws a bias diode on its gate node alone, so its other terminals keep none
         for element, node in terminals:
-            if node in arms and element in known:
-                series[element, net] = arms[node]
+            model_net = "0" if net in SUPPLIES else net
+            if node in arms and model_net in known.get(element, ()):
+                series[element, model_net] = arms[node]
     grounded = {net: value for net, value in ground.items() if net not in SUPPLIES}
     coupled = {}
     for (first, second), value in across.items():

@@ -278,12 +278,12 @@ def nets():
 
 
 def elements():
-    """Every element of the model by name, with the drawn nets that its terminals sit on."""
+    """Every element of the model by name, with the nets that its terminals sit on, "0" for a supply."""
     found = {name: {a, b} for name, a, b in SPIRALS + RESISTORS + CAPACITORS}
     found.update({name: set(terminals) for name, *terminals in DEVICES})
     found["m4"] = set(M4)
     found.update({name: {node} for node, name, _ in DIODES})
-    return {name: terminals - {"0"} for name, terminals in found.items()}
+    return found
 
 
 def _value(value, where, unit):
@@ -326,7 +326,7 @@ def _checked(load):
         element, net = _pair(key, "series")
         if element not in known:
             raise ModelError(f"the fixed load names {element!r}, which is no element of the model")
-        if net in drawn and net not in known[element]:
+        if (net in drawn or net == "0") and net not in known[element]:
             raise ModelError(f"the fixed load names {element} on {net}, where it has no terminal")
         series[key] = _value(value, f"in series with {element} on {net}", "resistance")
     return ground, across, series
@@ -352,7 +352,7 @@ def held_load(load):
         else:
             left.across[first, second] = value
     for (element, net), value in series.items():
-        (held if net in drawn else left).series[element, net] = value
+        (held if net in drawn or net == "0" else left).series[element, net] = value
     return held, left
 
 
@@ -360,7 +360,7 @@ def _parasitic_parts(load):
     """The Branches of a Parasitics and the inner node of each terminal behind a series resistance."""
     ground, across, series = _checked(load)
     drawn = nets()
-    for net in list(ground) + [net for pair in across for net in pair] + [net for _, net in series]:
+    for net in list(ground) + [net for pair in across for net in pair] + [net for _, net in series if net != "0"]:
         if net not in drawn:
             raise ModelError(f"the fixed load names {net!r}, which is no net that the model draws")
 

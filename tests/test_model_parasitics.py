@@ -173,7 +173,7 @@ def _nodes(part):
 
 
 @pytest.mark.parametrize("element, net", sorted((element, net) for element, terminals in lna.elements().items()
-                                                for net in terminals))
+                                                for net in terminals if net != "0"))
 def test_a_series_resistance_moves_every_part_of_the_terminal(built, element, net):
     plain = sum(net in _nodes(part) for part in _parts(built(), element))
     item = built(lna.Parasitics(series={(element, net): 1.0}))
@@ -184,6 +184,15 @@ def test_a_series_resistance_moves_every_part_of_the_terminal(built, element, ne
     (resistor,) = [part for part in item.branches if part.name == f"{element}_series_{net}"]
     assert (resistor.a, resistor.b, resistor.noisy) == (net, inner, True)
     assert resistor.admittance(1e9) == pytest.approx(1.0)
+
+
+def test_a_series_resistance_on_a_grounded_source_moves_the_source_and_leaves_the_body(built):
+    item = built(lna.Parasitics(series={("m2", "0"): 1.0}))
+    parts = {part.name: part for part in _parts(item, "m2")}
+    assert parts["m2_sb"].a == "0@m2" and parts["m2_gs"].b == "0@m2"
+    assert parts["m2_db"].b == "0" and parts["m2_gb"].b == "0"
+    (resistor,) = [part for part in item.branches if part.name == "m2_series_0"]
+    assert (resistor.a, resistor.b) == ("0", "0@m2")
 
 
 def test_a_zero_series_resistance_leaves_the_model_unchanged(model):

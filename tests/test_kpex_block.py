@@ -1,0 +1,43 @@
+# =============================================================================
+# test_kpex_block.py   the committed block against klayout-pex, net by net
+# =============================================================================
+
+import shutil
+
+import pytest
+
+from bafle import design, extract, kpex, stack as stacks
+from bafle.layout import block
+
+# RF nets of the committed block whose parts differ from klayout-pex by more than 25 % and 5 fF
+# in the run of this test, with the parts that miss (doc/lna_layout.rst section 3.5)
+MISSES = {}
+
+
+@pytest.fixture(scope="module")
+def compared(root, tmp_path_factory):
+    """The comparison rows of every RF node: the block drawn, extracted by bafle and by klayout-pex."""
+    folder = tmp_path_factory.mktemp("kpex")
+    data = design.load(root / "design" / "lna.toml")
+    block.write(design.lna_sizes(data), design.spiral_table(data), folder / "lna.gds")
+    for path in (root / "netlist").glob("*.spice"):
+        shutil.copy(path, folder / path.name)
+    stack = stacks.read_stack(stacks.default_stack_path())
+    result = extract.block_netlist(folder / "lna.gds", "lna", folder / "lna.spice", stack, folder)
+    return extract.kpex_rows(result, folder / "lna.gds", folder / "lna.spice", "lna", folder / "run")
+
+
+def test_every_rf_node_is_compared(compared):
+    assert {row.net for row in compared} == {net for net, _, _ in extract.RF_NODES}
+    assert all(any(row.net == net and row.partner == "substrate" for row in compared)
+               for net, _, _ in extract.RF_NODES)
+    print(kpex.format_rows(compared))
+
+
+@pytest.mark.parametrize("net", [
+    pytest.param(net, marks=pytest.mark.xfail(strict=True, reason=MISSES[net])) if net in MISSES else net
+    for net, _, _ in extract.RF_NODES])
+def test_each_part_of_an_rf_node_agrees_with_klayout_pex(compared, net):
+    failing = [f"{row.partner} {row.own * 1e15:.2f} against {row.theirs * 1e15:.2f} fF"
+               for row in compared if row.net == net and not row.passes]
+    assert not failing, f"{net}: " + "; ".join(failing)
