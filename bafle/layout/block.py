@@ -67,12 +67,6 @@ CUTS = {
 }
 LEAST_CUTS = 2
 
-# The project's R extraction takes cuts nearer than 0.25 um as one via at
-# their centre. Long rows are drawn as arrays of ARRAY_CHUNK cuts set
-# ARRAY_SPLIT apart, so that the extraction sees the current spread along them.
-ARRAY_CHUNK = 4
-ARRAY_SPLIT = 300
-
 # Metal spaces as the wide-metal rules give them for lines wider than their
 # threshold over a run above 1 um, which every strap and trunk here may be
 SPACE = {"Metal1": _rule("M1_e"), "Metal2": _rule("Mn_e"), "Metal3": _rule("Mn_e"), "Metal4": _rule("Mn_e"),
@@ -144,18 +138,9 @@ def _count(room, size, space):
     return max(0, (room + space) // (size + space))
 
 
-def _line(room, size, space, chunk=0):
-    """Offsets of as many cuts as fit in room, in groups of chunk cuts kept ARRAY_SPLIT apart where chunk is set."""
-    if not chunk or space >= ARRAY_SPLIT:
-        return [k * (size + space) for k in range(_count(room, size, space))]
-    offsets, start = [], 0
-    while True:
-        group = [start + k * (size + space) for k in range(chunk)]
-        group = [offset for offset in group if offset + size <= room]
-        offsets += group
-        if len(group) < chunk:
-            return offsets
-        start = group[-1] + size + ARRAY_SPLIT
+def _line(room, size, space):
+    """Offsets of as many cuts as fit in room."""
+    return [k * (size + space) for k in range(_count(room, size, space))]
 
 
 def fit(cut, box, bounded=("below", "above")):
@@ -174,8 +159,8 @@ def fit(cut, box, bounded=("below", "above")):
             step_y = cut.array_space
         else:
             step_x = cut.array_space
-    xs = _line(width - 2 * margin_x, cut.size, step_x, ARRAY_CHUNK if along_x else 0)
-    ys = _line(height - 2 * margin_y, cut.size, step_y, 0 if along_x else ARRAY_CHUNK)
+    xs = _line(width - 2 * margin_x, cut.size, step_x)
+    ys = _line(height - 2 * margin_y, cut.size, step_y)
     if not xs or not ys:
         return []
     left = _down(x0 + (width - xs[-1] - cut.size) // 2)
