@@ -91,6 +91,7 @@ SUPPLY_ORDER = ("vss/heavy", "vss", "vdd", "vdd/heavy")
 
 DC_STRAP = ("Metal3", 400)
 SPARE_STRAP = "Metal5"              # for a Metal3 strap that finds no room, Metal5 being free in the channel
+LAST_STRAP = ("TopMetal1", 2000)     # over the stacked rails of a wide RF row, where neither finds a gap
 SUPPLY_STRAP = ("Metal3", 1000)      # bias devices' supply taps, whose drop the bias currents see
 RF_STRAP = ("TopMetal1", 4000)       # MOS taps, plates and leads of RF and heavy nets
 RF_TAP_PITCH = 20000                 # rail or gate bar length served by one tap
@@ -668,8 +669,10 @@ def allocate(found_accesses, trunks, channel, drawn=(), fixed=None):
         candidates = sorted(range(-(-access.low // STEP) * STEP, access.high + 1, STEP) if access.high > access.low
                             else [access.low], key=lambda x: (abs(x - target), x))
         grows = (1, -1, 0) if access.band is not None and access.metal == "Metal2" else (0,)
-        straps = (access.strap, SPARE_STRAP) if access.strap == DC_STRAP[0] else (access.strap,)
-        for access.strap, x, access.grow in itertools.product(straps, candidates, grows):
+        straps = [(access.strap, access.width)]
+        if access.strap == DC_STRAP[0]:
+            straps += [(SPARE_STRAP, access.width), LAST_STRAP]
+        for (access.strap, access.width), x, access.grow in itertools.product(straps, candidates, grows):
             trial = Shapes()
             route(trial, access, x, trunks, channel)
             if not _conflicts(trial.boxes, placed, BUCKET, access.trunk) and not _blocked(trial.boxes, access, near):

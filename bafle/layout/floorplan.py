@@ -14,7 +14,9 @@ from . import cap_cmim, input_pair, mos, rppd, spiral as spiral_layout
 # The order of each row; the places follow from the elements' sizes. Rows
 # run left to right from in to out. The spirals sit in two rows, the RF
 # devices above the lower row, the bias devices and their capacitors under
-# the upper row, and the routing channel between the two device rows.
+# the upper row, and the routing channel between the two device rows. The
+# RF row hangs from the channel with its tops level, which keeps the straps
+# of its devices short.
 
 UPPER_SPIRALS = ("XLG", "XL2", "XL4")
 LOWER_SPIRALS = ("XL1", "XLS", "XL3")
@@ -182,9 +184,9 @@ def place(found, channel_height):
     # the lower spirals hang from one line, so that each lead is as short as the tallest allows
     y = max(element.bounds()[3] - element.bounds()[1] for element in lower)
     _row(lower, y, SPIRAL_SPACE, top=True)
-    y += ROW_SPACE
-    _row(rf, y, ELEMENT_SPACE)
-    channel_bottom = max(element.extent()[3] for element in rf) + ROW_SPACE
+    y += ROW_SPACE + max(element.bounds()[3] - element.bounds()[1] for element in rf)
+    _row(rf, y, ELEMENT_SPACE, top=True)
+    channel_bottom = y + ROW_SPACE
     channel_top = channel_bottom + channel_height
     y = channel_top + ROW_SPACE
     _row(bias, y, ELEMENT_SPACE)
