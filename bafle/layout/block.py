@@ -433,6 +433,7 @@ def accesses(found, channel):
 # joined by arrays, so that its taps need only TopVia1 and a TopMetal1 strap.
 
 TAP_TOP = "Metal5"
+JOINT_TOP = "Metal4"             # Metal5 stays free in the gap for a spiral's substrate strap
 BAR_STACK = 1460                # height of the stack over a gate bar, two rows of TopVia1
 
 
@@ -485,6 +486,34 @@ def stacked_pins(found_accesses, found):
         out.box("Metal3", x0, y0, x1, y1)
         out.tower((x0, y0, x1, y1), "Metal3", TAP_TOP, "x", least=1)
     return stacks
+
+
+def joints(found_accesses, found):
+    """Metal2 to JOINT_TOP between a MOS's drain rail and the source rail of the next MOS on the same net.
+
+    The bridge keeps the gate bars' space at both ends. It gives M2's drain a short way into M3's
+    source beside the one through the taps and the trunk.
+    """
+    result = {}
+    rails = {(access.element, access.port): access.rail for access in found_accesses}
+    devices = sorted((element for element in found.values() if element.name.startswith("XM")),
+                     key=lambda element: element.extent()[0])
+    for left, right in zip(devices, devices[1:]):
+        net = left.nets["d"]
+        if right.nets["s"] != net or net_class(net) != "rf":
+            continue
+        drain, source = rails[left.name, "d"], rails[right.name, "s"]
+        margin = _rule("Mn_e") + _rule("Mn_c1") + _rule("V1_a")
+        x0 = max(drain[2], left.extent()[2]) + margin
+        x1 = min(source[0], right.extent()[0]) - margin
+        if x1 - x0 < _rule("Mn_a") or abs(drain[1] - source[1]) > drain[3] - drain[1] + source[3] - source[1]:
+            continue
+        out = result.setdefault(net, Shapes())
+        y0, y1 = min(drain[1], source[1]), max(drain[3], source[3])
+        out.box("Metal2", drain[2] - 100, drain[1], x1, drain[3])
+        out.box("Metal2", x0, source[1], source[0] + 100, source[3])
+        out.tower((x0, y0, x1, y1), "Metal2", JOINT_TOP, "y", least=1)
+    return result
 
 
 def _row_length(name, count=LEAST_CUTS):
@@ -789,6 +818,8 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         x0, x1 = x0 - 10000, x1 + 10000
         found_accesses = accesses(found, channel)
         stacks = stacked_pins(found_accesses, found)
+        for net, shapes in joints(found_accesses, found).items():
+            stacks.setdefault(net, Shapes()).boxes += shapes.boxes
         found_accesses = allocate(found_accesses, trunks, channel, obstacles(found), stacks)
         settled = trunk_spans(found_accesses, (x0, x1))
         if spans is not None and _apart(trunks, settled):
