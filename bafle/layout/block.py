@@ -67,12 +67,6 @@ CUTS = {
 }
 LEAST_CUTS = 2
 
-# The project's R extraction takes cuts nearer than 0.25 um as one via at
-# their centre. Long rows are drawn as arrays of ARRAY_CHUNK cuts set
-# ARRAY_SPLIT apart, so that the extraction sees the current spread along them.
-ARRAY_CHUNK = 4
-ARRAY_SPLIT = 300
-
 # Metal spaces as the wide-metal rules give them for lines wider than their
 # threshold over a run above 1 um, which every strap and trunk here may be
 SPACE = {"Metal1": _rule("M1_e"), "Metal2": _rule("Mn_e"), "Metal3": _rule("Mn_e"), "Metal4": _rule("Mn_e"),
@@ -97,6 +91,7 @@ SUPPLY_ORDER = ("vss/heavy", "vss", "vdd", "vdd/heavy")
 
 DC_STRAP = ("Metal3", 400)
 SPARE_STRAP = "Metal5"              # for a Metal3 strap that finds no room, Metal5 being free in the channel
+LAST_STRAP = ("TopMetal1", 2000)     # over the stacked rails of a wide RF row, where neither finds a gap
 SUPPLY_STRAP = ("Metal3", 1000)      # bias devices' supply taps, whose drop the bias currents see
 RF_STRAP = ("TopMetal1", 4000)       # MOS taps, plates and leads of RF and heavy nets
 RF_TAP_PITCH = 20000                 # rail or gate bar length served by one tap
@@ -144,18 +139,9 @@ def _count(room, size, space):
     return max(0, (room + space) // (size + space))
 
 
-def _line(room, size, space, chunk=0):
-    """Offsets of as many cuts as fit in room, in groups of chunk cuts kept ARRAY_SPLIT apart where chunk is set."""
-    if not chunk or space >= ARRAY_SPLIT:
-        return [k * (size + space) for k in range(_count(room, size, space))]
-    offsets, start = [], 0
-    while True:
-        group = [start + k * (size + space) for k in range(chunk)]
-        group = [offset for offset in group if offset + size <= room]
-        offsets += group
-        if len(group) < chunk:
-            return offsets
-        start = group[-1] + size + ARRAY_SPLIT
+def _line(room, size, space):
+    """Offsets of as many cuts as fit in room."""
+    return [k * (size + space) for k in range(_count(room, size, space))]
 
 
 def fit(cut, box, bounded=("below", "above")):
@@ -174,8 +160,8 @@ def fit(cut, box, bounded=("below", "above")):
             step_y = cut.array_space
         else:
             step_x = cut.array_space
-    xs = _line(width - 2 * margin_x, cut.size, step_x, ARRAY_CHUNK if along_x else 0)
-    ys = _line(height - 2 * margin_y, cut.size, step_y, 0 if along_x else ARRAY_CHUNK)
+    xs = _line(width - 2 * margin_x, cut.size, step_x)
+    ys = _line(height - 2 * margin_y, cut.size, step_y)
     if not xs or not ys:
         return []
     left = _down(x0 + (width - xs[-1] - cut.size) // 2)
@@ -447,6 +433,7 @@ def accesses(found, channel):
 # joined by arrays, so that its taps need only TopVia1 and a TopMetal1 strap.
 
 TAP_TOP = "Metal5"
+JOINT_TOP = "Metal4"             # Metal5 stays free in the gap for a spiral's substrate strap
 BAR_STACK = 1460                # height of the stack over a gate bar, two rows of TopVia1
 
 
@@ -499,6 +486,34 @@ def stacked_pins(found_accesses, found):
         out.box("Metal3", x0, y0, x1, y1)
         out.tower((x0, y0, x1, y1), "Metal3", TAP_TOP, "x", least=1)
     return stacks
+
+
+def joints(found_accesses, found):
+    """Metal2 to JOINT_TOP between a MOS's drain rail and the source rail of the next MOS on the same net.
+
+    The bridge keeps the gate bars' space at both ends. It gives M2's drain a short way into M3's
+    source beside the one through the taps and the trunk.
+    """
+    result = {}
+    rails = {(access.element, access.port): access.rail for access in found_accesses}
+    devices = sorted((element for element in found.values() if element.name.startswith("XM")),
+                     key=lambda element: element.extent()[0])
+    for left, right in zip(devices, devices[1:]):
+        net = left.nets["d"]
+        if right.nets["s"] != net or net_class(net) != "rf":
+            continue
+        drain, source = rails[left.name, "d"], rails[right.name, "s"]
+        margin = _rule("Mn_e") + _rule("Mn_c1") + _rule("V1_a")
+        x0 = max(drain[2], left.extent()[2]) + margin
+        x1 = min(source[0], right.extent()[0]) - margin
+        if x1 - x0 < _rule("Mn_a") or abs(drain[1] - source[1]) > drain[3] - drain[1] + source[3] - source[1]:
+            continue
+        out = result.setdefault(net, Shapes())
+        y0, y1 = min(drain[1], source[1]), max(drain[3], source[3])
+        out.box("Metal2", drain[2] - 100, drain[1], x1, drain[3])
+        out.box("Metal2", x0, source[1], source[0] + 100, source[3])
+        out.tower((x0, y0, x1, y1), "Metal2", JOINT_TOP, "y", least=1)
+    return result
 
 
 def _row_length(name, count=LEAST_CUTS):
@@ -683,8 +698,10 @@ def allocate(found_accesses, trunks, channel, drawn=(), fixed=None):
         candidates = sorted(range(-(-access.low // STEP) * STEP, access.high + 1, STEP) if access.high > access.low
                             else [access.low], key=lambda x: (abs(x - target), x))
         grows = (1, -1, 0) if access.band is not None and access.metal == "Metal2" else (0,)
-        straps = (access.strap, SPARE_STRAP) if access.strap == DC_STRAP[0] else (access.strap,)
-        for access.strap, x, access.grow in itertools.product(straps, candidates, grows):
+        straps = [(access.strap, access.width)]
+        if access.strap == DC_STRAP[0]:
+            straps += [(SPARE_STRAP, access.width), LAST_STRAP]
+        for (access.strap, access.width), x, access.grow in itertools.product(straps, candidates, grows):
             trial = Shapes()
             route(trial, access, x, trunks, channel)
             if not _conflicts(trial.boxes, placed, BUCKET, access.trunk) and not _blocked(trial.boxes, access, near):
@@ -801,6 +818,8 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         x0, x1 = x0 - 10000, x1 + 10000
         found_accesses = accesses(found, channel)
         stacks = stacked_pins(found_accesses, found)
+        for net, shapes in joints(found_accesses, found).items():
+            stacks.setdefault(net, Shapes()).boxes += shapes.boxes
         found_accesses = allocate(found_accesses, trunks, channel, obstacles(found), stacks)
         settled = trunk_spans(found_accesses, (x0, x1))
         if spans is not None and _apart(trunks, settled):
