@@ -4,6 +4,7 @@
 
 import importlib.util
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,6 +32,28 @@ def stack():
 @pytest.fixture(scope="session")
 def spirals():
     return design.spiral_table(design.load(ROOT / "design" / "lna.toml"))
+
+
+@pytest.fixture(scope="session")
+def committed_block(tmp_path_factory):
+    """The block drawn from the committed design, with the schematic and the spiral cells beside it; read only."""
+    from bafle.layout import block
+
+    folder = tmp_path_factory.mktemp("committed_block")
+    data = design.load(ROOT / "design" / "lna.toml")
+    block.write(design.lna_sizes(data), design.spiral_table(data), folder / "lna.gds")
+    for path in (ROOT / "netlist").glob("*.spice"):
+        shutil.copy(path, folder / path.name)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def committed_extraction(committed_block, stack):
+    """The own extraction of the committed block."""
+    from bafle import extract
+
+    return extract.block_netlist(committed_block / "lna.gds", "lna", committed_block / "lna.spice", stack,
+                                 committed_block)
 
 
 @pytest.fixture(scope="session")

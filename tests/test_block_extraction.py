@@ -12,8 +12,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from bafle import capacitance, design, devices, extract, spiral, stack as stacks
-from bafle.layout import block
+from bafle import capacitance, devices, extract, spiral, stack as stacks
 from bafle.layout.layers import LAYERS
 from bafle.reading import read_cell
 
@@ -24,20 +23,13 @@ EPS0 = 8.8541878128e-12
 
 
 @pytest.fixture(scope="module")
-def drawn(root, tmp_path_factory):
-    """The block drawn from the committed design, with the schematic and the spiral cells beside it."""
-    folder = tmp_path_factory.mktemp("block")
-    data = design.load(root / "design" / "lna.toml")
-    block.write(design.lna_sizes(data), design.spiral_table(data), folder / "lna.gds")
-    for path in (root / "netlist").glob("*.spice"):
-        shutil.copy(path, folder / path.name)
-    return folder
+def drawn(committed_block):
+    return committed_block
 
 
 @pytest.fixture(scope="module")
-def extracted(drawn):
-    stack = stacks.read_stack(stacks.default_stack_path())
-    return extract.block_netlist(drawn / "lna.gds", "lna", drawn / "lna.spice", stack, drawn)
+def extracted(committed_extraction):
+    return committed_extraction
 
 
 def _lines(text, pattern):

@@ -2,12 +2,9 @@
 # test_kpex_block.py   the committed block against klayout-pex, net by net
 # =============================================================================
 
-import shutil
-
 import pytest
 
-from bafle import design, extract, kpex, stack as stacks
-from bafle.layout import block
+from bafle import extract, kpex
 
 # RF nets of the committed block whose parts differ from klayout-pex by more than 25 % and 5 fF
 # in the run of this test, with the parts that miss (doc/lna_layout.rst section 3.5)
@@ -15,16 +12,10 @@ MISSES = {}
 
 
 @pytest.fixture(scope="module")
-def compared(root, tmp_path_factory):
-    """The comparison rows of every RF node: the block drawn, extracted by bafle and by klayout-pex."""
-    folder = tmp_path_factory.mktemp("kpex")
-    data = design.load(root / "design" / "lna.toml")
-    block.write(design.lna_sizes(data), design.spiral_table(data), folder / "lna.gds")
-    for path in (root / "netlist").glob("*.spice"):
-        shutil.copy(path, folder / path.name)
-    stack = stacks.read_stack(stacks.default_stack_path())
-    result = extract.block_netlist(folder / "lna.gds", "lna", folder / "lna.spice", stack, folder)
-    return extract.kpex_rows(result, folder / "lna.gds", folder / "lna.spice", "lna", folder / "run")
+def compared(committed_block, committed_extraction, tmp_path_factory):
+    """The comparison rows of every RF node: the committed block extracted by bafle and by klayout-pex."""
+    return extract.kpex_rows(committed_extraction, committed_block / "lna.gds", committed_block / "lna.spice", "lna",
+                             tmp_path_factory.mktemp("kpex"))
 
 
 def test_every_rf_node_is_compared(compared):

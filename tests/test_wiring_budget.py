@@ -9,8 +9,7 @@ import tempfile
 import klayout.db as db
 import pytest
 
-from bafle import design, devices, extract, stack as stacks
-from bafle.layout import block
+from bafle import devices, extract, stack as stacks
 from bafle.layout.layers import LAYERS
 
 # RF device terminals of the committed block with the reason where one cannot meet the budget.
@@ -29,13 +28,8 @@ TERMINALS = {
 
 
 @pytest.fixture(scope="module")
-def drawn(root, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("block")
-    data = design.load(root / "design" / "lna.toml")
-    block.write(design.lna_sizes(data), design.spiral_table(data), folder / "lna.gds")
-    for path in (root / "netlist").glob("*.spice"):
-        shutil.copy(path, folder / path.name)
-    return folder
+def drawn(committed_block):
+    return committed_block
 
 
 def _extracted(folder, gds):
@@ -44,9 +38,9 @@ def _extracted(folder, gds):
 
 
 @pytest.fixture(scope="module")
-def routes(drawn):
+def routes(committed_extraction):
     return {(element, terminal): (net, ohms) for element, terminal, net, ohms in
-            extract.route_rows(_extracted(drawn, drawn / "lna.gds"))}
+            extract.route_rows(committed_extraction)}
 
 
 # ----------------------------------------------------------------- the committed block
