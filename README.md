@@ -51,6 +51,9 @@ runs the dc bench at the corner crossings outside CI.
 judges them against the limits file, also outside CI (about ten minutes on two cores).
 `make tables` sweeps the gm/ID tables into build/gmid on its own. A table is swept again only when its
 sweep deck changes.
+`bafle compare` (`make compare`) extracts the block with klayout-pex as well and prints the capacitance of
+every RF node beside the project's own, by its part to the substrate and to each other net above 2 fF
+(about three minutes).
 `make tolerance` runs the LNA at tt with every spiral's L and every rppd's R scaled by ten percent, in the
 seven cases of doc/lna_tolerance.rst, by ngspice and by the model. It is not part of `make`.
 
