@@ -252,7 +252,7 @@ covers it, or the pending row of the part that will.
        schematic names and sizes, M1's 174 fingers as one; tests/test_block_extraction.py holds every MOS
        line of the extraction equal to the schematic's and tests/test_device_extraction.py holds dev_input's
        406 gates as two devices; one iip3 run on the extraction against the schematic is in
-       doc/ci_budget.rst. Resistance and lateral coupling are not extracted yet (bafle:extract:own_rc)
+       doc/ci_budget.rst. The extraction's resistance keeps the same instances, one node a terminal
    * - U3
      - The kit draws a 2 nm length error and a 4 nm width error once per instance, so Pelgrom's law
        alone put the MB to M1 mirror at 4.28 % where the full models read 6.07 %.
@@ -282,8 +282,8 @@ covers it, or the pending row of the part that will.
        from 27 °C, kept in design/lna_sizing.toml with its source.
      - tests/test_spiral_model.py (L2 at 85 °C in ngspice, in the model and by hand agree within
        0.01 %); ``signoff run`` on the schematic now reads NF 5.59 dB at slow_hot, on pending as
-       lna:spec:nf_max/schematic; the extraction's wiring resistors are not built yet
-       (bafle:extract:own_rc)
+       lna:spec:nf_max/schematic; the extraction's wiring resistors carry the same coefficient
+       (tc1 on every Rw line of build/pex/lna.spice)
    * - U6
      - S21 at tt fell by about 1 dB for each 10 % less bias current, so the design margins looked out
        of reach with the bias as it was.
@@ -303,3 +303,73 @@ covers it, or the pending row of the part that will.
      - tests/test_sizing.py (tables moved by 1e-9 rebuild the same file and a move of 1e-3 changes
        it; two processes searching 8 trials write the same choices, on one machine only);
        ``signoff run``'s rebuilt check on design/lna.toml
+
+5. Cases from the review of the block by the signal path and the extraction's second step
+==========================================================================================
+
+The plan for the block by the signal path, the extraction's resistance and coupling and the sizing with
+the layout in the loop was read by one reviewer after the first block lost its gain after extraction. The
+reviewer worked the cases below with ngspice on copies of the first block's extraction, the stack file and
+klayout-pex. V2 and V4 belong to the redrawn block and the layout-aware search, which are not built yet,
+and say so.
+
+.. list-table:: Table 5. Block, extraction and search cases.
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Every MOS pin rose to its route through one cut on each of Via2 to Via4 (9 Ω a cut), and no
+       extraction held the wiring's resistance: with it, the first block reads IDD 2.8 mA and S21 near
+       −46 dB at tt, M2 out of saturation.
+     - high
+     - Every terminal joins its route through via arrays on every level, the RF and heavy MOS rails are
+       stacked to Metal5 along their whole length and tapped by TopMetal1 straps, the supplies run on
+       TopMetal2 with the branch currents on trunks of their own. The extraction adds the resistance of
+       the wiring, every contact and cut on every net of the wiring budget and of a branch current, and
+       ``bafle extract`` prints each RF terminal's resistance to its route and the cuts of every stack
+       on a branch current beside that current.
+     - tests/test_wiring_budget.py holds every RF MOS terminal of the committed block to 0.5 Ω and M1's
+       source to 0.25 Ω, with a planted single cut under M1's source that must fail; the terminals that
+       their own contacts hold above the budget are listed misses. tests/test_wiring_rc.py checks a
+       line's resistance with one cut and with an array at each end by hand; the dc rows on the
+       extraction with resistance in ``signoff run`` (doc/lna_layout.rst section 4)
+   * - V2
+     - The wiring budget sat below what the devices, the MIM plates and the spiral leads bring with
+       them, and separate gm/ID values for M1 and M1C would never give a dual-gate device.
+     - high
+     - Table 11 budgets routing and terminal resistance only; the RF node table splits each node by
+       origin (device metal, MIM plates, spiral leads beyond the model, routing).
+     - ``bafle extract`` prints the split (doc/lna_layout.rst section 3.3); the redrawn block, its test
+       against Table 11 and the device parasitics in the model are not built yet
+   * - V3
+     - The model held a coupling between d1 and o1 as a capacitor to ground on both nets, and no
+       terminal resistance.
+     - medium
+     - The model takes the extraction as ground, across and series parts: every capacitor between two
+       signal nets is stamped across them and each terminal's series resistance sits in front of it.
+     - tests/test_model_parasitics.py: 49 fF across d1 and o1 of the schematic, and 0.5 Ω under M1's
+       source, against ngspice; on this schematic the grounded form also lies within the issue's 0.2 dB
+       of the least S21, so that case is a listed miss, and the change of S21 from the plain schematic
+       tells the two forms apart within 0.03 dB
+   * - V4
+     - optuna's TPE with two workers gave three results in three runs.
+     - medium
+     - A population search with deferred updating.
+     - not built yet
+   * - V5
+     - The extraction kept d1's strips' whole fringe to the substrate (60.5 fF against klayout-pex's
+       1.9 fF), and a comparison by total alone would pass with the split wrong.
+     - medium
+     - Facing edges on one metal couple, and the coupling takes its part of each edge's fringe from the
+       substrate; the fringe left lands on the diffusion, gate poly or metal that lies beside the edge.
+       The comparison with klayout-pex holds each RF net's part to the substrate and every partner
+       above 2 fF, the spirals' windings and the MIMs' own capacitance aside, and every net is labelled.
+     - tests/test_wiring_rc.py (a TopMetal2 line, two such lines, a Metal1 comb at a 0.51 µm pitch and
+       a fringe landing on a conductor beside it, each by hand, each missing twice or half the figure
+       and another metal); tests/test_kpex_block.py runs klayout-pex on the committed block
+       (doc/lna_layout.rst section 3.5)
