@@ -84,7 +84,18 @@ WIDE_TM2 = (_rule("TM2_bR_w"), _rule("TM2_bR"))
 TRUNK = {"rf": ("TopMetal2", 2000), "dc": ("Metal4", 600), "supply": ("TopMetal2", 4500),
          "heavy": ("TopMetal2", 10000)}
 HEAVY = "heavy"
+FEED_TRUNKS = {"n2": 4500, "n4": 4500}      # loads' feeds, widened on a track of their own
 HEAVY_TAPS = {("XR1", "a"), ("XR2", "a"), ("XM2", "s"), ("XLS", "LB")}
+
+# The loads' low heads carry the branch currents to the spirals. The strap of
+# the heavy head covers both heads, so the low head is padded out on Metal1 to
+# Metal5 away from the resistor and rises beside it.
+LOAD_TAPS = {("XR1", "b"), ("XR2", "b")}
+LOAD_REACH = 9000
+
+# M1's source, held to half the other RF pins' budget, also carries TopMetal1
+# along its rail wherever the other nets' TopMetal1 leaves room
+FOOTED_TAPS = {("pair", "s")}
 
 # supply trunks from the channel's RF side up, each heavy trunk beside its supply's other and nearest its taps
 SUPPLY_ORDER = ("vss/heavy", "vss", "vdd", "vdd/heavy")
@@ -387,7 +398,9 @@ def accesses(found, channel):
             metal, box = own[port]
             pin = rail = element.placed_box(box)
             heavy = (element.name, port) in HEAVY_TAPS
+            load = (element.name, port) in LOAD_TAPS
             trunk = f"{net}/{HEAVY}" if heavy else net
+            target = None
             stacked = tapped(element, port, net) and rail[2] - rail[0] >= RF_STRAP[1]
             band = None
             if metal in ("Metal1", "Metal2"):
@@ -397,12 +410,16 @@ def accesses(found, channel):
                 elif metal == "Metal1" and (port == "sub" or net in SUPPLY_NETS and port != "a"):
                     pin = (x0 - RAIL_REACH, pin[1], max(pin[2], x1 + RAIL_REACH) if _is_mos(element) else pin[2], pin[3])
                 current = port in ("s", "d") if _is_mos(element) else port in ("a", "b")
-                strap, width = RF_STRAP if stacked or heavy else \
+                strap, width = RF_STRAP if stacked or heavy or load else \
                     SUPPLY_STRAP if net in SUPPLY_NETS and current else DC_STRAP
                 reach = max(width // 2, _pad_length("Via1" if metal == "Metal1" else "Via2", 0) // 2)
                 low, high = pin[0] + reach, pin[2] - reach
                 if pin[2] - pin[0] < pin[3] - pin[1]:
                     low = high = _down((pin[0] + pin[2]) // 2)
+                if load:
+                    target = low
+                    outward = 1 if pin[0] + pin[2] > x0 + x1 else -1
+                    low, high = sorted((low, low + outward * LOAD_REACH))
                 if stacked:
                     band = (rail[1], rail[3]) if metal == "Metal2" else _outward(bar_band(element, rail), rail)
             elif metal == "TopMetal1":
@@ -423,7 +440,7 @@ def accesses(found, channel):
             if high < low:
                 raise BlockError(f"{element.name}: port {port} is too narrow for a strap")
             access = Access(element.name, port, net, metal, pin, low, high, strap, width, facing, rail,
-                            trunk=trunk, band=band)
+                            trunk=trunk, target=target, band=band)
             result += _segments(access) if band is not None else [access]
     return result
 
@@ -516,6 +533,32 @@ def joints(found_accesses, found):
     return result
 
 
+def feet(out, found_accesses, routes):
+    """TopMetal1 on TopVia1 along the stacked rail of every footed pin, clear of other nets' TopMetal1.
+
+    The foot's metals run on into its own taps', so that no notch is left beside them.
+    """
+    cut = CUTS["TopVia1"]
+    rim = cut.above[0] - cut.below[0]
+    for access in found_accesses:
+        if (access.element, access.port) not in FOOTED_TAPS or access.rank:
+            continue
+        x0, _, x1, _ = access.rail
+        y0, y1 = access.band
+        trial = Shapes()
+        trial.array("TopVia1", (x0, y0, x1, y1), "x", ("below",), 1)
+        _, _, top0, _, top1 = next(box for box in trial.boxes if box[0] == "TopMetal1")
+        _, _, low0, _, low1 = next(box for box in trial.boxes if box[0] == TAP_TOP)
+        others = [box for net, shapes in routes.items() if net != access.trunk
+                  for box in shapes.boxes if box[0] == "TopMetal1"]
+        own = [box for box in routes[access.trunk].boxes if box[0] == "TopVia1"]
+        for a, b in _free_runs(x0 + rim, x1 - rim, top0, top1, others, SPACE["TopMetal1"] + rim, _rule("TM1_a")):
+            out.box("TopMetal1", a, top0, b, top1)
+            out.box(TAP_TOP, a, low0, b, low1)
+            for c, d in _free_runs(a, b, y0, y1, own, cut.space, cut.size + 2 * cut.below[1]):
+                out.array("TopVia1", (c, y0, d, y1), "x", ("below",), 1)
+
+
 def _row_length(name, count=LEAST_CUTS):
     """Length of a pad that holds a row of count cuts."""
     cut = CUTS[name]
@@ -568,6 +611,11 @@ def route(out, access, x, trunks, channel):
         inset = CUTS["TopVia1"].above[0] - CUTS["TopVia1"].below[0]
         out.array("TopVia1", (x - half + inset, band0, x - half + access.width - inset, band1), "x", ("below",), 1)
         out.box("TopMetal1", x - half, (band0 + band1) // 2, x - half + access.width, far)
+    elif (access.element, access.port) in LOAD_TAPS:
+        right = x - half + access.width
+        out.tower((min(x0, x - half), y0, max(x1, right), y1), "Metal1", TAP_TOP)
+        out.tower((x - half, y0, right, y1), TAP_TOP, access.strap, "y")
+        out.box(access.strap, x - half, (y0 + y1) // 2, right, far)
     else:
         tall = y1 - y0 > x1 - x0
         y = (y0 + y1) // 2
@@ -761,6 +809,8 @@ def tracks(nets, spans=None):
                 rows.append([net])
         for row in rows:
             layer, width = TRUNK[net_class(row[0])]
+            if all(net in FEED_TRUNKS for net in row):
+                width = max(FEED_TRUNKS[net] for net in row)
             if previous is not None:
                 y += _row_space(layer, width, previous[1]) if previous[0] == layer else 1000
             for net in row:
@@ -831,8 +881,12 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
     out = Shapes()
     for shapes in stacks.values():
         out.boxes += shapes.boxes
+    routes = {}
     for access in found_accesses:
-        route(out, access, access.x, trunks, channel)
+        route(routes.setdefault(access.trunk, Shapes()), access, access.x, trunks, channel)
+    for shapes in routes.values():
+        out.boxes += shapes.boxes
+    feet(out, found_accesses, routes)
 
     # trunks, the ports taken to the block's edges, each heavy trunk joined to its supply's at the port
     for net, (left, right) in settled.items():

@@ -30,6 +30,10 @@ SPIRAL_SPACE = 30000            # nm between IND markers, more than the 30 um be
 ELEMENT_SPACE = 6000            # nm between device bounding boxes in a row
 ROW_SPACE = 6000                # nm between a row and its neighbour or the channel
 
+# beside R2, whose two heads and R1's heavy head each rise on a TopMetal1 strap
+# of their own, so R1 stands off far enough for all three
+WIDE_SPACE = {"XR2": 14000}
+
 RF_DEVICES = ("XM2", "XM3")
 
 
@@ -163,14 +167,15 @@ def elements(sizes, spiral_table, source="design/lna.toml"):
 
 def _row(items, y, space, top=False):
     """Places the elements left to right from x = 0, bottoms (or tops) level at y."""
-    x = 0
+    x = gap = 0
     for element in items:
         x0, y0, x1, y1 = element.bounds()
         if element.turned:
             x0, y0, x1, y1 = -x1, -y1, -x0, -y0
         element.origin = (x - x0, (y - y1) if top else (y - y0))
-        x += x1 - x0 + space
-    return x - space
+        gap = WIDE_SPACE.get(element.name, space)
+        x += x1 - x0 + gap
+    return x - gap
 
 
 def place(found, channel_height):
