@@ -104,7 +104,7 @@ def test_ft_by_hand(tables):
     point = tables["nmos", "tt_27"].operating_point(0.13e-6, 5e-6, 0.6, 0.0, vgs=0.6, width=10e-6)
     assert point.id == pytest.approx(257.3e-6, rel=1e-3)
     assert point.gm == pytest.approx(2.486e-3, rel=1e-3)
-    assert point.cgg == pytest.approx(14.16e-15, rel=1e-3)
+    assert point.cgg == pytest.approx(14.16e-15, rel=1e-3, abs=0)
     assert point.ft == pytest.approx(27.94e9, rel=2e-3)
     assert point.gm_id == pytest.approx(9.66, rel=1e-3)
     assert point.fingers == 2

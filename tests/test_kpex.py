@@ -41,7 +41,7 @@ def _one(own, theirs, partner="substrate"):
 def test_a_part_passes_within_the_greater_of_25_percent_and_5_ff(theirs, own, passes):
     row = _one(own, theirs)
     assert row.passes is passes
-    assert row.difference == pytest.approx((own - theirs) * FF)
+    assert row.difference == pytest.approx((own - theirs) * FF, rel=1e-9, abs=0)
 
 
 def test_a_coupling_part_has_the_same_limits_as_the_substrate_part():
@@ -77,7 +77,7 @@ def test_the_greatest_difference_is_picked_whichever_side_is_larger(swap):
                                                          ("o1", "substrate"), ("o1", "g1")]
     top = kpex.greatest(rows)
     assert (top.absolute.net, top.absolute.partner) == ("g1", "substrate")
-    assert abs(top.absolute.difference) == pytest.approx(30 * FF)
+    assert abs(top.absolute.difference) == pytest.approx(30 * FF, rel=1e-9, abs=0)
     assert (top.relative.net, top.relative.partner) == ("g1", "o1")
     assert top.relative.relative == pytest.approx(1.0 if not swap else 0.5)
     assert "(g1 to substrate)" in kpex.format_rows(rows).splitlines()[-1]
@@ -120,8 +120,8 @@ def test_no_nets_and_a_negative_own_value_fail():
 def test_the_small_csv_reads_in_farads_by_unordered_pair():
     pairs = kpex.read_csv((CASES / "kpex_small.csv").read_text())
     assert len(pairs) == 7
-    assert pairs[frozenset(("g1", "LB,vss"))] == pytest.approx(12.5 * FF)
-    assert pairs[frozenset(("LB,vss", "VSUBS"))] == pytest.approx(773.497 * FF)
+    assert pairs[frozenset(("g1", "LB,vss"))] == pytest.approx(12.5 * FF, rel=1e-9, abs=0)
+    assert pairs[frozenset(("LB,vss", "VSUBS"))] == pytest.approx(773.497 * FF, rel=1e-9, abs=0)
     assert pairs[frozenset(("vdd", "o1"))] == 0.0
 
 
@@ -187,9 +187,9 @@ def test_unlabelled_unknown_and_doubled_names_fail(raw, words):
 
 def test_theirs_sums_pairs_of_the_same_nets_in_both_directions():
     table = kpex.theirs(kpex.read_csv((CASES / "kpex_small.csv").read_text()), NETS)
-    assert table["g1"] == pytest.approx({"vss": 12.5 * FF, "substrate": 40 * FF, "o1": 1.75 * FF})
-    assert table["o1"] == pytest.approx({"g1": 1.75 * FF, "vdd": 0.0, "substrate": 3.226 * FF})
-    assert table["substrate"]["vss"] == pytest.approx(773.497 * FF)
+    assert table["g1"] == pytest.approx({"vss": 12.5 * FF, "substrate": 40 * FF, "o1": 1.75 * FF}, rel=1e-9, abs=0)
+    assert table["o1"] == pytest.approx({"g1": 1.75 * FF, "vdd": 0.0, "substrate": 3.226 * FF}, rel=1e-9, abs=0)
+    assert table["substrate"]["vss"] == pytest.approx(773.497 * FF, rel=1e-9, abs=0)
     assert table["vdd"] == {"o1": 0.0}
 
 

@@ -134,4 +134,4 @@ def test_wiring_capacitance_by_hand(spirals, drawn, stack):
     # Fringe per edge by Yuan and Trick, t 3 um: pi / ln(1 + 7.753 + 8.696) - 3/46.52 = 1.034,
     # times er * eps0 = 37.55 aF/um, so 872 um give 32.74 fF. Together 44.1 fF.
     _, _, ground, _ = extract.spiral_netlist("ind_ls", drawn["ls"], stack)
-    assert ground == pytest.approx(44.1e-15, rel=0.15)
+    assert ground == pytest.approx(44.1e-15, rel=0.15, abs=0)

@@ -111,7 +111,7 @@ def test_miller_image_by_hand():
     assert image.series_resistance == pytest.approx(100.0, rel=1e-4)
     assert image.series_capacitance == pytest.approx(1e-12, rel=1e-4)
     assert image.parallel_resistance == pytest.approx(110.13, rel=1e-4)
-    assert image.parallel_capacitance == pytest.approx(92.00e-15, rel=1e-3)
+    assert image.parallel_capacitance == pytest.approx(92.00e-15, rel=1e-3, abs=0)
     assert matching.resonant_frequency(2e-9, image.parallel_capacitance) == pytest.approx(11.73e9, rel=1e-3)
     assert matching.resonator_quality(image.parallel_resistance, image.parallel_capacitance, 2e-9) == \
         pytest.approx(0.747, rel=1e-3)

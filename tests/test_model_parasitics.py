@@ -204,7 +204,7 @@ def test_a_zero_series_resistance_leaves_the_model_unchanged(model):
 def test_a_capacitor_across_is_stamped_between_its_nets(built):
     (branch,) = [part for part in built(ACROSS).branches if part.name.startswith("load_")]
     assert (branch.a, branch.b, branch.noisy) == ("d1", "o1", False)
-    assert branch.admittance(1 / (2 * math.pi)) == pytest.approx(1j * CAPACITOR)
+    assert branch.admittance(1.0) == pytest.approx(1j * CAPACITOR, rel=1e-9, abs=0)
 
 
 # ----------------------------------------------------------------- splitting and refusals

@@ -63,8 +63,8 @@ def test_plate_hand_figures_as_worked():
     # 1.061 er eps0 per edge length, 18.0 fF on 400 um, 304.8 fF in all.
     # TopMetal2: 10.79/4.1 + 0.1526 = 2.784 um, so 3.180 aF/um2 and 31.8 fF. h = 11.63 um,
     # t/h = 0.258 and er = 4.18 give 1.034 er eps0 per edge length, 15.3 fF, 47.1 fF in all.
-    assert _hand("Metal1") == pytest.approx(304.8e-15, rel=1e-3)
-    assert _hand("TopMetal2") == pytest.approx(47.1e-15, rel=1e-3)
+    assert _hand("Metal1") == pytest.approx(304.8e-15, rel=1e-3, abs=0)
+    assert _hand("TopMetal2") == pytest.approx(47.1e-15, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("name", PLATES)

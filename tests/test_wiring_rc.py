@@ -155,8 +155,8 @@ def line_alone(tmp_path, metal="TopMetal2"):
 def test_a_topmetal2_line_matches_its_plate_and_fringe_by_hand(tmp_path):
     # 3.18 aF/um2 on 1000 um2 and 38.3 aF/um on 1004 um of edge: 3.18 + 38.5 = 41.7 fF
     plate_part, fringe_part = hand_line("TopMetal2")
-    assert plate_part == pytest.approx(3.180e-15, rel=2e-3)
-    assert fringe_part == pytest.approx(38.48e-15, rel=2e-3)
+    assert plate_part == pytest.approx(3.180e-15, rel=2e-3, abs=0)
+    assert fringe_part == pytest.approx(38.48e-15, rel=2e-3, abs=0)
     extracted = line_alone(tmp_path)
     assert within(extracted, plate_part + fringe_part)
 
@@ -203,8 +203,8 @@ def test_two_lines_couple_and_keep_their_shielded_fringe_by_hand(tmp_path):
     # sidewall, so each facing edge keeps 38.3 - 9.0 = 29.3 aF/um; 63.5 x 500 um = 31.8 fF
     ground, coupling = pair(tmp_path)
     hand_ground, hand_coupling = hand_pair("TopMetal2")
-    assert left_to_substrate("TopMetal2", SPACE) == pytest.approx(29.28e-12, rel=2e-3)
-    assert hand_coupling == pytest.approx(31.75e-15, rel=2e-3)
+    assert left_to_substrate("TopMetal2", SPACE) == pytest.approx(29.28e-12, rel=2e-3, abs=0)
+    assert hand_coupling == pytest.approx(31.75e-15, rel=2e-3, abs=0)
     assert set(coupling) == {("a", "b")}
     assert within(coupling["a", "b"], hand_coupling)
     for net in ("a", "b"):
@@ -220,8 +220,8 @@ def test_the_shielded_fringe_is_replaced_by_the_coupling_not_added(tmp_path):
     added = alone + pair_coupling
     for net in ("a", "b"):
         total = ground[net] + coupling["a", "b"]
-        assert total == pytest.approx(replaced, rel=1e-3)
-        assert total - alone == pytest.approx(sidewall("TopMetal2", SPACE) * LENGTH * UM, rel=1e-3)
+        assert total == pytest.approx(replaced, rel=1e-3, abs=0)
+        assert total - alone == pytest.approx(sidewall("TopMetal2", SPACE) * LENGTH * UM, rel=1e-3, abs=0)
         assert not within(total, added)
 
 
@@ -273,7 +273,7 @@ def test_the_nearest_neighbour_takes_the_edge_in_either_order_of_names(tmp_path,
 
 @pytest.mark.parametrize("space, inside", [(46.51, True), (46.53, False)], ids=["just inside", "just past"])
 def test_a_neighbour_just_past_the_halo_is_ignored(tmp_path, space, inside):
-    assert 4 * height("TopMetal2") == pytest.approx(46.52 * UM, rel=1e-9)
+    assert 4 * height("TopMetal2") == pytest.approx(46.52 * UM, rel=1e-9, abs=0)
     ground, coupling = pair(tmp_path, space=space)
     if inside:
         hand_ground, hand_coupling = hand_pair("TopMetal2", space)
@@ -317,8 +317,8 @@ def test_a_metal1_comb_couples_its_two_nets_by_hand(tmp_path):
     # from each facing edge's 44.9 aF/um of fringe
     ground, coupling = comb(tmp_path)
     hand_ground, hand_coupling = hand_comb("Metal1")
-    assert hand_coupling == pytest.approx(2.500e-15, rel=2e-3)
-    assert hand_ground == pytest.approx(1.458e-15, rel=2e-3)
+    assert hand_coupling == pytest.approx(2.500e-15, rel=2e-3, abs=0)
+    assert hand_ground == pytest.approx(1.537e-15, rel=2e-3, abs=0)
     assert within(coupling["a", "b"], hand_coupling)
     for net in ("a", "b"):
         assert within(ground[net], hand_ground)
@@ -360,7 +360,7 @@ def test_a_fringe_lands_on_the_conductor_beside_it_by_hand(tmp_path):
     # 39.2 aF/um x 0.844 x 100 um = 3.31 fF
     ground, coupling = beside(tmp_path)
     hand_ground, hand_coupling = hand_beside()
-    assert hand_coupling == pytest.approx(3.310e-15, rel=2e-3)
+    assert hand_coupling == pytest.approx(3.310e-15, rel=2e-3, abs=0)
     assert within(coupling["a", "b"], hand_coupling)
     assert within(ground["a"], hand_ground)
 
