@@ -271,11 +271,6 @@ def test_the_comparison_tells_a_wrong_value_or_node_apart(model, simulated_chang
 
 # ----------------------------------------------------------------- the block's own load
 
-COLLAPSED = ("the drawn block puts about 49 ohm of wiring between M1's source and Ls, which biased_design adds "
-             "under M1's source: the model's bias leaves the gm/ID table (M1 at a VDS of 0.014 V) and ngspice's "
-             "S21 on the extraction falls below -30 dB")
-
-
 @pytest.fixture(scope="module")
 def block_compared(root, stack, model, tmp_path_factory):
     """The block's wiring as a held load, the model without it, and ngspice on the extraction, at tt."""
@@ -295,7 +290,6 @@ def _scaled(load, scale):
                           {key: scale * value for key, value in load.series.items()})
 
 
-@pytest.mark.xfail(strict=True, raises=gmid.GmidError, reason=COLLAPSED)
 @pytest.mark.parametrize("figure", ["s21", "s11"])
 def test_the_model_with_the_block_load_follows_ngspice_on_the_extraction(block_compared, model, figure):
     held, _, band = block_compared
@@ -309,7 +303,6 @@ def test_the_model_without_the_load_misses_the_extraction(block_compared):
     assert rf.decibels(plain.s21)[TOP] - rf.decibels(band["s_2_1"])[TOP] > 5.0
 
 
-@pytest.mark.xfail(strict=True, raises=gmid.GmidError, reason=COLLAPSED)
 @pytest.mark.parametrize("scale", [2.0, 0.5], ids=["twice the load", "half the load"])
 def test_the_block_comparison_tells_a_load_off_by_two_apart(block_compared, model, scale):
     held, _, band = block_compared
