@@ -6,11 +6,12 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that gave the layout datasheet the rows after extraction (ecd3275), with
-an empty HOME, a copy of ../shared beside the clone and the run held to two cores by ``taskset -c 0,1``.
-The Python packages were already in pip's cache. Other work ran on the machine's other six cores during the
-run, so its steps may read longer than on an idle machine. Steps that the run's log does not time on their
-own were timed alone in the same clone after the run, under ``taskset -c 0,1``, and are marked.
+fresh clone of main at the commit that added the extraction with resistance and coupling and the
+comparison with klayout-pex (19fd5cc), with an empty HOME, a copy of ../shared beside the clone and the
+run held to two cores by ``taskset -c 0,1``. The Python packages were in pip's cache, and klayout-pex was
+installed into build/kpex by the run. Other work ran on the machine's other six cores during the run, so
+its steps may read longer than on an idle machine. Steps that the run's log does not time on their own
+are given from other runs, which are named, or marked as not timed.
 
 .. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
@@ -19,82 +20,79 @@ own were timed alone in the same clone after the run, under ``taskset -c 0,1``, 
    * - Step
      - Time
      - Note
-   * - pip install, netlist
-     - a few s
-     - not timed alone
+   * - pip install, netlist, klayout-pex's venv
+     - not timed
+     - klayout-pex 0.6.12 from the package registry into a venv on the machine's Python 3.13
    * - ``bafle layout``
-     - 1.5 s
-     - the six spiral cells and the block, timed alone
+     - 4.8 s
+     - the six spiral cells and the block, on one core in the working copy at 19fd5cc
    * - device library
      - 1.5 s
      - the 23 cells of bafle/layout/library.py and their schematics, timed alone at 82c5fa2
    * - ``bafle extract``
-     - 3.2 s
-     - the spirals and the block's own extraction with its RF node table (one ngspice operating point),
-       timed alone
-   * - ``make floorplan``
-     - 0.9 s
-     - the block's floorplan picture, timed alone
+     - 14.1 s
+     - the spirals and the block with resistance and coupling, and the three tables of the RF nodes, on
+       one core in the working copy at 19fd5cc
    * - ``make rules``
      - 27 s
-     - LU.b and the space beside wide metal on all 30 drawn cells, the guard ring on dev_input and the
-       block, timed alone; LU.b on the block takes most of it
+     - LU.b, the space beside wide metal and the guard ring, timed alone on the block of ecd3275
    * - ``bafle tables``
-     - 46 s
-     - ten sweeps (two devices at five corners, VDS up to 1.35 V and VSB up to 1 V), two ngspice runs at a
-       time, one thread each
+     - 56 s
+     - ten sweeps, two ngspice runs at a time, one thread each
    * - ``bafle design`` into build/design
      - a few s
-     - the rebuild of design/lna.toml from the committed choices, not timed alone
+     - not timed alone
    * - pytest
-     - 364 s
-     - 1630 tests, of which 7 are listed misses (xfail) in tests/test_layout_rules.py.
-       tests/test_iip3_bench.py runs the iip3 bench on the LNA at two drives, and
-       tests/test_model_repairs.py runs 300 mismatch samples of the sp bench through ``signoff sim``
+     - 736 s
+     - 2018 tests, of which 20 are listed misses (xfail). tests/test_kpex_block.py runs klayout-pex once
+       on the committed block (162 s on one thread in the working copy), tests/test_iip3_bench.py runs the
+       iip3 bench at two drives, and tests/test_model_repairs.py runs 300 mismatch samples of the sp bench
    * - signoff drc
-     - 19 s
+     - 26 s
      - the six spirals, the 23 library cells and the block, kit KLayout deck
    * - signoff lvs
-     - 26 s
+     - 36 s
      - the kit KLayout deck for the spirals and the block, which hold inductor2, Magic and netgen for the
        library cells
    * - signoff pex
-     - 20 s
+     - 26 s
      - Magic's capacitance for the comparison with the own extraction
    * - signoff spec
-     - 271 s
-     - the dc, sp, noise, iip3 and supply benches on the block's own extraction at four corners, the idd
-       row again at 1.2 V at the three corners whose supply differs, and 40 mismatch samples at tt for the
-       mismatch rows
+     - 568 s
+     - the five benches on the extraction with resistance and coupling at four corners, the idd row again
+       at 1.2 V, and 40 mismatch samples at tt; the four iip3 runs took 234 to 256 s each, two at a time
    * - signoff faults
-     - 79 s
-     - m1_half_width and rf_half (netlist, block and extraction rebuilt, sp bench), tm2_spacing_cut
-       (drc:ind_l2), lg_one_turn_less (lvs:ind_lg and lvs:lna) and cb_shorted_to_m1_drain (lvs:lna)
+     - 130 s
+     - m1_half_width and rf_half (netlist, block and extraction rebuilt, sp bench), tm2_spacing_cut,
+       lg_one_turn_less (ind_lg and lna) and cb_shorted_to_m1_drain
    * - signoff lock, rebuilt, goals
-     - 0 s
+     - 1 s
      -
    * - whole ``make test``
-     - 807 s
+     - 1559 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 812 s
+     - 1595 s
      - wall time of the run
 
-The run at the block's first sign-off with one track a net (c7fbe8e) took 948 s with the same tests and
-failed only signoff's lock check, on a pending row that the locked list does not hold. The run at 82c5fa2,
-before the block, took 939 s with 1473 tests (make test 924 s, spec 363 s), and the run at b6863a9 took
-982 s with 1098 tests. Signoff's checks overlap, so their times add up to more than the run's wall time.
+The run leaves 33 minutes of the hour. Against the run at ecd3275 below, which had the first extraction
+with capacitance only, pytest grew from 364 s to 736 s with the hand checks, the route budget, the
+comparison with klayout-pex and the model's tests on the block, and signoff's spec check from 271 s to
+568 s, most of it in the iip3 bench, whose runs on the extraction with resistance take about 1.5 times as
+long as on the first extraction.
 
-A later run at 13b7a85, which has the same design and 1668 tests, was made after the machine had been
-restarted. It ran alone in the same way and took 1242 s (make test 1237 s, pytest 571 s, spec 440 s, lvs 204 s).
-Its pytest step ran 1.6 times as long as the one in Table 1, for 38 more tests, and the cause was not
-looked into. That run leaves 39 minutes of the hour.
+The run at ecd3275, on the first extraction, took 812 s (make test 807 s, pytest 364 s with 1630 tests,
+spec 271 s, lvs 26 s, faults 79 s). The run at the block's first sign-off with one track a net (c7fbe8e)
+took 948 s and failed only signoff's lock check, on a pending row that the locked list does not hold. The
+run at 82c5fa2, before the block, took 939 s with 1473 tests (make test 924 s, spec 363 s), and the run at
+b6863a9 took 982 s with 1098 tests. Signoff's checks overlap, so their times add up to more than the
+run's wall time. A run at 13b7a85, made after the machine had been restarted, took 1242 s (pytest 571 s,
+spec 440 s, lvs 204 s) for a pytest step 1.6 times as long as at ecd3275, and the cause was not looked
+into.
 
-The iip3 bench takes the largest share, in signoff and in pytest. On the block's extraction one iip3 run
-at tt took 140.7 s against 124.6 s on the schematic, a ratio of 1.13, because the extraction holds one
-instance a schematic MOS and capacitance alone (doc/lna_layout.rst section 7), so the benches run at every
-corner and sample without shortening. The run leaves 46 minutes of the hour for the resistance of the
-extraction and the bias DAC.
+The iip3 bench takes the largest share, in signoff and in pytest. Every schematic MOS stays one instance in
+the extraction (doc/lna_layout.rst section 3.1), so the benches run at every corner and sample without
+shortening, and the wiring's resistors and capacitors are what makes an extracted run longer.
 
 The slowest tests were listed by ``pytest --durations`` in the same clone after the run, brought to
 8198535 (955 tests, with the capacitor tests of the design file), with the mismatch runs and gm/ID tables
@@ -144,7 +142,9 @@ check, taken from the times of each run folder's deck and log, are listed in Tab
 The iip3 bench is the one whose time counts. It runs only at the four corners, because no mismatch or
 fault row names it. Its number of points is fixed by the 2 ps step and the five beats, and the
 settling study shows that fewer beats read up to 1.2 dB low at slow_cold, so it was not shortened. On
-the block's own extraction one run at tt took 1.13 times as long as on the schematic (section 1).
+the first extraction one run at tt took 1.13 times as long as on the schematic, and on the extraction
+with resistance and coupling the four runs of the CI run in section 1 took 234 to 256 s each, two at a
+time (doc/lna_layout.rst section 7).
 
 One run of each of the older benches on the schematic at tt, signoff's own start included, took the wall
 time below on one core (``signoff sim signoff/lna.toml BENCH --corner tt --schematic --samples 0`` under
@@ -158,8 +158,8 @@ editable install, the sweep of the gm/ID tables (28 s), the spiral table, the no
 study with ngspice's operating point, and ``bafle rf`` with its two ngspice runs, its Touchstone file
 and its plot. At c386366, before the LNA netlist, ``make`` took 11.3 s without the tables.
 
-``bafle tables`` on a fresh clone swept all ten tables in 27 s of wall time on two cores in the CI run
-of section 1, and in 28 s in the ``make`` run above. Each sweep holds 120 devices (five lengths, three
+``bafle tables`` on a fresh clone swept all ten tables in 56 s of wall time on two cores in the CI run
+of section 1, while the other six cores were busy, and in 28 s in the ``make`` run above. Each sweep holds 120 devices (five lengths, three
 finger widths, four VSB values, each as one finger and as two) over 49 VGS and 24 VDS points and takes
 about 4 s in ngspice. A run with the tables already cached takes about 1 s, because a table is swept again only when
 its rendered deck changes.

@@ -1,6 +1,6 @@
-=====================
+======================
 bafle LNA block layout
-=====================
+======================
 
 1. Design
 =========
@@ -8,8 +8,8 @@ bafle LNA block layout
 The LNA is drawn as one flat cell, lna, by bafle/layout/block.py from design/lna.toml. Every element of
 netlist/lna.spice is drawn by the device generators of doc/layout_rules.rst at its schematic size, and
 the places follow from the elements' sizes, so a re-sized design is drawn again without any coordinate
-written by hand. The block measures 819 µm by 716 µm (0.587 mm², signoff's lna.area_um2 in the run of
-section 4). Its floorplan is shown in doc/lna_floorplan.png, which ``make floorplan`` draws with
+written by hand. The block measures 819 µm by 758 µm (0.621 mm², signoff's lna.area_um2 in the run of
+section 2). Its floorplan is shown in doc/lna_floorplan.png, which ``make floorplan`` draws with
 bafle/layout/picture.py from build/gds/lna.gds and ``make views`` copies into doc.
 
 1.1 Floorplan
@@ -33,7 +33,7 @@ the order that bafle/layout/floorplan.py gives, from in to out.
      - 6 µm between devices
    * - routing channel
      - one trunk a net, nets whose trunks lie apart sharing a track, and a Metal1 tie grid underneath
-     - 48 µm high in this design
+     - 90.3 µm high in this design
    * - bias row
      - MB, MBC, MN, MNC, MP1 to MP5, MRC, MR, MK, RK, MG3, RG3, MG4, RB, R2, R1
      - 6 µm between devices
@@ -47,20 +47,34 @@ Nothing but a spiral's own shapes lies under its IND marker, and the windings of
 1.2 Routing
 -----------
 
-Every port of every element reaches the trunk of its net in the channel by one vertical strap. MOS and
-rppd pins rise on Metal3 from a via stack on their own pin (a MOS source or drain rail may run up to 5 µm
-past the device for room), capacitor plates leave on their own TopMetal1 or Metal5, and spiral leads leave
-on TopMetal2, narrowed to 4.5 µm so that TM2.bR does not apply, and turn to TopMetal1 at the channel's edge.
-RF nets have TopMetal2 trunks 2 µm wide, bias nets Metal4 trunks 0.6 µm wide and vdd and vss Metal4 trunks
-3 µm wide. A strap stands as near as it can to its net's fixed leads, or else to the middle of its net's
-pins, and every strap, pad and via is held to the space of its metal against every other one already
-placed and against the devices' own Metal2. The ground is a Metal1 grid of substrate tie lines under the
-channel, at most 18 µm apart and joined at both ends, tied to the vss trunk.
+Every port of every element reaches the trunk of its net in the channel by one vertical strap. RF nets
+have TopMetal2 trunks 2 µm wide and bias nets Metal4 trunks 0.6 µm wide. vdd and vss run on TopMetal2
+trunks 4.5 µm wide, and the branch currents of the two stages (the loads R1 and R2, M2's source and LS's
+ground lead) reach each supply on a heavy trunk of its own, 10 µm wide, which meets that supply's other
+trunk only at the port, so that the drop of the branch currents does not reach the bias devices. The
+feeds of the loads, n2 and n4, have trunks 4.5 µm wide on tracks of their own. A strap stands as near as
+it can to its net's fixed leads, or else to the middle of its net's pins, and every strap, pad and via is
+held to the space of its metal against every other one already placed and against the devices' own
+Metal2. The ground is a Metal1 grid of substrate tie lines under the channel, at most 18 µm apart and
+joined at both ends, tied to the vss trunk.
+
+Every terminal joins its route through via arrays on every level, never through one cut. The generator
+fills each pad with as many cuts as the rule table's size, space and array space allow, at least two a
+level. The rails of a MOS on an RF net or on a branch current are stacked from Metal2 to Metal5 along
+their whole length and tapped by TopMetal1 straps 4 µm wide, one for every 20 µm of rail or gate bar (30
+µm on the rails of a heavy tap, which leaves the RF pins more room). M1's source also carries TopMetal1
+along its rail wherever the other nets' TopMetal1 leaves room, and the heads of the loads R1 and R2
+leave on TopMetal1 straps 4 µm wide as well. Other MOS and rppd pins rise on Metal3
+straps 0.4 µm wide, or 1 µm for the bias devices' supply taps, from a via stack on their own pin.
+Capacitor plates leave on their own TopMetal1 or Metal5, and spiral leads leave on TopMetal2, narrowed to
+4.5 µm so that TM2.bR does not apply, and turn to TopMetal1 at the channel's edge. Every net of the
+schematic carries a text of its own name on one of its shapes, so that the kit's LVS and klayout-pex
+name each net as the schematic does.
 
 This routing departs from the plan of the architecture in two ways, both open with the rows of section 4:
-the straps of RF nets from MOS and rppd pins run on Metal3 and only the spiral and capacitor leads on
-TopMetal1, and every net, RF ones included, goes through the one channel rather than the shortest path from
-in to out.
+the straps of RF nets from small MOS and rppd pins run on Metal3 and only the taps of wide rails, the
+spiral and the capacitor leads on TopMetal1, and every net, RF ones included, goes through the one
+channel rather than the shortest path from in to out.
 
 The ports of the block are given in Table 2. Each is labelled on a pin of its trunk's metal at the edge.
 
@@ -78,7 +92,7 @@ The ports of the block are given in Table 2. Each is labelled on a pin of its tr
      - TopMetal2
      - right edge
    * - vdd, vss
-     - Metal4
+     - TopMetal2
      - left edge
    * - ibias
      - Metal4
@@ -87,12 +101,13 @@ The ports of the block are given in Table 2. Each is labelled on a pin of its tr
 2. Sign-off of the block
 ========================
 
-``signoff run signoff/lna.toml`` at 330987b (run in a clone under ``taskset -c 4-7``) gave the block no
-violation in the kit's KLayout DRC deck (density left out, antennas not run), and its LVS matched
-netlist/lna.spice with 47 devices and 5 ports, extracted by the kit's KLayout deck because the block holds
-inductor2. The own rules of doc/layout_rules.rst run on the block in ``make rules``. On the block of 5a613fb LU.b found 13 N+ areas
-and 29 ties with the farthest point 2.78 µm from a tie, the space beside wide metal found no violation, and
-the guard ring rule found one vss ring around all 174 gates of M1 and 232 of M1C with no other device
+``signoff run signoff/lna.toml`` in the CI run of doc/ci_budget.rst (``.ci/run`` on a fresh clone at
+19fd5cc, two cores, empty HOME) gave the block no violation in the kit's KLayout DRC deck (density left
+out, antennas not run), and its LVS matched netlist/lna.spice with 47 devices and 5 ports, extracted by
+the kit's KLayout deck because the block holds inductor2. The pex check accepted build/pex/lna.spice, the
+extraction with resistance and coupling of section 3. The own rules of doc/layout_rules.rst ran on the
+block in ``make rules`` of the same run: LU.b, the space beside wide metal and the guard ring passed, the
+guard ring rule finding one vss ring around all 174 gates of M1 and 232 of M1C with no other device
 inside.
 
 3. Extraction
@@ -106,157 +121,417 @@ the kit's deck reads it, written as inductor2 with cwind=0 on the nets of its tw
 capacitance is added as for the spiral cells. The winding is then cut out, and bafle/devices.py recognises
 the MOS, rppd and cap_cmim from the kit's layers, adds the fingers of each MOS into one device and matches
 the netlist against the schematic, so every device keeps its schematic name. The block's 19 MOS come out
-as 19 instances, M1 with its 174 fingers as one. Wiring capacitance is taken per net and metal from the
-stack file: the area not shielded by a lower metal to the substrate, one Sakurai-Tamaru edge term along
-the whole outline, and the overlap with another net on a lower metal as a plate between the two. The MIM
-area between a capacitor's own plates is left out. The series resistance of the wiring and the coupling
-between neighbours on one metal are not extracted yet (bafle:extract:own_rc).
+as 19 instances, M1 with its 174 fingers as one. What the device reader and the extraction both need
+(reading a cell, its regions and texts, SPICE numbers and the error) lies in bafle/reading.py below both,
+so that the extraction reads from the device reader and never the reverse.
 
-3.2 Hand check
---------------
+Resistance. bafle/resistance.py builds klayout.pex's resistor network of a net from the stack file: every
+metal's sheet resistance, the MIM plate, the contact pads on diffusion and poly, and each cut of
+ContIntActiv, Cont, Via1 to Via4, TopVia1 and TopVia2 at the stack file's one-cut RPV scaled by its area,
+so an array of n cuts is n cuts in parallel. The contact pads are only the contacts' own footprint, so the
+spreading in the channel and the gate stays in the device model. The network is reduced by Kron's
+elimination onto the net's ports (each device terminal and each net's port of the block) and written as
+the resistors between them, named Rw<n> with the metal's tc1 as for the spirals, on the pieces NET__N that
+signoff expects of an extraction with resistance. The 17 nets so treated are in, n1, g1, s1, d1, o1, nf,
+n2, n3, g2, d2, o2, n4, f4 and out, which hold the ten nodes of the wiring budget, and vdd and vss, which
+carry the branch currents. The extraction of the block holds 222 such resistors; the MOS instances stay one
+a schematic device.
 
-A 100 µm square of Metal1 and one of TopMetal2, drawn in a test cell and extracted by the block's code,
-read 304.78 fF and 47.13 fF. The same figures, computed by hand from the dielectrics of the kit's
-sg13g2_typ.itf typed into tests/test_block_extraction.py, agree to the last digit, because both take the
-same plate and edge terms. The check fails for a factor of two either way and for the two metals swapped.
-tests/test_stack.py holds the stack's own plate figure within 5 % of a hand figure that takes a second
-edge formula (Yuan and Trick, typed from memory and not checked against the paper); for the same two plates
-the hand figures read 304.8 fF and 47.1 fF, within 0.1 % of the stack's.
+Capacitance. bafle/capacitance.py takes each net's shapes on Metal1 to TopMetal2, with Activ and GatPoly as
+conductors that only shield and receive fringe. A shape's plate term goes to the highest conductor below
+it, of another net as a coupling, or to the substrate. Its edges keep the Sakurai-Tamaru fringe to the
+substrate, except where a shape of another net on the same metal faces the edge within four heights of
+the metal over the substrate: there the two nets couple by the Sakurai-Tamaru coupling term for that
+space, at least the sidewall plate of the stack's lateral permittivity, and the part of the coupling
+beyond the sidewall plate is taken from the facing edge's fringe, which the neighbour shields, so it is
+replaced and not added. The fringe left lands in bands of 0, 0.25, 1 and 4 heights beside the edge on
+the nearest conductor below, each band's part being (2/π) of the change of atan across it. Every piece of
+capacitance is owned by the device whose box holds it (the MOS diffusion and gate poly with 3 µm round
+them, an rppd's body and heads or a MIM's bottom plate with 1 µm), by a MIM's plates, or else by the
+routing, and an edge is split where it crosses an owner's box. Capacitors are written to vss as
+Cs{d,m,r}<n> and between nets as Cc{d,m,r}<n>, the letter naming the device, MIM or routing owner.
 
-3.3 Capacitance of the RF nodes
--------------------------------
+3.2 Hand checks
+---------------
 
-``bafle extract`` prints the extracted capacitance of every RF node beside the MOS capacitance that the
-schematic holds there, from one ngspice operating point at tt (cgg at a gate, cdd with cjd at a drain,
-css with cjs at a source). Table 3 gives it for the block at 330987b, as ``make extract`` printed it again
-in the working copy after e1d3b3d, whose block is the same; the table had read 2.26 for o1, where the
-print reads 2.25. The wiring column holds every capacitor of the extraction that touches the node, the
-spirals' own winding capacitance included, which the schematic holds inside its spiral cells.
+tests/test_wiring_rc.py draws one case for each kind of figure, extracts it with the block's code and
+holds it to a figure computed by hand from the dielectrics of sg13g2_typ.itf. Each check also fails for
+twice and half the extracted figure and for the figure of another metal. Table 3 lists the cases.
 
-.. list-table:: Table 3. Capacitance of the RF nodes after extraction, fF.
+.. list-table:: Table 3. Hand checks of the extraction (tests/test_wiring_rc.py).
    :header-rows: 1
-   :widths: 16 28 18 18 20
+   :widths: 40 30 30
+
+   * - Case
+     - Hand figure
+     - Held within
+   * - TopMetal2 line, 2 µm by 500 µm over the substrate
+     - plate 3.180 fF, fringe 38.48 fF
+     - 5 % of their sum; the fringe is 10 to 14 times the plate
+   * - two such lines 2 µm apart
+     - coupling 31.75 fF (63.5 aF/µm), each to ground 37.13 fF, each facing edge keeping 29.28 aF/µm of
+       its 38.3 aF/µm
+     - 5 %; the ground and coupling of each line add up to the single line's plus the sidewall plate
+   * - Metal1 comb, strips 0.21 µm wide at a 0.51 µm pitch, ten a net, 2 µm long
+     - coupling 2.500 fF, each to ground 1.537 fF
+     - 5 %
+   * - Metal2 line 1 µm by 100 µm beside a Metal1 plane of another net
+     - 3.31 fF of its edge's fringe landing on the plane (84.4 % within four heights)
+     - 5 %
+   * - Metal3 line, 100 squares, a via stack at each end
+     - 26.8 Ω with one cut at each end, 13.3 Ω with 2 by 2 cuts
+     - 1 %, and one against four cuts told apart
+
+tests/test_stack.py still holds the stack's own plate figure within 5 % of a hand figure that takes a
+second edge formula (Yuan and Trick, typed from memory and not checked against the paper).
+
+3.3 The RF nodes and their terminals
+------------------------------------
+
+``bafle extract`` prints three tables. The first gives each RF node's capacitance split by origin: the
+MOS capacitance of the schematic at the node, from one ngspice operating point at tt (cgg at a gate, cdd
+with cjd at a drain, css with cjs at a source), and the extracted capacitance of device metal (within a
+device's own box), MIM plates, spiral leads beyond the spirals' model, and routing, with the worst device
+terminal's resistance to its route. Table 4 gives it for the block at 19fd5cc as ``make extract``
+printed it in the CI run of section 2.
+
+.. list-table:: Table 4. The RF nodes after extraction with resistance and coupling, fF and Ω.
+   :header-rows: 1
+   :widths: 8 10 10 10 10 12 10 30
 
    * - Node
-     - Place
-     - Wiring
      - MOS
-     - Ratio
+     - Device
+     - MIM
+     - Leads
+     - Routing
+     - Total
+     - Worst terminal to route
    * - in
-     - input
-     - 12.2
      - 0
-     -
+     - 0.01
+     - 7.14
+     - 0
+     - 4.95
+     - 12.10
+     - XCC1.plus 0.005
+   * - n1
+     - 0
+     - 1.41
+     - 23.60
+     - 2.23
+     - 15.30
+     - 42.53
+     - XCC1.minus 0.041
    * - g1
-     - M1's gate
-     - 172.9
-     - 131.4
-     - 1.32
+     - 131.44
+     - 100.06
+     - 11.95
+     - 13.77
+     - 67.93
+     - 193.71
+     - XM1.g 0.312
+   * - s1
+     - 155.36
+     - 94.48
+     - 0.13
+     - −0.11
+     - 42.67
+     - 137.17
+     - XM1.s 0.208
    * - d1
-     - M1's drain
-     - 66.4
-     - 251.1
-     - 0.26
-   * - o1
-     - cascode output
-     - 181.1
-     - 80.3
-     - 2.25
-   * - g2
-     - M2's gate
-     - 125.7
-     - 78.1
-     - 1.61
-   * - out
-     - output
-     - 48.2
+     - 251.11
+     - 158.14
      - 0
-     -
+     - 0
+     - 0
+     - 158.14
+     - inside M1 and M1C
+   * - o1
+     - 80.34
+     - 120.30
+     - 16.47
+     - 11.54
+     - 109.95
+     - 258.26
+     - XRF.a 9.446
+   * - nf
+     - 0
+     - 0.82
+     - 2.00
+     - 0
+     - 10.76
+     - 13.58
+     - XRF.b 9.446
+   * - n3
+     - 0
+     - 0.46
+     - 12.26
+     - 3.45
+     - 63.52
+     - 79.70
+     - XCC2.minus 0.007
+   * - g2
+     - 78.10
+     - 54.80
+     - 22.27
+     - 3.45
+     - 47.46
+     - 127.99
+     - XRG2.b 15.607
+   * - d2
+     - 210.13
+     - 180.34
+     - 0
+     - 0
+     - 65.47
+     - 245.81
+     - XM2.d 0.468
+   * - o2
+     - 80.09
+     - 124.06
+     - 8.58
+     - 3.45
+     - 117.26
+     - 253.35
+     - XM4.s 11.298
+   * - f4
+     - 1.13
+     - 1.23
+     - 7.18
+     - 0
+     - 7.28
+     - 15.69
+     - XM4.d 8.266
+   * - out
+     - 0
+     - 0
+     - 29.43
+     - 0
+     - 27.12
+     - 56.55
+     - XCC3.minus 0.000
 
-3.4 The dc bench on the first extraction
-----------------------------------------
+The ten nodes that the print sums for the wiring budget (n1, g1, s1, d1, o1, n3, g2, d2, o2 and out, as
+the first block's count took them) carry 556.69 fF of routing and 1553.19 fF in all, against the 100 fF of routing that
+the architecture's Table 11 allows; the block that meets that budget is the next step (the redrawn block by
+the signal path). The lead column of s1 reads −0.11 fF because LS's extracted end carries 0.1 fF less
+than the spirals' model. The device column is larger than in the first extraction mainly because the
+coupling between the fingers' strips inside M1, M1C, M2 and M3 is now counted: d1's 158 fF is mostly
+coupling to s1, o1, g1 and vc (section 3.5). On the first extraction, which counted every capacitor on a
+node except the spirals' own, the same ten nodes carried 641 fF.
 
-The first ``signoff run`` on the block's own extraction (aaa799b, attempt 1 of section 5) measured
-idd, headroom and headroom_full_scale at every corner and idd_mc over the 40 samples, with the figures of
-Table 4. ``signoff sim signoff/lna.toml dc --corner tt`` on the extraction of attempt 3 (in a clone at
-8071da0) printed all 41 figures of the bench, idd, the mirror ratio and the headroom of every device among
-them, at tt and over the 40 samples, so every probe of the dc bench reads on the flat extraction. The dc
-bench was not run alone on the first extraction before the rows moved to it.
+The second table gives each RF device terminal's series resistance to its route, from the terminal
+through its contacts and via arrays to where its wiring leaves the device's box. All MOS terminals of
+M1, M1C, M2 and M3 meet the budget of 0.5 Ω and M1's source its 0.25 Ω (0.208 Ω). d1 joins M1's drain to
+M1C's source inside the input pair, so it has no route. Five terminals stay above 0.5 Ω, each held up by
+its own contacts: M4's drain and source (8.27 and 11.30 Ω; M4 is one finger 2 µm wide with six contacts
+a side), both heads of Rf (9.45 Ω) and RG2's head at g2 (15.61 Ω), each head holding one row of
+contacts as Rppd.c allows. tests/test_wiring_budget.py holds each terminal of the committed block to its
+budget, with these five as listed misses, and a copy of the block whose M1 source keeps a single Via2
+cut under one tap must fail. The third table prints the cut count on every level of each of the 174
+stacks that carry a branch current (s1, o1, n2, d2, o2, n4, vdd and vss) beside that current, 4.64 mA
+in M1's branch and 4.12 mA in M2's; no such stack holds fewer than two cuts a level.
+
+3.4 The dc bench on the extraction with resistance
+--------------------------------------------------
+
+The dc bench runs on build/pex/lna.spice, whose vdd and vss nets are resistor meshes, so idd, headroom and
+headroom_full_scale are judged with the wiring's IR drops. The bench reads each device's headroom from its
+own ``|vds|`` at its own terminals, which lie behind the wiring's resistors. The figures of the CI run are in
+section 4. idd, headroom and headroom_full_scale still hold at every corner and idd_mc in every sample.
+idd at fast_cold and 1.2 V reads 8.46 mA against 9.21 mA on the first extraction, and
+headroom_full_scale reads 2.62 mV at slow_hot (MP4) against 5.49 mV. Both moved with the wiring's
+resistance alone, since the devices are the same, but which drop moves them most was not traced. The
+meshes of n2 and n4 read 7.1 Ω and 7.5 Ω between their terminals. On the first extraction,
+``signoff sim signoff/lna.toml dc --corner tt`` (in a clone at 8071da0) printed all 41 figures of the
+bench, idd, the mirror ratio and the headroom of every device among them, at tt and over the 40 samples,
+so every probe of the dc bench reads on the flat extraction.
+
+3.5 Against klayout-pex
+-----------------------
+
+bafle/kpex.py runs klayout-pex 0.6.12 (``kpex --pdk ihp-sg13g2 --2.5D --mode CC --blackbox y``), installed
+by ``.ci/run`` and ``make kpex`` into build/kpex on the machine's Python 3.13, on build/gds/lna.gds, reads
+its capacitance table, and ``bafle compare`` sets each RF net's part to the substrate and to each partner
+above 2 fF against the own extraction, the spirals' windings and the MIMs' own capacitance left out on both
+sides. A part passes within 25 % or 5 fF. ``bafle compare`` in the working copy at 19fd5cc (one thread,
+162 s, most of it klayout-pex) gave 69 of 82 parts within, and 13 beyond, in seven nets; Table 5 lists
+the ones beyond, and tests/test_kpex_block.py holds each RF net of the committed block, with those seven
+as listed misses. The couplings of n3 with o1 and of o1 with s1 count once for each of their two nets.
+The greatest difference is d2's part to the substrate, 64.91 fF against 29.93 fF
+(+34.98 fF).
+
+.. list-table:: Table 5. Parts beyond 25 % and 5 fF of klayout-pex, fF.
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Net
+     - Partner
+     - Own
+     - klayout-pex
+     - Difference
+   * - d1
+     - substrate
+     - 10.79
+     - 1.63
+     - +9.15
+   * - d2
+     - substrate
+     - 64.91
+     - 29.93
+     - +34.98
+   * - g1
+     - substrate
+     - 60.90
+     - 46.03
+     - +14.87
+   * - n3
+     - substrate
+     - 33.10
+     - 22.98
+     - +10.12
+   * - n3
+     - gcold
+     - 16.50
+     - 7.61
+     - +8.89
+   * - n3, o1
+     - each other
+     - 17.10
+     - 11.55
+     - +5.55
+   * - o1
+     - substrate
+     - 70.95
+     - 43.26
+     - +27.69
+   * - o1, s1
+     - each other
+     - 21.03
+     - 12.44
+     - +8.59
+   * - o2
+     - substrate
+     - 101.16
+     - 69.42
+     - +31.73
+   * - o2
+     - n2
+     - 14.95
+     - 7.07
+     - +7.88
+   * - s1
+     - substrate
+     - 38.08
+     - 24.55
+     - +13.54
+
+Every part beyond reads higher in the own extraction. The two ways in which the own method differs from
+klayout-pex's, read from klayout-pex's technology file and its output, point the same way: its fringe per
+edge on each metal is 10 to 20 % below the Sakurai-Tamaru term, and its coupling of two TopMetal2 lines on
+the channel's tracks reads about 29 aF/µm, below the 54.5 aF/µm of the sidewall plate that the own method
+takes as the least coupling. Which of the two is nearer the field was not measured. The parts between the
+nets of the input pair agree: d1 to s1 46.0 against 40.9 fF, d1 to o1 58.5 against 51.3 fF, d1 to g1 27.2
+against 34.0 fF, and d1 keeps 10.8 fF to the substrate where the first extraction kept 60.5 fF.
 
 4. Rows at the schematic and after extraction
 =============================================
 
-Table 4 gives each row of the specification at its worst corner or sample, on the schematic
-(the spec check of the CI run at 82c5fa2, before the block existed) and on the block's extraction
-(``signoff run`` at 330987b, in a clone under ``taskset -c 4-7``).
+Table 6 gives each row of the specification at its worst corner or sample on the schematic (the spec
+check of the CI run at 82c5fa2, before the block existed), on the first extraction with capacitance only
+(``signoff run`` at 330987b, in a clone under ``taskset -c 4-7``) and on the extraction with resistance
+and coupling (the CI run at 19fd5cc of section 2).
 
-.. list-table:: Table 4. Rows on the schematic and after extraction.
+.. list-table:: Table 6. Rows on the schematic and after extraction.
    :header-rows: 1
-   :widths: 22 16 31 31
+   :widths: 19 11 22 24 24
 
    * - Row
      - Limit
      - Schematic
-     - After extraction
+     - First extraction
+     - With resistance and coupling
    * - s21_min
      - ≥ 10 dB
      - 10.48 dB (slow_hot)
      - −0.94 dB (slow_hot), missed
+     - −14.26 dB (slow_hot), missed
    * - flatness
      - ≤ 3 dB
      - 2.58 dB (slow_cold)
      - 13.69 dB (slow_cold), missed
+     - 18.46 dB (slow_cold), missed
    * - s11_max
      - ≤ −8 dB
      - −8.83 dB (fast_cold)
      - −7.12 dB (slow_hot), missed
+     - −7.39 dB (slow_hot), missed
    * - nf_max
      - ≤ 5.5 dB
      - 5.45 dB (slow_hot)
      - 8.03 dB (slow_hot), missed
+     - 17.14 dB (slow_hot), missed
    * - iip3
      - ≥ −10 dBm
      - −7.84 dBm (slow_cold)
      - −6.18 dBm (slow_cold), met
+     - −5.49 dBm (slow_cold), met
    * - idd
      - ≤ 12 mA
      - 9.21 mA (fast_cold, 1.2 V)
      - 9.21 mA (fast_cold, 1.2 V), met
+     - 8.46 mA (fast_cold, 1.2 V), met
    * - mu_min
      - ≥ 1
      - 1.0078 (fast_cold)
      - 1.0079 (fast_cold), met
+     - 1.0126 (fast_cold), met
    * - headroom
      - ≥ 0 mV
      - 46.95 mV (fast_cold)
      - 46.95 mV (fast_cold), met
+     - 47.03 mV (fast_cold), met
    * - headroom_full_scale
      - ≥ 0 mV
      - 5.49 mV (slow_hot)
      - 5.49 mV (slow_hot), met
+     - 2.62 mV (slow_hot), met
    * - s21_min_mc
      - ≥ 10 dB
      - 9.94 dB (sample 6), 1 of 40 below
      - −1.16 dB (sample 6), all 40 below
+     - −13.63 dB (sample 6), all 40 below
    * - flatness_mc
      - ≤ 3 dB
      - 1.58 dB (sample 2)
      - 12.57 dB (sample 36), all 40 above
+     - 17.60 dB (sample 36), all 40 above
    * - s11_max_mc
      - ≤ −8 dB
      - −9.59 dB (sample 14)
      - −7.20 dB (sample 36), all 40 above
+     - −7.49 dB (sample 36), all 40 above
    * - nf_max_mc
      - ≤ 5.5 dB
      - 5.18 dB (sample 6)
      - 7.76 dB (sample 6), all 40 above
+     - 16.01 dB (sample 6), all 40 above
    * - idd_mc
      - ≤ 12 mA
      - 10.58 mA (sample 14)
      - 10.58 mA (sample 14), met
+     - 9.44 mA (sample 14), met
 
-The dc rows and iip3 hold after extraction. Gain, flatness, input match and noise figure are lost at the
-top of the band, where the wiring capacitance of section 3.3 loads the peaked nodes.
+The dc rows, mu_min and iip3 hold on both extractions. Gain, flatness, input match and noise figure are
+lost at the top of the band, where the capacitance of section 3.3 loads the peaked nodes, and the second
+extraction loses more than the first. At tt S21 reads −12.05 dB at its least and NF 14.75 dB at its
+greatest, against 0.44 dB and 6.96 dB on the first extraction. The model of section 5.1 gives the share of
+each part: with the second extraction's capacitance alone it reads the least S21 at −6.50 dB, and with
+the terminals' series resistance added −11.23 dB, so the five terminals above their budget (section 3.3),
+Rf's and RG2's heads and M4's drain and source, take about 4.7 dB, and the capacitance counted inside the
+devices and between neighbours takes the rest. Both are for the redrawn block and the re-sizing with the
+layout in the loop.
 
 5. Attempts at the rows after layout
 ====================================
@@ -265,7 +540,7 @@ Attempts 1 to 3 were run through ``bafle extract`` and the sp bench at tt, ngspi
 with the committed bench (S21 at least over the band), and 1 and 3 also through the whole
 ``signoff run``. Attempt 4 changed the design by the model alone and is given by the model's figures.
 
-.. list-table:: Table 5. Attempts.
+.. list-table:: Table 7. Attempts.
    :header-rows: 1
    :widths: 8 52 20 20
 
@@ -308,18 +583,27 @@ rows stay on signoff/pending with both figures.
 5.1 The model with the block's load
 -----------------------------------
 
-The small-signal model of doc/lna_rf.rst takes a fixed capacitance to AC ground on any net that it draws,
-and bafle/extract.py reads that load from the block's extraction. Every Cw and Cv capacitor goes to the
-substrate, and every Cx capacitor between two nets is counted to ground on both, which is exact only where
-the two nets do not swing together. Coupling counted this way makes 51 fF of the 1229 fF of wiring on the
-model's nets. The spirals' own lead capacitors are left out where the spirals' model already holds the
-same capacitance, half the winding at each end and the crossings across. The extraction reads up to 11.5
-fF more at each end than that model (Table 6, LS 0.1 fF less), mostly from the bare TopMetal1 of the
-underpasses, which the model's closed form leaves out, so the excess is kept in the load. The capacitance
-across each spiral agrees within 0.01 fF. The bias nets that the model does not draw (vp, dn, nb, dr, sk
-and s3) carry 145 fF together and are left out.
+The small-signal model of doc/lna_rf.rst takes the block's parasitics in three parts on the nets that it
+draws: capacitance to AC ground, capacitance across two nets, and a series resistance in front of an
+element's terminal. bafle/extract.py reads them from the block's extraction. Every Cs capacitor goes to
+ground, and every Cc capacitor between two of the model's nets is stamped across them, or to ground where
+the other net is a supply. Each resistor mesh of a net is reduced to a star, and the arm at an element's
+terminal is taken as that terminal's series resistance. The first extraction held capacitance only, and
+the first form of this load counted every capacitor between two nets to ground on both, which is exact
+only where the two nets do not swing together. Coupling counted that way made 51 fF of the 1229 fF of
+wiring on the model's nets. tests/test_model_parasitics.py puts 49 fF across d1 and o1 of the schematic
+and holds the change of S21 from the plain schematic to ngspice's within 0.03 dB in the across form,
+which the grounded form misses (doc/design_review.rst, case V3).
 
-.. list-table:: Table 6. Each end of a spiral, extracted against the spirals' model, fF.
+The spirals' own lead capacitors are left out where the spirals' model already holds the same
+capacitance, half the winding at each end and the crossings across. On the first extraction the leads read
+up to 11.5 fF more at each end than that model (Table 8, LS 0.1 fF less), mostly from the bare TopMetal1
+of the underpasses, which the model's closed form leaves out, so the excess is kept in the load. The
+capacitance across each spiral agrees within 0.01 fF. The bias nets that the model does not draw (vp, dn,
+nb, dr, sk and s3) carried 145 fF together on the first extraction and 218 fF on the second, and are left
+out.
+
+.. list-table:: Table 8. Each end of a spiral, extracted against the spirals' model, fF.
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -359,18 +643,18 @@ and s3) carry 145 fF together and are left out.
      - 2.63
      - 1.30
 
-The model with the load is compared with ngspice on the extraction at tt in Table 7. The block was
-drawn and extracted in a clone at 807864f, with the node capacitances of Table 3, and the committed sp
-and noise benches were run by ngspice on its build/pex/lna.spice.
+The model with the load is compared with ngspice on each extraction at tt, the first in Table 9 and the
+second in Table 10. The block of the first extraction was drawn and extracted in a clone at 807864f, and
+the committed sp and noise benches were run by ngspice on its build/pex/lna.spice.
 ``signoff sim signoff/lna.toml sp --corner tt --samples 0`` on the same extraction printed the same
 S21, flatness and S11. With the lead excess the largest difference over the band is 0.12 dB in S21,
 0.75 dB in S11 and 0.07 dB in NF. Without it the model reads the least S21 0.82 dB high.
-tests/test_fixed_load.py holds the model within 1 dB of ngspice on the extraction in S21 and S11 at
-every band point, and holds the fall of S21 at 10.6 GHz with 150 fF added on o1 of the schematic
+tests/test_fixed_load.py holds the model within 1 dB of ngspice on the committed block's extraction in
+S21 and S11 at every band point, and requires twice or half the load to miss that, and holds the fall of S21 at 10.6 GHz with 150 fF added on o1 of the schematic
 (4.14 dB in the model, 4.16 dB in ngspice) within 0.3 dB. Twice or half that capacitor, or the same
 one on n3, misses by 1.9 dB or more.
 
-.. list-table:: Table 7. Band figures at tt on the block's extraction.
+.. list-table:: Table 9. Band figures at tt on the first extraction.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -400,6 +684,43 @@ one on n3, misses by 1.9 dB or more.
      - 6.57
      - 4.75
 
+On the extraction with resistance and coupling of the block at 19fd5cc, the model's figures were
+printed by a script in the working copy that calls the fixtures of tests/test_fixed_load.py on
+build/pex/lna.spice of ``make extract``, with ngspice's sp band from the same fixtures. ngspice's NF is
+the noise bench of the CI run of section 2 at tt, on the same block. The largest difference over the band
+is 0.84 dB in S21 and 0.78 dB in S11. The terminals' series resistance moves the least S21 by 4.7 dB in
+the model, so a model with capacitance alone would miss the extraction by far.
+
+.. list-table:: Table 10. Band figures at tt on the extraction with resistance and coupling.
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ngspice
+     - Model with the load
+     - Model, capacitance only
+     - Model without a load
+   * - least S21 (dB)
+     - −12.05
+     - −11.23
+     - −6.50
+     - 11.67
+   * - flatness (dB)
+     - 17.34
+     - 17.27
+     - 17.61
+     - 1.50
+   * - greatest S11 (dB)
+     - −7.80
+     - −7.44
+     - −7.16
+     - −9.73
+   * - greatest NF (dB)
+     - 14.75
+     - 14.17
+     - 10.11
+     - 4.75
+
 5.2 Re-sizing with the load held fixed
 --------------------------------------
 
@@ -410,9 +731,9 @@ around the first search's choices, for 800 trials, of which 701 gave a design, i
 The load was held as extracted, while each trial's spirals carried their own winding capacitance.
 Its best least margin was −4.21 (trial 716, S21 at its 3-sigma point), against −17.8 for its first
 trial and −5.41 for the best of the first 300 trials. The model's figures of that trial are listed in
-Table 8. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
+Table 11. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
-.. list-table:: Table 8. The search's best with the load, by the model.
+.. list-table:: Table 11. The search's best with the load, by the model.
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -455,9 +776,9 @@ Table 8. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
 The trial took both branch currents down to 3.6 mA, the least that the span allows, and L1, Rf and
 CC1 also sit at or near an end of the span. Its spirals are not those of the block, as listed in
-Table 9, so a block drawn from it would have another floorplan and another load.
+Table 12, so a block drawn from it would have another floorplan and another load.
 
-.. list-table:: Table 9. Spirals of the block and of the search's best, Wheeler L and drawn size.
+.. list-table:: Table 12. Spirals of the block and of the search's best, Wheeler L and drawn size.
    :header-rows: 1
    :widths: 16 42 42
 
@@ -487,7 +808,7 @@ Table 9, so a block drawn from it would have another floorplan and another load.
 =========
 
 Four faults are planted in the block. The layout-only ones are caught by the kit's LVS of lna in the run of
-section 2: cb_shorted_to_m1_drain (a Metal3 strap from one of M1's drain-to-source straps up to the vdd
+section 2: cb_shorted_to_m1_drain (a TopMetal1 strap from one of M1's drain-to-source straps up to the vdd
 trunk) and lg_one_turn_less_block (Lg drawn with three turns in the block, read as "only in the layout:
 inductor w=10 s=2.097 d=126.01 nr_r=3"). lg_one_turn_less also fails lvs of ind_lg, and tm2_spacing_cut
 fails drc of ind_l2 on TM2.b. m1_half_width and rf_half now rebuild the netlist, the block and its
@@ -497,7 +818,11 @@ catch nothing yet and stand on signoff/pending.
 7. Run times
 ============
 
-One run of each bench at tt through ``signoff sim`` on one core, extraction against schematic, took: iip3
-140.7 s against 124.6 s, sp 3.87 s against 1.20 s, noise 3.82 s against 1.28 s (clone at 8071da0, whose
-block is that of 5a613fb, ``taskset -c 2`` and ``-c 3``). The extracted runs include signoff's own comparison with Magic's
-capacitance. doc/ci_budget.rst gives the whole CI run.
+``bafle layout`` drew the six spiral cells and the block in 4.8 s, and ``bafle extract`` extracted them in
+14.1 s, each on one core (``taskset -c 3`` in the working copy at 19fd5cc, Python's start included). Of
+the extraction, the block's wiring capacitance with its coupling takes the largest part. In the CI run of
+section 2 the four iip3 runs on the extraction with resistance took 234 to 256 s each, two at a time on
+two cores, because the 222 wiring resistors and 654 wiring capacitors add nodes to every time step. One run of each bench at tt through ``signoff
+sim`` on one core on the first extraction took: iip3 140.7 s against 124.6 s on the schematic, sp 3.87 s
+against 1.20 s, noise 3.82 s against 1.28 s (clone at 8071da0, ``taskset -c 2`` and ``-c 3``).
+doc/ci_budget.rst gives the whole CI run.
