@@ -15,7 +15,7 @@ from .. import design as designs
 from ..files import Outputs
 from . import spiral as spiral_layout
 from .drawing import down as _down, rule as _rule, up as _up
-from .floorplan import elements, outline, place
+from .floorplan import BOTH_WAYS, CHANNELS, channel_of, elements, outline, place
 from .layers import LAYERS, RULES
 
 CELL = "lna"
@@ -385,9 +385,17 @@ def _segments(access):
                                 rank=round(abs(index - middle))) for index in range(count)]
 
 
-def accesses(found, channel):
+def port_channels(found):
+    """The channels that each (element, port) reaches."""
+    return {(name, port): channel_of(element, port, net) for name, element in found.items()
+            for port, net in element.nets.items()}
+
+
+def accesses(found, channel, name=None):
+    """The accesses of every port that reaches the channel called name, or of every port with name None."""
     result = []
     bottom, top = channel
+    reaching = port_channels(found)
     for element in found.values():
         own = ports(element)
         x0, y0, x1, y1 = element.extent()
@@ -395,6 +403,8 @@ def accesses(found, channel):
             raise BlockError(f"{element.name} overlaps the routing channel")
         facing = 1 if y1 <= bottom else -1
         for port, net in element.nets.items():
+            if name is not None and name not in reaching[element.name, port]:
+                continue
             metal, box = own[port]
             pin = rail = element.placed_box(box)
             heavy = (element.name, port) in HEAVY_TAPS
@@ -820,8 +830,8 @@ def tracks(nets, spans=None):
     return found, y + EDGE_BAND
 
 
-def trunk_spans(found_accesses, edges):
-    """Left and right end of each trunk, the ports' trunks taken to the block's edges."""
+def trunk_spans(found_accesses, edges, channel=None, places=None):
+    """Left and right end of each trunk, the ports' trunks taken to the block's edges, the others to their risers."""
     straps = {}
     for access in found_accesses:
         straps.setdefault(access.trunk, []).append((access.x, access.width))
@@ -829,8 +839,10 @@ def trunk_spans(found_accesses, edges):
     for net, items in straps.items():
         left = min(x - max(width, 2000) for x, width in items)
         right = max(x + max(width, 2000) for x, width in items)
-        if trunk_net(net) in PORTS:
+        if PORT_CHANNEL.get(net) == channel or (channel is None and trunk_net(net) in PORTS):
             left, right = (left, edges[1]) if net == "out" else (edges[0], right)
+        elif places and trunk_net(net) in places:
+            left = min(left, places[trunk_net(net)][0])
         spans[net] = (left, right)
     return spans
 
@@ -848,31 +860,106 @@ def _apart(trunks, spans):
     return True
 
 
-def channel_nets(found):
-    """Every trunk of the elements, RF trunks first, then bias, then the supplies."""
-    nets = {net for element in found.values() for net in element.nets.values()}
-    nets |= {f"{found[name].nets[port]}/{HEAVY}" for name, port in HEAVY_TAPS if name in found}
+def channel_nets(found, channel=None):
+    """Every trunk of a channel, or of the whole block, RF trunks first, then bias, then the supplies."""
+    nets = set()
+    for (name, port), reached in port_channels(found).items():
+        if channel is not None and channel not in reached:
+            continue
+        net = found[name].nets[port]
+        nets.add(f"{net}/{HEAVY}" if (name, port) in HEAVY_TAPS else net)
     return sorted(nets, key=lambda net: (CLASSES.index(net_class(net)), net))
+
+
+# ----------------------------------------------------------------- risers
+# A net whose trunks lie in more than one channel is joined by a TopMetal1
+# riser at the block's left edge, beyond every element, where it crosses only
+# other nets' trunks on TopMetal2 and Metal4.
+
+RISER = "TopMetal1"
+RISER_WIDTH = {"supply": 10000, "rf": 2000, "dc": 2000}
+RISER_START = 6000              # from the block's left edge, clear of the ground grid's tower
+RISER_SPACE = 2000
+PORT_CHANNEL = {"in": "lower", "out": "upper", "vdd": "bias", "vss": "bias", "ibias": "bias"}
+
+
+def riser_nets(found):
+    """Nets whose trunks lie in channels that no pin of theirs joins, supplies first."""
+    reached = {}
+    joined = {}
+    for (name, port), channels in port_channels(found).items():
+        net = found[name].nets[port]
+        reached.setdefault(net, set()).update(channels)
+        if (name, port) in BOTH_WAYS:
+            joined.setdefault(net, []).append(set(channels))
+    nets = []
+    for net, channels in reached.items():
+        groups = [{channel} for channel in channels]
+        for pair in joined.get(net, ()):
+            merged = [group for group in groups if group & pair]
+            groups = [group for group in groups if not group & pair] + [set().union(pair, *merged)]
+        if len(groups) > 1:
+            nets.append(net)
+    return sorted(nets, key=lambda net: (net not in SUPPLY_NETS, net))
+
+
+def riser_places(nets, left):
+    """Left and right x of each riser, from the block's left edge."""
+    places, x = {}, left + RISER_START
+    for net in nets:
+        width = RISER_WIDTH[net_class(net)]
+        places[net] = (x, x + width)
+        x += width + RISER_SPACE
+    return places, x - left
+
+
+def risers(out, places, trunks_of):
+    """Each riser from its lowest trunk to its highest, and a tower into each trunk."""
+    for net, (x0, x1) in places.items():
+        own = [(layer, y, width) for channel in trunks_of.values() for key, (layer, y, width) in channel.items()
+               if trunk_net(key) == net]
+        bottom = min(y - width // 2 for _, y, width in own)
+        top = max(y - width // 2 + width for _, y, width in own)
+        out.box(RISER, x0, bottom, x1, top)
+        for layer, y, width in own:
+            box = (x0, y - width // 2, x1, y - width // 2 + width)
+            if layer != RISER:
+                out.tower(box, layer, RISER, "y")
 
 
 def draw(sizes, spiral_table, source="design/lna.toml"):
     found = elements(sizes, spiral_table, source)
-    nets = channel_nets(found)
+    nets = {name: channel_nets(found, name) for name in CHANNELS}
+    lifted = riser_nets(found)
 
     # one track a net first; then nets whose trunks lie apart share one, until the straps settle
-    spans = None
+    spans = {name: None for name in CHANNELS}
     for _ in range(PACKING_PASSES):
-        trunks, height = tracks(nets, spans)
-        channel = place(found, height)
+        trunks, heights = {}, {}
+        for name in CHANNELS:
+            trunks[name], heights[name] = tracks(nets[name], spans[name])
+        channels = place(found, heights)
         x0, _, x1, _ = outline(found)
-        x0, x1 = x0 - 10000, x1 + 10000
-        found_accesses = accesses(found, channel)
-        stacks = stacked_pins(found_accesses, found)
-        for net, shapes in joints(found_accesses, found).items():
+        _, zone = riser_places(lifted, 0)
+        x0, x1 = x0 - zone - 10000, x1 + 10000
+        places, _ = riser_places(lifted, x0)
+        found_accesses = {name: accesses(found, channels[name], name) for name in CHANNELS}
+        every = [access for name in CHANNELS for access in found_accesses[name]]
+        stacks = stacked_pins(every, found)
+        for net, shapes in joints(every, found).items():
             stacks.setdefault(net, Shapes()).boxes += shapes.boxes
-        found_accesses = allocate(found_accesses, trunks, channel, obstacles(found), stacks)
-        settled = trunk_spans(found_accesses, (x0, x1))
-        if spans is not None and _apart(trunks, settled):
+        fixed = {net: Shapes() for net in stacks}
+        for net, shapes in stacks.items():
+            fixed[net].boxes += shapes.boxes
+        settled = {}
+        for name in CHANNELS:
+            found_accesses[name] = allocate(found_accesses[name], trunks[name], channels[name], obstacles(found),
+                                            fixed)
+            for access in found_accesses[name]:
+                trial = fixed.setdefault(access.trunk, Shapes())
+                route(trial, access, access.x, trunks[name], channels[name])
+            settled[name] = trunk_spans(found_accesses[name], (x0, x1), name, places)
+        if all(spans[name] is not None and _apart(trunks[name], settled[name]) for name in CHANNELS):
             break
         spans = settled
     else:
@@ -882,38 +969,38 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
     for shapes in stacks.values():
         out.boxes += shapes.boxes
     routes = {}
-    for access in found_accesses:
-        route(routes.setdefault(access.trunk, Shapes()), access, access.x, trunks, channel)
+    for name in CHANNELS:
+        for access in found_accesses[name]:
+            route(routes.setdefault(access.trunk, Shapes()), access, access.x, trunks[name], channels[name])
     for shapes in routes.values():
         out.boxes += shapes.boxes
-    feet(out, found_accesses, routes)
+    feet(out, [access for name in CHANNELS for access in found_accesses[name]], routes)
 
-    # trunks, the ports taken to the block's edges, each heavy trunk joined to its supply's at the port
-    for net, (left, right) in settled.items():
-        layer, y, width = trunks[net]
-        y += channel[0]
-        out.box(layer, left, y - width // 2, right, y - width // 2 + width)
-        if net in PORTS:
-            end = right - 2000 if net == "out" else left
-            out.box(f"{layer}pin", end, y - width // 2, end + 2000, y - width // 2 + width)
-            out.labels.append((f"{layer}text", net, end + 1000, y))
-        elif net_class(net) != HEAVY:
-            out.labels.append((f"{layer}text", net, _down((left + right) // 2), y))
-    for net in settled:
-        if net_class(net) == HEAVY:
-            (layer, y0, width0), (_, y1, width1) = trunks[net], trunks[trunk_net(net)]
-            joint = max(width0, width1)
-            out.box(layer, x0, channel[0] + min(y0 - width0 // 2, y1 - width1 // 2), x0 + joint,
-                    channel[0] + max(y0 + width0 // 2, y1 + width1 // 2))
-    missing = sorted(set(PORTS) - set(settled))
+    # trunks, each port's taken to the block's edge in its own channel
+    placed_trunks = {}
+    for name in CHANNELS:
+        bottom = channels[name][0]
+        placed_trunks[name] = {net: (layer, y + bottom, width) for net, (layer, y, width) in trunks[name].items()}
+        for net, (left, right) in settled[name].items():
+            layer, y, width = placed_trunks[name][net]
+            out.box(layer, left, y - width // 2, right, y - width // 2 + width)
+            if PORT_CHANNEL.get(net) == name:
+                end = right - 2000 if net == "out" else left
+                out.box(f"{layer}pin", end, y - width // 2, end + 2000, y - width // 2 + width)
+                out.labels.append((f"{layer}text", net, end + 1000, y))
+            elif net_class(net) != HEAVY:
+                out.labels.append((f"{layer}text", net, _down((left + right) // 2), y))
+    risers(out, places, placed_trunks)
+    missing = sorted(set(PORT_CHANNEL) - {net for name in CHANNELS for net in settled[name]
+                                          if PORT_CHANNEL.get(net) == name})
     if missing:
         raise BlockError(f"the block has no net for port {', '.join(missing)}")
 
+    channel = channels["bias"]
     ground_grid(out, x0 + 1000, x1 - 1000, channel)
-    layer, y, width = trunks["vss"]
-    y += channel[0]
+    layer, y, width = placed_trunks["bias"]["vss"]
     out.tower((x0 + 1000, y - width // 2, x0 + 1000 + GRID_TOWER, y - width // 2 + width), "Metal1", layer, "y")
-    return found, out, channel
+    return found, out, channels
 
 
 def ground_grid(out, left, right, channel):

@@ -9,32 +9,46 @@ import gdstk
 
 from .. import devices, netlist as netlists
 from . import cap_cmim, input_pair, mos, rppd, spiral as spiral_layout
+from .drawing import down
 
 # ----------------------------------------------------------------- floorplan
-# The order of each row; the places follow from the elements' sizes. Rows
-# run left to right from in to out. The spirals sit in two rows, the RF
-# devices above the lower row, the bias devices and their capacitors under
-# the upper row, and the routing channel between the two device rows. The
-# RF row hangs from the channel with its tops level, which keeps the straps
-# of its devices short.
+# The RF devices form one row from in to out in the order of the signal, with
+# a routing channel on either side. The lower spirals hang under the lower
+# channel with their leads up, the upper spirals stand on the upper channel
+# with their leads down, each under or over the node that it serves. The bias
+# devices and their capacitors sit beyond the upper spirals over a third
+# channel, which carries only DC and the supplies.
 
-UPPER_SPIRALS = ("XLG", "XL2", "XL4")
 LOWER_SPIRALS = ("XL1", "XLS", "XL3")
-RF_ROW = ("XCC1", "pair", "XRF", "XCF", "XCC2", "XRG2", "XM2", "XM3", "XM4", "XC4", "XCC3")
+UPPER_SPIRALS = ("XLG", "XL2", "XL4")
+RF_ROW = ("XCC1", "pair", "XCF", "XRF", "XR2", "XCC2", "XRG2", "XM2", "XM3", "XM4", "XC4", "XCC3", "XR1")
 BIAS_ROW = ("XMB", "XMBC", "XMN", "XMNC", "XMP1", "XMP2", "XMP3", "XMP4", "XMP5", "XMRC", "XMR", "XMK", "XRK",
-            "XMG3", "XRG3", "XMG4", "XRB", "XR2", "XR1")
+            "XMG3", "XRG3", "XMG4", "XRB")
 CAP_ROW = ("XCK", "XCG2", "XCG3", "XCG4", "XCG_1", "XCG_2", "XCB", "XCDEC_1", "XCDEC_2", "XCDEC_3")
 PAIR = ("XM1", "XM1C")
 
 SPIRAL_SPACE = 30000            # nm between IND markers, more than the 30 um between windings
 ELEMENT_SPACE = 6000            # nm between device bounding boxes in a row
-ROW_SPACE = 6000                # nm between a row and its neighbour or the channel
+ROW_SPACE = 6000                # nm between a row and its neighbour or a channel
+ALIGN_PASSES = 4                # rounds of pulling the RF row and the spirals toward each other
 
-# beside R2, whose two heads and R1's heavy head each rise on a TopMetal1 strap
-# of their own, so R1 stands off far enough for all three
-WIDE_SPACE = {"XR2": 14000}
+# channels from the bottom, and the rows between them
+CHANNELS = ("lower", "upper", "bias")
+
+# nets that the RF row takes to the lower channel; its other nets go up
+LOWER_NETS = frozenset(("in", "n1", "g1", "s1", "n3", "g2", "d2", "vss"))
+
+# pins that reach both channels, which joins their trunks through the pin
+BOTH_WAYS = {("pair", "g")}
 
 RF_DEVICES = ("XM2", "XM3")
+
+# beside R2, whose two heads each rise on a TopMetal1 strap of their own
+WIDE_SPACE = {"XR2": 14000}
+
+# elements whose pins rise where they stand, kept clear of the spiral leads
+FIXED_PINS = ("XRF", "XR2", "XR1", "XM4", "XRG2")
+LEAD_CLEARANCE = 10000
 
 
 class FloorplanError(ValueError):
@@ -165,41 +179,157 @@ def elements(sizes, spiral_table, source="design/lna.toml"):
 
 # ----------------------------------------------------------------- places
 
+def _span(element):
+    x0, y0, x1, y1 = element.bounds()
+    if element.turned:
+        x0, y0, x1, y1 = -x1, -y1, -x0, -y0
+    return x0, y0, x1, y1
+
+
+def _level(element, y, top=False, middle=False):
+    _, y0, _, y1 = _span(element)
+    if middle:
+        return element.origin[0], down(y - (y0 + y1) // 2)
+    return element.origin[0], down((y - y1) if top else (y - y0))
+
+
+def _packed(items, targets, space, zones=()):
+    """x origins left to right, each element's left edge at its target or as far left as its neighbour allows.
+
+    An element whose pins rise at fixed places keeps out of the zones, where spiral leads come down.
+    """
+    x = None
+    for element in items:
+        x0, _, x1, _ = _span(element)
+        left = targets.get(element.name, x if x is not None else 0)
+        if x is not None:
+            left = max(left, x)
+        if element.name in FIXED_PINS:
+            for start, end in sorted(zones):
+                if left < end and left + x1 - x0 > start:
+                    left = end
+        element.origin = (down(left - x0), element.origin[1])
+        x = left + x1 - x0 + (SPIRAL_SPACE if element.name in LOWER_SPIRALS + UPPER_SPIRALS else
+                              WIDE_SPACE.get(element.name, space))
+
+
+def _centre(element, nets):
+    """x of an element's centre where it carries one of nets, else None."""
+    if not set(element.nets.values()) & nets:
+        return None
+    x0, _, x1, _ = element.extent()
+    return (x0 + x1) // 2
+
+
+def _lead_centre(spiral):
+    """x of the middle between a spiral's two leads, in the spiral's own frame, turned as placed."""
+    from .block import ports
+    own = ports(spiral)
+    xs = [(box[0] + box[2]) // 2 for port, (_, box) in own.items() if port in ("LA", "LB")]
+    middle = sum(xs) // len(xs)
+    return -middle if spiral.turned else middle
+
+
+def _lead_zones(spirals):
+    """x spans where the spirals' leads come down, with room for their straps."""
+    from .block import ports
+    zones = []
+    for spiral in spirals:
+        boxes = [spiral.placed_box(box) for port, (_, box) in ports(spiral).items() if port in ("LA", "LB")]
+        zones.append((min(box[0] for box in boxes) - LEAD_CLEARANCE, max(box[2] for box in boxes) + LEAD_CLEARANCE))
+    return zones
+
+
+def _align(rf, lower, upper):
+    """x origins of the RF row and the two spiral rows, each spiral under or over its nodes."""
+    _packed(rf, {}, ELEMENT_SPACE)
+    supplies = {"vss", "vdd"}
+    for _ in range(ALIGN_PASSES):
+        for row in (lower, upper):
+            targets = {}
+            for spiral in row:
+                nets = set(spiral.nets.values()) - supplies
+                xs = [x for x in (_centre(element, nets) for element in rf) if x is not None]
+                if xs:
+                    x0, _, _, _ = _span(spiral)
+                    targets[spiral.name] = sum(xs) // len(xs) - _lead_centre(spiral) + x0
+            _packed(row, targets, SPIRAL_SPACE)
+        targets = {}
+        for element in rf:
+            nets = set(element.nets.values()) - supplies
+            xs = [spiral.origin[0] + _lead_centre(spiral) for spiral in lower + upper
+                  if set(spiral.nets.values()) & nets]
+            if xs:
+                x0, _, x1, _ = _span(element)
+                targets[element.name] = sum(xs) // len(xs) - (x1 - x0) // 2
+        _packed(rf, targets, ELEMENT_SPACE, _lead_zones(lower + upper))
+
+    # the whole block from x = 0
+    shift = down(-min(_span(element)[0] + element.origin[0] for element in rf + lower + upper))
+    for element in rf + lower + upper:
+        element.origin = (element.origin[0] + shift, element.origin[1])
+
+
 def _row(items, y, space, top=False):
     """Places the elements left to right from x = 0, bottoms (or tops) level at y."""
     x = gap = 0
     for element in items:
-        x0, y0, x1, y1 = element.bounds()
-        if element.turned:
-            x0, y0, x1, y1 = -x1, -y1, -x0, -y0
+        x0, y0, x1, y1 = _span(element)
         element.origin = (x - x0, (y - y1) if top else (y - y0))
-        gap = WIDE_SPACE.get(element.name, space)
+        gap = space
         x += x1 - x0 + gap
     return x - gap
 
 
-def place(found, channel_height):
-    """Origins of every element, from the bottom row of spirals up; returns the channel's y span in nm."""
+def place(found, heights):
+    """Origins of every element from the lower spirals up; returns each channel's y span in nm."""
     lower = [found[name] for name in LOWER_SPIRALS]
     upper = [found[name] for name in UPPER_SPIRALS]
     rf, bias, caps = ([found[name] for name in row] for row in (RF_ROW, BIAS_ROW, CAP_ROW))
     for element in lower:
         element.turned = True
+    _align(rf, lower, upper)
+    channels = {}
 
     # the lower spirals hang from one line, so that each lead is as short as the tallest allows
-    y = max(element.bounds()[3] - element.bounds()[1] for element in lower)
-    _row(lower, y, SPIRAL_SPACE, top=True)
-    y += ROW_SPACE + max(element.bounds()[3] - element.bounds()[1] for element in rf)
-    _row(rf, y, ELEMENT_SPACE, top=True)
-    channel_bottom = y + ROW_SPACE
-    channel_top = channel_bottom + channel_height
-    y = channel_top + ROW_SPACE
+    y = max(_span(element)[3] - _span(element)[1] for element in lower)
+    for element in lower:
+        element.origin = _level(element, y, top=True)
+    bottom = y + ROW_SPACE
+    channels["lower"] = (bottom, bottom + heights["lower"])
+
+    # the RF row on its middle line
+    band = max(_span(element)[3] - _span(element)[1] for element in rf)
+    middle = channels["lower"][1] + ROW_SPACE + band // 2
+    for element in rf:
+        element.origin = _level(element, middle, middle=True)
+    bottom = middle + band - band // 2 + ROW_SPACE
+    channels["upper"] = (bottom, bottom + heights["upper"])
+    y = channels["upper"][1] + ROW_SPACE
+    for element in upper:
+        element.origin = _level(element, y)
+
+    # bias devices and capacitors beyond the upper spirals
+    bottom = max(element.extent()[3] for element in upper) + ROW_SPACE
+    channels["bias"] = (bottom, bottom + heights["bias"])
+    y = channels["bias"][1] + ROW_SPACE
     _row(bias, y, ELEMENT_SPACE)
     y = max(element.extent()[3] for element in bias) + ROW_SPACE
     _row(caps, y, ELEMENT_SPACE)
-    y = max(element.extent()[3] for element in caps) + ROW_SPACE
-    _row(upper, y, SPIRAL_SPACE)
-    return channel_bottom, channel_top
+    return channels
+
+
+def channel_of(element, port, net):
+    """The channels that an element's port reaches, by the row it sits in."""
+    if element.name in LOWER_SPIRALS:
+        return ("lower",)
+    if element.name in UPPER_SPIRALS:
+        return ("upper",)
+    if element.name in BIAS_ROW + CAP_ROW:
+        return ("bias",)
+    if (element.name, port) in BOTH_WAYS:
+        return ("lower", "upper")
+    return ("lower",) if net in LOWER_NETS else ("upper",)
 
 
 def outline(found):
