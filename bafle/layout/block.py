@@ -15,7 +15,7 @@ from .. import design as designs
 from ..files import Outputs
 from . import spiral as spiral_layout
 from .drawing import down as _down, rule as _rule, up as _up
-from .floorplan import BOTH_WAYS, CHANNELS, channel_of, elements, outline, place
+from .floorplan import BOTH_WAYS, CHANNELS, JOINED, channel_of, elements, outline, place
 from .layers import LAYERS, RULES
 
 CELL = "lna"
@@ -85,7 +85,7 @@ TRUNK = {"rf": ("TopMetal2", 2000), "dc": ("Metal4", 600), "supply": ("TopMetal2
          "heavy": ("TopMetal2", 10000)}
 HEAVY = "heavy"
 FEED_TRUNKS = {"n2": 4500, "n4": 4500}      # loads' feeds, widened on a track of their own
-HEAVY_TAPS = {("XR1", "a"), ("XR2", "a"), ("XM2", "s"), ("XLS", "LB")}
+HEAVY_TAPS = {("XR1", "a"), ("XR2", "a"), ("XM2", "s"), ("XLS", "LB"), ("XM4", "b")}
 
 # The loads' low heads carry the branch currents to the spirals. The strap of
 # the heavy head covers both heads, so the low head is padded out on Metal1 to
@@ -107,6 +107,7 @@ SUPPLY_STRAP = ("Metal3", 1000)      # bias devices' supply taps, whose drop the
 RF_STRAP = ("TopMetal1", 4000)       # MOS taps, plates and leads of RF and heavy nets
 RF_TAP_PITCH = 20000                 # rail or gate bar length served by one tap
 HEAVY_TAP_PITCH = 30000              # on a heavy tap's rail, which leaves the RF pins more room
+TAP_PITCH = {("pair", "g"): 40000, ("pair", "d"): 40000, ("XM3", "d"): 40000}   # rails with room in their budget
 RIM_STRAP = ("Metal5", 620)
 RF_RIM_STRAP = ("Metal5", 3000)
 PLATE_STRAP = ("TopMetal1", 2000)
@@ -376,7 +377,8 @@ def _segments(access):
     """Taps along a stacked pin, one for each part of its length; each may stand anywhere on the pin."""
     x0, _, x1, _ = access.rail
     half = access.width // 2
-    pitch = RF_TAP_PITCH if net_class(access.net) == "rf" else HEAVY_TAP_PITCH
+    pitch = TAP_PITCH.get((access.element, access.port),
+                          RF_TAP_PITCH if net_class(access.net) == "rf" else HEAVY_TAP_PITCH)
     count = max(1, math.ceil((x1 - x0) / pitch))
     step = (x1 - x0) / count
     low, high = _up(x0 + half), _down(x1 - half)
@@ -451,7 +453,10 @@ def accesses(found, channel, name=None):
                 raise BlockError(f"{element.name}: port {port} is too narrow for a strap")
             access = Access(element.name, port, net, metal, pin, low, high, strap, width, facing, rail,
                             trunk=trunk, target=target, band=band)
-            result += _segments(access) if band is not None else [access]
+            if band is not None and BOTH_WAYS.get((element.name, port)) == name:
+                result.append(access)
+            else:
+                result += _segments(access) if band is not None else [access]
     return result
 
 
@@ -792,18 +797,38 @@ def _row_space(layer, width, other):
     return SPACE[layer]
 
 
-def tracks(nets, spans=None):
+# Each channel's classes of trunk from its bottom up, the margin at its bottom and top,
+# and whether its supplies carry only substrate ties beside their heavy trunks. The
+# RF trunks lie nearest the RF row, and the margins that hold the stacks where
+# spiral leads turn into straps face the spirals.
+STYLE = {"lower": (("rf below", "supply", "dc", "rf", "rf above"), (EDGE_BAND, 3000), True),
+         "upper": (("rf below", "rf", "dc", "supply", "rf above"), (3000, EDGE_BAND), True),
+         "bias":  (("rf", "rf below", "rf above", "dc", "supply"), (EDGE_BAND, EDGE_BAND), False)}
+QUIET_SUPPLY = 2000
+
+
+def _kind(net, sides):
+    """A trunk's group in the track order: its class, and for RF the side of the channel that holds all its pins."""
+    kind = net_class(net)
+    if kind == HEAVY:
+        return "supply"
+    if kind == "rf" and sides.get(net) in ("below", "above"):
+        return f"rf {sides[net]}"
+    return kind
+
+
+def tracks(nets, spans=None, style=STYLE["bias"], sides=None):
     """Centre y, layer and width of each net's trunk above the channel's bottom, and the channel's height.
 
     With spans, nets of one class whose trunks lie apart share a track, packed from the left.
     """
-    y = EDGE_BAND
+    order, (y, margin), quiet = style
     found = {}
     previous = None
     ordered = sorted(nets, key=lambda net: (CLASSES.index(net_class(net)) if net_class(net) != HEAVY
                                             else CLASSES.index("supply"), net))
-    for kind in ("rf", "dc", "supply"):
-        members = [net for net in ordered if net_class(net) == kind or (kind == "supply" and net_class(net) == HEAVY)]
+    for kind in order:
+        members = [net for net in ordered if _kind(net, sides or {}) == kind]
         if kind == "supply":
             members.sort(key=lambda net: SUPPLY_ORDER.index(net) if net in SUPPLY_ORDER else len(SUPPLY_ORDER))
         rows = []
@@ -821,13 +846,15 @@ def tracks(nets, spans=None):
             layer, width = TRUNK[net_class(row[0])]
             if all(net in FEED_TRUNKS for net in row):
                 width = max(FEED_TRUNKS[net] for net in row)
+            if quiet and all(net_class(net) == "supply" for net in row):
+                width = QUIET_SUPPLY
             if previous is not None:
                 y += _row_space(layer, width, previous[1]) if previous[0] == layer else 1000
             for net in row:
                 found[net] = (layer, y + width // 2, width)
             y += width
             previous = (layer, width)
-    return found, y + EDGE_BAND
+    return found, y + margin
 
 
 def trunk_spans(found_accesses, edges, channel=None, places=None):
@@ -867,7 +894,8 @@ def channel_nets(found, channel=None):
         if channel is not None and channel not in reached:
             continue
         net = found[name].nets[port]
-        nets.add(f"{net}/{HEAVY}" if (name, port) in HEAVY_TAPS else net)
+        if net not in JOINED:
+            nets.add(f"{net}/{HEAVY}" if (name, port) in HEAVY_TAPS else net)
     return sorted(nets, key=lambda net: (CLASSES.index(net_class(net)), net))
 
 
@@ -881,6 +909,20 @@ RISER_WIDTH = {"supply": 10000, "rf": 2000, "dc": 2000}
 RISER_START = 6000              # from the block's left edge, clear of the ground grid's tower
 RISER_SPACE = 2000
 PORT_CHANNEL = {"in": "lower", "out": "upper", "vdd": "bias", "vss": "bias", "ibias": "bias"}
+
+
+def pin_sides(found, channel):
+    """Where each net's pins lie about a channel: below, above, or both, by the rows of its elements."""
+    from .floorplan import LOWER_ROW, RF_ROW, UPPER_ROW
+    below = {"lower": LOWER_ROW, "upper": RF_ROW, "bias": UPPER_ROW}[channel]
+    sides = {}
+    for (name, port), channels in port_channels(found).items():
+        if channel not in channels:
+            continue
+        net = found[name].nets[port]
+        side = "below" if name in below else "above"
+        sides[net] = side if sides.get(net, side) == side else "both"
+    return sides
 
 
 def riser_nets(found):
@@ -931,13 +973,14 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
     found = elements(sizes, spiral_table, source)
     nets = {name: channel_nets(found, name) for name in CHANNELS}
     lifted = riser_nets(found)
+    sides = {name: pin_sides(found, name) for name in CHANNELS}
 
     # one track a net first; then nets whose trunks lie apart share one, until the straps settle
     spans = {name: None for name in CHANNELS}
     for _ in range(PACKING_PASSES):
         trunks, heights = {}, {}
         for name in CHANNELS:
-            trunks[name], heights[name] = tracks(nets[name], spans[name])
+            trunks[name], heights[name] = tracks(nets[name], spans[name], STYLE[name], sides[name])
         channels = place(found, heights)
         x0, _, x1, _ = outline(found)
         _, zone = riser_places(lifted, 0)
@@ -945,6 +988,8 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         places, _ = riser_places(lifted, x0)
         found_accesses = {name: accesses(found, channels[name], name) for name in CHANNELS}
         every = [access for name in CHANNELS for access in found_accesses[name]]
+        found_accesses = {name: [access for access in items if access.net not in JOINED]
+                          for name, items in found_accesses.items()}
         stacks = stacked_pins(every, found)
         for net, shapes in joints(every, found).items():
             stacks.setdefault(net, Shapes()).boxes += shapes.boxes

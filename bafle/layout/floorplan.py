@@ -21,7 +21,13 @@ from .drawing import down
 
 LOWER_SPIRALS = ("XL1", "XLS", "XL3")
 UPPER_SPIRALS = ("XLG", "XL2", "XL4")
-RF_ROW = ("XCC1", "pair", "XCF", "XRF", "XR2", "XCC2", "XRG2", "XM2", "XM3", "XM4", "XC4", "XCC3", "XR1")
+SPIRALS = LOWER_SPIRALS + UPPER_SPIRALS
+
+# The coupling capacitors whose two plates both lie on one channel's nets sit
+# in that channel's spiral row, which keeps the RF row as low as CC2.
+LOWER_ROW = ("XCC1", "XL1", "XLS", "XL3", "XC4")
+UPPER_ROW = ("XLG", "XL2", "XL4", "XCC3")
+RF_ROW = ("pair", "XCF", "XRF", "XR2", "XCC2", "XRG2", "XM2", "XM3", "XM4", "XR1")
 BIAS_ROW = ("XMB", "XMBC", "XMN", "XMNC", "XMP1", "XMP2", "XMP3", "XMP4", "XMP5", "XMRC", "XMR", "XMK", "XRK",
             "XMG3", "XRG3", "XMG4", "XRB")
 CAP_ROW = ("XCK", "XCG2", "XCG3", "XCG4", "XCG_1", "XCG_2", "XCB", "XCDEC_1", "XCDEC_2", "XCDEC_3")
@@ -36,15 +42,25 @@ ALIGN_PASSES = 4                # rounds of pulling the RF row and the spirals t
 CHANNELS = ("lower", "upper", "bias")
 
 # nets that the RF row takes to the lower channel; its other nets go up
-LOWER_NETS = frozenset(("in", "n1", "g1", "s1", "n3", "g2", "d2", "vss"))
+LOWER_NETS = frozenset(("in", "n1", "g1", "s1", "n3", "g2", "d2", "f4", "vss"))
 
 # pins that reach both channels, which joins their trunks through the pin
-BOTH_WAYS = {("pair", "g")}
+BOTH_WAYS = {("pair", "g"): "upper"}         # the channel named takes one tap, for the spiral lead it serves
+
+# nets joined inside the RF row, from a drain rail into the next device's
+# source rail, which need no trunk
+JOINED = ("d2",)
 
 RF_DEVICES = ("XM2", "XM3")
 
 # beside R2, whose two heads each rise on a TopMetal1 strap of their own
 WIDE_SPACE = {"XR2": 14000}
+
+# devices that stand right after the one before them, whose drain rail runs into their source rail
+FOLLOWERS = ("XM3",)
+
+# RF row devices held against a channel rather than on the row's middle line
+EDGE = {"XM2": "upper", "XM3": "upper"}
 
 # elements whose pins rise where they stand, kept clear of the spiral leads
 FIXED_PINS = ("XRF", "XR2", "XR1", "XM4", "XRG2")
@@ -167,7 +183,7 @@ def elements(sizes, spiral_table, source="design/lna.toml"):
                                            "vss": m1_nets[3]},
                             {m1_nets[0]: ("Metal2", input_pair.inner(*sizes_of))})
 
-    placed = set(UPPER_SPIRALS + LOWER_SPIRALS + RF_ROW + BIAS_ROW + CAP_ROW)
+    placed = set(UPPER_ROW + LOWER_ROW + RF_ROW + BIAS_ROW + CAP_ROW)
     unplaced = sorted(set(found) - placed)
     if unplaced:
         raise FloorplanError(f"the floorplan has no place for {', '.join(unplaced)}")
@@ -207,9 +223,10 @@ def _packed(items, targets, space, zones=()):
         if element.name in FIXED_PINS:
             for start, end in sorted(zones):
                 if left < end and left + x1 - x0 > start:
-                    left = end
+                    before = start - (x1 - x0)
+                    left = before if (x is None or before >= x) and left - before < end - left else end
         element.origin = (down(left - x0), element.origin[1])
-        x = left + x1 - x0 + (SPIRAL_SPACE if element.name in LOWER_SPIRALS + UPPER_SPIRALS else
+        x = left + x1 - x0 + (SPIRAL_SPACE if element.name in SPIRALS else
                               WIDE_SPACE.get(element.name, space))
 
 
@@ -221,23 +238,38 @@ def _centre(element, nets):
     return (x0 + x1) // 2
 
 
-def _lead_centre(spiral):
-    """x of the middle between a spiral's two leads, in the spiral's own frame, turned as placed."""
+def _anchor(element):
+    """x in the element's own frame, turned as placed, where its nets meet the channel: a spiral's leads' middle."""
+    if element.name not in SPIRALS:
+        x0, _, x1, _ = _span(element)
+        return (x0 + x1) // 2
     from .block import ports
-    own = ports(spiral)
-    xs = [(box[0] + box[2]) // 2 for port, (_, box) in own.items() if port in ("LA", "LB")]
+    xs = [(box[0] + box[2]) // 2 for port, (_, box) in ports(element).items() if port in ("LA", "LB")]
     middle = sum(xs) // len(xs)
-    return -middle if spiral.turned else middle
+    return -middle if element.turned else middle
 
 
-def _lead_zones(spirals):
+def _lead_zones(items):
     """x spans where the spirals' leads come down, with room for their straps."""
     from .block import ports
     zones = []
-    for spiral in spirals:
+    for spiral in items:
+        if spiral.name not in SPIRALS:
+            continue
         boxes = [spiral.placed_box(box) for port, (_, box) in ports(spiral).items() if port in ("LA", "LB")]
         zones.append((min(box[0] for box in boxes) - LEAD_CLEARANCE, max(box[2] for box in boxes) + LEAD_CLEARANCE))
     return zones
+
+
+def _closed_up(row, targets):
+    """Elements with no target moved right up against their right-hand neighbour, from the right."""
+    for element, right in reversed(list(zip(row, row[1:]))):
+        if element.name in targets:
+            continue
+        x0, _, x1, _ = _span(element)
+        gap = SPIRAL_SPACE if element.name in SPIRALS else ELEMENT_SPACE
+        left = right.origin[0] + _span(right)[0] - gap - (x1 - x0)
+        element.origin = (down(max(left - x0, element.origin[0])), element.origin[1])
 
 
 def _align(rf, lower, upper):
@@ -247,18 +279,20 @@ def _align(rf, lower, upper):
     for _ in range(ALIGN_PASSES):
         for row in (lower, upper):
             targets = {}
-            for spiral in row:
-                nets = set(spiral.nets.values()) - supplies
+            for item in row:
+                nets = set(item.nets.values()) - supplies
                 xs = [x for x in (_centre(element, nets) for element in rf) if x is not None]
                 if xs:
-                    x0, _, _, _ = _span(spiral)
-                    targets[spiral.name] = sum(xs) // len(xs) - _lead_centre(spiral) + x0
-            _packed(row, targets, SPIRAL_SPACE)
+                    x0, _, _, _ = _span(item)
+                    targets[item.name] = sum(xs) // len(xs) - _anchor(item) + x0
+            _packed(row, targets, ELEMENT_SPACE)
+            _closed_up(row, targets)
         targets = {}
         for element in rf:
+            if element.name in FOLLOWERS:
+                continue
             nets = set(element.nets.values()) - supplies
-            xs = [spiral.origin[0] + _lead_centre(spiral) for spiral in lower + upper
-                  if set(spiral.nets.values()) & nets]
+            xs = [item.origin[0] + _anchor(item) for item in lower + upper if set(item.nets.values()) & nets]
             if xs:
                 x0, _, x1, _ = _span(element)
                 targets[element.name] = sum(xs) // len(xs) - (x1 - x0) // 2
@@ -283,11 +317,11 @@ def _row(items, y, space, top=False):
 
 def place(found, heights):
     """Origins of every element from the lower spirals up; returns each channel's y span in nm."""
-    lower = [found[name] for name in LOWER_SPIRALS]
-    upper = [found[name] for name in UPPER_SPIRALS]
+    lower = [found[name] for name in LOWER_ROW]
+    upper = [found[name] for name in UPPER_ROW]
     rf, bias, caps = ([found[name] for name in row] for row in (RF_ROW, BIAS_ROW, CAP_ROW))
     for element in lower:
-        element.turned = True
+        element.turned = element.name in SPIRALS
     _align(rf, lower, upper)
     channels = {}
 
@@ -303,6 +337,10 @@ def place(found, heights):
     middle = channels["lower"][1] + ROW_SPACE + band // 2
     for element in rf:
         element.origin = _level(element, middle, middle=True)
+        if EDGE.get(element.name) == "upper":
+            element.origin = _level(element, middle + band - band // 2, top=True)
+        elif EDGE.get(element.name) == "lower":
+            element.origin = _level(element, middle - band // 2)
     bottom = middle + band - band // 2 + ROW_SPACE
     channels["upper"] = (bottom, bottom + heights["upper"])
     y = channels["upper"][1] + ROW_SPACE
@@ -321,9 +359,9 @@ def place(found, heights):
 
 def channel_of(element, port, net):
     """The channels that an element's port reaches, by the row it sits in."""
-    if element.name in LOWER_SPIRALS:
+    if element.name in LOWER_ROW:
         return ("lower",)
-    if element.name in UPPER_SPIRALS:
+    if element.name in UPPER_ROW:
         return ("upper",)
     if element.name in BIAS_ROW + CAP_ROW:
         return ("bias",)
