@@ -905,7 +905,7 @@ def channel_nets(found, channel=None):
 # other nets' trunks on TopMetal2 and Metal4.
 
 RISER = "TopMetal1"
-RISER_WIDTH = {"supply": 10000, "rf": 2000, "dc": 2000}
+RISER_WIDTH = {"supply": 10000, "rf": 4000, "dc": 4000}   # room for two TopVia2 across
 RISER_START = 6000              # from the block's left edge, clear of the ground grid's tower
 RISER_SPACE = 2000
 PORT_CHANNEL = {"in": "lower", "out": "upper", "vdd": "bias", "vss": "bias", "ibias": "bias"}
@@ -966,7 +966,7 @@ def risers(out, places, trunks_of):
         for layer, y, width in own:
             box = (x0, y - width // 2, x1, y - width // 2 + width)
             if layer != RISER:
-                out.tower(box, layer, RISER, "y")
+                out.tower(box, layer, RISER, "x")
 
 
 def draw(sizes, spiral_table, source="design/lna.toml"):
