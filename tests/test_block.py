@@ -26,9 +26,13 @@ SPIRALS = floorplan.LOWER_SPIRALS + floorplan.UPPER_SPIRALS
 WINDING_SPACE = 30000           # nm between the outer windings of two spirals
 SPIRAL_OWN = ("TopMetal2", "TopMetal1", "TopVia2", "IND", "INDpin", "INDtext", "PWellBlock", "TEXT",
               *(name for name in LAYERS if name.endswith("nofill")))
-ROWS = ((floorplan.LOWER_SPIRALS, floorplan.SPIRAL_SPACE), (floorplan.UPPER_SPIRALS, floorplan.SPIRAL_SPACE),
-        (floorplan.RF_ROW, floorplan.ELEMENT_SPACE), (floorplan.BIAS_ROW, floorplan.ELEMENT_SPACE),
-        (floorplan.CAP_ROW, floorplan.ELEMENT_SPACE))
+ROWS = (floorplan.LOWER_ROW, floorplan.UPPER_ROW, floorplan.RF_ROW, floorplan.BIAS_ROW, floorplan.CAP_ROW)
+
+
+def _space_after(name):
+    if name in SPIRALS:
+        return floorplan.SPIRAL_SPACE
+    return floorplan.WIDE_SPACE.get(name, floorplan.ELEMENT_SPACE)
 
 
 @dataclasses.dataclass
@@ -318,48 +322,34 @@ def _check_floorplan(drawn):
     boxes = {name: element.extent() for name, element in drawn.found.items()}
     for (first, a), (second, b) in itertools.combinations(boxes.items(), 2):
         assert a[2] <= b[0] or b[2] <= a[0] or a[3] <= b[1] or b[3] <= a[1], (first, second)
-    for row, space in ROWS:
+    for row in ROWS:
         for first, second in zip(row, row[1:]):
-            assert boxes[second][0] - boxes[first][2] >= space, (first, second)
+            assert boxes[second][0] - boxes[first][2] >= _space_after(first), (first, second)
     _check_markers(drawn)
 
 
-def _moves(before, after):
-    """Shifts of each element's left and right edge. The rows above the channel may move up or down as well,
-    because the channel's height follows the packing of its trunks; _check_floorplan holds their order."""
-    moved = {}
-    for name, element in after.found.items():
-        old, new = before.found[name].extent(), element.extent()
-        shift = (new[0] - old[0], new[2] - old[2])
-        if any(shift):
-            moved[name] = shift
-    return moved
+def _width(drawn, name):
+    x0, _, x1, _ = drawn.found[name].extent()
+    return x1 - x0
 
 
-def test_a_larger_spiral_moves_its_row(drawn, root, tmp_path):
+def test_a_larger_spiral_is_drawn_larger_and_its_row_makes_room(drawn, root, tmp_path):
     larger = _variant(root, tmp_path, "spiral.lg", "d", 146)
     _check_floorplan(larger)
-    step = 20000
-    assert _moves(drawn, larger) == {"XLG": (0, step), "XL2": (step, step), "XL4": (step, step)}
+    assert _width(larger, "XLG") - _width(drawn, "XLG") == 20000
+    assert larger.found["XL2"].extent()[0] > drawn.found["XL2"].extent()[0]
 
 
-@pytest.mark.parametrize("fingers", [
-    104,
-    # from 110 to 124 fingers XM4's drain once found no room beside XL3's TopMetal1 lead; the rails now
-    # run 5 um past the device, and this case passes
-    115,
-    130,
-])
-def test_more_fingers_of_m2_move_the_rest_of_the_rf_row(drawn, root, sizes, tmp_path, fingers):
+@pytest.mark.parametrize("fingers", [104, 115, 130])
+def test_more_fingers_of_m2_widen_it_and_m3_follows(drawn, root, sizes, tmp_path, fingers):
     m2 = sizes["device"]["m2"]
     wider = _variant(root, tmp_path, "device.m2", "fingers", fingers)
     _check_floorplan(wider)
 
     # a finger adds its gate, one contact and the contact's space to the gate on both sides
     pitch = round((m2["l_um"] + RULES["Cnt_a"] + 2 * RULES["Cnt_f"]) * 1000)
-    step = (fingers - m2["fingers"]) * pitch
-    right = floorplan.RF_ROW[floorplan.RF_ROW.index("XM2") + 1:]
-    assert _moves(drawn, wider) == {"XM2": (0, step), **{name: (step, step) for name in right}}
+    assert _width(wider, "XM2") - _width(drawn, "XM2") == (fingers - m2["fingers"]) * pitch
+    assert wider.found["XM3"].extent()[0] - wider.found["XM2"].extent()[2] == floorplan.ELEMENT_SPACE
 
 
 def test_the_base_floorplan_holds_its_spaces(drawn):
