@@ -85,7 +85,8 @@ def do_extract(arguments):
     _write(files)
     tables = extraction.rf_tables(block, stack, Path(arguments.netlists) / "lna.spice", _sizes(arguments),
                                   Path(arguments.build) / "nodes")
-    print("\n\n".join(tables))
+    budget = extraction.format_budget_rows(extraction.budget_rows(block, stack))
+    print("\n\n".join((*tables, budget)))
 
 
 def do_compare(arguments):

@@ -550,8 +550,8 @@ def _sort_key(item):
 
 # ----------------------------------------------------------------- RF nodes
 
-# The RF nodes of the wiring budget, each with its place and its budget for routing alone,
-# in farads; d1 and d2 hold routing and device metal together
+# The RF nodes of the wiring budget, each with its place and its budget in farads. The budget
+# holds routing alone, and at d1 and d2 in the dual-gate form routing and device metal together.
 RF_NODES = (
     ("in",  "input",             None),
     ("n1",  "CC1 to L1",         10e-15),
@@ -572,6 +572,7 @@ ROUTING_BUDGET = 100e-15        # routing over the ten nodes of the first block'
 ROUTE_BUDGET = 0.5              # ohms from each RF device terminal to its route
 SOURCE_BUDGET = 0.25            # at M1's source
 SOURCE_TERMINAL = ("XM1", "s")
+DUAL_GATE_NODES = ("d1", "d2")  # device metal counts with routing once the dual-gate form is drawn
 ORIGINS = ("device", "mim", "lead", "routing")
 TERMINAL_PARTS = {0: ("cdd", "cjd"), 1: ("cgg",), 2: ("css", "cjs")}
 
@@ -611,20 +612,34 @@ def route_misses(rows, budget=ROUTE_BUDGET, source_budget=SOURCE_BUDGET, source=
 
     A terminal whose net never leaves its device (d1 inside the input pair) has no route and no figure.
     """
+    return [row for row in route_limits(rows, budget, source_budget, source) if row[2] > row[3]]
+
+
+def route_limits(rows, budget=ROUTE_BUDGET, source_budget=SOURCE_BUDGET, source=SOURCE_TERMINAL):
+    """(terminal, net, ohms, budget) of every RF device terminal that has a route."""
     if not rows:
         raise ExtractError("there is no RF device terminal to hold to its budget")
     if not any((element, terminal) == source for element, terminal, _, _ in rows):
         raise ExtractError(f"{'.'.join(source)} is not among the RF device terminals")
-    misses = []
+    found = []
     for element, terminal, net, ohms in rows:
         if ohms is None:
             continue
-        if isinstance(ohms, bool) or not isinstance(ohms, (int, float)) or not math.isfinite(ohms) or ohms < 0:
+        if not _finite(ohms):
             raise ExtractError(f"{element}.{terminal} has a resistance of {ohms!r} to its route")
-        limit = source_budget if (element, terminal) == source else budget
-        if ohms > limit:
-            misses.append((f"{element}.{terminal}", net, ohms, limit))
-    return misses
+        found.append((f"{element}.{terminal}", net, ohms, source_budget if (element, terminal) == source else budget))
+    return found
+
+
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value >= 0
+
+
+def _node_parts(result, stack, net):
+    parts = node_capacitance(result, stack, net)
+    if not any(parts.values()):
+        raise ExtractError(f"the extraction holds no capacitance on {net}")
+    return parts
 
 
 def node_rows(result, stack, schematic_text, capacitances, nodes=RF_NODES):
@@ -633,9 +648,7 @@ def node_rows(result, stack, schematic_text, capacitances, nodes=RF_NODES):
     routes = route_rows(result)
     rows = []
     for net, what, _ in nodes:
-        parts = node_capacitance(result, stack, net)
-        if not any(parts.values()):
-            raise ExtractError(f"the extraction holds no capacitance on {net}")
+        parts = _node_parts(result, stack, net)
         device = 0.0
         for instance, _, nets in mos:
             for index, names in TERMINAL_PARTS.items():
@@ -668,6 +681,70 @@ def format_route_rows(rows):
     lines = [f"{'terminal':14s} {'net':5s} {'to route, ohm':>14s}"]
     for element, terminal, net, ohms in rows:
         lines.append(f"{element + '.' + terminal:14s} {net:5s} {'inside' if ohms is None else f'{ohms:.4f}':>14s}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------- wiring budget
+
+ROUTING = "routing"
+DEVICE_METAL = "routing and device metal"
+ROUTING_SUM = "routing, ten nodes"
+TO_ROUTE = "to route"
+UNITS = {ROUTING:      ("fF", 1e15, 2),
+         DEVICE_METAL: ("fF", 1e15, 2),
+         ROUTING_SUM:  ("fF", 1e15, 2),
+         TO_ROUTE:     ("ohm", 1.0, 3)}
+
+
+def budget_rows(result, stack, dual_gate=False):
+    """(item, node or terminal, figure, budget, passes) of every rule of the wiring budget, in farads and ohms.
+
+    d1 and d2 are held to routing alone until the block is drawn in the dual-gate form.
+    """
+    rows, routing = [], {}
+    for net, _, budget in RF_NODES:
+        if budget is None:
+            continue
+        parts = _node_parts(result, stack, net)
+        item = DEVICE_METAL if dual_gate and net in DUAL_GATE_NODES else ROUTING
+        counted = ("routing", "device") if item == DEVICE_METAL else ("routing",)
+        for origin in counted:
+            if not _finite(parts[origin]):
+                raise ExtractError(f"{net} has a {origin} capacitance of {parts[origin]!r}")
+        figure = sum(parts[origin] for origin in counted)
+        routing[net] = parts["routing"]
+        rows.append((item, net, figure, budget, figure <= budget))
+
+    total = sum(routing[net] for net in BUDGET_NODES)
+    rows.append((ROUTING_SUM, "sum", total, ROUTING_BUDGET, total <= ROUTING_BUDGET))
+
+    for terminal, _, ohms, budget in route_limits(route_rows(result)):
+        rows.append((TO_ROUTE, terminal, ohms, budget, ohms <= budget))
+    return rows
+
+
+def worst_budget_row(rows):
+    """The row that lies furthest past its budget, as its figure over its budget; the first of equals."""
+    if not rows:
+        raise ExtractError("there is no item of the wiring budget")
+    return max(rows, key=lambda row: row[2] / row[3])
+
+
+def format_budget_rows(rows):
+    def value(item, number):
+        unit, scale, digits = UNITS[item]
+        return f"{number * scale:.{digits}f}", unit
+
+    lines = [f"{'item':26s} {'node or terminal':16s} {'figure':>9s} {'budget':>9s} {'':4s} {'passes':>6s}"]
+    for item, where, figure, budget, passes in rows:
+        (figure_text, unit), (budget_text, _) = value(item, figure), value(item, budget)
+        lines.append(f"{item:26s} {where:16s} {figure_text:>9s} {budget_text:>9s} {unit:4s} "
+                     f"{'yes' if passes else 'no':>6s}")
+    item, where, figure, budget, _ = worst_budget_row(rows)
+    (figure_text, unit), (budget_text, _) = value(item, figure), value(item, budget)
+    lines.append(f"{sum(1 for row in rows if row[4])} of {len(rows)} items pass, the worst is {where} "
+                 f"({item}) at {figure_text} {unit} against {budget_text} {unit}, {figure / budget:.2f} times "
+                 f"its budget")
     return "\n".join(lines)
 
 

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_wiring_budget.py   RF terminals' resistance to their routes
+# test_wiring_budget.py   RF nodes and terminals against the wiring budget
 # =============================================================================
 
 import math
@@ -9,7 +9,7 @@ import tempfile
 import klayout.db as db
 import pytest
 
-from bafle import devices, extract, stack as stacks
+from bafle import capacitance, devices, extract, stack as stacks
 from bafle.layout.layers import LAYERS
 
 # RF device terminals of the committed block with the reason where one cannot meet the budget.
@@ -25,6 +25,14 @@ TERMINALS = {
     ("XCC2", "plus"): None, ("XCC2", "minus"): None, ("XC4", "plus"): None, ("XC4", "minus"): None,
     ("XCC3", "plus"): None, ("XCC3", "minus"): None,
 }
+
+# Capacitance rows of the committed block past their budget, with the routing extracted, fF
+NOT_REDRAWN = "the block is not yet redrawn by the signal path"
+CAPACITANCE_MISSES = {
+    "n1": 15.30, "g1": 67.93, "s1": 42.67, "o1": 109.95, "nf": 10.76, "n3": 63.52,
+    "g2": 47.46, "d2": 65.47, "o2": 117.26, "out": 27.12, "sum": 556.69,
+}
+CAPACITANCE_ROWS = [net for net, _, limit in extract.RF_NODES if limit is not None] + ["sum"]
 
 
 @pytest.fixture(scope="module")
@@ -43,7 +51,21 @@ def routes(committed_extraction):
             extract.route_rows(committed_extraction)}
 
 
+@pytest.fixture(scope="module")
+def budget(committed_extraction, stack):
+    return {row[1]: row for row in extract.budget_rows(committed_extraction, stack)}
+
+
 # ----------------------------------------------------------------- the committed block
+
+@pytest.mark.parametrize("node", [
+    pytest.param(node, marks=pytest.mark.xfail(
+        strict=True, reason=f"routing {CAPACITANCE_MISSES[node]:.2f} fF, {NOT_REDRAWN}"))
+    if node in CAPACITANCE_MISSES else node for node in CAPACITANCE_ROWS])
+def test_each_rf_node_meets_its_capacitance_budget(budget, node):
+    item, _, figure, limit, _ = budget[node]
+    assert figure <= limit, f"{node}: {item} {figure * 1e15:.2f} fF, budget {limit * 1e15:.0f} fF"
+
 
 def test_every_rf_device_terminal_is_listed(routes):
     inside = {key for key, (_, ohms) in routes.items() if ohms is None}
@@ -137,3 +159,95 @@ def test_a_terminal_without_a_route_is_no_miss():
 def test_a_missing_or_garbled_row_fails(rows, match):
     with pytest.raises(extract.ExtractError, match=match):
         extract.route_misses(rows)
+
+
+# ----------------------------------------------------------------- the budget check itself
+
+LIMITS = {"n1": 10e-15, "g1": 15e-15, "s1": 10e-15, "d1": 5e-15, "o1": 15e-15, "nf": 10e-15,
+          "n3": 15e-15, "g2": 15e-15, "d2": 5e-15, "o2": 15e-15, "f4": 10e-15, "out": 10e-15}
+TEN = ("g1", "s1", "d1", "o1", "n1", "n3", "g2", "d2", "o2", "out")
+OWNERS = {"XM2": capacitance.Owner("XM2", "device", db.Box(0, 0, 10, 10))}
+
+
+def _extraction(routing=None, device=None, missing=None, source=0.1):
+    """Every RF node at half its budget of routing but for the changes given in fF, and two terminals."""
+    figures = {net: limit / 2 for net, limit in LIMITS.items()}
+    figures.update({net: value * 1e-15 for net, value in (routing or {}).items()})
+    ground = {(net, None): value for net, value in figures.items() if net != missing}
+    ground.update({(net, "XM2"): value * 1e-15 for net, value in (device or {}).items()})
+    routes = {("XM1", "s"): ("s1", source), ("XM2", "d"): ("d2", 0.1)}
+    return extract.BlockExtraction("", {}, capacitance.Capacitance(ground, {}), OWNERS, {}, [], routes, {})
+
+
+def _ten(total):
+    """Routing on the ten nodes in proportion to their budgets, summing to total fF."""
+    share = total / sum(LIMITS[net] * 1e15 for net in TEN)
+    return {net: LIMITS[net] * 1e15 * share for net in TEN}
+
+
+@pytest.mark.parametrize("routing, device, dual_gate, where, passes", [
+    ({"g1": 14.99}, None, False, "g1", True),
+    ({"g1": 15.01}, None, False, "g1", False),
+    ({"out": 9.99}, None, False, "out", True),
+    ({"out": 10.01}, None, False, "out", False),
+    ({"d2": 4.99}, None, False, "d2", True),
+    ({"d2": 5.01}, None, False, "d2", False),
+    ({"d1": 2.0}, {"d1": 2.99}, True, "d1", True),
+    ({"d1": 2.0}, {"d1": 3.01}, True, "d1", False),
+    ({"d1": 2.0}, {"d1": 3.01}, False, "d1", True),
+    (_ten(99.99), None, False, "sum", True),
+    (_ten(100.01), None, False, "sum", False),
+], ids=["15 fF within", "15 fF past", "10 fF within", "10 fF past", "5 fF within", "5 fF past",
+        "dual-gate within", "dual-gate past", "device metal before the dual-gate form", "sum within", "sum past"])
+def test_a_node_just_past_its_budget_fails_and_just_within_passes(stack, routing, device, dual_gate, where, passes):
+    rows = extract.budget_rows(_extraction(routing, device), stack, dual_gate)
+    assert [row[1] for row in rows if not row[4]] == ([] if passes else [where])
+
+
+@pytest.mark.parametrize("dual_gate, item, figure", [
+    (False, "routing", 2e-15),
+    (True, "routing and device metal", 5.5e-15),
+], ids=["routing alone", "dual-gate form"])
+def test_d1_counts_its_device_metal_in_the_dual_gate_form_alone(stack, dual_gate, item, figure):
+    rows = {row[1]: row for row in extract.budget_rows(_extraction({"d1": 2.0}, {"d1": 3.5}), stack, dual_gate)}
+    assert rows["d1"][0] == item
+    assert rows["d1"][2] == pytest.approx(figure, rel=1e-12, abs=0)
+    assert rows["sum"][2] == pytest.approx(57.5e-15 - 2.5e-15 + 2e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("source, passes", [(0.2499, True), (0.2501, False)], ids=["within", "past"])
+def test_m1s_source_is_held_to_its_own_budget(stack, source, passes):
+    rows = {row[1]: row for row in extract.budget_rows(_extraction(source=source), stack)}
+    assert rows["XM1.s"][2:] == (source, 0.25, passes)
+    assert rows["XM2.d"][3:] == (0.5, True)
+
+
+@pytest.mark.parametrize("g1, out, worst", [(24.0, 18.0, "out"), (30.0, 18.0, "g1")],
+                         ids=["out further past", "g1 further past"])
+@pytest.mark.parametrize("reverse", [False, True], ids=["in order", "reversed"])
+def test_the_worst_item_lies_furthest_past_its_budget(stack, g1, out, worst, reverse):
+    rows = extract.budget_rows(_extraction({"g1": g1, "out": out}), stack)
+    if reverse:
+        rows = rows[::-1]
+    assert extract.worst_budget_row(rows)[1] == worst
+    figure, limit = {"g1": (g1, 15), "out": (out, 10)}[worst]
+    last = extract.format_budget_rows(rows).splitlines()[-1]
+    assert last.startswith(f"{len(rows) - 2} of {len(rows)} items pass")
+    assert f"the worst is {worst} (routing) at {figure:.2f} fF against {limit:.2f} fF" in last
+
+
+@pytest.mark.parametrize("changes, dual_gate, match", [
+    ({"missing": "o2"}, False, "no capacitance on o2"),
+    ({"routing": {"g2": math.nan}}, False, "g2 has a routing capacitance of nan"),
+    ({"routing": {"out": math.inf}}, False, "out has a routing capacitance of inf"),
+    ({"device": {"d2": math.nan}}, True, "d2 has a device capacitance of nan"),
+    ({"source": math.nan}, False, "XM1.s has a resistance of nan"),
+], ids=["missing node", "nan", "infinite", "nan device metal", "nan resistance"])
+def test_a_missing_node_or_a_figure_that_is_not_finite_fails(stack, changes, dual_gate, match):
+    with pytest.raises(extract.ExtractError, match=match):
+        extract.budget_rows(_extraction(**changes), stack, dual_gate)
+
+
+def test_no_rows_have_no_worst():
+    with pytest.raises(extract.ExtractError, match="no item of the wiring budget"):
+        extract.worst_budget_row([])
