@@ -188,7 +188,7 @@ second edge formula (Yuan and Trick, typed from memory and not checked against t
 3.3 The RF nodes and their terminals
 ------------------------------------
 
-``bafle extract`` prints three tables. The first gives each RF node's capacitance split by origin: the
+``bafle extract`` prints four tables. The first gives each RF node's capacitance split by origin: the
 MOS capacitance of the schematic at the node, from one ngspice operating point at tt (cgg at a gate, cdd
 with cjd at a drain, css with cjs at a source), and the extracted capacitance of device metal (within a
 device's own box), MIM plates, spiral leads beyond the spirals' model, and routing, with the worst device
@@ -333,6 +333,204 @@ cut under one tap must fail. The third table prints the cut count on every level
 stacks that carry a branch current (s1, o1, n2, d2, o2, n4, vdd and vss) beside that current, 4.64 mA
 in M1's branch and 4.12 mA in M2's; no such stack holds fewer than two cuts a level.
 
+The fourth table judges the block against the wiring budget of the architecture's Table 11, by the
+routing capacitance of each RF node, the routing of the ten nodes summed, and each RF device terminal's
+resistance to its route. Until the block is drawn in the dual-gate form, d1 and d2 are held to routing
+alone (with their device metal, Table 4 gives them 158.14 and 245.81 fF against 5 fF). Table 5 gives the
+table for the block at 736ee04 as ``python3 -m bafle extract`` printed it, built by
+``make -o build/.installed layout netlist extract`` under ``taskset -c 4,5`` in a working copy of that
+commit. Of the 35 items, 19 pass. Ten of the twelve nodes and the sum miss their capacitance budget
+because the block is not yet redrawn by the signal path, nf by the least (10.76 fF against 10 fF). The
+worst item is RG2's head at g2, 15.607 Ω against 0.5 Ω (31.21 times its budget).
+tests/test_wiring_budget.py holds each capacitance row of the committed block to its budget with the
+eleven misses listed, and checks the judging on cases just within and just past each limit. The dual-gate
+rule is checked on those cases alone, since no block is drawn in that form.
+
+.. list-table:: Table 5. The RF nodes and terminals against the wiring budget, fF and Ω.
+   :header-rows: 1
+   :widths: 24 18 14 14 10
+
+   * - Item
+     - Node or terminal
+     - Figure
+     - Budget
+     - Passes
+   * - Routing
+     - n1
+     - 15.30
+     - 10
+     - no
+   * - Routing
+     - g1
+     - 67.93
+     - 15
+     - no
+   * - Routing
+     - s1
+     - 42.67
+     - 10
+     - no
+   * - Routing
+     - d1
+     - 0.00
+     - 5
+     - yes
+   * - Routing
+     - o1
+     - 109.95
+     - 15
+     - no
+   * - Routing
+     - nf
+     - 10.76
+     - 10
+     - no
+   * - Routing
+     - n3
+     - 63.52
+     - 15
+     - no
+   * - Routing
+     - g2
+     - 47.46
+     - 15
+     - no
+   * - Routing
+     - d2
+     - 65.47
+     - 5
+     - no
+   * - Routing
+     - o2
+     - 117.26
+     - 15
+     - no
+   * - Routing
+     - f4
+     - 7.28
+     - 10
+     - yes
+   * - Routing
+     - out
+     - 27.12
+     - 10
+     - no
+   * - Routing, ten nodes
+     - sum
+     - 556.69
+     - 100
+     - no
+   * - To route
+     - XCC1.plus
+     - 0.005
+     - 0.5
+     - yes
+   * - To route
+     - XCC1.minus
+     - 0.041
+     - 0.5
+     - yes
+   * - To route
+     - XCF.minus
+     - 0.013
+     - 0.5
+     - yes
+   * - To route
+     - XM1.g
+     - 0.312
+     - 0.5
+     - yes
+   * - To route
+     - XM1.s
+     - 0.208
+     - 0.25
+     - yes
+   * - To route
+     - XRF.a
+     - 9.446
+     - 0.5
+     - no
+   * - To route
+     - XM1C.d
+     - 0.179
+     - 0.5
+     - yes
+   * - To route
+     - XCC2.plus
+     - 0.008
+     - 0.5
+     - yes
+   * - To route
+     - XRF.b
+     - 9.446
+     - 0.5
+     - no
+   * - To route
+     - XCF.plus
+     - 0.023
+     - 0.5
+     - yes
+   * - To route
+     - XCC2.minus
+     - 0.007
+     - 0.5
+     - yes
+   * - To route
+     - XRG2.b
+     - 15.607
+     - 0.5
+     - no
+   * - To route
+     - XM2.g
+     - 0.459
+     - 0.5
+     - yes
+   * - To route
+     - XC4.minus
+     - 0.027
+     - 0.5
+     - yes
+   * - To route
+     - XM2.d
+     - 0.468
+     - 0.5
+     - yes
+   * - To route
+     - XM3.s
+     - 0.183
+     - 0.5
+     - yes
+   * - To route
+     - XM3.d
+     - 0.166
+     - 0.5
+     - yes
+   * - To route
+     - XCC3.plus
+     - 0.066
+     - 0.5
+     - yes
+   * - To route
+     - XM4.s
+     - 11.298
+     - 0.5
+     - no
+   * - To route
+     - XM4.d
+     - 8.266
+     - 0.5
+     - no
+   * - To route
+     - XC4.plus
+     - 0.010
+     - 0.5
+     - yes
+   * - To route
+     - XCC3.minus
+     - 0.000
+     - 0.5
+     - yes
+
 3.4 The dc bench on the extraction with resistance
 --------------------------------------------------
 
@@ -356,13 +554,13 @@ by ``.ci/run`` and ``make kpex`` into build/kpex on the machine's Python 3.13, o
 its capacitance table, and ``bafle compare`` sets each RF net's part to the substrate and to each partner
 above 2 fF against the own extraction, the spirals' windings and the MIMs' own capacitance left out on both
 sides. A part passes within 25 % or 5 fF. ``bafle compare`` in the working copy at 19fd5cc (one thread,
-162 s, most of it klayout-pex) gave 69 of 82 parts within, and 13 beyond, in seven nets; Table 5 lists
+162 s, most of it klayout-pex) gave 69 of 82 parts within, and 13 beyond, in seven nets; Table 6 lists
 the ones beyond, and tests/test_kpex_block.py holds each RF net of the committed block, with those seven
 as listed misses. The couplings of n3 with o1 and of o1 with s1 count once for each of their two nets.
 The greatest difference is d2's part to the substrate, 64.91 fF against 29.93 fF
 (+34.98 fF).
 
-.. list-table:: Table 5. Parts beyond 25 % and 5 fF of klayout-pex, fF.
+.. list-table:: Table 6. Parts beyond 25 % and 5 fF of klayout-pex, fF.
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -438,12 +636,12 @@ against 34.0 fF, and d1 keeps 10.8 fF to the substrate where the first extractio
 4. Rows at the schematic and after extraction
 =============================================
 
-Table 6 gives each row of the specification at its worst corner or sample on the schematic (the spec
+Table 7 gives each row of the specification at its worst corner or sample on the schematic (the spec
 check of the CI run at 82c5fa2, before the block existed), on the first extraction with capacitance only
 (``signoff run`` at 330987b, in a clone under ``taskset -c 4-7``) and on the extraction with resistance
 and coupling (the CI run at 19fd5cc of section 2).
 
-.. list-table:: Table 6. Rows on the schematic and after extraction.
+.. list-table:: Table 7. Rows on the schematic and after extraction.
    :header-rows: 1
    :widths: 19 11 22 24 24
 
@@ -540,7 +738,7 @@ Attempts 1 to 3 were run through ``bafle extract`` and the sp bench at tt, ngspi
 with the committed bench (S21 at least over the band), and 1 and 3 also through the whole
 ``signoff run``. Attempt 4 changed the design by the model alone and is given by the model's figures.
 
-.. list-table:: Table 7. Attempts.
+.. list-table:: Table 8. Attempts.
    :header-rows: 1
    :widths: 8 52 20 20
 
@@ -597,13 +795,13 @@ which the grounded form misses (doc/design_review.rst, case V3).
 
 The spirals' own lead capacitors are left out where the spirals' model already holds the same
 capacitance, half the winding at each end and the crossings across. On the first extraction the leads read
-up to 11.5 fF more at each end than that model (Table 8, LS 0.1 fF less), mostly from the bare TopMetal1
+up to 11.5 fF more at each end than that model (Table 9, LS 0.1 fF less), mostly from the bare TopMetal1
 of the underpasses, which the model's closed form leaves out, so the excess is kept in the load. The
 capacitance across each spiral agrees within 0.01 fF. The bias nets that the model does not draw (vp, dn,
 nb, dr, sk and s3) carried 145 fF together on the first extraction and 218 fF on the second, and are left
 out.
 
-.. list-table:: Table 8. Each end of a spiral, extracted against the spirals' model, fF.
+.. list-table:: Table 9. Each end of a spiral, extracted against the spirals' model, fF.
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -643,8 +841,8 @@ out.
      - 2.63
      - 1.30
 
-The model with the load is compared with ngspice on each extraction at tt, the first in Table 9 and the
-second in Table 10. The block of the first extraction was drawn and extracted in a clone at 807864f, and
+The model with the load is compared with ngspice on each extraction at tt, the first in Table 10 and the
+second in Table 11. The block of the first extraction was drawn and extracted in a clone at 807864f, and
 the committed sp and noise benches were run by ngspice on its build/pex/lna.spice.
 ``signoff sim signoff/lna.toml sp --corner tt --samples 0`` on the same extraction printed the same
 S21, flatness and S11. With the lead excess the largest difference over the band is 0.12 dB in S21,
@@ -654,7 +852,7 @@ S21 and S11 at every band point, and requires twice or half the load to miss tha
 (4.14 dB in the model, 4.16 dB in ngspice) within 0.3 dB. Twice or half that capacitor, or the same
 one on n3, misses by 1.9 dB or more.
 
-.. list-table:: Table 9. Band figures at tt on the first extraction.
+.. list-table:: Table 10. Band figures at tt on the first extraction.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -691,7 +889,7 @@ the noise bench of the CI run of section 2 at tt, on the same block. The largest
 is 0.84 dB in S21 and 0.78 dB in S11. The terminals' series resistance moves the least S21 by 4.7 dB in
 the model, so a model with capacitance alone would miss the extraction by far.
 
-.. list-table:: Table 10. Band figures at tt on the extraction with resistance and coupling.
+.. list-table:: Table 11. Band figures at tt on the extraction with resistance and coupling.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -731,9 +929,9 @@ around the first search's choices, for 800 trials, of which 701 gave a design, i
 The load was held as extracted, while each trial's spirals carried their own winding capacitance.
 Its best least margin was −4.21 (trial 716, S21 at its 3-sigma point), against −17.8 for its first
 trial and −5.41 for the best of the first 300 trials. The model's figures of that trial are listed in
-Table 11. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
+Table 12. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
-.. list-table:: Table 11. The search's best with the load, by the model.
+.. list-table:: Table 12. The search's best with the load, by the model.
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -776,9 +974,9 @@ Table 11. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
 The trial took both branch currents down to 3.6 mA, the least that the span allows, and L1, Rf and
 CC1 also sit at or near an end of the span. Its spirals are not those of the block, as listed in
-Table 12, so a block drawn from it would have another floorplan and another load.
+Table 13, so a block drawn from it would have another floorplan and another load.
 
-.. list-table:: Table 12. Spirals of the block and of the search's best, Wheeler L and drawn size.
+.. list-table:: Table 13. Spirals of the block and of the search's best, Wheeler L and drawn size.
    :header-rows: 1
    :widths: 16 42 42
 
