@@ -14,7 +14,7 @@ metal and every vertex on the 5 nm grid, and refuses a size off that grid or und
 1.1 Generators
 --------------
 
-The four generators are described in Table 1.
+The generators are described in Table 1.
 
 .. list-table:: Table 1. Device generators.
    :header-rows: 1
@@ -32,6 +32,14 @@ The four generators are described in Table 1.
      - s and d on Metal2 rails over the device, g and b on Metal1. Finger width 0.30 to 10 µm, length
        0.13 to 10 µm. Fingers under 0.30 µm are refused because a straight finger cannot hold a contact
        (the design's narrowest is 1 µm)
+   * - mos, dual gate
+     - two sg13_lv_nmos or sg13_lv_pmos of one size in series on one Activ. Each finger pair runs source
+       strip, lower gate, bare diffusion, upper gate and drain strip, and the next pair is mirrored. The
+       bare diffusion is the lower device's drain and the upper device's source, with no contact and no
+       metal on it. The lower gates join a strap on top, the upper gates one below, and the tie ring is
+       that of the plain form
+     - s and d on Metal2 rails as in the plain form, g (lower gate) and gc (upper gate) and b on Metal1.
+       Sizes as the plain form. The bare diffusion is 0.18 µm (Gat.b) unless a longer one is asked for
    * - rppd
      - a straight body of width w and length l where GatPoly, PolyRes, SalBlock, pSD and EXTBlock overlap,
        with a contacted head of 0.43 µm at each end and a substrate tie below
@@ -66,8 +74,9 @@ deck reports MIM.g once, on the 75.005 µm square.
 ------------------
 
 Each kind is drawn at its least size, at the largest size of design/lna.toml and at sizes between, as the
-cells of Table 2, and the input pair is drawn in its guard ring as dev_input. dev_m1 and dev_m1c carry no
-device name, so dev_input is the one library cell that holds M1 and M1C for the guard ring rule. bafle/layout/library.py draws them and writes their one-device schematics to
+cells of Table 2, and the input pair is drawn in its guard ring as dev_input. The cascodes M1 with M1C and
+M2 with M3 are drawn in the dual-gate form as dev_m1_dual and dev_m2_dual (section 1.3). dev_m1, dev_m1c and
+dev_m1_dual carry no device name, so dev_input is the one library cell that holds M1 and M1C for the guard ring rule. bafle/layout/library.py draws them and writes their one-device schematics to
 netlist/dev_*.spice, which signoff's rebuilt check compares with a fresh copy. Every size except the least
 ones is read from design/lna.toml, so a re-sized design redraws the library. The library is part of
 signoff/lna.toml, whose drc runs the kit's KLayout deck with its extended rules and whose lvs matches
@@ -167,10 +176,21 @@ Magic's extraction of each cell against its schematic with netgen.
      - as dev_m1 and dev_m1c
      - 879.06
      - pass, pass
+   * - dev_m1_dual
+     - M1 over M1C, dual gate
+     - 2 µm × 0.13 µm, 174 finger pairs, M1's size for both
+     - 616.63
+     - pass, pass
+   * - dev_m2_dual
+     - M2 over M3, dual gate
+     - 2 µm × 0.13 µm, 94 finger pairs, M2's size for both
+     - 337.18
+     - pass, pass
 
-The results and areas are those of ``signoff run signoff/lna.toml --only drc,lvs,pex,rebuilt`` in the working
-copy at c4f96f2, under ``taskset -c 2-7``, which passed drc, lvs and pex on all 22 cells (the six spirals
-and the 16 library cells) in 11 s of wall time. lvs compares sizes, which was tried once by hand on copies
+The results and areas of every cell but dev_m1_dual and dev_m2_dual (section 1.3) are those of
+``signoff run signoff/lna.toml --only drc,lvs,pex,rebuilt`` in the working copy at c4f96f2, under
+``taskset -c 2-7``, which passed drc, lvs and pex on all 22 cells (the six spirals and the 16 library cells)
+in 11 s of wall time. lvs compares sizes, which was tried once by hand on copies
 of two schematics changed to an rppd of l=30u and a cap_cmim of 40 µm: lvs failed on exactly those two
 cells and read L=38.65 µm and an area of 2577.1 µm² from the layout. The generators' own tests
 (tests/test_mos_layout.py, tests/test_passive_layout.py) read the gate count, width and length, the rppd
@@ -191,6 +211,51 @@ for run_drc.py that ends in each of these ways and in four others (the crash abo
 exit code 1, two reports with a clean verdict, an unknown input), on a missing deck, and on the real deck with
 a missing and a garbled layout; each of the others must fail. The MIM.g test of tests/test_passive_layout.py
 runs the extended deck straight in KLayout with one thread and requires exit code 0.
+
+1.3 Dual-gate cells
+-------------------
+
+dev_m1_dual and dev_m2_dual hold each cascode as one dual-gate device, both of its devices at the lower
+device's finger width, length and finger count of design/lna.toml. The finger pairs lie on a pitch of
+0.82 µm at l = 0.13 µm, so dev_m1_dual is 144.75 µm by 4.26 µm and dev_m2_dual 79.15 µm by 4.26 µm, tie
+ring included. The bare diffusion between the two gates is held at Gat.b (0.18 µm), the least GatPoly space
+of the kit's deck, because Gat.b1 (0.25 µm) applies to 3.3 V gates only. Each gate strap is held Gat.b off
+the ends of the other device's gates, and stands at least as far out as an RF strap, so that the block can
+put a Via1 row at its outer edge.
+
+The bare diffusion of every finger pair is a node of its own, because no diffusion joins it to the next
+pair's. Magic's extraction of dev_m1_dual therefore holds 174 stacks of two devices between s and d, not two
+devices of 174 fingers, and signoff's lvs, which merges parallel devices only, cannot fold them. A schematic
+of two devices of ng=174 on one inner net failed lvs on both cells (348 devices and 179 nets in the layout
+against 2 devices and 6 nets). Each schematic therefore defines the stack once, as a subcircuit of two
+single-finger devices on the inner net x, and places it once for every finger pair, without m. The node has
+no metal, so it carries no label and needs no inner-node entry in the floorplan. netlist/lna.spice writes
+each cascode as two devices on one inner net, and bafle's own extraction (bafle/devices.py) reads no
+subcircuit instance in a schematic and found 188 devices and 99 nets in dev_m2_dual. Neither is changed for
+the dual-gate form yet, so the block cannot use it until both are.
+
+The cells were built with ``make layout netlist``, their schematics were copied to netlist/, and
+``signoff run signoff/lna.toml --only drc,lvs`` was run under ``taskset -c 6,7`` on the working copy over
+56a3cbd with the dual-gate form. drc and lvs each passed 26 of 26 items (verdict SIGNOFF PARTIAL, since
+the other checks were left out), with these lines for the two cells::
+
+    drc   pass dev_m1_dual: no violation
+    drc   pass dev_m2_dual: no violation
+    lvs   pass dev_m1_dual: 348 devices and 5 ports match
+    lvs   pass dev_m2_dual: 188 devices and 5 ports match
+
+lvs was tried once by hand on copies of the two schematics, with g and gc exchanged in dev_m1_dual's stack and
+the lower device 2.5 µm wide in dev_m2_dual's. lvs failed on exactly those two cells. The LU.b and wide-metal
+rules of section 3 found no violation on either cell. pex and rebuilt were not run for the two cells.
+
+tests/test_dual_gate.py reads the gates back, requires the two gates of every pair on different straps,
+no Cont and no Metal1 on any bare diffusion while every contacted strip holds contacts, and the gates of a
+pair exactly Gat.b apart. It requires a refusal of a bare diffusion of 0.175 µm, of a finger count of zero,
+2.0, 1.5 or True, and of the kind nokit. It compares the plain form's shapes at four sizes with digests taken
+before the dual-gate form was added, and runs the kit's deck on a one-pair cell beside a copy whose upper gate
+lies 5 nm nearer the lower one, which must give Gat.b on the copy alone.
+``python3 -m pytest -q tests/test_mos_layout.py tests/test_views.py tests/test_dual_gate.py`` passed 102
+tests.
 
 
 2. Guard ring

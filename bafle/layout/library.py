@@ -81,6 +81,49 @@ def mos_cells(sizes):
     return found
 
 
+# ----------------------------------------------------------------- dual gate
+
+# A cascode drawn as one device of the lower device's size, with the names
+# it carries on the TEXT layer; M1 and M1C stay unnamed as in dev_m1.
+DUAL_CELLS = (
+    ("dev_m1_dual",  "m1",  "m1c",  None),
+    ("dev_m2_dual",  "m2",  "m3",   ("M2", "M3")),
+)
+
+
+# The bare diffusion of each finger pair is a node of its own, which no
+# parallel merge joins to the next pair's, so lvs sees ng stacks of two
+# devices rather than two devices of ng fingers. The schematic lists the
+# stacks, one subcircuit instance a finger pair.
+def _dual_schematic(name, lower, upper, finger_width, length, fingers):
+    model = mos.KINDS["nmos"]
+    size = f"w={finger_width * 1e6:.6g}u l={length * 1e6:.6g}u"
+    ports = f"{' '.join(mos.DUAL_PORTS)} b"
+    stack = f"{name}_stack"
+    lines = [f".subckt {stack} {ports}",
+             f"X{lower.upper()} x g s b {model} {size}",
+             f"X{upper.upper()} d gc x b {model} {size}",
+             f".ends {stack}",
+             "",
+             f".subckt {name} {ports}"]
+    lines += [f"XPAIR{index} {ports} {stack}" for index in range(1, fingers + 1)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def dual_cells(sizes):
+    found = []
+    for name, lower, upper, labels in DUAL_CELLS:
+        finger_width, length, fingers = _mos_size(sizes, "nmos", lower)
+        # the upper device must be in the design, though drawn at the lower one's size
+        _mos_size(sizes, "nmos", upper)
+        draw = functools.partial(mos.dual_cell, kind="nmos", finger_width=finger_width, length=length,
+                                 fingers=fingers, devices=labels)
+        schematic = _dual_schematic(name, lower, upper, finger_width, length, fingers)
+        found.append(LibraryCell(name, draw, schematic, "two-device stack schematic"))
+    return found
+
+
 # ----------------------------------------------------------------- input pair
 
 INPUT_CELL = "dev_input"
@@ -171,7 +214,7 @@ def middle_capacitor_side(capacitors):
 
 
 def cells(sizes):
-    found = mos_cells(sizes) + input_cells(sizes) + rppd_cells(sizes) + cmim_cells(sizes)
+    found = mos_cells(sizes) + dual_cells(sizes) + input_cells(sizes) + rppd_cells(sizes) + cmim_cells(sizes)
     names = [cell.name for cell in found]
     duplicates = sorted({name for name in names if names.count(name) > 1})
     if duplicates:

@@ -138,27 +138,16 @@ def _tie(out, kind, width, w, poly, implant):
         out.box("NWell", x0 - well, y0 - well, x1 + well, y1 + well)
 
 
-def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
-    """Shapes of the device, with the lower left corner of its Activ at the origin."""
-    w, l = check(kind, finger_width, length, fingers)
+def _named(device):
     if device is not None and (not isinstance(device, str) or not device or device != device.strip()):
         raise MosError(f"device must be a name without spaces at its ends, got {device!r}")
+
+
+def _strips(out, strips, w):
+    """Contacts and Metal1 up every source and drain strip; the y span of that Metal1."""
     cont, cont_space = _rule("Cnt_a"), _rule("Cnt_b")
-    to_gate, in_activ = _rule("Cnt_f"), _rule("Cnt_c")
-    via, via_space = _rule("V1_a"), _rule("V1_b")
-    m1_space, m1_cap = _rule("M1_b"), _rule("M1_c1")
-    out = Drawing()
-
-    # fingers
-    pitch = l + 2 * to_gate + cont
-    edge = max(in_activ + cont + to_gate, _rule("Act_c"))
-    width = 2 * edge + fingers * l + (fingers - 1) * (2 * to_gate + cont)
-    out.box("Activ", 0, 0, width, w)
-    gates = [edge + k * pitch for k in range(fingers)]
-    strips = [gates[0] - to_gate - cont // 2 + k * pitch for k in range(fingers + 1)]
-
-    # source and drain strips
-    rows = _row(0, w, cont, cont_space, in_activ)
+    via, m1_cap = _rule("V1_a"), _rule("M1_c1")
+    rows = _row(0, w, cont, cont_space, _rule("Cnt_c"))
     strip_half = via // 2 + _rule("V1_c")
     rail_gap = _rule("Mn_e")
     rail_least = via + 2 * _rule("V1_c1")
@@ -170,8 +159,13 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
         for y in rows:
             out.box("Cont", x - cont // 2, y, x + cont // 2, y + cont)
         out.box("Metal1", x - strip_half, bottom, x + strip_half, top)
+    return bottom, top
 
-    # drain and source rails, sources on even strips
+
+def _rails(out, strips, bottom, top):
+    """Metal2 rails s and d over the strips, sources on even strips."""
+    via, via_space = _rule("V1_a"), _rule("V1_b")
+    rail_gap = _rule("Mn_e")
     middle = _down((bottom + top) // 2)
     rails = {"s": (bottom, middle - rail_gap // 2), "d": (middle + rail_gap // 2, top)}
     rail_x0 = strips[0] - via // 2 - _rule("Mn_c1")
@@ -185,7 +179,54 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
             for y in _row(y0, y1, via, via_space, _rule("V1_c1")):
                 out.box("Via1", x - via // 2, y, x + via // 2, y + via)
 
+
+def _strap(out, gates, length, cut0):
+    """A contact on every gate at cut0 and the GatPoly bar holding them; the bar's y span."""
+    cont, poly_cap = _rule("Cnt_a"), _rule("Cnt_d")
+    cuts = [gate + _down((length - cont) // 2) for gate in gates]
+    for x in cuts:
+        out.box("Cont", x, cut0, x + cont, cut0 + cont)
+    poly0, poly1 = cut0 - poly_cap, cut0 + cont + poly_cap
+    out.box("GatPoly", min(gates[0], cuts[0] - poly_cap), poly0, max(gates[-1] + length, cuts[-1] + cont + poly_cap),
+            poly1)
+    return poly0, poly1
+
+
+def _body(out, kind, width, w, tie):
+    """The PMOS implant, and the tie ring unless a guard ring drawn around the device takes its place."""
+    poly = out.bounds("GatPoly")
+    implant = None
+    if kind == "pmos":
+        reach = _rule("pSD_i")
+        implant = (min(-reach, poly[0]), min(-reach, poly[1]), max(width + reach, poly[2]), max(w + reach, poly[3]))
+        out.box("pSD", *implant)
+    if tie:
+        _tie(out, kind, width, w, poly, implant)
+
+
+def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
+    """Shapes of the device, with the lower left corner of its Activ at the origin."""
+    w, l = check(kind, finger_width, length, fingers)
+    _named(device)
+    cont, to_gate, in_activ = _rule("Cnt_a"), _rule("Cnt_f"), _rule("Cnt_c")
+    via = _rule("V1_a")
+    m1_space, m1_cap = _rule("M1_b"), _rule("M1_c1")
+    out = Drawing()
+
+    # fingers
+    pitch = l + 2 * to_gate + cont
+    edge = max(in_activ + cont + to_gate, _rule("Act_c"))
+    width = 2 * edge + fingers * l + (fingers - 1) * (2 * to_gate + cont)
+    out.box("Activ", 0, 0, width, w)
+    gates = [edge + k * pitch for k in range(fingers)]
+    strips = [gates[0] - to_gate - cont // 2 + k * pitch for k in range(fingers + 1)]
+
+    # source and drain strips, rails
+    bottom, top = _strips(out, strips, w)
+    _rails(out, strips, bottom, top)
+
     # gate straps, one above and with rf one below
+    strip_half = via // 2 + _rule("V1_c")
     contact_gap = max(_rule("Cnt_e"), _rule("Gat_d") + _rule("Cnt_d"))
     bar_height = cont + 2 * m1_cap
     join_x0 = strips[0] - strip_half - m1_space - bar_height
@@ -193,7 +234,7 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
     straps = [1, -1] if rf else [1]
     poly_y = {1: None, -1: -_rule("Gat_c")}
     # An rf bar holds a Via1 row at its outer edge whose Metal2 keeps M2.e from the rails
-    row_reach = rail_gap + _rule("Mn_c") + via + _rule("V1_c")
+    row_reach = _rule("Mn_e") + _rule("Mn_c") + via + _rule("V1_c")
     for side in straps:
         if side == 1:
             bar0 = max(top + m1_space, w + contact_gap - m1_cap)
@@ -203,13 +244,7 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
             bar0 = min(bottom - m1_space, -contact_gap + m1_cap) - bar_height
             if rf:
                 bar0 = min(bar0, bottom - row_reach)
-        cut0 = bar0 + m1_cap
-        cuts = [gate + _down((l - cont) // 2) for gate in gates]
-        for x in cuts:
-            out.box("Cont", x, cut0, x + cont, cut0 + cont)
-        poly0, poly1 = cut0 - _rule("Cnt_d"), cut0 + cont + _rule("Cnt_d")
-        out.box("GatPoly", min(gates[0], cuts[0] - _rule("Cnt_d")), poly0,
-                max(gates[-1] + l, cuts[-1] + cont + _rule("Cnt_d")), poly1)
+        poly0, poly1 = _strap(out, gates, l, bar0 + m1_cap)
         poly_y[side] = poly1 if side == 1 else poly0
         out.box("Metal1", join_x0, bar0, join_x1, bar0 + bar_height)
         if side == 1:
@@ -223,25 +258,97 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
         out.box("Metal1", join_x1 - bar_height, bar_low + bar_height, join_x1, bar_high - bar_height)
     _port(out, "Metal1", "g", *gate_pin)
 
-    # PMOS implant
-    poly = out.bounds("GatPoly")
-    if kind == "pmos":
-        reach = _rule("pSD_i")
-        implant = (min(-reach, poly[0]), min(-reach, poly[1]), max(width + reach, poly[2]), max(w + reach, poly[3]))
-        out.box("pSD", *implant)
-
-    # body tie, left out where a guard ring drawn around the device takes its place
-    if tie:
-        _tie(out, kind, width, w, poly, implant if kind == "pmos" else None)
-
+    _body(out, kind, width, w, tie)
     if device is not None:
         out.label("TEXT", device, strips[0], _down(w // 2))
     return out
 
 
-def cell(name, kind, finger_width, length, fingers, rf=False, device=None, tie=True):
-    """One gdstk cell holding the device, with ports d, g, s and b (b only with its tie)."""
-    drawing = draw(kind, finger_width, length, fingers, rf, device, tie)
+# ----------------------------------------------------------------- dual gate
+# Two devices of one size in series on one Activ, the lower one's drain and the
+# upper one's source being the bare diffusion between their two gates. Each
+# finger pair runs source strip, lower gate, shared diffusion, upper gate, drain
+# strip, and the next one is mirrored, so the strips alternate s and d as in a
+# plain device. The lower gates join a bar above (g), the upper ones a bar below
+# (gc), each placed as an rf bar. The shared diffusion is Gat.b long by default,
+# since Gat.b1 holds for 3.3 V gates only.
+
+DUAL_PORTS = ("d", "gc", "g", "s")
+
+
+def draw_dual(kind, finger_width, length, fingers, devices=None, tie=True, shared_length=None):
+    """Shapes of the two devices, with the lower left corner of their Activ at the origin.
+
+    devices names the lower and the upper device on the TEXT layer. shared_length is the
+    diffusion between the two gates of a pair in metres, Gat.b unless given.
+    """
+    w, l = check(kind, finger_width, length, fingers)
+    if devices is not None:
+        if not isinstance(devices, (tuple, list)) or len(devices) != 2:
+            raise MosError(f"devices must name the lower and the upper device, got {devices!r}")
+        for name in devices:
+            _named(name)
+    least = _rule("Gat_b")
+    shared = least if shared_length is None else _nm(shared_length, "shared diffusion")
+    if shared < least:
+        raise MosError(f"shared diffusion of {shared / 1000:g} um is below the {least / 1000:g} um of Gat.b")
+    cont, to_gate, in_activ = _rule("Cnt_a"), _rule("Cnt_f"), _rule("Cnt_c")
+    via = _rule("V1_a")
+    m1_space, m1_cap = _rule("M1_b"), _rule("M1_c1")
+    out = Drawing()
+
+    # finger pairs
+    pair = 2 * l + shared
+    pitch = pair + 2 * to_gate + cont
+    edge = max(in_activ + cont + to_gate, _rule("Act_c"))
+    width = 2 * edge + fingers * pair + (fingers - 1) * (2 * to_gate + cont)
+    out.box("Activ", 0, 0, width, w)
+    strips = [edge - to_gate - cont // 2 + k * pitch for k in range(fingers + 1)]
+    lower, upper = [], []
+    for k in range(fingers):
+        near = strips[k] + cont // 2 + to_gate
+        far = near + l + shared
+        (lower if k % 2 == 0 else upper).append(near)
+        (upper if k % 2 == 0 else lower).append(far)
+    lower.sort()
+    upper.sort()
+
+    # source and drain strips, rails
+    bottom, top = _strips(out, strips, w)
+    _rails(out, strips, bottom, top)
+
+    # gate bars, each held Gat.b off the ends of the other device's gates
+    strip_half = via // 2 + _rule("V1_c")
+    contact_gap = max(_rule("Cnt_e"), _rule("Gat_d") + _rule("Cnt_d"))
+    bar_height = cont + 2 * m1_cap
+    join_x0 = strips[0] - strip_half - m1_space - bar_height
+    join_x1 = strips[-1] + strip_half + m1_space + bar_height
+    row_reach = _rule("Mn_e") + _rule("Mn_c") + via + _rule("V1_c")
+    end = _rule("Gat_c")
+    clear = end + least + _rule("Cnt_d") - m1_cap
+    bar0 = max(top + m1_space, w + contact_gap - m1_cap, top + row_reach - bar_height, w + clear)
+    _, lower_top = _strap(out, lower, l, bar0 + m1_cap)
+    out.box("Metal1", join_x0, bar0, join_x1, bar0 + bar_height)
+    _port(out, "Metal1", "g", join_x0, bar0, join_x1, bar0 + bar_height)
+    bar1 = min(bottom - m1_space, -contact_gap + m1_cap, bottom - row_reach + bar_height, -clear)
+    upper_bottom, _ = _strap(out, upper, l, bar1 - bar_height + m1_cap)
+    out.box("Metal1", join_x0, bar1 - bar_height, join_x1, bar1)
+    _port(out, "Metal1", "gc", join_x0, bar1 - bar_height, join_x1, bar1)
+    for x in lower:
+        out.box("GatPoly", x, -end, x + l, lower_top)
+    for x in upper:
+        out.box("GatPoly", x, upper_bottom, x + l, w + end)
+
+    _body(out, kind, width, w, tie)
+    if devices is not None:
+        for name, x in zip(devices, strips):
+            out.label("TEXT", name, x, _down(w // 2))
+    return out
+
+
+# ----------------------------------------------------------------- cells
+
+def _cell(name, drawing):
     result = gdstk.Cell(name)
     for layer, x0, y0, x1, y1 in drawing.boxes:
         number, datatype = LAYERS[layer]
@@ -251,6 +358,16 @@ def cell(name, kind, finger_width, length, fingers, rf=False, device=None, tie=T
         number, datatype = LAYERS[layer]
         result.add(gdstk.Label(text, (x / 1000, y / 1000), layer=number, texttype=datatype))
     return result
+
+
+def cell(name, kind, finger_width, length, fingers, rf=False, device=None, tie=True):
+    """One gdstk cell holding the device, with ports d, g, s and b (b only with its tie)."""
+    return _cell(name, draw(kind, finger_width, length, fingers, rf, device, tie))
+
+
+def dual_cell(name, kind, finger_width, length, fingers, devices=None, tie=True, shared_length=None):
+    """One gdstk cell holding the two devices, with ports d, gc, g, s and b (b only with its tie)."""
+    return _cell(name, draw_dual(kind, finger_width, length, fingers, devices, tie, shared_length))
 
 
 def write(path, name, kind, finger_width, length, fingers, rf=False, device=None, tie=True):
