@@ -16,9 +16,11 @@ from bafle.layout.layers import LAYERS
 # Each of these is held up by its own contacts: M4 is one finger 2 um wide with six contacts a
 # side (2.8 ohm), and a head of RF or RG2 holds one row of contacts, as Rppd.c allows.
 CONTACT_BOUND = "its own contacts alone exceed the budget (one finger, or one rppd head row)"
+RAIL_TO_RAIL = ("d2 runs from M2's drain rail along the joint into M3's source rail, with no trunk: "
+                "1.02 and 0.98 ohm to the joint; the dual-gate form leaves d2 no metal at all")
 TERMINALS = {
     ("XM1", "s"): None, ("XM1", "g"): None, ("XM1C", "d"): None,
-    ("XM2", "d"): None, ("XM2", "g"): None, ("XM3", "d"): None, ("XM3", "s"): None,
+    ("XM2", "d"): RAIL_TO_RAIL, ("XM2", "g"): None, ("XM3", "d"): None, ("XM3", "s"): RAIL_TO_RAIL,
     ("XM4", "d"): CONTACT_BOUND, ("XM4", "s"): CONTACT_BOUND,
     ("XRF", "a"): CONTACT_BOUND, ("XRF", "b"): CONTACT_BOUND, ("XRG2", "b"): CONTACT_BOUND,
     ("XCC1", "plus"): None, ("XCC1", "minus"): None, ("XCF", "plus"): None, ("XCF", "minus"): None,
@@ -27,10 +29,11 @@ TERMINALS = {
 }
 
 # Capacitance rows of the committed block past their budget, with the routing extracted, fF
-NOT_REDRAWN = "the block is not yet redrawn by the signal path"
+UNFOLDED = ("the block by the signal path still draws every MOS as one row of fingers, so its rails and "
+            "trunks run the devices' length")
 CAPACITANCE_MISSES = {
-    "n1": 15.30, "g1": 67.93, "s1": 42.67, "o1": 109.95, "nf": 10.76, "n3": 63.52,
-    "g2": 47.46, "d2": 65.47, "o2": 117.26, "out": 27.12, "sum": 556.69,
+    "n1": 14.78, "g1": 74.39, "s1": 37.66, "o1": 55.18, "nf": 18.42, "n3": 18.97,
+    "g2": 48.25, "o2": 47.39, "f4": 25.44, "sum": 302.12,
 }
 CAPACITANCE_ROWS = [net for net, _, limit in extract.RF_NODES if limit is not None] + ["sum"]
 
@@ -60,7 +63,7 @@ def budget(committed_extraction, stack):
 
 @pytest.mark.parametrize("node", [
     pytest.param(node, marks=pytest.mark.xfail(
-        strict=True, reason=f"routing {CAPACITANCE_MISSES[node]:.2f} fF, {NOT_REDRAWN}"))
+        strict=True, reason=f"routing {CAPACITANCE_MISSES[node]:.2f} fF; {UNFOLDED}"))
     if node in CAPACITANCE_MISSES else node for node in CAPACITANCE_ROWS])
 def test_each_rf_node_meets_its_capacitance_budget(budget, node):
     item, _, figure, limit, _ = budget[node]
