@@ -798,12 +798,14 @@ def _row_space(layer, width, other):
 
 
 # Each channel's classes of trunk from its bottom up, the margin at its bottom and top,
-# and whether its supplies carry only substrate ties beside their heavy trunks. The
+# whether its supplies carry only substrate ties beside their heavy trunks, and the
+# heavy trunks' width (20 um in the lower channel gained 0.07 dB of S21 at tt for
+# 7.7 fF more routing on the RF nodes, so it stays at 10 um). The
 # RF trunks lie nearest the RF row, and the margins that hold the stacks where
 # spiral leads turn into straps face the spirals.
-STYLE = {"lower": (("rf below", "supply", "dc", "rf", "rf above"), (EDGE_BAND, 3000), True),
-         "upper": (("rf below", "rf", "dc", "supply", "rf above"), (3000, EDGE_BAND), True),
-         "bias":  (("rf", "rf below", "rf above", "dc", "supply"), (EDGE_BAND, EDGE_BAND), False)}
+STYLE = {"lower": (("rf below", "supply", "dc", "rf", "rf above"), (EDGE_BAND, 3000), True, 10000),
+         "upper": (("rf below", "rf", "dc", "supply", "rf above"), (3000, EDGE_BAND), True, 10000),
+         "bias":  (("rf", "rf below", "rf above", "dc", "supply"), (EDGE_BAND, EDGE_BAND), False, 10000)}
 QUIET_SUPPLY = 2000
 
 
@@ -822,7 +824,7 @@ def tracks(nets, spans=None, style=STYLE["bias"], sides=None):
 
     With spans, nets of one class whose trunks lie apart share a track, packed from the left.
     """
-    order, (y, margin), quiet = style
+    order, (y, margin), quiet, heavy = style
     found = {}
     previous = None
     ordered = sorted(nets, key=lambda net: (CLASSES.index(net_class(net)) if net_class(net) != HEAVY
@@ -844,6 +846,8 @@ def tracks(nets, spans=None, style=STYLE["bias"], sides=None):
                 rows.append([net])
         for row in rows:
             layer, width = TRUNK[net_class(row[0])]
+            if all(net_class(net) == HEAVY for net in row):
+                width = heavy
             if all(net in FEED_TRUNKS for net in row):
                 width = max(FEED_TRUNKS[net] for net in row)
             if quiet and all(net_class(net) == "supply" for net in row):
@@ -866,7 +870,7 @@ def trunk_spans(found_accesses, edges, channel=None, places=None):
     for net, items in straps.items():
         left = min(x - max(width, 2000) for x, width in items)
         right = max(x + max(width, 2000) for x, width in items)
-        if PORT_CHANNEL.get(net) == channel or (channel is None and trunk_net(net) in PORTS):
+        if (channel, net) in PORT_TRUNKS or (channel is None and trunk_net(net) in PORTS):
             left, right = (left, edges[1]) if net == "out" else (edges[0], right)
         elif places and trunk_net(net) in places:
             left = min(left, places[trunk_net(net)][0])
@@ -908,7 +912,10 @@ RISER = "TopMetal1"
 RISER_WIDTH = {"supply": 10000, "rf": 4000, "dc": 4000}   # room for two TopVia2 across
 RISER_START = 6000              # from the block's left edge, clear of the ground grid's tower
 RISER_SPACE = 2000
-PORT_CHANNEL = {"in": "lower", "out": "upper", "vdd": "bias", "vss": "bias", "ibias": "bias"}
+# The trunk that carries each port to the edge. The supplies' ports sit on the
+# heavy trunks, so the branch currents reach them without passing a riser.
+PORT_TRUNKS = {("lower", "in"): "in", ("upper", "out"): "out", ("lower", f"vss/{HEAVY}"): "vss",
+               ("upper", f"vdd/{HEAVY}"): "vdd", ("bias", "ibias"): "ibias"}
 
 
 def pin_sides(found, channel):
@@ -1029,15 +1036,16 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         for net, (left, right) in settled[name].items():
             layer, y, width = placed_trunks[name][net]
             out.box(layer, left, y - width // 2, right, y - width // 2 + width)
-            if PORT_CHANNEL.get(net) == name:
-                end = right - 2000 if net == "out" else left
+            port = PORT_TRUNKS.get((name, net))
+            if port:
+                end = right - 2000 if port == "out" else left
                 out.box(f"{layer}pin", end, y - width // 2, end + 2000, y - width // 2 + width)
-                out.labels.append((f"{layer}text", net, end + 1000, y))
+                out.labels.append((f"{layer}text", port, end + 1000, y))
             elif net_class(net) != HEAVY:
                 out.labels.append((f"{layer}text", net, _down((left + right) // 2), y))
     risers(out, places, placed_trunks)
-    missing = sorted(set(PORT_CHANNEL) - {net for name in CHANNELS for net in settled[name]
-                                          if PORT_CHANNEL.get(net) == name})
+    missing = sorted(set(PORTS) - {PORT_TRUNKS[name, net] for name in CHANNELS for net in settled[name]
+                                   if (name, net) in PORT_TRUNKS})
     if missing:
         raise BlockError(f"the block has no net for port {', '.join(missing)}")
 
