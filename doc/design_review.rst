@@ -310,8 +310,8 @@ covers it, or the pending row of the part that will.
 The plan for the block by the signal path, the extraction's resistance and coupling and the sizing with
 the layout in the loop was read by one reviewer after the first block lost its gain after extraction. The
 reviewer worked the cases below with ngspice on copies of the first block's extraction, the stack file and
-klayout-pex. V2 and V4 belong to the redrawn block and the layout-aware search, which are not built yet,
-and say so.
+klayout-pex. V4 belongs to the layout-aware search, which is not built yet, and says so; V2 is built in
+part.
 
 .. list-table:: Table 5. Block, extraction and search cases.
    :header-rows: 1
@@ -340,12 +340,19 @@ and say so.
        extraction with resistance in ``signoff run`` (doc/lna_layout.rst section 4)
    * - V2
      - The wiring budget sat below what the devices, the MIM plates and the spiral leads bring with
-       them, and separate gm/ID values for M1 and M1C would never give a dual-gate device.
+       them, and separate gm/ID values for M1 and M1C would never give a dual-gate device. The channel
+       block carried 556.7 fF of routing on the ten budget nodes against 100 fF.
      - high
      - Table 11 budgets routing and terminal resistance only; the RF node table splits each node by
-       origin (device metal, MIM plates, spiral leads beyond the model, routing).
-     - ``bafle extract`` prints the split (doc/lna_layout.rst section 3.3); the redrawn block, its test
-       against Table 11 and the device parasitics in the model are not built yet
+       origin (device metal, MIM plates, spiral leads beyond the model, routing). The block is redrawn
+       by the signal path, the spirals at their nodes and the RF nets on trunks of their own beside the
+       RF row, which brings the ten nodes to 302.1 fF. The MOS generator draws the dual-gate form, in
+       library cells that pass drc and lvs.
+     - ``bafle extract`` prints the split and the block against Table 11 (doc/lna_layout.rst section
+       3.3); tests/test_wiring_budget.py holds every row of Table 11 on the committed block, with each
+       miss listed with its figure, and cases just within and past each limit; tests/test_dual_gate.py.
+       Folding the devices, drawing the cascodes in the dual-gate form and the device parasitics in the
+       model are not built yet
    * - V3
      - The model held a coupling between d1 and o1 as a capacitor to ground on both nets, and no
        terminal resistance.

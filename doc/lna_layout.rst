@@ -5,18 +5,22 @@ bafle LNA block layout
 1. Design
 =========
 
-The LNA is drawn as one flat cell, lna, by bafle/layout/block.py from design/lna.toml. Every element of
-netlist/lna.spice is drawn by the device generators of doc/layout_rules.rst at its schematic size, and
-the places follow from the elements' sizes, so a re-sized design is drawn again without any coordinate
-written by hand. The block measures 819 µm by 758 µm (0.621 mm², signoff's lna.area_um2 in the run of
-section 2). Its floorplan is shown in doc/lna_floorplan.png, which ``make floorplan`` draws with
-bafle/layout/picture.py from build/gds/lna.gds and ``make views`` copies into doc.
+The LNA is drawn as one flat cell, lna, by bafle/layout/block.py from design/lna.toml, by the signal path
+of the architecture's section 8.2. Every element of netlist/lna.spice is drawn by the device generators of
+doc/layout_rules.rst at its schematic size, and the places follow from the elements' sizes, so a re-sized
+design is drawn again without any coordinate written by hand. The block measures @SIZE@ (signoff's
+lna.area_um2 in the run of section 2). Its floorplan is shown in doc/lna_floorplan.png, which ``make
+floorplan`` draws with bafle/layout/picture.py from build/gds/lna.gds and ``make views`` copies into doc.
+The block that this one replaced routed every net through one channel between the RF row and the bias
+row (the channel block, last drawn at 19fd5cc); its figures stand beside the new ones in sections 3 and 4.
 
 1.1 Floorplan
 -------------
 
-The block is built in five rows, listed from the bottom in Table 1. Each row is packed from the left in
-the order that bafle/layout/floorplan.py gives, from in to out.
+The RF devices form one row from in to out in the order of the signal, with a routing channel on either
+side. The spirals sit in a row beyond each channel, each under or over the node that it serves, and the
+bias devices and their capacitors sit beyond the upper spirals over a third channel, which carries only
+DC and the supplies. The rows are listed from the bottom in Table 1.
 
 .. list-table:: Table 1. Rows of the block, from the bottom.
    :header-rows: 1
@@ -25,56 +29,88 @@ the order that bafle/layout/floorplan.py gives, from in to out.
    * - Row
      - Elements, left to right
      - Spacing
-   * - lower spirals
-     - L1, LS, L3, turned so that their leads face up, hanging from one line
-     - 30 µm between IND markers, 50 µm between windings
+   * - lower row
+     - CC1, L1, LS, L3, C4; the spirals turned so that their leads face up, all hanging from one line
+     - 30 µm between IND markers, 6 µm beside a capacitor
+   * - lower channel
+     - in, n1, g1, s1, n3, g2, f4 and the vss trunks, among them the heavy one that carries both branch
+       currents to the vss port
+     - 42.0 µm high
    * - RF row
-     - CC1, the input pair (M1 under M1C in the guard ring), RF, CF, CC2, RG2, M2, M3, M4, C4, CC3
-     - 6 µm between devices
-   * - routing channel
-     - one trunk a net, nets whose trunks lie apart sharing a track, and a Metal1 tie grid underneath
-     - 90.3 µm high in this design
-   * - bias row
-     - MB, MBC, MN, MNC, MP1 to MP5, MRC, MR, MK, RK, MG3, RG3, MG4, RB, R2, R1
-     - 6 µm between devices
-   * - capacitor row and upper spirals
-     - CK, CG2, CG3, CG4, CG_1, CG_2, CB, CDEC_1 to CDEC_3; above them LG, L2, L4 with their leads down
-     - 6 µm, and 30 µm between IND markers
+     - the input pair (M1 under M1C in the guard ring), CF, RF, R2, CC2, RG2, M2, M3, M4, R1, on the row's
+       middle line; M2 and M3 held against the upper channel
+     - 6 µm at least, M3 right after M2
+   * - upper channel
+     - g1 (one tap, for LG), o1, nf, o2, out, n2, n4, gcold, the bias lines of M1C, M3, M4 and RG2, vdd
+       with the heavy trunk that carries the loads' current from the vdd port, and vss
+     - 46.1 µm high
+   * - upper row
+     - LG, L2, L4, CC3, with the spirals' leads down
+     - 30 µm between IND markers
+   * - bias channel and rows
+     - the bias nets with a Metal1 tie grid underneath; above it MB, MBC, MN, MNC, MP1 to MP5, MRC, MR,
+       MK, RK, MG3, RG3, MG4, RB, and above them CK, CG2, CG3, CG4, CG_1, CG_2, CB, CDEC_1 to CDEC_3
+     - 33.8 µm high, 6 µm between devices
 
-Nothing but a spiral's own shapes lies under its IND marker, and the windings of two spirals are at least
-50 µm apart (tests/test_block.py).
+The x places are found in four passes from the RF row packed in its order. Each spiral and each capacitor
+of a spiral row is moved under or over the middle of the RF row's elements that share a net with it, and
+each element of the RF row is moved to the middle of the spiral leads and capacitors that share its nets,
+no element passing its left-hand neighbour. A capacitor that shares no net with the RF row (CC1) stands
+against its neighbour. RF, R2, R1, M4 and RG2, whose pins rise where they stand, keep 10 µm clear of the
+x span of every spiral's leads, and M3 follows M2 so that M2's drain rail runs straight into M3's source
+rail. CC1, C4 and CC3 sit in the spiral rows because both their plates lie on one channel's nets, which
+keeps the RF row as high as CC2 (29.4 µm) rather than CC3. Nothing but a spiral's own shapes lies under
+its IND marker, and the windings of two spirals are at least 50 µm apart (tests/test_block.py).
 
 1.2 Routing
 -----------
 
-Every port of every element reaches the trunk of its net in the channel by one vertical strap. RF nets
-have TopMetal2 trunks 2 µm wide and bias nets Metal4 trunks 0.6 µm wide. vdd and vss run on TopMetal2
-trunks 4.5 µm wide, and the branch currents of the two stages (the loads R1 and R2, M2's source and LS's
-ground lead) reach each supply on a heavy trunk of its own, 10 µm wide, which meets that supply's other
-trunk only at the port, so that the drop of the branch currents does not reach the bias devices. The
-feeds of the loads, n2 and n4, have trunks 4.5 µm wide on tracks of their own. A strap stands as near as
-it can to its net's fixed leads, or else to the middle of its net's pins, and every strap, pad and via is
-held to the space of its metal against every other one already placed and against the devices' own
-Metal2. The ground is a Metal1 grid of substrate tie lines under the channel, at most 18 µm apart and
-joined at both ends, tied to the vss trunk.
+Every port of every element reaches a trunk of its net in the channel beside it by one vertical strap. An
+RF net has a trunk of its own in each channel that it reaches, TopMetal2 2 µm wide, which runs only as far
+as its straps; two nets whose trunks lie apart may share a track. Bias nets have Metal4 trunks 0.6 µm
+wide. In the lower and upper channels the RF trunks whose pins all lie on one side are placed on that
+side, and those with pins on both sides lie nearest the RF row, whose pins are the most. The only pin
+that reaches both channels is M1's gate bar, which joins g1's two trunks; it takes three taps to the lower
+channel and one to the upper, for LG. d2 has no trunk at all: M2's drain rail runs into M3's source rail
+through a Metal2 to Metal4 joint between the two devices.
+
+The branch currents reach the supplies on heavy trunks, 10 µm wide TopMetal2: M2's source and LS's ground
+lead in the lower channel, which carries the vss port, and the heads of R1 and R2 and M4's body in the
+upper channel, which carries the vdd port. The other vss and vdd trunks carry only substrate ties and bias
+currents and are 2 µm wide in the RF channels and 4.5 µm in the bias channel. A net whose trunks lie in
+channels that no pin joins (vss, vdd, gcold, vc, vg3, vg4 and vr) is joined by a TopMetal1 riser at the
+block's left edge, beyond every element, 10 µm wide for the supplies and 4 µm for the others, which
+crosses only other nets' trunks on TopMetal2 and Metal4. The ground is a Metal1 grid of substrate tie
+lines under the bias channel, at most 18 µm apart and joined at both ends, tied to the vss trunk there.
 
 Every terminal joins its route through via arrays on every level, never through one cut. The generator
 fills each pad with as many cuts as the rule table's size, space and array space allow, at least two a
 level. The rails of a MOS on an RF net or on a branch current are stacked from Metal2 to Metal5 along
-their whole length and tapped by TopMetal1 straps 4 µm wide, one for every 20 µm of rail or gate bar (30
-µm on the rails of a heavy tap, which leaves the RF pins more room). M1's source also carries TopMetal1
-along its rail wherever the other nets' TopMetal1 leaves room, and the heads of the loads R1 and R2
-leave on TopMetal1 straps 4 µm wide as well. Other MOS and rppd pins rise on Metal3
-straps 0.4 µm wide, or 1 µm for the bias devices' supply taps, from a via stack on their own pin.
-Capacitor plates leave on their own TopMetal1 or Metal5, and spiral leads leave on TopMetal2, narrowed to
-4.5 µm so that TM2.bR does not apply, and turn to TopMetal1 at the channel's edge. Every net of the
-schematic carries a text of its own name on one of its shapes, so that the kit's LVS and klayout-pex
-name each net as the schematic does.
+their whole length and tapped by TopMetal1 straps 4 µm wide, one for every 20 µm of rail or gate bar, 40
+µm on M1's gate and M1C's and M3's drains, whose resistance to their route has room in its budget, and 30
+µm on the rails of a heavy tap. M1's source also carries TopMetal1 along its rail wherever the other nets'
+TopMetal1 leaves room, and the heads of the loads R1 and R2 leave on TopMetal1 straps 4 µm wide as well.
+Other MOS and rppd pins rise on Metal3 straps 0.4 µm wide, or 1 µm for the bias devices' supply taps,
+from a via stack on their own pin. Capacitor plates leave on their own TopMetal1 or Metal5, and spiral
+leads leave on TopMetal2, narrowed to 4.5 µm so that TM2.bR does not apply, and turn to TopMetal1 at the
+channel's edge. Every net of the schematic carries a text of its own name on one of its shapes, so that
+the kit's LVS and klayout-pex name each net as the schematic does.
 
-This routing departs from the plan of the architecture in two ways, both open with the rows of section 4:
-the straps of RF nets from small MOS and rppd pins run on Metal3 and only the taps of wide rails, the
-spiral and the capacitor leads on TopMetal1, and every net, RF ones included, goes through the one
-channel rather than the shortest path from in to out.
+This block departs from the plan of the architecture in three ways, all open with the rows of section 4.
+Every MOS is still drawn as one row of fingers, so the input pair is 121 µm wide and M3 122 µm, and their
+rails, taps and trunks run that length. M1 with M1C and M2 with M3 are not yet drawn in the dual-gate
+form: its library cells pass drc and lvs (doc/layout_rules.rst), and the re-sizing that ties the
+cascodes' sizes for it is the next step. And the RF nets run on trunks in two channels beside the RF row
+rather than over the devices.
+
+1.3 Time to draw and extract
+----------------------------
+
+On one core (``taskset -c 7``, in the working copy of the block), drawing the block alone took 3.06 s and
+extracting it with resistance and coupling 19.96 s, both called from Python once the modules were
+loaded. ``bafle layout``, which also draws the six spiral cells, took 5.12 s and ``bafle extract`` 22.54
+s, Python's start included. Most of the extraction is the wiring capacitance with its coupling, over a
+block that is wider than the channel block, for which ``bafle extract`` took 14.1 s at 19fd5cc in the same way.
 
 The ports of the block are given in Table 2. Each is labelled on a pin of its trunk's metal at the edge.
 
@@ -91,12 +127,15 @@ The ports of the block are given in Table 2. Each is labelled on a pin of its tr
    * - out
      - TopMetal2
      - right edge
-   * - vdd, vss
+   * - vss
      - TopMetal2
-     - left edge
+     - left edge, on the lower channel's heavy trunk
+   * - vdd
+     - TopMetal2
+     - left edge, on the upper channel's heavy trunk
    * - ibias
      - Metal4
-     - left edge
+     - left edge, in the bias channel
 
 2. Sign-off of the block
 ========================
@@ -191,11 +230,11 @@ second edge formula (Yuan and Trick, typed from memory and not checked against t
 ``bafle extract`` prints four tables. The first gives each RF node's capacitance split by origin: the
 MOS capacitance of the schematic at the node, from one ngspice operating point at tt (cgg at a gate, cdd
 with cjd at a drain, css with cjs at a source), and the extracted capacitance of device metal (within a
-device's own box), MIM plates, spiral leads beyond the spirals' model, and routing, with the worst device
-terminal's resistance to its route. Table 4 gives it for the block at 19fd5cc as ``make extract``
-printed it in the CI run of section 2.
+device's own box and 3 µm round it), MIM plates, spiral leads beyond the spirals' model, and routing,
+with the worst device terminal's resistance to its route. Table 4 gives it for the block by the signal
+path as ``make extract`` printed it in the working copy of the block (@RUN@).
 
-.. list-table:: Table 4. The RF nodes after extraction with resistance and coupling, fF and Ω.
+.. list-table:: Table 4. The RF nodes of the block after extraction with resistance and coupling, fF and Ω.
    :header-rows: 1
    :widths: 8 10 10 10 10 12 10 30
 
@@ -209,327 +248,221 @@ printed it in the CI run of section 2.
      - Worst terminal to route
    * - in
      - 0
-     - 0.01
-     - 7.14
      - 0
-     - 4.95
-     - 12.10
+     - 7.13
+     - 0
+     - 11.95
+     - 19.08
      - XCC1.plus 0.005
    * - n1
      - 0
-     - 1.41
+     - 0
      - 23.60
      - 2.23
-     - 15.30
-     - 42.53
+     - 14.78
+     - 40.60
      - XCC1.minus 0.041
    * - g1
      - 131.44
-     - 100.06
-     - 11.95
+     - 96.45
+     - 3.55
      - 13.77
-     - 67.93
-     - 193.71
-     - XM1.g 0.312
+     - 74.40
+     - 188.16
+     - XM1.g 0.318
    * - s1
      - 155.36
-     - 94.48
-     - 0.13
+     - 91.49
+     - 0.01
      - −0.11
-     - 42.67
-     - 137.17
-     - XM1.s 0.208
+     - 37.67
+     - 129.06
+     - XM1.s 0.190
    * - d1
      - 251.11
-     - 158.14
+     - 157.85
      - 0
      - 0
      - 0
-     - 158.14
+     - 157.85
      - inside M1 and M1C
    * - o1
      - 80.34
-     - 120.30
-     - 16.47
+     - 114.89
+     - 4.62
      - 11.54
-     - 109.95
-     - 258.26
+     - 55.17
+     - 186.22
      - XRF.a 9.446
    * - nf
      - 0
-     - 0.82
-     - 2.00
+     - 0.76
+     - 1.89
      - 0
-     - 10.76
-     - 13.58
+     - 18.42
+     - 21.08
      - XRF.b 9.446
    * - n3
      - 0
-     - 0.46
-     - 12.26
+     - 0
+     - 11.84
      - 3.45
-     - 63.52
-     - 79.70
-     - XCC2.minus 0.007
+     - 18.97
+     - 34.26
+     - XCC2.minus 0.039
    * - g2
      - 78.10
-     - 54.80
-     - 22.27
+     - 54.09
+     - 21.66
      - 3.45
-     - 47.46
-     - 127.99
+     - 48.26
+     - 127.46
      - XRG2.b 15.607
    * - d2
      - 210.13
-     - 180.34
+     - 172.65
      - 0
      - 0
-     - 65.47
-     - 245.81
-     - XM2.d 0.468
+     - 0.45
+     - 173.10
+     - XM2.d 1.022
    * - o2
      - 80.09
-     - 124.06
-     - 8.58
+     - 121.72
+     - 8.15
      - 3.45
-     - 117.26
-     - 253.35
-     - XM4.s 11.298
+     - 47.38
+     - 180.71
+     - XM4.s 8.266
    * - f4
      - 1.13
-     - 1.23
-     - 7.18
+     - 1.22
+     - 6.74
      - 0
-     - 7.28
-     - 15.69
-     - XM4.d 8.266
+     - 25.44
+     - 33.40
+     - XM4.d 11.192
    * - out
      - 0
      - 0
-     - 29.43
+     - 29.30
      - 0
-     - 27.12
-     - 56.55
+     - 5.06
+     - 34.36
      - XCC3.minus 0.000
 
-The ten nodes that the print sums for the wiring budget (n1, g1, s1, d1, o1, n3, g2, d2, o2 and out, as
-the first block's count took them) carry 556.69 fF of routing and 1553.19 fF in all, against the 100 fF of routing that
-the architecture's Table 11 allows; the block that meets that budget is the next step (the redrawn block by
-the signal path). The lead column of s1 reads −0.11 fF because LS's extracted end carries 0.1 fF less
-than the spirals' model. The device column is larger than in the first extraction mainly because the
-coupling between the fingers' strips inside M1, M1C, M2 and M3 is now counted: d1's 158 fF is mostly
-coupling to s1, o1, g1 and vc (section 3.5). On the first extraction, which counted every capacitor on a
-node except the spirals' own, the same ten nodes carried 641 fF.
+Table 5 sets each node's routing beside its budget in the architecture's Table 11, the channel block's
+routing (the same print at 19fd5cc, in the CI run of doc/ci_budget.rst) and the first block's wiring on
+its first extraction, which counted every capacitor on the node except the spirals' own and is given in
+the architecture's section 8.1. The ten nodes of the budget (g1, s1, d1, o1, n1, n3, g2, d2, o2 and out)
+carry 302.14 fF of routing in the block by the signal path, against 556.69 fF in the channel block, 641
+fF on the first extraction and the budget of 100 fF. The spirals' windings are left out of every column.
+o1, n3, d2, o2 and out lost most: their spirals now sit at the node, d2 has no trunk, and CC3 sits beside
+L4 at the output. g1 and g2 gained a little, because g1 now has a trunk in each channel and g2's three
+taps from M2 cross the RF row, and f4 and nf, which were short in the channel block, now run between a
+spiral row or a lead zone and the RF row.
+
+.. list-table:: Table 5. Routing of the RF nodes against the wiring budget and the earlier blocks, fF.
+   :header-rows: 1
+   :widths: 16 14 20 20 30
+
+   * - Node
+     - Budget
+     - Block by the signal path
+     - Channel block, 19fd5cc
+     - First block, first extraction
+   * - g1
+     - 15
+     - 74.40
+     - 67.93
+     - 68
+   * - s1
+     - 10
+     - 37.67
+     - 42.67
+     - 52
+   * - d1
+     - 5
+     - 0
+     - 0
+     - 66
+   * - o1
+     - 15
+     - 55.17
+     - 109.95
+     - 98
+   * - n1
+     - 10
+     - 14.78
+     - 15.30
+     - 33
+   * - n3
+     - 15
+     - 18.97
+     - 63.52
+     - 42
+   * - g2
+     - 15
+     - 48.26
+     - 47.46
+     - 70
+   * - d2
+     - 5
+     - 0.45
+     - 65.47
+     - 70
+   * - o2
+     - 15
+     - 47.38
+     - 117.26
+     - 94
+   * - out
+     - 10
+     - 5.06
+     - 27.12
+     - 48
+   * - nf
+     - 10
+     - 18.42
+     - 10.76
+     - 
+   * - f4
+     - 10
+     - 25.44
+     - 7.28
+     - 
+   * - ten nodes
+     - 100
+     - 302.14
+     - 556.69
+     - 641
+
+Every node but d1, d2 and out still misses its budget, by up to five times at g1. The routing left is
+mostly the trunks and taps along the devices' length: the input pair and M3 are single rows of fingers
+121 µm and 122 µm wide, tapped every 20 to 40 µm, and their trunks run that length. Folding them into
+rows and drawing the cascodes in the dual-gate form are the steps that the budget needs (section 1.2).
+Beside the routing, each node carries its device metal, 96 to 173 fF at g1, s1, d1, o1, d2 and o2, which
+follows the devices' sizes.
 
 The second table gives each RF device terminal's series resistance to its route, from the terminal
-through its contacts and via arrays to where its wiring leaves the device's box. All MOS terminals of
-M1, M1C, M2 and M3 meet the budget of 0.5 Ω and M1's source its 0.25 Ω (0.208 Ω). d1 joins M1's drain to
-M1C's source inside the input pair, so it has no route. Five terminals stay above 0.5 Ω, each held up by
-its own contacts: M4's drain and source (8.27 and 11.30 Ω; M4 is one finger 2 µm wide with six contacts
-a side), both heads of Rf (9.45 Ω) and RG2's head at g2 (15.61 Ω), each head holding one row of
-contacts as Rppd.c allows. tests/test_wiring_budget.py holds each terminal of the committed block to its
-budget, with these five as listed misses, and a copy of the block whose M1 source keeps a single Via2
-cut under one tap must fail. The third table prints the cut count on every level of each of the 174
-stacks that carry a branch current (s1, o1, n2, d2, o2, n4, vdd and vss) beside that current, 4.64 mA
-in M1's branch and 4.12 mA in M2's; no such stack holds fewer than two cuts a level.
+through its contacts and via arrays to where its wiring leaves the device's box. The MOS terminals of M1,
+M1C, M2 and M3 meet the budget of 0.5 Ω and M1's source its 0.25 Ω (0.190 Ω), except M2's drain and M3's
+source (1.022 and 0.982 Ω), whose route is the joint between the two rails, since d2 has no trunk. d1
+joins M1's drain to M1C's source inside the input pair, so it has no route. Five more terminals stay
+above 0.5 Ω, each held up by its own contacts: M4's drain and source (11.19 and 8.27 Ω; M4 is one finger
+2 µm wide with six contacts a side), both heads of Rf (9.45 Ω) and RG2's head at g2 (15.61 Ω), each head
+holding one row of contacts as Rppd.c allows. The third table prints the cut count on every level of
+each of the 168 stacks that carry a branch current (s1, o1, n2, d2, o2, n4, vdd and vss) beside that
+current; no such stack holds fewer than two cuts a level.
 
-The fourth table judges the block against the wiring budget of the architecture's Table 11, by the
-routing capacitance of each RF node, the routing of the ten nodes summed, and each RF device terminal's
-resistance to its route. Until the block is drawn in the dual-gate form, d1 and d2 are held to routing
-alone (with their device metal, Table 4 gives them 158.14 and 245.81 fF against 5 fF). Table 5 gives the
-table for the block at 736ee04 as ``python3 -m bafle extract`` printed it, built by
-``make -o build/.installed layout netlist extract`` under ``taskset -c 4,5`` in a working copy of that
-commit. Of the 35 items, 19 pass. Ten of the twelve nodes and the sum miss their capacitance budget
-because the block is not yet redrawn by the signal path, nf by the least (10.76 fF against 10 fF). The
-worst item is RG2's head at g2, 15.607 Ω against 0.5 Ω (31.21 times its budget).
-tests/test_wiring_budget.py holds each capacitance row of the committed block to its budget with the
-eleven misses listed, and checks the judging on cases just within and just past each limit. The dual-gate
-rule is checked on those cases alone, since no block is drawn in that form.
-
-.. list-table:: Table 5. The RF nodes and terminals against the wiring budget, fF and Ω.
-   :header-rows: 1
-   :widths: 24 18 14 14 10
-
-   * - Item
-     - Node or terminal
-     - Figure
-     - Budget
-     - Passes
-   * - Routing
-     - n1
-     - 15.30
-     - 10
-     - no
-   * - Routing
-     - g1
-     - 67.93
-     - 15
-     - no
-   * - Routing
-     - s1
-     - 42.67
-     - 10
-     - no
-   * - Routing
-     - d1
-     - 0.00
-     - 5
-     - yes
-   * - Routing
-     - o1
-     - 109.95
-     - 15
-     - no
-   * - Routing
-     - nf
-     - 10.76
-     - 10
-     - no
-   * - Routing
-     - n3
-     - 63.52
-     - 15
-     - no
-   * - Routing
-     - g2
-     - 47.46
-     - 15
-     - no
-   * - Routing
-     - d2
-     - 65.47
-     - 5
-     - no
-   * - Routing
-     - o2
-     - 117.26
-     - 15
-     - no
-   * - Routing
-     - f4
-     - 7.28
-     - 10
-     - yes
-   * - Routing
-     - out
-     - 27.12
-     - 10
-     - no
-   * - Routing, ten nodes
-     - sum
-     - 556.69
-     - 100
-     - no
-   * - To route
-     - XCC1.plus
-     - 0.005
-     - 0.5
-     - yes
-   * - To route
-     - XCC1.minus
-     - 0.041
-     - 0.5
-     - yes
-   * - To route
-     - XCF.minus
-     - 0.013
-     - 0.5
-     - yes
-   * - To route
-     - XM1.g
-     - 0.312
-     - 0.5
-     - yes
-   * - To route
-     - XM1.s
-     - 0.208
-     - 0.25
-     - yes
-   * - To route
-     - XRF.a
-     - 9.446
-     - 0.5
-     - no
-   * - To route
-     - XM1C.d
-     - 0.179
-     - 0.5
-     - yes
-   * - To route
-     - XCC2.plus
-     - 0.008
-     - 0.5
-     - yes
-   * - To route
-     - XRF.b
-     - 9.446
-     - 0.5
-     - no
-   * - To route
-     - XCF.plus
-     - 0.023
-     - 0.5
-     - yes
-   * - To route
-     - XCC2.minus
-     - 0.007
-     - 0.5
-     - yes
-   * - To route
-     - XRG2.b
-     - 15.607
-     - 0.5
-     - no
-   * - To route
-     - XM2.g
-     - 0.459
-     - 0.5
-     - yes
-   * - To route
-     - XC4.minus
-     - 0.027
-     - 0.5
-     - yes
-   * - To route
-     - XM2.d
-     - 0.468
-     - 0.5
-     - yes
-   * - To route
-     - XM3.s
-     - 0.183
-     - 0.5
-     - yes
-   * - To route
-     - XM3.d
-     - 0.166
-     - 0.5
-     - yes
-   * - To route
-     - XCC3.plus
-     - 0.066
-     - 0.5
-     - yes
-   * - To route
-     - XM4.s
-     - 11.298
-     - 0.5
-     - no
-   * - To route
-     - XM4.d
-     - 8.266
-     - 0.5
-     - no
-   * - To route
-     - XC4.plus
-     - 0.010
-     - 0.5
-     - yes
-   * - To route
-     - XCC3.minus
-     - 0.000
-     - 0.5
-     - yes
+The fourth table judges the block against the wiring budget, by the routing capacitance of each RF node,
+the routing of the ten nodes summed, and each RF device terminal's resistance to its route. Until the
+block is drawn in the dual-gate form, d1 and d2 are held to routing alone. Of its 35 items, 18 pass, and
+the worst is RG2's head at g2, 15.607 Ω against 0.5 Ω. tests/test_wiring_budget.py holds each row of the
+committed block to its budget, with every miss listed with its figure, checks the judging on cases just
+within and just past each limit, and requires a copy of the block whose M1 source keeps a single Via2 cut
+under one tap to fail. The dual-gate rule is checked on those cases alone, since no block is drawn in that
+form.
 
 3.4 The dc bench on the extraction with resistance
 --------------------------------------------------
@@ -737,6 +670,7 @@ layout in the loop.
 Attempts 1 to 3 were run through ``bafle extract`` and the sp bench at tt, ngspice on the extraction
 with the committed bench (S21 at least over the band), and 1 and 3 also through the whole
 ``signoff run``. Attempt 4 changed the design by the model alone and is given by the model's figures.
+Attempts 5 and 6 were run through the whole ``signoff run`` (section 4).
 
 .. list-table:: Table 8. Attempts.
    :header-rows: 1
@@ -767,6 +701,15 @@ with the committed bench (S21 at least over the band), and 1 and 3 also through 
        model only; its best design failed S11 at tt, so none was written or drawn
      - 7.80 dB by the model
      - 6.95 dB by the model
+   * - 5
+     - the channel block with via arrays, stacked rails and heavy supply trunks (19fd5cc), on the
+       extraction with resistance and coupling
+     - −12.05 dB
+     - −14.26 dB
+   * - 6
+     - the block by the signal path (section 1), on the same extraction
+     - −8.10 dB
+     - @SH@
 
 Two studies on the extraction of attempt 1 and 3 show where the gain goes. Taking out the wiring
 capacitance of one net at a time (attempt 1) raised S21 at tt most for o1 (to 2.06 dB), g2 (1.57 dB), n3
@@ -777,6 +720,21 @@ that keeps every RF node under about a fifth of its present wiring would be need
 layout alone, which a channel-routed block does not reach. The expected step is to re-size the LNA with
 the extracted capacitance as a fixed load on each node. It is taken in sections 5.1 and 5.2, and the spec
 rows stay on signoff/pending with both figures.
+
+The block by the signal path was reached in steps, each measured by the routing of the ten budget nodes
+that ``bafle extract`` printed and, for the last two, by ngspice's least S21 at tt on the extraction.
+The first cut, with every coupling capacitor in the RF row, gave 579.6 fF. CC1, C4 and CC3 moved into the
+spiral rows, d2 joined rail to rail without a trunk and one tap on M1's gate for LG gave 396.6 fF. M3
+following M2 with both held against the upper channel, and taps every 40 µm on M1's gate and M1C's and
+M3's drains, gave 347.2 fF. Tracks ordered by the side of their pins, 2 µm supply trunks where they carry
+only ties and M4's body on the heavy vdd trunk gave 302.1 fF and −9.03 dB. Putting the supply ports on the
+heavy trunks, so that the branch currents pass no riser, kept 302.1 fF and gave −8.10 dB. A 20 µm heavy
+vss trunk gave −8.03 dB for 309.8 fF and was not kept. By the model of section 5.1, the block's
+capacitance takes 14.6 dB of the least S21 at tt and its series resistance 4.4 dB more. At every node of
+a MOS the device metal is larger than the routing, and the largest series arms of the model's load, 10 to
+26 Ω, sit at Rf, RG2 and M4, whose own contacts hold their terminals above budget. Both follow the sizes,
+so the rows stay on signoff/pending with each block's figure for the re-sizing with the layout in the
+loop.
 
 5.1 The model with the block's load
 -----------------------------------

@@ -12,14 +12,12 @@ SUBSTRATE_HIGH = ("the own extraction holds more to the substrate than klayout-p
                   "each metal is below Sakurai and Tamaru's by 10 to 20 %")
 MISSES = {
     "d1": SUBSTRATE_HIGH + ": 10.8 against 1.6 fF",
-    "d2": SUBSTRATE_HIGH + ": 64.9 against 29.9 fF",
-    "g1": SUBSTRATE_HIGH + ": 60.9 against 46.0 fF",
-    "n3": SUBSTRATE_HIGH + " (33.1 against 23.0 fF), and its couplings to gcold and o1 along the channel are "
-                           "16.5 against 7.6 and 17.1 against 11.6 fF",
-    "o1": SUBSTRATE_HIGH + " (71.0 against 43.3 fF), and its couplings to n3 and s1 17.1 against 11.6 and "
-                           "21.0 against 12.4 fF",
-    "o2": SUBSTRATE_HIGH + " (101.2 against 69.4 fF), and its coupling to n2 14.9 against 7.1 fF",
-    "s1": SUBSTRATE_HIGH + " (38.1 against 24.5 fF), and its coupling to o1 21.0 against 12.4 fF",
+    "d2": SUBSTRATE_HIGH + " (33.9 against 10.8 fF), and its coupling to vg3 12.8 against 18.0 fF",
+    "g1": SUBSTRATE_HIGH + " (64.3 against 48.8 fF), and its coupling to vss 21.0 against 14.1 fF",
+    "o1": SUBSTRATE_HIGH + " (62.5 against 43.2 fF), and its couplings to s1 and vc 6.3 against 0.6 and "
+                           "13.4 against 18.6 fF",
+    "o2": SUBSTRATE_HIGH + " (63.8 against 42.0 fF), and its coupling to vg3 14.2 against 19.2 fF",
+    "s1": SUBSTRATE_HIGH + " (39.8 against 28.3 fF), and its coupling to o1 6.3 against 0.6 fF",
 }
 
 

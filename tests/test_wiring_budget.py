@@ -32,8 +32,8 @@ TERMINALS = {
 UNFOLDED = ("the block by the signal path still draws every MOS as one row of fingers, so its rails and "
             "trunks run the devices' length")
 CAPACITANCE_MISSES = {
-    "n1": 14.78, "g1": 74.39, "s1": 37.66, "o1": 55.18, "nf": 18.42, "n3": 18.97,
-    "g2": 48.25, "o2": 47.39, "f4": 25.44, "sum": 302.12,
+    "n1": 14.78, "g1": 74.40, "s1": 37.67, "o1": 55.17, "nf": 18.42, "n3": 18.97,
+    "g2": 48.26, "o2": 47.38, "f4": 25.44, "sum": 302.14,
 }
 CAPACITANCE_ROWS = [net for net, _, limit in extract.RF_NODES if limit is not None] + ["sum"]
 

@@ -545,6 +545,7 @@ def joints(found_accesses, found):
         out.box("Metal2", drain[2] - 100, drain[1], x1, drain[3])
         out.box("Metal2", x0, source[1], source[0] + 100, source[3])
         out.tower((x0, y0, x1, y1), "Metal2", JOINT_TOP, "y", least=1)
+        out.labels.append((f"{JOINT_TOP}text", net, _down((x0 + x1) // 2), _down((y0 + y1) // 2)))
     return result
 
 
@@ -1000,6 +1001,7 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
         stacks = stacked_pins(every, found)
         for net, shapes in joints(every, found).items():
             stacks.setdefault(net, Shapes()).boxes += shapes.boxes
+            stacks[net].labels += shapes.labels
         fixed = {net: Shapes() for net in stacks}
         for net, shapes in stacks.items():
             fixed[net].boxes += shapes.boxes
@@ -1020,6 +1022,7 @@ def draw(sizes, spiral_table, source="design/lna.toml"):
     out = Shapes()
     for shapes in stacks.values():
         out.boxes += shapes.boxes
+        out.labels += shapes.labels
     routes = {}
     for name in CHANNELS:
         for access in found_accesses[name]:
