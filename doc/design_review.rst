@@ -188,7 +188,7 @@ models on a sizing of their own. Each case is given with the test or run that no
      - VG2 at 1.046 V left MP2 below its VDSsat, so it delivered 66 of its 100 µA and VD1 moved by
        81 mV over the supply.
      - medium
-     - VG2 and VG3 stay under VDD − |VDSsat| of their PMOS feed − margin, the bias devices count in
+     - VG2 and VG3 stay under VDD − \|VDSsat\| of their PMOS feed − margin, the bias devices count in
        headroom_min_mv, and VD1 comes from the branch as built.
      - the feed conditions of bafle/headroom.py for VC, VG2, VG3 and VG4 (tests/test_headroom.py);
        the dc bench lists MP1 to MP5 and every bias device in headroom_min_mv

@@ -8,8 +8,8 @@ bafle LNA block layout
 The LNA is drawn as one flat cell, lna, by bafle/layout/block.py from design/lna.toml, by the signal path
 of the architecture's section 8.2. Every element of netlist/lna.spice is drawn by the device generators of
 doc/layout_rules.rst at its schematic size, and the places follow from the elements' sizes, so a re-sized
-design is drawn again without any coordinate written by hand. The block measures @SIZE@ (signoff's
-lna.area_um2 in the run of section 2). Its floorplan is shown in doc/lna_floorplan.png, which ``make
+design is drawn again without any coordinate written by hand. The block measures 963 µm by 771 µm
+(0.743 mm², signoff's lna.area_um2 in the run of section 2). Its floorplan is shown in doc/lna_floorplan.png, which ``make
 floorplan`` draws with bafle/layout/picture.py from build/gds/lna.gds and ``make views`` copies into doc.
 The block that this one replaced routed every net through one channel between the RF row and the bias
 row (the channel block, last drawn at 19fd5cc); its figures stand beside the new ones in sections 3 and 4.
@@ -140,14 +140,16 @@ The ports of the block are given in Table 2. Each is labelled on a pin of its tr
 2. Sign-off of the block
 ========================
 
-``signoff run signoff/lna.toml`` in the CI run of doc/ci_budget.rst (``.ci/run`` on a fresh clone at
-19fd5cc, two cores, empty HOME) gave the block no violation in the kit's KLayout DRC deck (density left
-out, antennas not run), and its LVS matched netlist/lna.spice with 47 devices and 5 ports, extracted by
-the kit's KLayout deck because the block holds inductor2. The pex check accepted build/pex/lna.spice, the
-extraction with resistance and coupling of section 3. The own rules of doc/layout_rules.rst ran on the
-block in ``make rules`` of the same run: LU.b, the space beside wide metal and the guard ring passed, the
-guard ring rule finding one vss ring around all 174 gates of M1 and 232 of M1C with no other device
-inside.
+``make signoff`` in the working copy of the block at b08cedb, under ``taskset -c 2,3``, gave the block no
+violation in the kit's KLayout DRC deck (density left out, antennas not run), and its LVS matched
+netlist/lna.spice with 47 devices and 5 ports, extracted by the kit's KLayout deck because the block holds
+inductor2. The pex check accepted build/pex/lna.spice, the extraction with resistance and coupling of
+section 3, with 3529 fF of wiring (lna.wiring_fF). The 25 other cells, the two dual-gate library cells
+among them, passed drc and lvs in the same run. The own rules of doc/layout_rules.rst ran on the block in
+``make rules`` of the same working copy: LU.b found 13 N+ areas and 28 ties with the farthest point
+2.785 µm from a tie, the space beside wide metal found no violation, and the guard ring rule found one vss
+ring around all 174 gates of M1 and 232 of M1C with no other device inside. The CI run of
+doc/ci_budget.rst ran the same checks on a fresh clone.
 
 3. Extraction
 =============
@@ -232,7 +234,7 @@ MOS capacitance of the schematic at the node, from one ngspice operating point a
 with cjd at a drain, css with cjs at a source), and the extracted capacitance of device metal (within a
 device's own box and 3 µm round it), MIM plates, spiral leads beyond the spirals' model, and routing,
 with the worst device terminal's resistance to its route. Table 4 gives it for the block by the signal
-path as ``make extract`` printed it in the working copy of the block (@RUN@).
+path as ``make extract`` printed it in the working copy of the block at b08cedb.
 
 .. list-table:: Table 4. The RF nodes of the block after extraction with resistance and coupling, fF and Ω.
    :header-rows: 1
@@ -486,14 +488,15 @@ bafle/kpex.py runs klayout-pex 0.6.12 (``kpex --pdk ihp-sg13g2 --2.5D --mode CC 
 by ``.ci/run`` and ``make kpex`` into build/kpex on the machine's Python 3.13, on build/gds/lna.gds, reads
 its capacitance table, and ``bafle compare`` sets each RF net's part to the substrate and to each partner
 above 2 fF against the own extraction, the spirals' windings and the MIMs' own capacitance left out on both
-sides. A part passes within 25 % or 5 fF. ``bafle compare`` in the working copy at 19fd5cc (one thread,
-162 s, most of it klayout-pex) gave 69 of 82 parts within, and 13 beyond, in seven nets; Table 6 lists
-the ones beyond, and tests/test_kpex_block.py holds each RF net of the committed block, with those seven
-as listed misses. The couplings of n3 with o1 and of o1 with s1 count once for each of their two nets.
-The greatest difference is d2's part to the substrate, 64.91 fF against 29.93 fF
-(+34.98 fF).
+sides. A part passes within 25 % or 5 fF. ``bafle compare`` in the working copy of the block by the signal
+path (one thread) gave 51 of 63 parts within, and 12 beyond, in six nets; Table 6 lists the ones beyond,
+and tests/test_kpex_block.py holds each RF net of the committed block, with those six as listed misses.
+The coupling of o1 with s1 counts once for each of its two nets. The greatest difference is d2's part to
+the substrate, 33.90 fF against 10.81 fF (+23.09 fF). On the channel block at 19fd5cc the same command
+(162 s on one thread, most of it klayout-pex) gave 69 of 82 parts within, in seven nets beyond (d1, d2,
+g1, n3, o1, o2 and s1), the greatest d2's part to the substrate at 64.91 fF against 29.93 fF.
 
-.. list-table:: Table 6. Parts beyond 25 % and 5 fF of klayout-pex, fF.
+.. list-table:: Table 6. Parts of the block beyond 25 % and 5 fF of klayout-pex, fF.
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -505,164 +508,184 @@ The greatest difference is d2's part to the substrate, 64.91 fF against 29.93 fF
    * - d1
      - substrate
      - 10.79
-     - 1.63
+     - 1.64
      - +9.15
    * - d2
      - substrate
-     - 64.91
-     - 29.93
-     - +34.98
+     - 33.90
+     - 10.81
+     - +23.09
+   * - d2
+     - vg3
+     - 12.78
+     - 17.98
+     - −5.20
    * - g1
      - substrate
-     - 60.90
-     - 46.03
-     - +14.87
-   * - n3
-     - substrate
-     - 33.10
-     - 22.98
-     - +10.12
-   * - n3
-     - gcold
-     - 16.50
-     - 7.61
-     - +8.89
-   * - n3, o1
-     - each other
-     - 17.10
-     - 11.55
-     - +5.55
+     - 64.31
+     - 48.79
+     - +15.52
+   * - g1
+     - vss
+     - 20.98
+     - 14.08
+     - +6.89
    * - o1
      - substrate
-     - 70.95
-     - 43.26
-     - +27.69
+     - 62.49
+     - 43.17
+     - +19.32
    * - o1, s1
      - each other
-     - 21.03
-     - 12.44
-     - +8.59
+     - 6.28
+     - 0.55
+     - +5.72
+   * - o1
+     - vc
+     - 13.43
+     - 18.64
+     - −5.20
    * - o2
      - substrate
-     - 101.16
-     - 69.42
-     - +31.73
+     - 63.76
+     - 41.99
+     - +21.78
    * - o2
-     - n2
-     - 14.95
-     - 7.07
-     - +7.88
+     - vg3
+     - 14.16
+     - 19.17
+     - −5.01
    * - s1
      - substrate
-     - 38.08
-     - 24.55
-     - +13.54
+     - 39.76
+     - 28.31
+     - +11.46
 
-Every part beyond reads higher in the own extraction. The two ways in which the own method differs from
+Three parts now read lower in the own extraction, each a coupling of a drain or source to the gate bias
+of the same device's cascode or of the next one (vc in M1C, vg3 in M3), about 5 fF below klayout-pex's.
+Every other part beyond reads higher. The two ways in which the own method differs from
 klayout-pex's, read from klayout-pex's technology file and its output, point the same way: its fringe per
 edge on each metal is 10 to 20 % below the Sakurai-Tamaru term, and its coupling of two TopMetal2 lines on
 the channel's tracks reads about 29 aF/µm, below the 54.5 aF/µm of the sidewall plate that the own method
 takes as the least coupling. Which of the two is nearer the field was not measured. The parts between the
-nets of the input pair agree: d1 to s1 46.0 against 40.9 fF, d1 to o1 58.5 against 51.3 fF, d1 to g1 27.2
-against 34.0 fF, and d1 keeps 10.8 fF to the substrate where the first extraction kept 60.5 fF.
+nets of the input pair agree: d1 to s1 45.7 against 40.8 fF, d1 to o1 58.5 against 51.2 fF, d1 to g1 27.4
+against 34.1 fF, and d1 keeps 10.8 fF to the substrate where the first extraction kept 60.5 fF.
 
 4. Rows at the schematic and after extraction
 =============================================
 
 Table 7 gives each row of the specification at its worst corner or sample on the schematic (the spec
-check of the CI run at 82c5fa2, before the block existed), on the first extraction with capacitance only
-(``signoff run`` at 330987b, in a clone under ``taskset -c 4-7``) and on the extraction with resistance
-and coupling (the CI run at 19fd5cc of section 2).
+check of the CI run at 82c5fa2, before the block existed), on the first block's extraction with
+capacitance only (``signoff run`` at 330987b, in a clone under ``taskset -c 4-7``), on the channel block's
+extraction with resistance and coupling (the CI run at 19fd5cc of doc/ci_budget.rst) and on the same
+extraction of the block by the signal path (the run of section 2).
 
 .. list-table:: Table 7. Rows on the schematic and after extraction.
    :header-rows: 1
-   :widths: 19 11 22 24 24
+   :widths: 16 9 18 19 19 19
 
    * - Row
      - Limit
      - Schematic
      - First extraction
-     - With resistance and coupling
+     - Channel block
+     - Block by the signal path
    * - s21_min
      - ≥ 10 dB
      - 10.48 dB (slow_hot)
      - −0.94 dB (slow_hot), missed
      - −14.26 dB (slow_hot), missed
+     - −10.40 dB (slow_hot), missed
    * - flatness
      - ≤ 3 dB
      - 2.58 dB (slow_cold)
      - 13.69 dB (slow_cold), missed
      - 18.46 dB (slow_cold), missed
+     - 15.23 dB (slow_cold), missed
    * - s11_max
      - ≤ −8 dB
      - −8.83 dB (fast_cold)
      - −7.12 dB (slow_hot), missed
      - −7.39 dB (slow_hot), missed
+     - −6.96 dB (slow_hot), missed
    * - nf_max
      - ≤ 5.5 dB
      - 5.45 dB (slow_hot)
      - 8.03 dB (slow_hot), missed
      - 17.14 dB (slow_hot), missed
+     - 14.54 dB (slow_hot), missed
    * - iip3
      - ≥ −10 dBm
      - −7.84 dBm (slow_cold)
      - −6.18 dBm (slow_cold), met
      - −5.49 dBm (slow_cold), met
+     - −5.38 dBm (slow_cold), met
    * - idd
      - ≤ 12 mA
      - 9.21 mA (fast_cold, 1.2 V)
      - 9.21 mA (fast_cold, 1.2 V), met
      - 8.46 mA (fast_cold, 1.2 V), met
+     - 8.48 mA (fast_cold, 1.2 V), met
    * - mu_min
      - ≥ 1
      - 1.0078 (fast_cold)
      - 1.0079 (fast_cold), met
      - 1.0126 (fast_cold), met
+     - 1.0122 (fast_cold), met
    * - headroom
      - ≥ 0 mV
      - 46.95 mV (fast_cold)
      - 46.95 mV (fast_cold), met
      - 47.03 mV (fast_cold), met
+     - 47.02 mV (fast_cold), met
    * - headroom_full_scale
      - ≥ 0 mV
      - 5.49 mV (slow_hot)
      - 5.49 mV (slow_hot), met
      - 2.62 mV (slow_hot), met
+     - 1.72 mV (slow_hot), met
    * - s21_min_mc
      - ≥ 10 dB
      - 9.94 dB (sample 6), 1 of 40 below
      - −1.16 dB (sample 6), all 40 below
      - −13.63 dB (sample 6), all 40 below
+     - −9.64 dB (sample 6), all 40 below
    * - flatness_mc
      - ≤ 3 dB
      - 1.58 dB (sample 2)
      - 12.57 dB (sample 36), all 40 above
      - 17.60 dB (sample 36), all 40 above
+     - 14.45 dB (sample 36), all 40 above
    * - s11_max_mc
      - ≤ −8 dB
      - −9.59 dB (sample 14)
      - −7.20 dB (sample 36), all 40 above
      - −7.49 dB (sample 36), all 40 above
+     - −7.07 dB (sample 36), all 40 above
    * - nf_max_mc
      - ≤ 5.5 dB
      - 5.18 dB (sample 6)
      - 7.76 dB (sample 6), all 40 above
      - 16.01 dB (sample 6), all 40 above
+     - 13.37 dB (sample 6), all 40 above
    * - idd_mc
      - ≤ 12 mA
      - 10.58 mA (sample 14)
      - 10.58 mA (sample 14), met
      - 9.44 mA (sample 14), met
+     - 9.46 mA (sample 14), met
 
-The dc rows, mu_min and iip3 hold on both extractions. Gain, flatness, input match and noise figure are
-lost at the top of the band, where the capacitance of section 3.3 loads the peaked nodes, and the second
-extraction loses more than the first. At tt S21 reads −12.05 dB at its least and NF 14.75 dB at its
-greatest, against 0.44 dB and 6.96 dB on the first extraction. The model of section 5.1 gives the share of
-each part: with the second extraction's capacitance alone it reads the least S21 at −6.50 dB, and with
-the terminals' series resistance added −11.23 dB, so the five terminals above their budget (section 3.3),
-Rf's and RG2's heads and M4's drain and source, take about 4.7 dB, and the capacitance counted inside the
-devices and between neighbours takes the rest. Both are for the redrawn block and the re-sizing with the
-layout in the loop.
+The dc rows, mu_min and iip3 hold on every extraction. headroom_full_scale keeps 1.72 mV at slow_hot on
+the block by the signal path against 2.62 mV on the channel block; the bias devices there take vdd
+through the left-hand riser, which was not traced as the cause. Gain, flatness, input match and noise
+figure are lost at the top of the band, where the capacitance of section 3.3 loads the peaked nodes. The
+channel block's extraction with resistance and coupling lost more than its first extraction, and the block
+by the signal path wins back 3.9 dB of the least S21 at slow_hot and 3.95 dB at tt, where it reads
+−8.10 dB against −12.05 dB, with NF 12.27 dB against 14.75 dB. The model of section 5.1 gives the share of
+each part on the block by the signal path: its capacitance alone takes the least S21 at tt from 11.67 dB
+to −2.95 dB, and the terminals' series resistance takes it on to −7.35 dB. Most of that capacitance is
+device metal, and the largest series arms sit at the terminals that their own contacts hold above
+budget, so both wait for the re-sizing with the layout in the loop.
 
 5. Attempts at the rows after layout
 ====================================
@@ -709,7 +732,7 @@ Attempts 5 and 6 were run through the whole ``signoff run`` (section 4).
    * - 6
      - the block by the signal path (section 1), on the same extraction
      - −8.10 dB
-     - @SH@
+     - −10.40 dB
 
 Two studies on the extraction of attempt 1 and 3 show where the gain goes. Taking out the wiring
 capacitance of one net at a time (attempt 1) raised S21 at tt most for o1 (to 2.06 dB), g2 (1.57 dB), n3
@@ -729,12 +752,8 @@ following M2 with both held against the upper channel, and taps every 40 µm on 
 M3's drains, gave 347.2 fF. Tracks ordered by the side of their pins, 2 µm supply trunks where they carry
 only ties and M4's body on the heavy vdd trunk gave 302.1 fF and −9.03 dB. Putting the supply ports on the
 heavy trunks, so that the branch currents pass no riser, kept 302.1 fF and gave −8.10 dB. A 20 µm heavy
-vss trunk gave −8.03 dB for 309.8 fF and was not kept. By the model of section 5.1, the block's
-capacitance takes 14.6 dB of the least S21 at tt and its series resistance 4.4 dB more. At every node of
-a MOS the device metal is larger than the routing, and the largest series arms of the model's load, 10 to
-26 Ω, sit at Rf, RG2 and M4, whose own contacts hold their terminals above budget. Both follow the sizes,
-so the rows stay on signoff/pending with each block's figure for the re-sizing with the layout in the
-loop.
+vss trunk gave −8.03 dB for 309.8 fF and was not kept. The rows stay on signoff/pending with each
+block's figure (section 4).
 
 5.1 The model with the block's load
 -----------------------------------
@@ -840,14 +859,14 @@ one on n3, misses by 1.9 dB or more.
      - 6.57
      - 4.75
 
-On the extraction with resistance and coupling of the block at 19fd5cc, the model's figures were
+On the extraction with resistance and coupling of the channel block at 19fd5cc, the model's figures were
 printed by a script in the working copy that calls the fixtures of tests/test_fixed_load.py on
 build/pex/lna.spice of ``make extract``, with ngspice's sp band from the same fixtures. ngspice's NF is
 the noise bench of the CI run of section 2 at tt, on the same block. The largest difference over the band
 is 0.84 dB in S21 and 0.78 dB in S11. The terminals' series resistance moves the least S21 by 4.7 dB in
 the model, so a model with capacitance alone would miss the extraction by far.
 
-.. list-table:: Table 11. Band figures at tt on the extraction with resistance and coupling.
+.. list-table:: Table 11. Band figures at tt on the channel block's extraction with resistance and coupling.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -877,6 +896,45 @@ the model, so a model with capacitance alone would miss the extraction by far.
      - 10.11
      - 4.75
 
+The block by the signal path was compared in the same way, by the same script on build/pex/lna.spice of
+``make extract`` in its working copy, and ngspice's NF is the noise bench of its ``signoff run`` at tt
+(section 2). The largest difference over the band is 0.93 dB in S21 and 0.75 dB in S11, within the 1 dB
+that tests/test_fixed_load.py holds on the committed block. With the supply ports still on the bias
+channel's trunks, so that M2's source and LS's ground lead reached the vss port through the left-hand
+riser, the model read up to 2.18 dB above ngspice in S21 and 1.50 dB in S11, with star arms of 2.6 Ω
+from M2's source and 2.0 Ω from LS's ground lead to the port. The model leaves the devices' bodies out,
+which such a return would show, but the cause of that difference was not traced.
+
+.. list-table:: Table 12. Band figures at tt on the extraction of the block by the signal path.
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ngspice
+     - Model with the load
+     - Model, capacitance only
+     - Model without a load
+   * - least S21 (dB)
+     - −8.10
+     - −7.35
+     - −2.95
+     - 11.67
+   * - flatness (dB)
+     - 14.22
+     - 13.89
+     - 14.74
+     - 1.50
+   * - greatest S11 (dB)
+     - −7.37
+     - −6.95
+     - −7.20
+     - −9.73
+   * - greatest NF (dB)
+     - 12.27
+     - 11.84
+     - 8.54
+     - 4.75
+
 5.2 Re-sizing with the load held fixed
 --------------------------------------
 
@@ -887,9 +945,9 @@ around the first search's choices, for 800 trials, of which 701 gave a design, i
 The load was held as extracted, while each trial's spirals carried their own winding capacitance.
 Its best least margin was −4.21 (trial 716, S21 at its 3-sigma point), against −17.8 for its first
 trial and −5.41 for the best of the first 300 trials. The model's figures of that trial are listed in
-Table 12. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
+Table 13. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
-.. list-table:: Table 12. The search's best with the load, by the model.
+.. list-table:: Table 13. The search's best with the load, by the model.
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -932,9 +990,9 @@ Table 12. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
 The trial took both branch currents down to 3.6 mA, the least that the span allows, and L1, Rf and
 CC1 also sit at or near an end of the span. Its spirals are not those of the block, as listed in
-Table 13, so a block drawn from it would have another floorplan and another load.
+Table 14, so a block drawn from it would have another floorplan and another load.
 
-.. list-table:: Table 13. Spirals of the block and of the search's best, Wheeler L and drawn size.
+.. list-table:: Table 14. Spirals of the block and of the search's best, Wheeler L and drawn size.
    :header-rows: 1
    :widths: 16 42 42
 
@@ -964,8 +1022,9 @@ Table 13, so a block drawn from it would have another floorplan and another load
 =========
 
 Four faults are planted in the block. The layout-only ones are caught by the kit's LVS of lna in the run of
-section 2: cb_shorted_to_m1_drain (a TopMetal1 strap from one of M1's drain-to-source straps up to the vdd
-trunk) and lg_one_turn_less_block (Lg drawn with three turns in the block, read as "only in the layout:
+section 2: cb_shorted_to_m1_drain (a TopMetal1 strap from one of M1's drain-to-source straps up to the
+heavy vdd trunk of the upper channel, whose via stack also lands on M1's gate bar, so the kit's LVS reads
+both d1 and g1 on vdd) and lg_one_turn_less_block (Lg drawn with three turns in the block, read as "only in the layout:
 inductor w=10 s=2.097 d=126.01 nr_r=3"). lg_one_turn_less also fails lvs of ind_lg, and tm2_spacing_cut
 fails drc of ind_l2 on TM2.b. m1_half_width and rf_half now rebuild the netlist, the block and its
 extraction, but their target rows s11_max and s21_min are missed after layout without the fault, so they can
@@ -974,11 +1033,12 @@ catch nothing yet and stand on signoff/pending.
 7. Run times
 ============
 
-``bafle layout`` drew the six spiral cells and the block in 4.8 s, and ``bafle extract`` extracted them in
-14.1 s, each on one core (``taskset -c 3`` in the working copy at 19fd5cc, Python's start included). Of
-the extraction, the block's wiring capacitance with its coupling takes the largest part. In the CI run of
-section 2 the four iip3 runs on the extraction with resistance took 234 to 256 s each, two at a time on
-two cores, because the 222 wiring resistors and 654 wiring capacitors add nodes to every time step. One run of each bench at tt through ``signoff
-sim`` on one core on the first extraction took: iip3 140.7 s against 124.6 s on the schematic, sp 3.87 s
-against 1.20 s, noise 3.82 s against 1.28 s (clone at 8071da0, ``taskset -c 2`` and ``-c 3``).
-doc/ci_budget.rst gives the whole CI run.
+Section 1.3 gives the time to draw and extract the block. Its extraction holds 272 wiring resistors and
+489 wiring capacitors, against 222 and 654 in the channel block. In the run of section 2 the four iip3
+runs on the extraction took 265 to 313 s each, two at a time on two cores, against 234 to 256 s for the
+channel block in the CI run at 19fd5cc, and signoff's spec check took 655 s and its lvs 318 s, the lvs
+running beside the spec benches. ``bafle layout`` and ``bafle extract`` on the channel block took 4.8 s and
+14.1 s on one core (``taskset -c 3`` in the working copy at 19fd5cc, Python's start included). One run of
+each bench at tt through ``signoff sim`` on one core on the first extraction took: iip3 140.7 s against
+124.6 s on the schematic, sp 3.87 s against 1.20 s, noise 3.82 s against 1.28 s (clone at 8071da0,
+``taskset -c 2`` and ``-c 3``). doc/ci_budget.rst gives the whole CI run.

@@ -14,8 +14,8 @@ series peaking. The LNA's schematic is built in the two-branch form that the hea
 (doc/lna_headroom.rst), with its bias input, and its RF elements and spirals are chosen with optuna on
 the tool's small-signal model of the whole block (doc/lna_rf.rst). The dc, sp, noise, two-tone iip3 and
 supply-to-output benches hold the schematic to the specification's rows at every corner, and the mismatch
-rows over 40 samples. The whole LNA is drawn as one block (doc/lna_layout.rst), clean in the kit's DRC and
-LVS, and extracted by bafle's own code with the wiring's capacitance, coupling and resistance, on which
+rows over 40 samples. The whole LNA is drawn as one block by its signal path, the spirals at their nodes
+(doc/lna_layout.rst), clean in the kit's DRC and LVS, and extracted by bafle's own code with the wiring's capacitance, coupling and resistance, on which
 signoff runs every bench; its gain, flatness, input match and noise figure are missed after extraction.
 The extraction's capacitance is compared with klayout-pex net by net. The bias DAC is not built yet, and signoff/pending lists every
 part of the specification that is still open.
@@ -26,7 +26,7 @@ On a fresh clone, two commands are needed.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package, reads design/lna.toml, writes the netlists and benches, draws and extracts the spirals and the block lna (printing the capacitance of its RF nodes by origin, each RF terminal's resistance to its route and the cuts of every stack on a branch current), compares the block's capacitance with klayout-pex, draws the block's floorplan picture and the device library and runs the project's own layout rules (guard ring, LU.b, space beside wide metal) on every drawn cell, sweeps the gm/ID tables, prints the spiral table, the noise budget, the LNA's operating point and headroom verdict, and the model's and ngspice's S-parameters and NF at tt (with build/lna_tt.s2p and build/lna_tt.png) |
+| `make` | installs the package, reads design/lna.toml, writes the netlists and benches, draws and extracts the spirals and the block lna (printing the capacitance of its RF nodes by origin, each RF terminal's resistance to its route, the cuts of every stack on a branch current and the block against its wiring budget), compares the block's capacitance with klayout-pex, draws the block's floorplan picture and the device library and runs the project's own layout rules (guard ring, LU.b, space beside wide metal) on every drawn cell, sweeps the gm/ID tables, prints the spiral table, the noise budget, the LNA's operating point and headroom verdict, and the model's and ngspice's S-parameters and NF at tt (with build/lna_tt.s2p and build/lna_tt.png) |
 | `make test` | builds everything from source, runs the own layout rules on every drawn cell, rebuilds design/lna.toml beside the committed one from the search's committed choices, runs pytest, runs `signoff run signoff/lna.toml` and prints signoff/pending |
 
 `make size` runs the search over the bias, the RF elements and the spirals, with the number of trials,
