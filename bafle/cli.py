@@ -178,19 +178,34 @@ def do_headroom(arguments):
 
 def do_size(arguments):
     source, data, limits = _shown(arguments.sizing), designs.load(arguments.sizing), designs.load(arguments.limits)
-    (trials, seed), predicted = sizings.search_settings(data, arguments.trials, arguments.seed), sizings.rows(limits)[0]
+    settings = sizings.search_settings(data, arguments.trials, arguments.seed, arguments.method, arguments.population,
+                                       arguments.generations, arguments.workers)
+    predicted = sizings.rows(limits)[0]
     choices, _, tables, sized = _sized(arguments)
     sizings.check_supply(predicted, sized, tables)
     aims, corners = targets.read_targets(data, limits, source), bench.corners(limits, _shown(arguments.limits))
     stack, (start, span), started = _stack(arguments), sizings.search_start(data), time.monotonic()
+    if settings.method == "de" and start is None:
+        raise resizings.ResizingError("the evolution draws its first population around search.start, and the "
+                                      "sizing file names none")
     gammas, mismatch_data, first = resizings.prepared(choices, sized, tables, arguments.build, corners, stack, start)
-    best, found = resizings.search(choices, tables, stack, gammas, corners, mismatch_data, aims, trials, seed,
-                                   start=first, span=span, load=resizings.fixed_load(data, stack))
-    print(f"{len(found)} of {trials} trials gave a design in {time.monotonic() - started:.0f} s (seed {seed})\n"
-          + targets.format_margins(best.figures, aims))
+    load = resizings.fixed_load(data, stack)
+    if settings.method == "de":
+        best, found = resizings.evolve(choices, tables, stack, gammas, corners, mismatch_data, aims,
+                                       settings.population, settings.generations, settings.seed, settings.workers,
+                                       start=first, load=load)
+        counted = f"evaluations ({settings.population} by {settings.generations + 1} populations, " \
+                  f"{settings.workers} workers)"
+    else:
+        best, found = resizings.search(choices, tables, stack, gammas, corners, mismatch_data, aims, settings.trials,
+                                       settings.seed, start=first, span=span, load=load)
+        counted = "trials"
+    print(f"{len(found)} of {settings.trials} {counted} gave a design in {time.monotonic() - started:.0f} s "
+          f"(seed {settings.seed})\n" + targets.format_margins(best.figures, aims))
     sizings.check_rows(predicted, best.figures["tt"])
-    chosen_text, text, design = sizings.chosen_files(best, trials, seed, len(found), choices, tables, stack, source,
-                                                     _shown(arguments.choices), bias_chosen=True)
+    chosen_text, text, design = sizings.chosen_files(best, settings.trials, settings.seed, len(found), choices,
+                                                     tables, stack, source, _shown(arguments.choices),
+                                                     bias_chosen=True, method=settings.method)
     _write({Path(arguments.choices): chosen_text, Path(arguments.design): text})
     front = resizings.plot_front(found, Path(arguments.choices).with_name("lna_front.png"))
     print(f"wrote {front}\nibias_nom {design.ibias_nom * 1e6:.1f} uA, full scale "
@@ -304,11 +319,15 @@ def parser():
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
-    verb = verbs.add_parser("size", help="size the bias, choose the RF elements with optuna, write "
-                                         "design/lna_choices.toml and design/lna.toml")
+    verb = verbs.add_parser("size", help="size the bias, choose the RF elements with optuna's TPE or scipy's "
+                                         "differential evolution, write design/lna_choices.toml and "
+                                         "design/lna.toml")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
-    verb.add_argument("--trials", default=None, help="trials of the search (default: the sizing file's)")
-    verb.add_argument("--seed", default=None, help="seed of the search (default: the sizing file's)")
+    for option, text in (("--method", "tpe or de"), ("--trials", "trials of TPE"), ("--seed", "seed of the search"),
+                         ("--population", "members of each population of the evolution"),
+                         ("--generations", "generations of the evolution after its first population"),
+                         ("--workers", "processes of the evolution")):
+        verb.add_argument(option, default=None, help=f"{text} (default: the sizing file's)")
     verb.set_defaults(function=do_size)
     verb = verbs.add_parser("design", help="rebuild design/lna.toml from the sizing file, the search's choices "
                                            "and the gm/ID tables, without the search")

@@ -2,9 +2,13 @@
 # resizing.py   LNA bias and RF searched over corners and mismatch
 # =============================================================================
 
+import concurrent.futures
 import dataclasses
 import math
+import multiprocessing
 from pathlib import Path
+
+import numpy as np
 
 from bafle import bias, extract, gmid, headroom, lna, mismatch, sizing, spiral, spread, synthesis, targets
 from bafle import design as designs
@@ -19,6 +23,12 @@ CODES = (44, bias.CODE_MAX)
 STEP = 0.01                 # ln of a part's strength for the one-sided differences of the search
 S22_WEIGHT = 0.01           # per dB of S22, once every target is met
 FRONT_FLOOR_DB = 4.0        # least S21 shown on the front's plot
+
+# Differential evolution
+SPREAD = 0.15               # sigma of ln(value) around the start in the first population, relative for gm/ID
+MUTATION = (0.3, 0.8)
+RECOMBINATION = 0.7
+NO_DESIGN = 1e6             # value to minimize of a trial that gives no design
 
 
 class ResizingError(ValueError):
@@ -207,6 +217,140 @@ def search(choices, tables, stack, gammas, corners, mismatch_data, aims, trials,
     if not found:
         raise ResizingError(f"none of the {trials} trials gave a design")
     return best(found), found
+
+
+# ----------------------------------------------------------------- differential evolution
+
+def logarithmic(bounds):
+    """The variables that the evolution moves as ln(value): all but gm/ID and the whole numbers."""
+    return {name: not whole and not name.startswith("gm_id_") for name, (_, _, whole) in bounds.items()}
+
+
+def encoded(values, bounds):
+    logs = logarithmic(bounds)
+    return np.array([math.log(values[name]) if logs[name] else float(values[name]) for name in bounds])
+
+
+def decoded(vector, bounds):
+    logs = logarithmic(bounds)
+    values = {}
+    for (name, (_, _, whole)), item in zip(bounds.items(), vector):
+        values[name] = int(round(item)) if whole else math.exp(item) if logs[name] else float(item)
+    return values
+
+
+def first_population(start, size, generator, bounds=None):
+    """The start and size - 1 members drawn around it, each clipped to the ranges: log-normal, normal
+    for gm/ID, and rounded for the whole numbers."""
+    bounds = bounds or ranges()
+    if not start or set(start) != set(bounds):
+        raise ResizingError("the evolution needs a first trial with every variable")
+    if isinstance(size, bool) or not isinstance(size, int) or size < 5:
+        raise ResizingError(f"the population must be a whole number of at least 5, got {size!r}")
+    steps = generator.normal(0.0, SPREAD, (size - 1, len(bounds)))
+    members = [dict(start)]
+    for row in steps:
+        member = {}
+        for (name, (low, high, whole)), step in zip(bounds.items(), row):
+            value = start[name] * (1 + step) if name.startswith("gm_id_") else start[name] * math.exp(step)
+            value = min(max(round(value) if whole else value, low), high)
+            member[name] = int(value) if whole else float(value)
+        members.append(member)
+    return members
+
+
+_HELD = {}
+
+
+def _hold(context):
+    _HELD["context"] = context
+
+
+def _held_candidate(vector):
+    return _candidate_of(_HELD["context"], vector)
+
+
+def _candidate_of(context, vector):
+    bounds, arguments, load = context
+    return candidate(decoded(vector, bounds), *arguments, load)
+
+
+def _value(item):
+    return NO_DESIGN if item is None else -score(item.least[2], item.s22_db)
+
+
+class Evaluations:
+    """scipy's map for the evolution: each population's candidates, kept by evaluation number.
+
+    The map evaluates the candidates itself and ignores scipy's function, which returns the same
+    value, so that every candidate comes back beside its value. executor.map returns the results
+    in the order given whatever worker took them, so the numbers follow the populations alone.
+    """
+
+    def __init__(self, context, workers):
+        self.context = context
+        self.found = {}
+        self.count = 0
+        self.pool = None
+        if workers > 1:
+            # the gm/ID tables pickle to some 300 MB, so the workers are forked to inherit them
+            self.pool = concurrent.futures.ProcessPoolExecutor(workers, multiprocessing.get_context("fork"),
+                                                               initializer=_hold, initargs=(context,))
+
+    def __call__(self, function, vectors):
+        vectors = list(vectors)
+        if self.pool is None:
+            items = [_candidate_of(self.context, vector) for vector in vectors]
+        else:
+            items = list(self.pool.map(_held_candidate, vectors, chunksize=1))
+        for item in items:
+            if item is not None:
+                self.found[self.count] = item
+            self.count += 1
+        return [_value(item) for item in items]
+
+    def close(self):
+        if self.pool is not None:
+            self.pool.shutdown()
+
+
+def evolve(choices, tables, stack, gammas, corners, mismatch_data, aims, population, generations, seed, workers=1,
+           start=None, library=None, load=None):
+    """scipy's differential evolution over every variable's whole range, from a first population drawn
+    around start. load is held on the model in every trial.
+
+    Each population is evaluated whole before the next is drawn, so the result depends on the seed
+    alone and not on the number of workers. Returns the best candidate and every candidate by
+    evaluation number.
+    """
+    from scipy import optimize
+
+    lna.load_branches(load)
+    for name, value, least in (("generations", generations, 1), ("workers", workers, 1), ("seed", seed, 0)):
+        if isinstance(value, bool) or not isinstance(value, int) or value < least:
+            raise ResizingError(f"{name} must be a whole number of at least {least}, got {value!r}")
+    bounds = ranges()
+    generator = np.random.default_rng(seed)
+    members = first_population(start, population, generator, bounds)
+    logs = logarithmic(bounds)
+    limits = [(math.log(low), math.log(high)) if logs[name] else (low, high)
+              for name, (low, high, _) in bounds.items()]
+    arguments = (choices, library or synthesis.Library(stack), tables, stack, gammas, corners, mismatch_data, aims)
+    context = (bounds, arguments, load)
+    evaluations = Evaluations(context, workers)
+
+    # tol 0 runs every generation unless the whole population has come to one value
+    try:
+        optimize.differential_evolution(
+            lambda vector: _value(_candidate_of(context, vector)), limits, maxiter=generations,
+            init=np.array([encoded(member, bounds) for member in members]), mutation=MUTATION,
+            recombination=RECOMBINATION, rng=generator, tol=0.0, polish=False, updating="deferred",
+            workers=evaluations, integrality=[whole for _, _, whole in bounds.values()])
+    finally:
+        evaluations.close()
+    if not evaluations.found:
+        raise ResizingError(f"none of the {evaluations.count} evaluations gave a design")
+    return best(evaluations.found), evaluations.found
 
 
 def best(found):

@@ -129,8 +129,8 @@ def test_main_job_verbs_print_their_tables(root, capsys, verb, words):
     assert words in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("old, new", [(r"trials = \d+", "trials = 1.5"), (r"seed   = \d+", 'seed   = "seven"'),
-                                      (r"trials = \d+", "trials = true")])
+@pytest.mark.parametrize("old, new", [(r"trials\s+= \d+", "trials = 1.5"), (r"seed\s+= \d+", 'seed = "seven"'),
+                                      (r"trials\s+= \d+", "trials = true")])
 def test_size_with_a_garbled_search_table_writes_nothing(root, tmp_path, capsys, old, new):
     text, count = re.subn(old, new, (root / "design" / "lna_sizing.toml").read_text())
     assert count == 1
