@@ -278,10 +278,22 @@ class _Visible(dict):
     def __missing__(self, index):
         found, above = {}, db.Region()
         for lower in reversed(LAYERS[:index]):
-            found[lower] = {other: other_layers[lower] - above for other, other_layers in self.shapes.items()
-                            if not other_layers.get(lower, db.Region()).is_empty()}
+            found[lower] = _Uncovered(self.shapes, lower, above)
             above = above + self.every[lower]
         self[index] = found
+        return found
+
+
+class _Uncovered(dict):
+    """Each net's shapes on one layer less what lies over them, made for a net on first use."""
+
+    def __init__(self, shapes, layer, above):
+        super().__init__()
+        self.shapes, self.layer, self.above = shapes, layer, above
+
+    def __missing__(self, net):
+        found = self.shapes[net][self.layer] - self.above
+        self[net] = found
         return found
 
 
