@@ -103,15 +103,6 @@ form: its library cells pass drc and lvs (doc/layout_rules.rst), and the re-sizi
 cascodes' sizes for it is the next step. And the RF nets run on trunks in two channels beside the RF row
 rather than over the devices.
 
-1.3 Time to draw and extract
-----------------------------
-
-On one core (``taskset -c 7``, in the working copy of the block), drawing the block alone took 3.06 s and
-extracting it with resistance and coupling 19.96 s, both called from Python once the modules were
-loaded. ``bafle layout``, which also draws the six spiral cells, took 5.12 s and ``bafle extract`` 22.54
-s, Python's start included. Most of the extraction is the wiring capacitance with its coupling, over a
-block that is wider than the channel block, for which ``bafle extract`` took 14.1 s at 19fd5cc in the same way.
-
 The ports of the block are given in Table 2. Each is labelled on a pin of its trunk's metal at the edge.
 
 .. list-table:: Table 2. Ports of the block.
@@ -136,6 +127,54 @@ The ports of the block are given in Table 2. Each is labelled on a pin of its tr
    * - ibias
      - Metal4
      - left edge, in the bias channel
+
+1.3 Bottom plates of the MIMs
+-----------------------------
+
+A MIM's bottom plate carries its Metal5 and the larger capacitance to the substrate, so it goes to the
+node of lower impedance. Table 3 gives the driving-point impedance of each coupling capacitor's two nodes
+by the small-signal model at tt with the block's load, both ports in 50 Ω, taken by a script in the working
+copy at bd0cf44 that inverts the model's nodal matrix. C4's bottom plate sits on g2, whose impedance is
+below f4's across the band, CF's on g1, far below nf, and CC3's on out, level with o2. CC1's nodes and
+CC2's change places across the band, so their bottom plates stay as the schematic writes them (n1 and n3).
+
+.. list-table:: Table 3. Driving-point impedance of the MIMs' nodes at tt, Ω, the bottom plate's node first.
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - MIM
+     - 3.1 GHz
+     - 6.85 GHz
+     - 10.6 GHz
+   * - CC1
+     - n1 37.1, in 34.0
+     - n1 16.6, in 18.1
+     - n1 22.0, in 19.8
+   * - CF
+     - g1 35.3, nf 134.3
+     - g1 27.9, nf 100.6
+     - g1 27.1, nf 81.6
+   * - CC2
+     - n3 39.4, o1 46.8
+     - n3 34.0, o1 15.6
+     - n3 70.4, o1 47.5
+   * - C4
+     - g2 45.0, f4 67.0
+     - g2 27.3, f4 42.3
+     - g2 53.1, f4 62.2
+   * - CC3
+     - out 27.9, o2 29.5
+     - out 35.5, o2 34.9
+     - out 30.3, o2 29.1
+
+1.4 Time to draw and extract
+----------------------------
+
+On one core (``taskset -c 7``, in the working copy of the block), drawing the block alone took 3.06 s and
+extracting it with resistance and coupling 19.96 s, both called from Python once the modules were
+loaded. ``bafle layout``, which also draws the six spiral cells, took 5.12 s and ``bafle extract`` 22.54
+s, Python's start included. Most of the extraction is the wiring capacitance with its coupling, over a
+block that is wider than the channel block, for which ``bafle extract`` took 14.1 s at 19fd5cc in the same way.
 
 2. Sign-off of the block
 ========================
@@ -197,9 +236,9 @@ Cs{d,m,r}<n> and between nets as Cc{d,m,r}<n>, the letter naming the device, MIM
 
 tests/test_wiring_rc.py draws one case for each kind of figure, extracts it with the block's code and
 holds it to a figure computed by hand from the dielectrics of sg13g2_typ.itf. Each check also fails for
-twice and half the extracted figure and for the figure of another metal. Table 3 lists the cases.
+twice and half the extracted figure and for the figure of another metal. Table 4 lists the cases.
 
-.. list-table:: Table 3. Hand checks of the extraction (tests/test_wiring_rc.py).
+.. list-table:: Table 4. Hand checks of the extraction (tests/test_wiring_rc.py).
    :header-rows: 1
    :widths: 40 30 30
 
@@ -233,10 +272,10 @@ second edge formula (Yuan and Trick, typed from memory and not checked against t
 MOS capacitance of the schematic at the node, from one ngspice operating point at tt (cgg at a gate, cdd
 with cjd at a drain, css with cjs at a source), and the extracted capacitance of device metal (within a
 device's own box and 3 µm round it), MIM plates, spiral leads beyond the spirals' model, and routing,
-with the worst device terminal's resistance to its route. Table 4 gives it for the block by the signal
+with the worst device terminal's resistance to its route. Table 5 gives it for the block by the signal
 path as ``make extract`` printed it in the working copy of the block at b08cedb.
 
-.. list-table:: Table 4. The RF nodes of the block after extraction with resistance and coupling, fF and Ω.
+.. list-table:: Table 5. The RF nodes of the block after extraction with resistance and coupling, fF and Ω.
    :header-rows: 1
    :widths: 8 10 10 10 10 12 10 30
 
@@ -353,7 +392,7 @@ path as ``make extract`` printed it in the working copy of the block at b08cedb.
      - 34.36
      - XCC3.minus 0.000
 
-Table 5 sets each node's routing beside its budget in the architecture's Table 11, the channel block's
+Table 6 sets each node's routing beside its budget in the architecture's Table 11, the channel block's
 routing (the same print at 19fd5cc, in the CI run of doc/ci_budget.rst) and the first block's wiring on
 its first extraction, which counted every capacitor on the node except the spirals' own and is given in
 the architecture's section 8.1. The ten nodes of the budget (g1, s1, d1, o1, n1, n3, g2, d2, o2 and out)
@@ -364,7 +403,7 @@ L4 at the output. g1 and g2 gained a little, because g1 now has a trunk in each 
 taps from M2 cross the RF row, and f4 and nf, which were short in the channel block, now run between a
 spiral row or a lead zone and the RF row.
 
-.. list-table:: Table 5. Routing of the RF nodes against the wiring budget and the earlier blocks, fF.
+.. list-table:: Table 6. Routing of the RF nodes against the wiring budget and the earlier blocks, fF.
    :header-rows: 1
    :widths: 16 14 20 20 30
 
@@ -489,14 +528,14 @@ by ``.ci/run`` and ``make kpex`` into build/kpex on the machine's Python 3.13, o
 its capacitance table, and ``bafle compare`` sets each RF net's part to the substrate and to each partner
 above 2 fF against the own extraction, the spirals' windings and the MIMs' own capacitance left out on both
 sides. A part passes within 25 % or 5 fF. ``bafle compare`` in the working copy of the block by the signal
-path (one thread) gave 51 of 63 parts within, and 12 beyond, in six nets; Table 6 lists the ones beyond,
+path (one thread) gave 51 of 63 parts within, and 12 beyond, in six nets; Table 7 lists the ones beyond,
 and tests/test_kpex_block.py holds each RF net of the committed block, with those six as listed misses.
 The coupling of o1 with s1 counts once for each of its two nets. The greatest difference is d2's part to
 the substrate, 33.90 fF against 10.81 fF (+23.09 fF). On the channel block at 19fd5cc the same command
 (162 s on one thread, most of it klayout-pex) gave 69 of 82 parts within, in seven nets beyond (d1, d2,
 g1, n3, o1, o2 and s1), the greatest d2's part to the substrate at 64.91 fF against 29.93 fF.
 
-.. list-table:: Table 6. Parts of the block beyond 25 % and 5 fF of klayout-pex, fF.
+.. list-table:: Table 7. Parts of the block beyond 25 % and 5 fF of klayout-pex, fF.
    :header-rows: 1
    :widths: 20 20 20 20 20
 
@@ -574,13 +613,13 @@ against 34.1 fF, and d1 keeps 10.8 fF to the substrate where the first extractio
 4. Rows at the schematic and after extraction
 =============================================
 
-Table 7 gives each row of the specification at its worst corner or sample on the schematic (the spec
+Table 8 gives each row of the specification at its worst corner or sample on the schematic (the spec
 check of the CI run at 82c5fa2, before the block existed), on the first block's extraction with
 capacitance only (``signoff run`` at 330987b, in a clone under ``taskset -c 4-7``), on the channel block's
 extraction with resistance and coupling (the CI run at 19fd5cc of doc/ci_budget.rst) and on the same
 extraction of the block by the signal path (the run of section 2).
 
-.. list-table:: Table 7. Rows on the schematic and after extraction.
+.. list-table:: Table 8. Rows on the schematic and after extraction.
    :header-rows: 1
    :widths: 16 9 18 19 19 19
 
@@ -695,7 +734,7 @@ with the committed bench (S21 at least over the band), and 1 and 3 also through 
 ``signoff run``. Attempt 4 changed the design by the model alone and is given by the model's figures.
 Attempts 5 and 6 were run through the whole ``signoff run`` (section 4).
 
-.. list-table:: Table 8. Attempts.
+.. list-table:: Table 9. Attempts.
    :header-rows: 1
    :widths: 8 52 20 20
 
@@ -772,13 +811,13 @@ which the grounded form misses (doc/design_review.rst, case V3).
 
 The spirals' own lead capacitors are left out where the spirals' model already holds the same
 capacitance, half the winding at each end and the crossings across. On the first extraction the leads read
-up to 11.5 fF more at each end than that model (Table 9, LS 0.1 fF less), mostly from the bare TopMetal1
+up to 11.5 fF more at each end than that model (Table 10, LS 0.1 fF less), mostly from the bare TopMetal1
 of the underpasses, which the model's closed form leaves out, so the excess is kept in the load. The
 capacitance across each spiral agrees within 0.01 fF. The bias nets that the model does not draw (vp, dn,
 nb, dr, sk and s3) carried 145 fF together on the first extraction and 218 fF on the second, and are left
 out.
 
-.. list-table:: Table 9. Each end of a spiral, extracted against the spirals' model, fF.
+.. list-table:: Table 10. Each end of a spiral, extracted against the spirals' model, fF.
    :header-rows: 1
    :widths: 16 21 21 21 21
 
@@ -818,8 +857,8 @@ out.
      - 2.63
      - 1.30
 
-The model with the load is compared with ngspice on each extraction at tt, the first in Table 10 and the
-second in Table 11. The block of the first extraction was drawn and extracted in a clone at 807864f, and
+The model with the load is compared with ngspice on each extraction at tt, the first in Table 11 and the
+second in Table 12. The block of the first extraction was drawn and extracted in a clone at 807864f, and
 the committed sp and noise benches were run by ngspice on its build/pex/lna.spice.
 ``signoff sim signoff/lna.toml sp --corner tt --samples 0`` on the same extraction printed the same
 S21, flatness and S11. With the lead excess the largest difference over the band is 0.12 dB in S21,
@@ -829,7 +868,7 @@ S21 and S11 at every band point, and requires twice or half the load to miss tha
 (4.14 dB in the model, 4.16 dB in ngspice) within 0.3 dB. Twice or half that capacitor, or the same
 one on n3, misses by 1.9 dB or more.
 
-.. list-table:: Table 10. Band figures at tt on the first extraction.
+.. list-table:: Table 11. Band figures at tt on the first extraction.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -866,7 +905,7 @@ the noise bench of the CI run of section 2 at tt, on the same block. The largest
 is 0.84 dB in S21 and 0.78 dB in S11. The terminals' series resistance moves the least S21 by 4.7 dB in
 the model, so a model with capacitance alone would miss the extraction by far.
 
-.. list-table:: Table 11. Band figures at tt on the channel block's extraction with resistance and coupling.
+.. list-table:: Table 12. Band figures at tt on the channel block's extraction with resistance and coupling.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -896,8 +935,8 @@ the model, so a model with capacitance alone would miss the extraction by far.
      - 10.11
      - 4.75
 
-The block by the signal path was compared in the same way, by the same script on build/pex/lna.spice of
-``make extract`` in its working copy, and ngspice's NF is the noise bench of its ``signoff run`` at tt
+The block by the signal path was compared in the same way in Table 13, by the same script on
+build/pex/lna.spice of ``make extract`` in its working copy at b08cedb, and ngspice's NF is the noise bench of its ``signoff run`` at tt
 (section 2). The largest difference over the band is 0.93 dB in S21 and 0.75 dB in S11, within the 1 dB
 that tests/test_fixed_load.py holds on the committed block. With the supply ports still on the bias
 channel's trunks, so that M2's source and LS's ground lead reached the vss port through the left-hand
@@ -905,7 +944,7 @@ riser, the model read up to 2.18 dB above ngspice in S21 and 1.50 dB in S11, wit
 from M2's source and 2.0 Ω from LS's ground lead to the port. The model leaves the devices' bodies out,
 which such a return would show, but the cause of that difference was not traced.
 
-.. list-table:: Table 12. Band figures at tt on the extraction of the block by the signal path.
+.. list-table:: Table 13. Band figures at tt on the extraction of the block by the signal path.
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -945,9 +984,9 @@ around the first search's choices, for 800 trials, of which 701 gave a design, i
 The load was held as extracted, while each trial's spirals carried their own winding capacitance.
 Its best least margin was −4.21 (trial 716, S21 at its 3-sigma point), against −17.8 for its first
 trial and −5.41 for the best of the first 300 trials. The model's figures of that trial are listed in
-Table 13. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
+Table 14. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
-.. list-table:: Table 13. The search's best with the load, by the model.
+.. list-table:: Table 14. The search's best with the load, by the model.
    :header-rows: 1
    :widths: 20 16 16 16 16 16
 
@@ -990,9 +1029,9 @@ Table 13. S11 at tt reads −5.61 dB, so ``bafle size`` wrote no design.
 
 The trial took both branch currents down to 3.6 mA, the least that the span allows, and L1, Rf and
 CC1 also sit at or near an end of the span. Its spirals are not those of the block, as listed in
-Table 14, so a block drawn from it would have another floorplan and another load.
+Table 15, so a block drawn from it would have another floorplan and another load.
 
-.. list-table:: Table 14. Spirals of the block and of the search's best, Wheeler L and drawn size.
+.. list-table:: Table 15. Spirals of the block and of the search's best, Wheeler L and drawn size.
    :header-rows: 1
    :widths: 16 42 42
 
