@@ -16,7 +16,7 @@ BENCHES  := $(BUILD)/benches/lna_dc.sp $(BUILD)/benches/lna_sp.sp $(BUILD)/bench
 GDS      := $(CELLS:%=$(BUILD)/gds/ind_%.gds) $(BUILD)/gds/lna.gds
 PEX      := $(CELLS:%=$(BUILD)/pex/ind_%.spice) $(BUILD)/pex/lna.spice
 
-.PHONY: all size sized netlist layout floorplan extract compare kpex rules report tables tolerance views test pytest signoff install clean
+.PHONY: all size sized netlist layout floorplan extract compare kpex rules report tables tolerance views parasitics test pytest signoff install clean
 
 # ----------------------------------------------------------------- main job
 
@@ -105,6 +105,10 @@ views: netlist layout floorplan
 	cp $(BUILD)/doc/lna_floorplan.png doc/
 	cp $(BENCHES) benches/
 	cp $(BUILD)/models/inductor2.lib models/
+
+# design/lna_parasitics.toml: device metal and MIM plates per unit size, fitted on the block's extraction
+parasitics: extract
+	$(BAFLE) parasitics
 
 # ----------------------------------------------------------------- tests
 

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from . import bench, gmid, lna, ngspice, rf, synthesis, targets
 from . import bias as biases, budget as budgets, design as designs, extract as extraction, headroom as headrooms
-from . import kpex as kpexes, mismatch as mismatches, netlist as netlists, plots as reports, resizing as resizings
+from . import kpex as kpexes, mismatch as mismatches, netlist as netlists, parasitics, plots as reports
+from . import resizing as resizings
 from . import sizing as sizings, spiral as spirals, spread as spreads, stack as stacks, tolerance as tolerances
 from .files import Outputs
 from .layout import block as blocks, floorplan as floorplans
@@ -19,7 +20,8 @@ FAILURES = (designs.DesignError, spirals.SpiralError, stacks.StackError, extract
             ngspice.SimulationError, budgets.BudgetError, gmid.GmidError, biases.BiasError, headrooms.HeadroomError,
             bench.BenchError, sizings.SizingError, synthesis.SynthesisError, rf.RfError, lna.ModelError,
             tolerances.ToleranceError, mismatches.MismatchError, spreads.SpreadError, targets.TargetError,
-            resizings.ResizingError, blocks.BlockError, floorplans.FloorplanError, kpexes.KpexError)
+            resizings.ResizingError, blocks.BlockError, floorplans.FloorplanError, kpexes.KpexError,
+            parasitics.ParasiticsError)
 
 
 def _shown(path):
@@ -99,6 +101,19 @@ def do_compare(arguments):
     print("capacitance of the RF nodes, own extraction against klayout-pex 2.5D, the spirals' windings and the "
           "MIMs' own capacitance aside")
     print(kpexes.format_rows(rows))
+
+
+def do_parasitics(arguments):
+    stack, gds = _stack(arguments), Path(arguments.gds) / "lna.gds"
+    block = extraction.block_netlist(gds, "lna", Path(arguments.netlists) / "lna.spice", stack, arguments.netlists,
+                                     "lna.gds")
+    _write({Path(arguments.parasitics): parasitics.text(parasitics.fit(block), _shown(gds))})
+    coefficients = parasitics.read(arguments.parasitics)
+    rows = parasitics.node_rows(block, stack, _sizes(arguments), coefficients, _shown(arguments.design))
+    print(parasitics.format_coefficients(coefficients))
+    print()
+    print("device metal and MIM plates of the RF nodes, the block's own extraction against the fit")
+    print(parasitics.format_node_rows(rows))
 
 
 def do_report(arguments):
@@ -304,6 +319,10 @@ def parser():
                                  ("report", do_report, "print the spiral table")):
         verb = verbs.add_parser(name, help=text)
         verb.set_defaults(function=function)
+    verb = verbs.add_parser("parasitics", help="fit the device metal and MIM plates of the extracted block per "
+                                               "unit size and write design/lna_parasitics.toml")
+    verb.add_argument("--parasitics", default=str(parasitics.DEFAULT_PATH))
+    verb.set_defaults(function=do_parasitics)
     verb = verbs.add_parser("size", help="size the bias, choose the RF elements with optuna, write "
                                          "design/lna_choices.toml and design/lna.toml")
     verb.add_argument("--limits", default=str(ROOT / "signoff" / "lna.limits.toml"))
