@@ -675,8 +675,223 @@ first search's design S11 stayed below −8 dB at every corner with it while the
 Table 4 caught rf_half too, so its pending row is gone. Both patches were remade for the re-sized design
 file (M1 of 87 fingers instead of 174, Rf of 102.127 Ω instead of 204.254 Ω).
 
-9. Not done yet
-===============
+9. Device metal and MIM plates
+==============================
+
+Every MOS and cap_cmim carries metal of its own beside the routing, which the block's extraction tells
+apart by its place (bafle LNA block layout, section 3.3): the strips, rails and gate bars of a MOS within
+its box and 3 µm round it, and the plates of a MIM beyond the area between them. This metal follows the
+devices' sizes rather than the floorplan, so ``bafle.parasitics`` fits it per unit size on the block's
+extraction, and ``parasitics.design_load`` gives it for any design's sizes as a lna.Parasitics on the
+model's nets, before a block is drawn. A capacitance to a supply or to a net that the model does not draw
+is held to ground, as lna.held_load takes it.
+
+A MOS's metal is taken in proportion to its total finger width, to ground at each terminal and across each
+pair of its terminals. The drain and source rails are drawn alike and share their ground coefficients. A
+pin that the block stacks from Metal2 to Metal5 along its whole length (a pin of 4 µm or more on an RF net
+or a heavy tap) holds far more metal than a bare one, so each ground coefficient is fitted for a stacked
+and for a bare pin. Which pins are stacked follows from the schematic's nets and the generator's
+pin lengths by the block's own rule, and tests/test_parasitics.py holds that rule to the taps of the
+committed block. A coupling from a terminal's net to a net that is not another terminal of the same
+device, such as the body, a supply or the other device of the input pair, counts as ground on the
+terminal's net. The input pair's two boxes overlap, so its devices are fitted as one group. A MIM's plate
+parasitics are taken per µm² of plate and per µm of plate edge, to ground at each plate and across the
+two.
+
+Both fits are non-negative least squares. The MOS fit runs over M1, M1C, M2 and M3, on the ground of each
+terminal's net (nets on a supply left out), the across of each pair and the total of each of the seven
+MOS RF nodes, so that the split of a coupling between its two ends cannot move a node's total far. M4
+takes the same coefficients. The nine bias NMOS and M4 do not help the fit. Added to it in a run made for
+this datasheet and not kept, they moved no RF node by more than 0.41 fF, since they hold 2 to 120 µm of
+width each against 188 to 470 µm. The bias PMOS were not tried. A fit of the same rows with one ground
+coefficient a terminal, stacked or not, also made for this datasheet and not kept, read g1 and g2 22 and
+25 % low and d1 20 % high. The MIM fit runs over the 16 cap_cmim of the block.
+
+The coefficients are kept in design/lna_parasitics.toml, which ``bafle parasitics`` (``make parasitics``)
+generates from the extraction of build/gds/lna.gds and which says so in its header. They are listed in
+Tables 11 and 12 as ``taskset -c 7 python3 -m bafle parasitics`` printed them at ae138e8 on core 7, after
+``taskset -c 7 make netlist layout extract`` at the same commit. That run wrote the committed file
+unchanged.
+
+.. list-table:: Table 11. MOS metal per µm of total finger width.
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Terminal or pair
+     - Pin
+     - aF/µm
+   * - drain or source to ground
+     - bare
+     - 12.45
+   * - drain or source to ground
+     - stacked
+     - 72.19
+   * - gate to ground
+     - bare
+     - 77.45
+   * - gate to ground
+     - stacked
+     - 156.27
+   * - drain to gate
+     - either
+     - 46.28
+   * - drain to source
+     - either
+     - 138.43
+   * - gate to source
+     - either
+     - 47.61
+
+.. list-table:: Table 12. MIM plate parasitics.
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - aF/µm² of plate
+     - aF/µm of edge
+   * - top plate to ground
+     - 0
+     - 20.40
+   * - bottom plate to ground
+     - 6.852
+     - 36.16
+   * - across the plates
+     - 0
+     - 20.61
+
+The top plate and the part across carry no area term, because the extraction counts nothing between a
+capacitor's own plates. Only the bare rail term rests on one node alone (d1, where M1's drain meets
+M1C's source inside the input pair).
+
+The fit is compared with the extraction at every RF node in Table 13, from the same run. Each figure
+counts every capacitor on the node whole, as the extraction's node table does, and the extracted device
+metal includes any rppd's own metal on the node.
+
+.. list-table:: Table 13. Device metal and MIM plates at the RF nodes, extraction against fit.
+   :header-rows: 1
+   :widths: 10 15 15 15 15 15 15
+
+   * - Node
+     - Device, extracted (fF)
+     - Device, fit (fF)
+     - Error (fF, %)
+     - MIM, extracted (fF)
+     - MIM, fit (fF)
+     - Error (fF, %)
+   * - in
+     - 0
+     - 0
+     -
+     - 7.13
+     - 7.28
+     - +0.15, +2.1
+   * - n1
+     - 0
+     - 0
+     -
+     - 23.60
+     - 23.57
+     - −0.03, −0.1
+   * - g1
+     - 96.45
+     - 87.05
+     - −9.39, −9.7
+     - 3.55
+     - 3.53
+     - −0.02, −0.6
+   * - s1
+     - 91.49
+     - 89.86
+     - −1.63, −1.8
+     - 0.01
+     - 0
+     - −0.01
+   * - d1
+     - 157.85
+     - 160.71
+     - +2.86, +1.8
+     - 0
+     - 0
+     -
+   * - o1
+     - 114.89
+     - 119.20
+     - +4.31, +3.8
+     - 4.62
+     - 4.62
+     - 0.00, +0.1
+   * - nf
+     - 0.76
+     - 0
+     - −0.76
+     - 1.89
+     - 1.89
+     - 0.00, −0.1
+   * - n3
+     - 0
+     - 0
+     -
+     - 11.84
+     - 11.82
+     - −0.02, −0.2
+   * - g2
+     - 54.09
+     - 47.03
+     - −7.06, −13.1
+     - 21.66
+     - 21.62
+     - −0.03, −0.2
+   * - d2
+     - 172.65
+     - 169.66
+     - −2.99, −1.7
+     - 0
+     - 0
+     -
+   * - o2
+     - 121.72
+     - 121.14
+     - −0.59, −0.5
+     - 8.15
+     - 8.33
+     - +0.17, +2.1
+   * - f4
+     - 1.22
+     - 0.39
+     - −0.83, −67.8
+     - 6.74
+     - 6.89
+     - +0.15, +2.2
+   * - out
+     - 0
+     - 0
+     -
+     - 29.30
+     - 29.19
+     - −0.11, −0.4
+
+At the seven MOS RF nodes the fit lies within 13.1 % of the extracted device metal. The worst errors are
+at the gates of the two input devices, 9.39 fF (9.7 %) low at g1 and 7.06 fF (13.1 %) low at g2. Both
+gates are stacked, which raises their couplings to drain and source above those of the cascodes' bare
+gates, and the across terms are shared by all four devices. M4's one finger holds 1.22 fF at f4, mostly
+in its tie ring and pins, which do not scale with width. nf holds 0.76 fF of Rf's own metal, and the fit
+leaves every rppd out. The MIM plates lie within 0.17 fF (2.2 %) of the extraction at every node, and
+the 0.01 fF at s1 is another net's metal inside a MIM's box.
+
+tests/test_parasitics.py holds the fit within 15 % of the extracted device metal at each of the seven MOS
+RF nodes, within 3 % of the extracted MIM plates at each of the ten nodes that hold 1 fF or more, and the
+committed file within 0.1 % of a fresh fit of the committed block. As a hand check it extracts the device
+library's M3 cell (235 fingers of 2 µm, drawn by the MOS generator) alone with the same code. Its gate
+holds 82.50 aF/µm to the substrate and its own tie ring, 6.5 % above the fit's bare gate, and the test
+holds the two within 10 %.
+
+The load is not yet taken by ``bafle size`` or ``bafle rf``. One call of ``lna.predict`` at tt on the
+committed design with ``parasitics.design_load``, made at ae138e8 for this datasheet and not kept, read
+the least S21 at 4.67 dB against 11.67 dB without it, the greatest S11 at −9.18 dB against −9.73 dB and
+the greatest NF at 5.85 dB against 4.75 dB.
+
+10. Not done yet
+================
 
 The design targets are not met: S21 at its 3-sigma point reads 9.67 dB in the model against 11 dB, and one
 of the 40 samples misses the S21 row. The three attempts of section 7 did not reach them, and the front
@@ -684,4 +899,5 @@ says that the S21 target at that point costs more current than the IDD target al
 extraction and the re-simulation are not built, and no row of this datasheet is signed off. The iip3 and
 supply benches, their checks and their settling are described in doc/lna_linearity.rst, the ten percent L
 and R cases in doc/lna_tolerance.rst and the corner crossings in doc/lna_crossings.rst. The comparison of
-the first search with optuna driving ngspice directly is in doc/sizing_benchmark.rst.
+the first search with optuna driving ngspice directly is in doc/sizing_benchmark.rst. The device metal
+and MIM plates of section 9 are not yet part of the search's model.
