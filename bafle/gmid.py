@@ -7,6 +7,9 @@ import dataclasses
 import hashlib
 import io
 import math
+import os
+import shutil
+import tempfile
 import zipfile
 from pathlib import Path
 
@@ -450,7 +453,11 @@ def cached(path, digest, names=QUANTITIES + PAIRED):
 
 
 def store(path, digest, arrays):
-    """Arrays of a run written as the cache that cached reads, keyed by the run's digest."""
+    """Arrays of a run written as the cache that cached reads, keyed by the run's digest.
+
+    The file is written under a temporary name beside path and renamed into place, so a reader in
+    another process finds the old file or the whole new one, never a part.
+    """
     buffer = io.BytesIO()
     np.savez(buffer, definition=np.array(digest), **arrays)
     outputs = Outputs()
@@ -458,9 +465,31 @@ def store(path, digest, arrays):
     outputs.commit()
 
 
+def run_folder(folder):
+    """A new folder of this process's own inside folder, for one ngspice run's deck, .spiceinit, log and output.
+
+    Two processes that build in one folder at once each run ngspice in a folder of their own, so
+    neither reads a file that the other is still writing.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(dir=folder, prefix=f".run-{os.getpid()}-"))
+
+
+def keep_run(run, folder, names):
+    """A finished run's named files renamed whole into folder, and the rest of the run removed."""
+    for name in names:
+        if (run / name).is_file():
+            os.replace(run / name, Path(folder) / name)
+    shutil.rmtree(run, ignore_errors=True)
+
+
 def build_table(device, corner, folder, sweep=SWEEP):
     """One sweep in its own run folder, read back from the cache while its deck and the kit's models are unchanged.
 
+    ngspice runs in a folder of this process's own (run_folder) and its sweep output is read only
+    after ngspice has ended. The table is written under a temporary name and renamed into place, so
+    a second process building in the same folder at once either reads a whole table or sweeps its own.
     Returns the table and whether ngspice ran.
     """
     folder = Path(folder)
@@ -471,15 +500,23 @@ def build_table(device, corner, folder, sweep=SWEEP):
     if data is not None:
         return Table(device, corner, data, sweep), False
 
-    (folder / "sweep.txt").unlink(missing_ok=True)
-    ngspice.run(deck, folder, f"gmid_{device}_{corner}.sp")
-    output = folder / "sweep.txt"
-    if not output.is_file():
-        raise GmidError(f"ngspice wrote no sweep output in {folder}")
-    data = parse_sweep(output.read_text(), device, sweep)
-    table = Table(device, corner, data, sweep)
+    name = f"gmid_{device}_{corner}.sp"
+    run = run_folder(folder)
+    output = run / "sweep.txt"
+    try:
+        ngspice.run(deck, run, name)
+        if not output.is_file():
+            raise GmidError(f"ngspice wrote no sweep output in {run}")
+        try:
+            data = parse_sweep(output.read_text(), device, sweep)
+        except GmidError as error:
+            raise GmidError(f"{output}: {error}") from None
+        table = Table(device, corner, data, sweep)
+    except BaseException:
+        output.unlink(missing_ok=True)      # the run's deck and log stay for the error
+        raise
     store(path, digest, data)
-    output.unlink()
+    keep_run(run, folder, (".spiceinit", name, "ngspice.out"))
     return table, True
 
 
@@ -542,7 +579,8 @@ def noise_coefficient(table, folder, probe=NOISE_PROBE):
 
     The probe is biased at its gm/ID from the table, and the coefficient is the mean over the
     band's two edges and middle. It is cached beside the table and read back while the deck and
-    the kit's model files are unchanged.
+    the kit's model files are unchanged. ngspice runs in a folder of its own and the cache is
+    written under a temporary name and renamed, as in build_table.
     """
     if table.device != "nmos":
         raise GmidError("the drain noise is taken on the NMOS")
@@ -556,7 +594,9 @@ def noise_coefficient(table, folder, probe=NOISE_PROBE):
     if stored is not None:
         return float(stored["gamma"])
 
-    output = ngspice.run(deck, folder, f"drain_noise_{table.corner}.sp")
+    name = f"drain_noise_{table.corner}.sp"
+    run = run_folder(folder)
+    output = ngspice.run(deck, run, name)
     values = ngspice.results(output, ["gm", "ids", "noise_low", "noise_mid", "noise_high"])
     if not values["gm"] > 0 or not values["ids"] > 0:
         raise GmidError(f"the noise probe at {table.corner} carries no current")
@@ -566,4 +606,5 @@ def noise_coefficient(table, folder, probe=NOISE_PROBE):
     if not 0.1 < gamma < 10:
         raise GmidError(f"the noise probe at {table.corner} gives gamma {gamma:.3g}, which no MOSFET has")
     store(path, digest, {"gamma": np.array(gamma), "width": np.array(width)})
+    keep_run(run, folder, (".spiceinit", name, "ngspice.out"))
     return gamma

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .files import Outputs
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESULT = re.compile(rf"^\s*([A-Za-z_][\w.\[\]()]*)\s*=\s*({NUMBER})\s*$")
 
@@ -30,19 +32,26 @@ def run(deck, folder, name="deck.sp", steps=None):
     """Run one deck in batch mode with one thread, the kit's .spiceinit beside it, and return its output.
 
     The copy of the .spiceinit ends with 'set num_threads=1': OMP_NUM_THREADS alone leaves
-    ngspice 45 running the kit's OSDI devices on more than one thread.
+    ngspice 45 running the kit's OSDI devices on more than one thread. The deck, the .spiceinit
+    and ngspice.out are each written under a temporary name and renamed, so a reader never finds
+    a part of one; files that the deck itself writes (wrdata) are ngspice's, and a caller that
+    reads them while another process may run in the same folder gives each run a folder of its own.
     """
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(kit_spiceinit().read_text() + "\nset num_threads=1\n")
-    (folder / name).write_text(deck)
+    inputs = Outputs()
+    inputs.text(folder / ".spiceinit", kit_spiceinit().read_text() + "\nset num_threads=1\n")
+    inputs.text(folder / name, deck)
+    inputs.commit()
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
-    (folder / "ngspice.out").write_text(output)
+    log = Outputs()
+    log.text(folder / "ngspice.out", output)
+    log.commit()
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {folder / name}; see {folder / 'ngspice.out'}")
     for line in output.splitlines():

@@ -163,3 +163,8 @@ of section 1, while the other six cores were busy, and in 28 s in the ``make`` r
 finger widths, four VSB values, each as one finger and as two) over 49 VGS and 24 VDS points and takes
 about 4 s in ngspice. A run with the tables already cached takes about 1 s, because a table is swept again only when
 its rendered deck changes.
+Each build runs ngspice in a run folder of its own beside the table (``.run-<pid>-...``), reads the sweep output only
+after ngspice has ended, and writes table.npz and drain_noise.npz whole under a temporary name that it renames into
+place, so two builds started at once on one folder each read a whole table or sweep their own; tests/test_gmid.py
+holds this with ``test_two_processes_build_one_empty_folder_at_once`` and
+``test_half_written_files_beside_the_final_names_are_never_read``.

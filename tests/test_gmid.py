@@ -3,7 +3,12 @@
 # =============================================================================
 
 import dataclasses
+import hashlib
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -312,6 +317,99 @@ def test_sweep_with_swapped_axes_is_refused(tmp_path):
     text = "\n".join([header] + [" ".join(f"{value:.9e}" for value in row) for row in swapped])
     with pytest.raises(gmid.GmidError, match="does not follow the vgs axis"):
         gmid.parse_sweep(text, "nmos", SMALL)
+
+
+# ----------------------------------------------------------------- builds at once in one folder
+
+# One table built in a process of its own at the sweep whose repr is given, printing a hash of the
+# table's fields and whether it swept.
+BUILDER = """
+import hashlib, sys
+from bafle import gmid
+sweep = eval(sys.argv[2], {"Sweep": gmid.Sweep})
+tables, ran = gmid.build_tables(sys.argv[1], jobs=1, devices=("nmos",), corners=("tt_27",), sweep=sweep)
+digest = hashlib.sha256()
+for name, field in sorted(tables["nmos", "tt_27"].fields.items()):
+    digest.update(name.encode() + field.tobytes())
+print(digest.hexdigest(), len(ran))
+"""
+
+
+def fields_hash(table):
+    digest = hashlib.sha256()
+    for name, field in sorted(table.fields.items()):
+        digest.update(name.encode() + field.tobytes())
+    return digest.hexdigest()
+
+
+def test_two_processes_build_one_empty_folder_at_once(root, tmp_path):
+    # Before the private run folders, the second of two builds unlinked or rewrote the first one's
+    # sweep.txt, and the first stopped with "the sweep output holds 506 rows, not 1323" at the full
+    # sweep, or with no sweep.txt left to remove. SMALL met that in five trials out of five.
+    builds = [subprocess.Popen([sys.executable, "-c", BUILDER, str(tmp_path), repr(SMALL)], cwd=root,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    results = [build.communicate(timeout=600) + (build.returncode,) for build in builds]
+    for out, err, code in results:
+        assert code == 0, err[-2000:]
+    digests = [out.split()[0] for out, _, _ in results]
+    assert digests[0] == digests[1]
+    assert sum(int(out.split()[1]) for out, _, _ in results) >= 1
+
+    tables, ran = gmid.build_tables(tmp_path, jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    assert ran == [] and fields_hash(tables["nmos", "tt_27"]) == digests[0]
+    assert not list((tmp_path / "nmos_tt_27").glob(".run-*"))
+    assert not list((tmp_path / "nmos_tt_27").glob(".table.npz.*"))
+
+
+def test_half_written_files_beside_the_final_names_are_never_read(tmp_path, monkeypatch):
+    # A whole table, its sweep output and its drain noise, to cut in half and to compare with.
+    whole, _ = gmid.build_tables(tmp_path / "whole", jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    gamma = gmid.noise_coefficient(whole["nmos", "tt_27"], tmp_path / "whole" / "nmos_tt_27")
+    text = small_output(tmp_path / "output")
+    table_bytes = (tmp_path / "whole" / "nmos_tt_27" / "table.npz").read_bytes()
+    noise_bytes = (tmp_path / "whole" / "nmos_tt_27" / "drain_noise.npz").read_bytes()
+
+    # What a second build leaves while it writes: its table and drain noise under their temporary
+    # names, its sweep output in its run folder, and a sweep output where builds once wrote it.
+    folder = tmp_path / "build" / "nmos_tt_27"
+    half_output = "\n".join(text.splitlines()[:len(text.splitlines()) // 2])
+    planted = {folder / ".table.npz.half": table_bytes[:len(table_bytes) // 2],
+               folder / ".drain_noise.npz.half": noise_bytes[:len(noise_bytes) // 2],
+               folder / f".run-{os.getpid()}-half" / "sweep.txt": half_output.encode(),
+               folder / "sweep.txt": half_output.encode()}
+    for path, content in planted.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_bytes(content)
+    assert gmid.cached(folder / ".table.npz.half", "any") is None
+    with pytest.raises(gmid.GmidError, match="rows, not 143"):
+        gmid.parse_sweep(half_output, "nmos", SMALL)
+
+    # every file that the build opens through np.load or Path.read_text
+    read = []
+    real_load, real_read_text = np.load, Path.read_text
+
+    def load(path, *rest, **options):
+        read.append(Path(path))
+        return real_load(path, *rest, **options)
+
+    def read_text(path, *rest, **options):
+        read.append(path)
+        return real_read_text(path, *rest, **options)
+
+    monkeypatch.setattr(np, "load", load)
+    monkeypatch.setattr(Path, "read_text", read_text)
+    tables, ran = gmid.build_tables(tmp_path / "build", jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    assert ran == [("nmos", "tt_27")]
+    assert gmid.noise_coefficient(tables["nmos", "tt_27"], folder) == gamma
+    assert not set(planted) & set(read)
+    assert any(path.name == "sweep.txt" and path.parent.name.startswith(f".run-{os.getpid()}-") for path in read)
+
+    assert fields_hash(tables["nmos", "tt_27"]) == fields_hash(whole["nmos", "tt_27"])
+    assert all(path.read_bytes() == content for path, content in planted.items())
+    assert sorted(path.name for path in folder.glob(".run-*")) == [f".run-{os.getpid()}-half"]
+    assert gmid.cached(folder / "table.npz", gmid.definition_hash(gmid.sweep_deck("nmos", "tt_27", SMALL))) is not None
+    _, ran = gmid.build_tables(tmp_path / "build", jobs=1, devices=("nmos",), corners=("tt_27",), sweep=SMALL)
+    assert ran == []
 
 
 @pytest.mark.parametrize("arguments, words", [
