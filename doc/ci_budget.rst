@@ -6,12 +6,12 @@ bafle CI budget
 =====================
 
 CI must end within 60 minutes on a 2-core machine. The times below come from one run of ``.ci/run`` on a
-fresh clone of main at the commit that added the extraction with resistance and coupling and the
-comparison with klayout-pex (19fd5cc), with an empty HOME, a copy of ../shared beside the clone and the
-run held to two cores by ``taskset -c 0,1``. The Python packages were in pip's cache, and klayout-pex was
-installed into build/kpex by the run. Other work ran on the machine's other six cores during the run, so
-its steps may read longer than on an idle machine. Steps that the run's log does not time on their own
-are given from other runs, which are named, or marked as not timed.
+fresh clone of main at the commit that drew the block by the signal path (88efd34), with an empty HOME, a
+copy of ../shared beside the clone and the run held to two cores by ``taskset -c 0,1``. The Python
+packages were in pip's cache, and klayout-pex was installed into build/kpex by the run. Other work ran on
+the machine's other six cores during the run, so its steps may read longer than on an idle machine.
+Steps that the run's log does not time on their own are given from other runs, which are named, or marked
+as not timed.
 
 .. list-table:: Table 1. CI steps on two cores.
    :header-rows: 1
@@ -24,62 +24,66 @@ are given from other runs, which are named, or marked as not timed.
      - not timed
      - klayout-pex 0.6.12 from the package registry into a venv on the machine's Python 3.13
    * - ``bafle layout``
-     - 4.8 s
-     - the six spiral cells and the block, on one core in the working copy at 19fd5cc
+     - 5.1 s
+     - the six spiral cells and the block, on one core in the working copy of the block
+       (doc/lna_layout.rst section 1.4)
    * - device library
      - 1.5 s
-     - the 23 cells of bafle/layout/library.py and their schematics, timed alone at 82c5fa2
+     - the 23 cells of bafle/layout/library.py and their schematics, timed alone at 82c5fa2; the library
+       now holds 25
    * - ``bafle extract``
-     - 14.1 s
-     - the spirals and the block with resistance and coupling, and the three tables of the RF nodes, on
-       one core in the working copy at 19fd5cc
+     - 22.5 s
+     - the spirals and the block with resistance and coupling, and the four tables of the RF nodes, on one
+       core in the working copy of the block; 19.2 s at 5c2e21e after the lazy uncovered conductors
    * - ``make rules``
      - 27 s
      - LU.b, the space beside wide metal and the guard ring, timed alone on the block of ecd3275
    * - ``bafle tables``
-     - 56 s
+     - 72 s
      - ten sweeps, two ngspice runs at a time, one thread each
    * - ``bafle design`` into build/design
      - a few s
      - not timed alone
    * - pytest
-     - 736 s
-     - 2018 tests, of which 20 are listed misses (xfail). tests/test_kpex_block.py runs klayout-pex once
-       on the committed block (162 s on one thread in the working copy), tests/test_iip3_bench.py runs the
-       iip3 bench at two drives, and tests/test_model_repairs.py runs 300 mismatch samples of the sp bench
+     - 890 s
+     - 2104 tests, of which 31 are listed misses (xfail). tests/test_kpex_block.py runs klayout-pex once on
+       the committed block, tests/test_iip3_bench.py runs the iip3 bench at two drives, and
+       tests/test_model_repairs.py runs 300 mismatch samples of the sp bench
    * - signoff drc
-     - 26 s
-     - the six spirals, the 23 library cells and the block, kit KLayout deck
+     - 31 s
+     - the six spirals, the 25 library cells and the block, kit KLayout deck
    * - signoff lvs
-     - 36 s
-     - the kit KLayout deck for the spirals and the block, which hold inductor2, Magic and netgen for the
-       library cells
+     - 282 s
+     - the kit KLayout deck for the spirals and the block, Magic and netgen for the library cells; it runs
+       beside the spec check, and the block's netgen compare of 50 devices ended 4 minutes after it began
+       while the spec benches held both cores, while the two dual-gate cells took about a second each
    * - signoff pex
-     - 26 s
+     - 30 s
      - Magic's capacitance for the comparison with the own extraction
    * - signoff spec
-     - 568 s
-     - the five benches on the extraction with resistance and coupling at four corners, the idd row again
-       at 1.2 V, and 40 mismatch samples at tt; the four iip3 runs took 234 to 256 s each, two at a time
+     - 618 s
+     - the five benches on the block's extraction with resistance and coupling at four corners, the idd row
+       again at 1.2 V, and 40 mismatch samples at tt
    * - signoff faults
-     - 130 s
+     - 133 s
      - m1_half_width and rf_half (netlist, block and extraction rebuilt, sp bench), tm2_spacing_cut,
        lg_one_turn_less (ind_lg and lna) and cb_shorted_to_m1_drain
    * - signoff lock, rebuilt, goals
      - 1 s
      -
    * - whole ``make test``
-     - 1559 s
+     - 1795 s
      - as printed by ``.ci/run``
    * - whole ``.ci/run``
-     - 1595 s
+     - 1826 s
      - wall time of the run
 
-The run leaves 33 minutes of the hour. Against the run at ecd3275 below, which had the first extraction
-with capacitance only, pytest grew from 364 s to 736 s with the hand checks, the route budget, the
-comparison with klayout-pex and the model's tests on the block, and signoff's spec check from 271 s to
-568 s, most of it in the iip3 bench, whose runs on the extraction with resistance take about 1.5 times as
-long as on the first extraction.
+The run leaves 29 minutes of the hour. Against the run at 19fd5cc, on the channel block with the same
+extraction, pytest grew from 736 s to 890 s with the block's budget, trial and dual-gate tests, signoff's
+lvs from 36 s to 282 s, most of it the block's netgen compare beside the spec benches (the cause was not
+looked into further), and the whole run from 1595 s to 1826 s. The
+run at 19fd5cc took 1595 s (make test 1559 s, pytest 736 s with 2018 tests, spec 568 s, lvs 36 s, faults
+130 s).
 
 The run at ecd3275, on the first extraction, took 812 s (make test 807 s, pytest 364 s with 1630 tests,
 spec 271 s, lvs 26 s, faults 79 s). The run at the block's first sign-off with one track a net (c7fbe8e)
