@@ -194,7 +194,7 @@ def do_headroom(arguments):
 def do_size(arguments):
     source, data, limits = _shown(arguments.sizing), designs.load(arguments.sizing), designs.load(arguments.limits)
     settings = sizings.search_settings(data, arguments.trials, arguments.seed, arguments.method, arguments.population,
-                                       arguments.generations, arguments.workers)
+                                       arguments.generations, arguments.workers, arguments.layout or None)
     predicted = sizings.rows(limits)[0]
     choices, _, tables, sized = _sized(arguments)
     sizings.check_supply(predicted, sized, tables)
@@ -205,18 +205,26 @@ def do_size(arguments):
                                       "sizing file names none")
     gammas, mismatch_data, first = resizings.prepared(choices, sized, tables, arguments.build, corners, stack, start)
     load = resizings.fixed_load(data, stack)
+    refused = {}
     if settings.method == "de":
+        layout = Path(arguments.build) / "search" if settings.layout else None
         best, found = resizings.evolve(choices, tables, stack, gammas, corners, mismatch_data, aims,
                                        settings.population, settings.generations, settings.seed, settings.workers,
-                                       start=first, load=load)
+                                       start=first, load=None if layout else load, layout=layout, refused=refused)
         counted = f"evaluations ({settings.population} by {settings.generations + 1} populations, " \
-                  f"{settings.workers} workers)"
+                  f"{settings.workers} workers{', each drawn and extracted' if layout else ''})"
     else:
         best, found = resizings.search(choices, tables, stack, gammas, corners, mismatch_data, aims, settings.trials,
                                        settings.seed, start=first, span=span, load=load)
         counted = "trials"
     print(f"{len(found)} of {settings.trials} {counted} gave a design in {time.monotonic() - started:.0f} s "
           f"(seed {settings.seed})\n" + targets.format_margins(best.figures, aims))
+    reasons = {}
+    for reason in refused.values():
+        key = reason.split(":")[0]
+        reasons[key] = reasons.get(key, 0) + 1
+    for key, count in sorted(reasons.items()):
+        print(f"{count} evaluations gave {key}")
     sizings.check_rows(predicted, best.figures["tt"])
     chosen_text, text, design = sizings.chosen_files(best, settings.trials, settings.seed, len(found), choices,
                                                      tables, stack, source, _shown(arguments.choices),
@@ -347,6 +355,8 @@ def parser():
                          ("--generations", "generations of the evolution after its first population"),
                          ("--workers", "processes of the evolution")):
         verb.add_argument(option, default=None, help=f"{text} (default: the sizing file's)")
+    verb.add_argument("--layout", action="store_true",
+                      help="draw and extract every trial of the evolution (default: the sizing file's)")
     verb.set_defaults(function=do_size)
     verb = verbs.add_parser("design", help="rebuild design/lna.toml from the sizing file, the search's choices "
                                            "and the gm/ID tables, without the search")

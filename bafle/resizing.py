@@ -6,6 +6,7 @@ import concurrent.futures
 import dataclasses
 import math
 import multiprocessing
+import os
 from pathlib import Path
 
 import numpy as np
@@ -271,12 +272,24 @@ def _held_candidate(vector):
 
 
 def _candidate_of(context, vector):
-    bounds, arguments, load = context
-    return candidate(decoded(vector, bounds), *arguments, load)
+    """The candidate of one vector and, where it gives none, why: on the held load, or on its own block's
+    extraction in the worker's run folder under layout."""
+    bounds, arguments, load, layout = context
+    values = decoded(vector, bounds)
+    if layout is None:
+        item = candidate(values, *arguments, load)
+        return item, None if item is not None else "no design on the model"
+    from . import trial
+
+    return trial.candidate(values, *arguments, Path(layout) / f"worker-{os.getpid()}")
 
 
 def _value(item):
     return NO_DESIGN if item is None else -score(item.least[2], item.s22_db)
+
+
+def _value_of(found):
+    return _value(found[0])
 
 
 class Evaluations:
@@ -290,6 +303,7 @@ class Evaluations:
     def __init__(self, context, workers):
         self.context = context
         self.found = {}
+        self.refused = {}
         self.count = 0
         self.pool = None
         if workers > 1:
@@ -303,11 +317,13 @@ class Evaluations:
             items = [_candidate_of(self.context, vector) for vector in vectors]
         else:
             items = list(self.pool.map(_held_candidate, vectors, chunksize=1))
-        for item in items:
+        for item, reason in items:
             if item is not None:
                 self.found[self.count] = item
+            else:
+                self.refused[self.count] = reason
             self.count += 1
-        return [_value(item) for item in items]
+        return [_value(item) for item, _ in items]
 
     def close(self):
         if self.pool is not None:
@@ -315,9 +331,11 @@ class Evaluations:
 
 
 def evolve(choices, tables, stack, gammas, corners, mismatch_data, aims, population, generations, seed, workers=1,
-           start=None, library=None, load=None):
+           start=None, library=None, load=None, layout=None, refused=None):
     """scipy's differential evolution over every variable's whole range, from a first population drawn
-    around start. load is held on the model in every trial.
+    around start. load is held on the model in every trial, or with layout, a folder, every trial draws
+    and extracts its own block in its worker's run folder there and is evaluated on that block's
+    extraction. refused, a dict, takes the reason of every evaluation that gave no design.
 
     Each population is evaluated whole before the next is drawn, so the result depends on the seed
     alone and not on the number of workers. Returns the best candidate and every candidate by
@@ -336,18 +354,22 @@ def evolve(choices, tables, stack, gammas, corners, mismatch_data, aims, populat
     limits = [(math.log(low), math.log(high)) if logs[name] else (low, high)
               for name, (low, high, _) in bounds.items()]
     arguments = (choices, library or synthesis.Library(stack), tables, stack, gammas, corners, mismatch_data, aims)
-    context = (bounds, arguments, load)
+    if layout is not None and load is not None:
+        raise ResizingError("a trial drawn and extracted carries its own load, so none may be held as well")
+    context = (bounds, arguments, load, layout)
     evaluations = Evaluations(context, workers)
 
     # tol 0 runs every generation unless the whole population has come to one value
     try:
         optimize.differential_evolution(
-            lambda vector: _value(_candidate_of(context, vector)), limits, maxiter=generations,
+            lambda vector: _value_of(_candidate_of(context, vector)), limits, maxiter=generations,
             init=np.array([encoded(member, bounds) for member in members]), mutation=MUTATION,
             recombination=RECOMBINATION, rng=generator, tol=0.0, polish=False, updating="deferred",
             workers=evaluations, integrality=[whole for _, _, whole in bounds.values()])
     finally:
         evaluations.close()
+    if refused is not None:
+        refused.update(evaluations.refused)
     if not evaluations.found:
         raise ResizingError(f"none of the {evaluations.count} evaluations gave a design")
     return best(evaluations.found), evaluations.found

@@ -169,9 +169,11 @@ class Search:
     population: int = 0
     generations: int = 0
     workers: int = 1
+    layout: bool = False    # every trial drawn and extracted, de only
 
 
-def search_settings(data, trials=None, seed=None, method=None, population=None, generations=None, workers=None):
+def search_settings(data, trials=None, seed=None, method=None, population=None, generations=None, workers=None,
+                    layout=None):
     """The search's method and settings, those given or else the sizing file's [search] values.
 
     Every setting that is given is checked, and those of the method chosen must be given.
@@ -197,10 +199,15 @@ def search_settings(data, trials=None, seed=None, method=None, population=None, 
             bounds = f"from 1 to {MAX_WORKERS}" if key == "workers" else f"of at least {LEAST[key]}"
             raise SizingError(f"{key} must be a whole number {bounds}, got {value!r}")
         values[key] = value
+    layout = table.get("layout", False) if layout is None else layout
+    if not isinstance(layout, bool):
+        raise SizingError(f"search.layout must be true or false, got {layout!r}")
     if method == "tpe":
+        if layout:
+            raise SizingError("search.layout draws every trial in the evolution only; set method = \"de\"")
         return Search("tpe", values["trials"], values["seed"])
     return Search("de", values["population"] * (values["generations"] + 1), values["seed"], values["population"],
-                  values["generations"], values["workers"])
+                  values["generations"], values["workers"], layout)
 
 
 def new_study(seed):

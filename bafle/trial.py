@@ -6,7 +6,8 @@ import dataclasses
 import tomllib
 from pathlib import Path
 
-from . import bias, design as designs, extract, headroom, lna, netlist as netlists, resizing, sizing, spiral, synthesis
+from . import bias, design as designs, extract, gmid, headroom, lna, netlist as netlists, resizing, sizing, spiral
+from . import synthesis
 from .layout import block
 
 SOURCE = "trial.toml"
@@ -68,7 +69,8 @@ def candidate(values, choices, library, tables, stack, gammas, corners, mismatch
         spirals = {name: library.synthesize(values[name]).spiral for name in sizing.SPIRAL_RANGES}
         trial_choices = resizing.with_bias(choices, values)
         text, _ = design_text(trial_choices, spirals, tables, stack)
-    except (synthesis.SynthesisError, bias.BiasError, designs.DesignError) as error:
+    except (synthesis.SynthesisError, bias.BiasError, gmid.GmidError, headroom.HeadroomError,
+            designs.DesignError) as error:
         return None, f"no design: {error}"
     try:
         drawn = draw(text, stack, folder)

@@ -3,13 +3,14 @@
 # =============================================================================
 
 import math
+import os
 import re
 import tomllib
 
 import numpy as np
 import pytest
 
-from bafle import bench, cli, design, mismatch, resizing, sizing, targets
+from bafle import bench, cli, design, mismatch, resizing, sizing, synthesis, targets
 from bafle.resizing import ResizingError
 from bafle.sizing import SizingError
 
@@ -252,3 +253,79 @@ def test_size_by_evolution_without_a_start_writes_nothing(root, tmp_path, capsys
     assert _size(root, tmp_path, sizing_path, "--method", "de") != 0
     assert "draws its first population around search.start" in capsys.readouterr().err
     assert not (tmp_path / "lna.toml").exists()
+
+
+# ----------------------------------------------------------------- every trial drawn and extracted
+
+@pytest.fixture(scope="module")
+def committed_load(committed_extraction, stack):
+    from bafle import extract, lna
+
+    held, _ = lna.held_load(extract.wiring_load(committed_extraction.text, stack=stack))
+    return held
+
+
+def _drawn_alike(load, refusals=0):
+    """A stand-in for drawing a trial's block: the committed block's load, the first refusals draws refused."""
+    from bafle import trial
+    from bafle.layout import block
+
+    calls = []
+
+    def draw(text, stack, folder):
+        calls.append(folder)
+        if len(calls) <= refusals:
+            raise block.BlockError("XCC1: no room for the strap of port PLUS (in)")
+        folder.mkdir(parents=True, exist_ok=True)
+        return trial.Drawn(folder, load, 0.0)
+    return draw
+
+
+def test_a_trial_on_its_block_takes_that_blocks_load(context, committed_load, monkeypatch, tmp_path):
+    from bafle import trial
+
+    monkeypatch.setattr(trial, "draw", _drawn_alike(committed_load))
+    values, library = context["start"], synthesis.Library(context["stack"])
+    arguments = (context["choices"], library, context["tables"], context["stack"], context["gammas"],
+                 context["corners"], context["mismatch_data"], context["aims"])
+    item, reason = trial.candidate(values, *arguments, tmp_path)
+    held = resizing.candidate(values, *arguments, committed_load)
+    assert reason is None
+    assert item.figures == held.figures
+
+
+def test_an_evolution_on_drawn_blocks_records_why_a_trial_gave_no_design(context, committed_load, monkeypatch,
+                                                                          tmp_path):
+    from bafle import trial
+
+    start = context["start"]
+    monkeypatch.setattr(trial, "draw", _drawn_alike(committed_load, refusals=1))
+    refused = {}
+    _, found = resizing.evolve(context["choices"], context["tables"], context["stack"], context["gammas"],
+                               context["corners"], context["mismatch_data"], context["aims"], 5, 1, 13, 1,
+                               start=start, layout=tmp_path, refused=refused)
+    assert set(found).isdisjoint(refused)
+    assert sorted(set(found) | set(refused)) == list(range(10))
+    # the start is evaluated first, and its draw is the one refused
+    assert refused[0] == "no block: XCC1: no room for the strap of port PLUS (in)"
+    assert all(reason.startswith("no design") for number, reason in refused.items() if number)
+    assert (tmp_path / f"worker-{os.getpid()}").is_dir()
+
+
+def test_a_held_load_beside_drawn_blocks_is_refused(context, committed_load, tmp_path):
+    with pytest.raises(ResizingError, match="carries its own load"):
+        resizing.evolve(context["choices"], context["tables"], context["stack"], context["gammas"],
+                        context["corners"], context["mismatch_data"], context["aims"], 5, 1, 13, 1,
+                        start=context["start"], load=committed_load, layout=tmp_path)
+
+
+@pytest.mark.parametrize("changes, words", [({"method": "tpe", "layout": True}, "evolution only"),
+                                            ({"layout": "yes"}, "true or false")])
+def test_a_drawn_search_by_tpe_or_a_garbled_layout_setting_is_refused(changes, words):
+    with pytest.raises(SizingError, match=words):
+        sizing.search_settings(_table(**changes))
+
+
+def test_the_layout_setting_reaches_the_evolution():
+    assert sizing.search_settings(_table(layout=True)).layout is True
+    assert sizing.search_settings(_table()).layout is False
