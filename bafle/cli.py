@@ -221,7 +221,7 @@ def do_size(arguments):
           f"(seed {settings.seed})\n" + targets.format_margins(best.figures, aims))
     reasons = {}
     for reason in refused.values():
-        key = reason.split(":")[0]
+        key = reason if reason.startswith("no block") else reason.split(":")[0]
         reasons[key] = reasons.get(key, 0) + 1
     for key, count in sorted(reasons.items()):
         print(f"{count} evaluations gave {key}")

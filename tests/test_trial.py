@@ -2,6 +2,8 @@
 # test_trial.py   a search trial drawn and extracted in its own folder
 # =============================================================================
 
+import re
+
 import pytest
 
 from bafle import bias, design, extract, gmid, lna, resizing, sizing, synthesis, trial
@@ -90,3 +92,34 @@ def test_a_bias_that_cannot_be_sized_gives_no_candidate_and_says_why(committed, 
     assert item is None
     assert reason == "no design: M2 leaves no headroom"
     assert not any(tmp_path.iterdir())
+
+
+# ----------------------------------------------------------------- sizes the search reaches
+
+def _with_fingers(text, device, fingers):
+    changed, count = re.subn(rf"(\[device\.{device}\][^\[]*?fingers\s*=\s*)\d+", rf"\g<1>{fingers}", text)
+    assert count == 1
+    return changed
+
+
+@pytest.mark.parametrize("m2, feeds", [(150, 120), (561, 160)])
+def test_d2_stays_joined_when_a_bias_device_stands_between_m2_and_m3(drawn, stack, tmp_path, m2, feeds):
+    # such trials of the first drawn search left d2 open, because the joint took the next MOS by x
+    text, _ = drawn
+    text = _with_fingers(text, "m2", m2)
+    for name in ("mp1", "mp2", "mp3", "mp4"):
+        text = _with_fingers(text, name, feeds)
+    trial.draw(text, stack, tmp_path)
+    netlist = (tmp_path / "lna_extracted.spice").read_text()
+    assert re.search(r"^XM2 d2\S* ", netlist, re.MULTILINE)
+    assert re.search(r"^XM3 o2\S* vg3\S* d2\S* ", netlist, re.MULTILINE)
+
+
+def test_a_follower_whose_source_is_not_its_predecessors_drain_is_refused(drawn, root, monkeypatch):
+    from bafle.layout import floorplan
+
+    data = design.load(root / "design" / "lna.toml")
+    found = floorplan.elements(design.lna_sizes(data), design.spiral_table(data))
+    found["XM3"].nets["s"] = "o2"
+    with pytest.raises(block.BlockError, match="XM3 follows XM2, but XM2's drain is not its source"):
+        block.joints([], found)

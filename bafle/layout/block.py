@@ -15,7 +15,7 @@ from .. import design as designs
 from ..files import Outputs
 from . import spiral as spiral_layout
 from .drawing import down as _down, rule as _rule, up as _up
-from .floorplan import BOTH_WAYS, CHANNELS, JOINED, channel_of, elements, outline, place
+from .floorplan import BOTH_WAYS, CHANNELS, FOLLOWERS, JOINED, RF_ROW, channel_of, elements, outline, place
 from .layers import LAYERS, RULES
 
 CELL = "lna"
@@ -521,31 +521,34 @@ def stacked_pins(found_accesses, found):
 
 
 def joints(found_accesses, found):
-    """Metal2 to JOINT_TOP between a MOS's drain rail and the source rail of the next MOS on the same net.
+    """Metal2 to JOINT_TOP from each follower's predecessor's drain rail into the follower's source rail.
 
-    The bridge keeps the gate bars' space at both ends. It gives M2's drain a short way into M3's
-    source beside the one through the taps and the trunk.
+    The bridge keeps the gate bars' space at both ends. A net that only the joint carries (JOINED)
+    has no trunk, so a joint that cannot be drawn is refused rather than left open.
     """
     result = {}
     rails = {(access.element, access.port): access.rail for access in found_accesses}
-    devices = sorted((element for element in found.values() if element.name.startswith("XM")),
-                     key=lambda element: element.extent()[0])
-    for left, right in zip(devices, devices[1:]):
+    for name in FOLLOWERS:
+        right = found[name]
+        left = found[RF_ROW[RF_ROW.index(name) - 1]]
         net = left.nets["d"]
         if right.nets["s"] != net or net_class(net) != "rf":
-            continue
+            raise BlockError(f"{right.name} follows {left.name}, but {left.name}'s drain is not its source")
         drain, source = rails[left.name, "d"], rails[right.name, "s"]
         margin = _rule("Mn_e") + _rule("Mn_c1") + _rule("V1_a")
         x0 = max(drain[2], left.extent()[2]) + margin
         x1 = min(source[0], right.extent()[0]) - margin
         if x1 - x0 < _rule("Mn_a") or abs(drain[1] - source[1]) > drain[3] - drain[1] + source[3] - source[1]:
-            continue
+            raise BlockError(f"no room for the joint from {left.name}'s drain into {right.name}'s source ({net})")
         out = result.setdefault(net, Shapes())
         y0, y1 = min(drain[1], source[1]), max(drain[3], source[3])
         out.box("Metal2", drain[2] - 100, drain[1], x1, drain[3])
         out.box("Metal2", x0, source[1], source[0] + 100, source[3])
         out.tower((x0, y0, x1, y1), "Metal2", JOINT_TOP, "y", least=1)
         out.labels.append((f"{JOINT_TOP}text", net, _down((x0 + x1) // 2), _down((y0 + y1) // 2)))
+    missing = sorted(set(JOINED) - set(result))
+    if missing:
+        raise BlockError(f"no joint carries {', '.join(missing)}, which has no trunk")
     return result
 
 
