@@ -310,8 +310,8 @@ covers it, or the pending row of the part that will.
 The plan for the block by the signal path, the extraction's resistance and coupling and the sizing with
 the layout in the loop was read by one reviewer after the first block lost its gain after extraction. The
 reviewer worked the cases below with ngspice on copies of the first block's extraction, the stack file and
-klayout-pex. V4 belongs to the layout-aware search, which is not built yet, and says so; V2 is built in
-part.
+klayout-pex. V4's population search is built as the differential evolution of ``bafle size``, and V2 is
+built in part.
 
 .. list-table:: Table 5. Block, extraction and search cases.
    :header-rows: 1
@@ -366,8 +366,10 @@ part.
    * - V4
      - optuna's TPE with two workers gave three results in three runs.
      - medium
-     - A population search with deferred updating.
-     - not built yet
+     - A population search with deferred updating: scipy's differential evolution, chosen by
+       search.method.
+     - tests/test_evolution.py (one and three workers record the same candidates and choose the same
+       design)
    * - V5
      - The extraction kept d1's strips' whole fringe to the substrate (60.5 fF against klayout-pex's
        1.9 fF), and a comparison by total alone would pass with the split wrong.

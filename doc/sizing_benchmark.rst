@@ -42,3 +42,73 @@ wall time. A trial of ngspice's search took 0.9 s against 0.4 s on the model, an
 as many trials, because its objective differs from the model's by the model's error and the two searches
 part after their common first trials. The ngspice run shared the machine with two sizing runs for part of
 its time, so its wall time is an upper bound.
+
+3. TPE against differential evolution
+=====================================
+
+``bafle size`` searches by optuna's multi-objective TPE or by scipy's differential evolution, as
+search.method of the sizing file selects. The evolution runs over every variable's whole range, in ln of
+the value for the spirals, the elements and the currents, in gm/ID itself and in whole numbers for M4's
+fingers, the replica's fingers and the code. Its first population holds the start and members drawn
+around it with a sigma of 0.15, log-normally except for gm/ID, which is drawn normally with a relative
+sigma, and rounded for the whole numbers. Updating is deferred, with mutation 0.3 to 0.8, recombination
+0.7 and no polish, and a trial that gives no design counts as 1e6. Each population is evaluated whole
+before the next is drawn, so one worker and three record the same candidates.
+
+Three searches of 300 evaluations each were run at commit 341da3d, on the model without the block's
+load, from seed 13, with the first search's choices (design/lna_search_start.toml) as the start, one
+after the other and each held to two cores by ``taskset -c 4,5``. Their outputs were written under /tmp.
+The commands were as follows:
+
+- TPE within the span: ``python3 -m bafle --design /tmp/bench-tpe/lna.toml --choices
+  /tmp/bench-tpe/lna_choices.toml size``
+- TPE over the whole ranges: the same command with ``--sizing`` on a copy of the sizing file without its
+  span, writing under /tmp/bench-tpe-whole
+- evolution: ``python3 -m bafle --design /tmp/bench-de/lna.toml --choices /tmp/bench-de/lna_choices.toml
+  size --method de --population 20 --generations 14 --workers 2``
+
+The runs are listed in Table 2. Wall time is that of the whole command, the gm/ID tables and the mismatch
+fits included. The start alone reads a least margin of −1.42.
+
+.. list-table:: Table 2. TPE and differential evolution at 300 evaluations, seed 13.
+   :header-rows: 1
+   :widths: 18 16 11 11 13 9 10 12
+
+   * - Search
+     - Ranges
+     - Population
+     - Generations
+     - Evaluations (designs)
+     - Workers
+     - Wall time
+     - Best least margin
+   * - TPE
+     - within 1.25 times the start
+     - not used
+     - not used
+     - 300 (191)
+     - 1
+     - 832 s
+     - −0.19
+   * - TPE
+     - whole
+     - not used
+     - not used
+     - 300 (229)
+     - 1
+     - 919 s
+     - −1.42, the start
+   * - differential evolution
+     - whole
+     - 20
+     - 14
+     - 300 (182)
+     - 2
+     - 455 s
+     - −1.20
+
+TPE within the span wrote exactly the choices of the committed design. At this budget the evolution
+improved on the start where TPE over the same ranges did not, but its best stayed 1.0 below that of TPE
+within the span and misses S11 and NF at slow_hot (−7.86 dB and 5.72 dB). The sizing file's own
+evolution settings (48 members, 26 generations, 1296 evaluations, about half an hour on two cores) were
+not run, and neither was an evolution drawn around the committed design.
