@@ -112,3 +112,48 @@ improved on the start where TPE over the same ranges did not, but its best staye
 within the span and misses S11 and NF at slow_hot (−7.86 dB and 5.72 dB). The sizing file's own
 evolution settings (48 members, 26 generations, 1296 evaluations, about half an hour on two cores) were
 not run, and neither was an evolution drawn around the committed design.
+
+4. Every trial drawn and extracted
+==================================
+
+With search.layout, or ``--layout`` on the command line, every evaluation of the evolution writes its
+trial's design file, draws its block and extracts it with resistance and coupling in its worker's own run
+folder (build/search/worker-PID), and the model is evaluated on that extraction, every capacitor between
+two signal nets stamped across them and each terminal's resistance in series (bafle/trial.py). A trial
+whose design cannot be sized, whose block cannot be drawn or extracted, or on whose load the model gives
+no figures, gives no design, and the command prints how many evaluations ended each way and every block
+refusal in full. The committed choices, drawn as a trial, give the committed block's load exactly
+(tests/test_trial.py).
+
+Two runs were made on the committed code after the first population's start, seed 13, on the machine's
+other cores while other work ran. The first, ``python3 -m bafle --design /tmp/loop/lna.toml --choices
+/tmp/loop/lna_choices.toml size --method de --population 8 --generations 2 --workers 2 --layout`` under
+``taskset -c 2,3``, first found 6 of its 24 evaluations refused as blocks whose extraction did not match
+the schematic: M2's drain was left open, because the d2 joint took the next MOS by x and a bias device
+stood between M2 and M3. The joint now runs from M3's predecessor in the RF row, a joint that cannot be
+drawn is refused, and tests/test_trial.py draws two such sizes. Run again at 6fe6932 it gave 8 designs in
+194 s, the best being the start. The second run, at ef47f49 under ``taskset -c 4-7``, is given in
+Table 3.
+
+.. list-table:: Table 3. The evolution with every trial drawn and extracted, seed 13.
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Setting or result
+     - Value
+   * - command
+     - ``size --method de --population 24 --generations 6 --workers 4 --layout``, outputs under /tmp/loop2
+   * - evaluations
+     - 168, of which 61 gave a design, 103 no sizing, 3 no figures on their load and 1 no block
+       ("the extractor gave a resistance of 0.0", not traced yet)
+   * - wall time
+     - 548 s, about 13 s an evaluation on each of the four workers
+   * - best least margin
+     - −10.61 of the design's own (S21 at its 3-sigma point), against −16.48 for the start on its own block
+   * - best, by the model on its own block
+     - least S21 1.04 dB at tt and −0.28 dB at slow_hot, greatest S11 −6.09 dB (slow_cold), greatest NF
+       8.67 dB (slow_hot), IDD 7.9 mA at tt
+
+No row after layout is met yet, and ``bafle size`` wrote no design. The file's own settings for the
+evolution (48 by 27 populations, 1296 evaluations) would take about 70 minutes on four workers at this
+rate, which was not run.
