@@ -629,7 +629,7 @@ Both machines reported 599 of 600 trials with a design. A run of the same search
 printed, made for this datasheet and not kept, found the one refusal at trial 4 (the fifth). The first ten
 trials of TPE are drawn at random from the seed alone, so that trial is the same on every machine. It drew
 R1 = 142.7 Ω, whose drop pulls the output node o2 down to about 0.51 V. M4's source sits on o2 and its
-body on vdd, so its |VSB| reached 0.687 V, beyond the 0.6 V that the gm/ID tables then swept, and the
+body on vdd, so its ``|VSB|`` reached 0.687 V, beyond the 0.6 V that the gm/ID tables then swept, and the
 look-up refused the trial. The tables now reach 1 V, and tests/test_model_repairs.py gives a design at R1
 of 142.7 Ω. The refusal is therefore not the cause of the different result. The same run reproduced
 the first search's design figures (least S21 10.106 dB, IDD 9.934 mA at tt).

@@ -125,8 +125,8 @@ no figures, gives no design, and the command prints how many evaluations ended e
 refusal in full. The committed choices, drawn as a trial, give the committed block's load exactly
 (tests/test_trial.py).
 
-Two runs were made on the committed code after the first population's start, seed 13, on the machine's
-other cores while other work ran. The first, ``python3 -m bafle --design /tmp/loop/lna.toml --choices
+Two runs were made from the search's start with seed 13, each held to its own cores by taskset.
+The first, ``python3 -m bafle --design /tmp/loop/lna.toml --choices
 /tmp/loop/lna_choices.toml size --method de --population 8 --generations 2 --workers 2 --layout`` under
 ``taskset -c 2,3``, first found 6 of its 24 evaluations refused as blocks whose extraction did not match
 the schematic: M2's drain was left open, because the d2 joint took the next MOS by x and a bias device
