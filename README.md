@@ -33,8 +33,11 @@ On a fresh clone, two commands are needed.
 the seed and the first trial that design/lna_sizing.toml names, and takes each candidate's least margin to
 the design's own targets at every corner and 3-sigma point as its objective (about three seconds a trial
 on one core). It writes its choices to design/lna_choices.toml, the sized design to design/lna.toml and
-the front of least S21 against IDD to design/lna_front.png. The search's path depends on the last digits of the tables, which differ from machine to
-machine, so CI never repeats it. `bafle design` rebuilds design/lna.toml from the committed choices and
+the front of least S21 against IDD to design/lna_front.png. search.method in the sizing file, or
+`--method de`, runs scipy's differential evolution over every variable's whole range instead of optuna's
+TPE, and `--layout` draws and extracts every trial's own block in its worker's run folder and evaluates the
+model on that extraction (doc/sizing_benchmark.rst sections 3 and 4). The search's path depends on the
+last digits of the tables, which differ from machine to machine, so CI never repeats it. `bafle design` rebuilds design/lna.toml from the committed choices and
 fresh tables instead, and writes every figure that the tables set coarsely enough to come out the same on
 any machine. `make views` then copies freshly rendered netlists, benches and the spiral model over the
 committed ones. netlist/lna.spice is the LNA, flat with its bias devices at its top level, and
@@ -54,6 +57,9 @@ sweep deck changes.
 `bafle compare` (`make compare`) extracts the block with klayout-pex as well and prints the capacitance of
 every RF node beside the project's own, by its part to the substrate and to each other net above 2 fF
 (about three minutes).
+`bafle parasitics` (`make parasitics`) fits the device metal per µm of finger width and the MIM plates
+per area and edge on the block's extraction and writes design/lna_parasitics.toml (doc/lna_rf.rst
+section 9).
 `make tolerance` runs the LNA at tt with every spiral's L and every rppd's R scaled by ten percent, in the
 seven cases of doc/lna_tolerance.rst, by ngspice and by the model. It is not part of `make`.
 
