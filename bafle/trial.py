@@ -3,6 +3,7 @@
 # =============================================================================
 
 import dataclasses
+import hashlib
 import tomllib
 from pathlib import Path
 
@@ -63,6 +64,14 @@ def draw(text, stack, folder):
     return Drawn(folder, held, routing)
 
 
+def keep_refused(text, folder):
+    """The design file of a trial whose block was refused, kept beside the run folders by its content's hash."""
+    kept = Path(folder).parent / "refused" / f"{hashlib.sha256(text.encode()).hexdigest()[:16]}.toml"
+    kept.parent.mkdir(parents=True, exist_ok=True)
+    kept.write_text(text)
+    return kept
+
+
 def candidate(values, choices, library, tables, stack, gammas, corners, mismatch_data, aims, folder):
     """The candidate of one trial's values evaluated on its own block's extraction, or (None, reason)."""
     try:
@@ -75,7 +84,8 @@ def candidate(values, choices, library, tables, stack, gammas, corners, mismatch
     try:
         drawn = draw(text, stack, folder)
     except (block.BlockError, extract.ExtractError, designs.DesignError) as error:
-        return None, f"no block: {error}"
+        kept = keep_refused(text, folder)
+        return None, f"no block: {error} ({kept.name})"
     item = resizing.candidate(values, choices, library, tables, stack, gammas, corners, mismatch_data, aims,
                               drawn.load)
     if item is None:

@@ -307,7 +307,7 @@ def test_an_evolution_on_drawn_blocks_records_why_a_trial_gave_no_design(context
     assert set(found).isdisjoint(refused)
     assert sorted(set(found) | set(refused)) == list(range(10))
     # the start is evaluated first, and its draw is the one refused
-    assert refused[0] == "no block: XCC1: no room for the strap of port PLUS (in)"
+    assert refused[0].startswith("no block: XCC1: no room for the strap of port PLUS (in) (")
     assert all(reason.startswith("no design") for number, reason in refused.items() if number)
     assert (tmp_path / f"worker-{os.getpid()}").is_dir()
 

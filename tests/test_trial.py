@@ -3,6 +3,7 @@
 # =============================================================================
 
 import re
+import tomllib
 
 import pytest
 
@@ -34,7 +35,6 @@ def drawn(committed, tables, stack, tmp_path_factory):
 
 def test_the_committed_choices_give_the_committed_design(drawn, root):
     text, _ = drawn
-    import tomllib
     assert design.lna_sizes(tomllib.loads(text)) == design.lna_sizes(design.load(root / "design" / "lna.toml"))
 
 
@@ -75,9 +75,12 @@ def test_a_block_that_cannot_be_drawn_gives_no_candidate_and_says_why(committed,
         raise block.BlockError("XM4: no room for the strap of port g (vg4)")
     monkeypatch.setattr(block, "write", refused)
     item, reason = trial.candidate(values, choices, synthesis.Library(stack), tables, stack, {}, {}, None, {},
-                                   tmp_path)
+                                   tmp_path / "worker-1")
     assert item is None
-    assert reason == "no block: XM4: no room for the strap of port g (vg4)"
+    assert reason.startswith("no block: XM4: no room for the strap of port g (vg4) (")
+    (kept,) = (tmp_path / "refused").iterdir()
+    assert reason.endswith(f"({kept.name})")
+    assert design.lna_sizes(tomllib.loads(kept.read_text()))
 
 
 def test_a_bias_that_cannot_be_sized_gives_no_candidate_and_says_why(committed, tables, stack, monkeypatch,
