@@ -53,6 +53,10 @@ PLATE_SHEET = 0.088
 # Conductances below this (S) join nothing
 FLOOR = 1e-9
 
+# klayout.pex gives 0 ohm between two ports that touch on one conductor (a MIM's
+# plate and the band where its wiring leaves the element); they are joined by this (S)
+TOUCHING = 1e6
+
 
 def _ohm_square_um(stack, name):
     """A cut's resistance times its area, in ohm um^2."""
@@ -194,9 +198,10 @@ def reduce(result, owner, keys):
             ends.append(index.setdefault(name, len(index)))
         if ends[0] == ends[1]:
             continue
-        if not element.resistance() > 0 or not math.isfinite(element.resistance()):
-            raise ExtractError(f"the extractor gave a resistance of {element.resistance()!r}")
-        edges.append((ends[0], ends[1], 1 / element.resistance()))
+        ohms = element.resistance()
+        if not ohms >= 0 or not math.isfinite(ohms):
+            raise ExtractError(f"the extractor gave a resistance of {ohms!r}")
+        edges.append((ends[0], ends[1], 1 / ohms if ohms else TOUCHING))
     return keys, _kron(len(index), edges, list(range(len(keys))))
 
 

@@ -145,7 +145,7 @@ Table 3.
      - ``size --method de --population 24 --generations 6 --workers 4 --layout``, outputs under /tmp/loop2
    * - evaluations
      - 168, of which 61 gave a design, 103 no sizing, 3 no figures on their load and 1 no block
-       ("the extractor gave a resistance of 0.0", not traced yet)
+       ("the extractor gave a resistance of 0.0")
    * - wall time
      - 548 s, about 13 s an evaluation on each of the four workers
    * - best least margin
@@ -153,6 +153,12 @@ Table 3.
    * - best, by the model on its own block
      - least S21 1.04 dB at tt and −0.28 dB at slow_hot, greatest S11 −6.09 dB (slow_cold), greatest NF
        8.67 dB (slow_hot), IDD 7.9 mA at tt
+
+The same command run again at 3a9a01c, which keeps the design file of every refused block, gave the same
+counts, the same best and the same refusal in 556 s. klayout.pex had given 0 Ω between CC3's bottom plate
+and the band where its wiring leaves the element, which touch, and bafle/resistance.py had refused it. A
+zero-ohm element is now taken as a joint of 1 MS, and that trial's design file, tests/cases/trial_zero_ohm.toml, is
+drawn and extracted in tests/test_trial.py. The committed block's extraction is unchanged by it.
 
 No row after layout is met yet, and ``bafle size`` wrote no design. The file's own settings for the
 evolution (48 by 27 populations, 1296 evaluations) would take about 70 minutes on four workers at this

@@ -126,3 +126,9 @@ def test_a_follower_whose_source_is_not_its_predecessors_drain_is_refused(drawn,
     found["XM3"].nets["s"] = "o2"
     with pytest.raises(block.BlockError, match="XM3 follows XM2, but XM2's drain is not its source"):
         block.joints([], found)
+
+
+def test_a_trial_whose_extraction_meets_a_zero_resistance_is_drawn(root, stack, tmp_path):
+    text = (root / "tests" / "cases" / "trial_zero_ohm.toml").read_text()
+    result = trial.draw(text, stack, tmp_path)
+    assert result.routing > 0

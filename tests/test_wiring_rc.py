@@ -681,10 +681,19 @@ def test_an_inner_part_that_reaches_no_port_fails():
         _reduce(MESH + [(Y, Z, 1.0)])
 
 
-@pytest.mark.parametrize("ohms", [0.0, -1.0, math.nan, math.inf])
-def test_a_resistance_that_is_not_positive_and_finite_fails(ohms):
+@pytest.mark.parametrize("ohms", [-1e-9, -1.0, math.nan, math.inf])
+def test_a_resistance_that_is_negative_or_not_finite_fails(ohms):
     with pytest.raises(ExtractError, match="gave a resistance"):
         _reduce(MESH + [(A, Y, ohms), (Y, B, 1.0)])
+
+
+def test_a_zero_resistance_joins_its_two_nodes():
+    # Y joined to A puts 1 ohm from A to B beside the mesh, as the first drawn search's
+    # refused trial met it between CC3's bottom plate and its wiring's exit
+    keys, conductance = _reduce(MESH + [(A, Y, 0.0), (Y, B, 1.0)], ("A", "B", "C"))
+    _, plain = _reduce(MESH + [(A, B, 1.0)], ("A", "B", "C"))
+    assert np.allclose(conductance, plain, rtol=1e-5, atol=0)
+    assert not np.allclose(conductance, _reduce(MESH, ("A", "B", "C"))[1], rtol=1e-3, atol=0)
 
 
 # ----------------------------------------------------------------- joined
