@@ -78,7 +78,12 @@ as not timed.
      - 1826 s
      - wall time of the run
 
-The run leaves 29 minutes of the hour. Against the run at 19fd5cc, on the channel block with the same
+The last run of this change, at f59e546 with the differential evolution, the drawn trials and the
+fitted device parasitics, took 2030 s in the same way (make test 2004 s, pytest 1092 s with 2209 tests of
+which 31 are listed misses, spec 655 s, lvs 323 s, faults 124 s), while a second pytest ran on four of
+the other cores, and left 26 minutes of the hour.
+
+The run at 88efd34 leaves 29 minutes of the hour. Against the run at 19fd5cc, on the channel block with the same
 extraction, pytest grew from 736 s to 890 s with the block's budget, trial and dual-gate tests, signoff's
 lvs from 36 s to 282 s, most of it the block's netgen compare beside the spec benches (the cause was not
 looked into further), and the whole run from 1595 s to 1826 s. The
