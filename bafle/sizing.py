@@ -417,20 +417,25 @@ def rebuild(choices, chosen, tables, stack, source, chosen_source):
     coarsely enough that a difference in their last digits, as between two machines,
     leaves the text unchanged.
     """
-    choices = with_chosen(choices, chosen)
-    spirals = chosen.spirals
+    notes = EVOLUTION_NOTES if chosen.method == "de" else BIAS_NOTES if chosen.bias else REBUILD_NOTES
+    notes = tuple(line.format(chosen=chosen_source, trials=chosen.trials, seed=chosen.seed) for line in notes)
+    text, design, point = design_file(with_chosen(choices, chosen), chosen.spirals, tables, stack, source, notes)
+    bias.check_code(bias.nominal_code(design.ibias_nom, design.ibias_full_scale), point.idd)
+    return text, design
+
+
+def design_file(choices, spirals, tables, stack, source, notes=()):
+    """design/lna.toml of choices and spirals with the comment lines of notes, its sized design and its
+    operating point at tt."""
     design = bias.size(choices, tables, spiral.dc_resistance(spirals["l2"], stack),
                        spiral.dc_resistance(spirals["l4"], stack), spiral.dc_resistance(spirals["ls"], stack))
     point = bias.operating_point(design, tables, bias.TABLE_CORNERS["tt"], choices.vdd)
     _, form = bias.study(design, tables)
     if form != headroom.TWO_BRANCH:
         raise bias.BiasError("the headroom study passes the three-high stack, which the template does not draw")
-    bias.check_code(bias.nominal_code(design.ibias_nom, design.ibias_full_scale), point.idd)
-    notes = EVOLUTION_NOTES if chosen.method == "de" else BIAS_NOTES if chosen.bias else REBUILD_NOTES
-    notes = tuple(line.format(chosen=chosen_source, trials=chosen.trials, seed=chosen.seed) for line in notes)
     text = netlist.lna_design(design, choices, spirals, source, form,
                               {name: item.gm_id for name, item in point.devices.items()}, point.idd, notes)
-    return text, design
+    return text, design, point
 
 
 def search_start(data):

@@ -7,7 +7,7 @@ import hashlib
 import tomllib
 from pathlib import Path
 
-from . import bias, design as designs, extract, gmid, headroom, lna, netlist as netlists, resizing, sizing, spiral
+from . import bias, design as designs, extract, gmid, headroom, lna, netlist as netlists, resizing, sizing
 from . import synthesis
 from .layout import block
 
@@ -31,14 +31,7 @@ class Drawn:
 
 def design_text(choices, spirals, tables, stack):
     """design/lna.toml of a trial's choices and spirals, as `bafle design` would write it, and its sized design."""
-    design = bias.size(choices, tables, spiral.dc_resistance(spirals["l2"], stack),
-                       spiral.dc_resistance(spirals["l4"], stack), spiral.dc_resistance(spirals["ls"], stack))
-    point = bias.operating_point(design, tables, bias.TABLE_CORNERS["tt"], choices.vdd)
-    _, form = bias.study(design, tables)
-    if form != headroom.TWO_BRANCH:
-        raise bias.BiasError("the headroom study passes the three-high stack, which the template does not draw")
-    text = netlists.lna_design(design, choices, spirals, SOURCE, form,
-                               {name: item.gm_id for name, item in point.devices.items()}, point.idd, ())
+    text, design, _ = sizing.design_file(choices, spirals, tables, stack, SOURCE)
     return text, design
 
 

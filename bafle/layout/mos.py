@@ -204,6 +204,15 @@ def _body(out, kind, width, w, tie):
         _tie(out, kind, width, w, poly, implant)
 
 
+def _bars(strips):
+    """A gate bar's gap to the diffusion, its height and its ends, joined round the outer strips."""
+    strip_half = _rule("V1_a") // 2 + _rule("V1_c")
+    contact_gap = max(_rule("Cnt_e"), _rule("Gat_d") + _rule("Cnt_d"))
+    bar_height = _rule("Cnt_a") + 2 * _rule("M1_c1")
+    reach = strip_half + _rule("M1_b") + bar_height
+    return contact_gap, bar_height, strips[0] - reach, strips[-1] + reach
+
+
 def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
     """Shapes of the device, with the lower left corner of its Activ at the origin."""
     w, l = check(kind, finger_width, length, fingers)
@@ -226,11 +235,7 @@ def draw(kind, finger_width, length, fingers, rf=False, device=None, tie=True):
     _rails(out, strips, bottom, top)
 
     # gate straps, one above and with rf one below
-    strip_half = via // 2 + _rule("V1_c")
-    contact_gap = max(_rule("Cnt_e"), _rule("Gat_d") + _rule("Cnt_d"))
-    bar_height = cont + 2 * m1_cap
-    join_x0 = strips[0] - strip_half - m1_space - bar_height
-    join_x1 = strips[-1] + strip_half + m1_space + bar_height
+    contact_gap, bar_height, join_x0, join_x1 = _bars(strips)
     straps = [1, -1] if rf else [1]
     poly_y = {1: None, -1: -_rule("Gat_c")}
     # An rf bar holds a Via1 row at its outer edge whose Metal2 keeps M2.e from the rails
@@ -318,11 +323,7 @@ def draw_dual(kind, finger_width, length, fingers, devices=None, tie=True, share
     _rails(out, strips, bottom, top)
 
     # gate bars, each held Gat.b off the ends of the other device's gates
-    strip_half = via // 2 + _rule("V1_c")
-    contact_gap = max(_rule("Cnt_e"), _rule("Gat_d") + _rule("Cnt_d"))
-    bar_height = cont + 2 * m1_cap
-    join_x0 = strips[0] - strip_half - m1_space - bar_height
-    join_x1 = strips[-1] + strip_half + m1_space + bar_height
+    contact_gap, bar_height, join_x0, join_x1 = _bars(strips)
     row_reach = _rule("Mn_e") + _rule("Mn_c") + via + _rule("V1_c")
     end = _rule("Gat_c")
     clear = end + least + _rule("Cnt_d") - m1_cap
