@@ -156,9 +156,10 @@ design/lna.toml, while the DAC's side is not built yet.
      - high
      - A DAC port table gives iref's direction and value, the LSB current and the nominal code, and
        every LNA bench runs at that code's current.
-     - design/lna.toml gives ibias_nom 112.5 µA, ibias_full_scale 131.2 µA and code 54, and the dc bench
-       runs at both currents (tests/test_lna_bias.py holds the code between 52.1 and 56); the DAC's
-       design file and port table are not built yet (bafle:dac:lna_interface, bafle:dac:sizing)
+     - design/lna.toml gives ibias_nom 80.42 µA, ibias_full_scale 99.34 µA and nominal code 51, and
+       the dc bench runs at both currents (tests/test_lna_bias.py holds the code between
+       63·9.14 mA/12 mA = 47.99 and 56, with IDD_nom 9.14 mA from design/lna.toml); the DAC's design
+       file and port table are not built yet (bafle:dac:lna_interface, bafle:dac:sizing)
 
 3. Cases from the review of the bias input
 ==========================================
@@ -197,9 +198,10 @@ models on a sizing of their own. Each case is given with the test or run that no
      - medium
      - The nominal code lies between 63·IDD_nom/12 mA and 56, and headroom_full_scale holds the
        LNA in saturation at full scale.
-     - code 54 against 52.1 to 56 (tests/test_lna_bias.py, just past and just inside each bound);
-       headroom_full_scale met on the schematic at every corner (23.4 mV at least), pending until
-       extraction
+     - code 51 against 47.99 to 56 (tests/test_lna_bias.py, just past and just inside each bound);
+       headroom_full_scale met at every locked corner, 5.49 mV at least on the schematic (slow_hot,
+       bafle LNA headroom and bias, section 4) and 1.72 mV at slow_hot on the block by the signal path
+       (bafle LNA block layout, Table 8)
    * - T4
      - A gate-line filter returned to vss moves iout by 1.81 mA per volt of vdd.
      - medium

@@ -94,6 +94,8 @@ them. idd_ma is taken at the crossing's own VDD, and idd_ma@vdd=1.2 at 1.2 V.
 
 One binding row misses on the re-sized design: NF at the four hot crossings with the 1.08 V supply
 (sf_hot_low, fs_hot_low, ff_hot_low and ss_hot_bcs), at 5.56 to 5.70 dB against its maximum of 5.5 dB.
+NF also misses at 85 °C with the 1.32 V supply, on ff, tt and ss devices, and those crossings are not in
+Table 1, so the script does not run them.
 S21 holds at every crossing, 10.25 dB at least (ff_hot_low), where the first search's design fell to
 8.80 dB. ss_cold_bcs and ff_cold_wcs meet every binding row. The locked slow_hot corner reads 5.45 dB, so
 the hot crossings cost 0.1 to 0.25 dB of NF more than the ss process at the same heat and supply. mu_min

@@ -116,7 +116,8 @@ The margins are listed in Table 2.
 The three-high stack is judged at the least VD1 and VDS2 that saturation allows, carrying M1's current
 through M2 and M3 at their chosen gm/ID. Any other VD1 or VDS2 only raises the gates, so a failure there
 is a failure of the form. The two-branch form is judged at ibias_nom with the margins, and at the DAC's
-full-scale current (code 63, 151.4 µA) without them, as the binding row headroom_full_scale reads it.
+full-scale current (code 63, 99.34 µA, ibias_full_scale_ua of design/lna.toml) without them, as the
+binding row headroom_full_scale reads it.
 
 3. Study and verdict
 ====================
