@@ -43,7 +43,8 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - ``bafle headroom`` (doc/lna_headroom.rst), which rejects the stack at both slow corners;
        tests/test_headroom.py (the review's case meets the VDS sum with 150 mV spare and fails the
        gate of M3 by 165 mV, each condition just inside and just past its limit); the dc bench's
-       headroom row on the schematic at every corner, still pending until extraction
+       headroom row, met at every locked corner on the schematic and on the block by the signal path
+       (bafle LNA block layout, Table 8)
    * - R4
      - M2's gate has no DC bias and the mirror is unmatched in VDS, so ngspice settles on a dead point
        that passes the IDD row.
@@ -51,7 +52,8 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - Replica branch for M2's gate, MB stacked under a replica of M2, explicit biases for M3 and M4,
        and the dc bench prints the mirror ratio.
      - netlist/lna.spice from templates/lna.spice.j2: MR under MRC sets M2's gate at M2's VDS, M3's
-       and M4's gates have their own branches; the dc bench prints mirror_ratio (39.74 at tt);
+       and M4's gates have their own branches; the dc bench prints mirror_ratio (57.75 at tt in a
+       one-off run of the bench at 22d1721);
        tests/test_lna_bias.py (I(M1) within 5 % of N·ibias at 0.75, 1 and 1.25 times ibias_nom
        and at 1.08 and 1.32 V)
    * - R5
@@ -62,7 +64,7 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - the input network model holds Cg and RB at Lg's cold end and refuses Cg below 10 pF
        (tests/test_matching.py); the schematic has Cg of 10 pF (two 57.685 µm squares, rounded up,
        tests/test_passives.py) at Lg's cold end, fed by RB from the pin; S11 is met on the schematic at
-       every corner and pending until the layout (lna:spec:s11_max)
+       every corner and missed after layout (lna:spec:s11_max)
    * - R6
      - Magic extracts spiral metal as wire, so an extraction with the model's oxide C inside holds too
        little capacitance, and adding both counts it twice.
@@ -83,10 +85,12 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - A run with mu_min 0.85 or negative headroom would end SIGNOFF PASS.
      - medium
      - mu_min ≥ 1 over 0.1–30 GHz and headroom ≥ 0 mV are binding rows of the locked table.
-     - the locked rows mu_min, headroom and headroom_full_scale; headroom is met on the schematic
-       at every corner (55.5 mV at least) and pending until extraction; mu_min is measured over
-       0.1–30 GHz by benches/lna_sp.sp with benches/lna_sp_post.py (tests/test_rf.py checks the
-       Edwards–Sinsky factor by hand), and is met on the schematic, pending until extraction
+     - the locked rows mu_min, headroom and headroom_full_scale; headroom is met at every locked
+       corner, 46.95 mV at least on the schematic and 47.02 mV on the block by the signal path (both
+       fast_cold); mu_min is measured over 0.1–30 GHz by benches/lna_sp.sp with benches/lna_sp_post.py
+       (tests/test_rf.py checks the Edwards–Sinsky factor by hand) and is met, 1.0078 at least on the
+       schematic and 1.0122 on the block (both fast_cold); the figures are those of bafle LNA block
+       layout, Table 8
    * - R9
      - At S21 = 10 dB, an LNA at the 4.2 dB budget gives a 7.18 dB system NF.
      - medium
@@ -145,8 +149,9 @@ design/lna.toml, while the DAC's side is not built yet.
      - The ibias node must sit near one VGS (a wide-swing mirror with its own gate bias for MR), the
        DAC's output compliance is budgeted at ss, 1.08 V, −40 °C, and both DAC benches load iout with
        the LNA's bias network.
-     - the pin carries MB alone and sits at 0.673 V at ss, 1.08 V, −40 °C
-       (tests/test_lna_bias.py, within 15 mV of one VGS of MB from the gm/ID tables); the bias input
+     - the pin carries MB alone and sits at 0.669 V at ss, 1.08 V, −40 °C (one-off run at 22d1721 of
+       the deck of tests/test_lna_bias.py, which holds it within 15 mV of one VGS of MB from the gm/ID
+       tables); the bias input
        is rendered on its own as netlist/lna_bias.spice for the DAC's benches; the DAC side is not
        built yet
        (bafle:dac:sizing, bias_dac:spec:compliance)
@@ -183,8 +188,9 @@ models on a sizing of their own. Each case is given with the test or run that no
      - The headroom study settles the form first, and in the two-branch form M1 is cascoded by M1C,
        which shares MBC's gate at the same current density.
      - ``bafle headroom`` picks two branches (doc/lna_headroom.rst); M1C and MBC share vc in
-       netlist/lna.spice; tests/test_lna_bias.py holds N within 5 % of 40 at 0.75, 1 and 1.25 times
-       ibias_nom and at 1.08 and 1.32 V, where ngspice reads 39.07 to 40.55
+       netlist/lna.spice; tests/test_lna_bias.py holds N within 5 % of design/lna.toml's mirror_ratio
+       of 58 at 0.75, 1 and 1.25 times ibias_nom and at 1.08 and 1.32 V, where ngspice reads 56.81 to
+       58.92 (one-off run at 22d1721 of the test's six decks)
    * - T2
      - VG2 at 1.046 V left MP2 below its VDSsat, so it delivered 66 of its 100 µA and VD1 moved by
        81 mV over the supply.

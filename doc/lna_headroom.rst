@@ -198,8 +198,8 @@ the stack, because the template draws only the two-branch form.
 =================================
 
 The dc bench (benches/lna_dc.sp with benches/lna_dc_post.py) runs in ``signoff run`` on the schematic at
-the four locked corners and on 40 mismatch samples at tt. The block has no layout yet, so every row is
-held on the schematic and stays on signoff/pending until extraction.
+the four locked corners and on 40 mismatch samples at tt, on the schematic and on the block's extraction.
+Every dc row holds on both (bafle LNA block layout, Table 8), and none stands on signoff/pending.
 
 The figures of the bench at each locked corner are listed in Table 4, from
 ``python3 benches/lna_dc_crossings.py --locked`` (section 6). IDD is given here at the corner's supply,
