@@ -85,12 +85,10 @@ A row whose part is not built yet says so, and that part stands on signoff/pendi
      - A run with mu_min 0.85 or negative headroom would end SIGNOFF PASS.
      - medium
      - mu_min ≥ 1 over 0.1–30 GHz and headroom ≥ 0 mV are binding rows of the locked table.
-     - the locked rows mu_min, headroom and headroom_full_scale; headroom is met at every locked
-       corner, 46.95 mV at least on the schematic and 47.02 mV on the block by the signal path (both
-       fast_cold); mu_min is measured over 0.1–30 GHz by benches/lna_sp.sp with benches/lna_sp_post.py
-       (tests/test_rf.py checks the Edwards–Sinsky factor by hand) and is met, 1.0078 at least on the
-       schematic and 1.0122 on the block (both fast_cold); the figures are those of bafle LNA block
-       layout, Table 8
+     - the locked rows mu_min, headroom and headroom_full_scale, each met at every locked corner on
+       the schematic and on the block by the signal path (bafle LNA block layout, Table 8); mu_min is
+       measured over 0.1–30 GHz by benches/lna_sp.sp with benches/lna_sp_post.py (tests/test_rf.py
+       checks the Edwards–Sinsky factor by hand)
    * - R9
      - At S21 = 10 dB, an LNA at the 4.2 dB budget gives a 7.18 dB system NF.
      - medium
@@ -204,10 +202,8 @@ models on a sizing of their own. Each case is given with the test or run that no
      - medium
      - The nominal code lies between 63·IDD_nom/12 mA and 56, and headroom_full_scale holds the
        LNA in saturation at full scale.
-     - code 51 against 47.99 to 56 (tests/test_lna_bias.py, just past and just inside each bound);
-       headroom_full_scale met at every locked corner, 5.49 mV at least on the schematic (slow_hot,
-       bafle LNA headroom and bias, section 4) and 1.72 mV at slow_hot on the block by the signal path
-       (bafle LNA block layout, Table 8)
+     - the nominal code and its bounds of row S2 (tests/test_lna_bias.py, just past and just inside
+       each bound); headroom_full_scale met at every locked corner as row R8 gives it
    * - T4
      - A gate-line filter returned to vss moves iout by 1.81 mA per volt of vdd.
      - medium

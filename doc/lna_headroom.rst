@@ -197,8 +197,8 @@ the stack, because the template draws only the two-branch form.
 4. Sign-off at the locked corners
 =================================
 
-The dc bench (benches/lna_dc.sp with benches/lna_dc_post.py) runs in ``signoff run`` on the schematic at
-the four locked corners and on 40 mismatch samples at tt, on the schematic and on the block's extraction.
+The dc bench (benches/lna_dc.sp with benches/lna_dc_post.py) runs in ``signoff run`` at the four locked
+corners and on 40 mismatch samples at tt, on the schematic and on the block's extraction.
 Every dc row holds on both (bafle LNA block layout, Table 8), and none stands on signoff/pending.
 
 The figures of the bench at each locked corner are listed in Table 4, from
